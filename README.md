@@ -1,0 +1,66 @@
+# kappa-fabric
+
+kappa-fabric is a clock multiplier for the on-chip network of a switch ASIC, built
+at transistor level in IHP SG13G2 on sg13_lv devices at 1.2 V ±5 % over −40 to
+125 °C. An integer-N charge-pump PLL multiplies a 50 MHz reference by N = 16 to
+20, so the clock tree receives 800 MHz to 1.0 GHz in 50 MHz steps, with a loop
+bandwidth of 2 MHz.
+
+The charge pump is current-steering. Each of its up and down currents always
+flows, either into the loop filter or into an idle branch, and a single-stage
+OTA in unity gain holds the idle branch at the control voltage. Switching
+therefore moves no charge-sharing step onto the filter. The buffer follows the
+pump of "Design of a Phase-Locked Loop Circuit in 180 nm CMOS Technology"
+(University of Zagreb, 2021), chapter 4, "Charge pump (CP) and low-pass filter
+(LPF)".
+
+```
+ ref ──►┌─────┐ up/dn ┌────────────┐ vctrl ┌────────┐ itail ┌──────────┐  ┌─────┐  ┌────────┐
+        │ pfd ├──────►│ chargepump ├──┬───►│  v2i   ├──────►│ 3 x ring ├─►│ d2c ├─►│ clkdrv ├─► clk_out
+ fdiv ─►└─────┘       │ + buffer   │  │    └────────┘       │  stage   │  └──┬──┘  └────────┘
+  ▲                   └─────▲──────┘ ┌┴──────────┐          └────▲─────┘     │
+  │            icp[3:0]     │        │loopfilter │      band[3:0]│           │
+  │  ┌─────────┐            │        └───────────┘               │           │
+  └──┤ divider │◄───────────┼────────────────────────────────────┼───────────┘
+     │ 4 x 2/3 │◄── p[3:0]  │                                    │
+     └─┬────┬──┘            └───────── codes from the control logic (not built yet)
+       │    └── fdiv
+       └─────── fcal = fvco/8, for calibration counts
+                   bias ──► pump, v2i
+```
+
+## Results
+
+Every figure below comes from a transistor-level schematic simulation in
+ngspice (no layout is extracted yet), run by `signoff` on the bench named in
+the table. Figures of the model and the logic are not available yet; those rows
+are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the closed loop on transistors at the typical corner and prints its figures (about CPU_TT minutes). |
+| `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
+| `make ring`, `make pump` | Run one bench at one corner (`CORNER=slow` or `fast` selects another). |
+| `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run. |
+
+The tools needed are ngspice 45 with the OSDI device models of the PDK, the IHP
+SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy and pytest
+(matplotlib for the plots), and `signoff`, the project's sign-off command. The
+last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its
+reason. `.ci/run` installs the Python packages in a virtual environment and
+runs `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `circuits/` | One hand-written SPICE subcircuit per block. `vco`, `divider` and `pll` are parents of the leaf cells. |
+| `benches/` | ngspice decks `ring.sp` and `pump.sp`, the loop script `loop.py`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
+| `measure/` | Edge, phase-error, hold, count and power measurements used by the loop script, with tests in `tests/`. |
+| `signoff/` | `pll.toml` (cells and benches), the specification's locked limits and `pending`. |
+| `doc/` | `design_review.rst`, the datasheet notes, the design failure notes in `failures/` and the plots. |
