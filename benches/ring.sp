@@ -83,7 +83,6 @@ compose finish values 27n 32n 37n 42.5n 48n 53.5n 59.5n 65.5n 71.5n 78n 84.5n 91
 let count = length(start)
 let freq = vector(count) * 0
 let valid = vector(count) * 0
-let failed = 0
 let k = 0
 while k < count
   let from = start[k] + 1e-9
@@ -94,17 +93,12 @@ while k < count
   if first > 0 and fourth > first and fourth < finish[k]
     let freq[k] = 3 / (fourth - first) / 1e6
     let valid[k] = 1
-  else
-    let failed = failed + 1
   end
   let k = k + 1
 end
 
 * table
 compose level values 350 600 850
-let low = vector(16)
-let middle = vector(16)
-let high = vector(16)
 let band = 0
 while band < 16
   let step = 0
@@ -119,75 +113,7 @@ while band < 16
     end
     let step = step + 1
   end
-  let low[band] = freq[3 * band]
-  let middle[band] = freq[3 * band + 1]
-  let high[band] = freq[3 * band + 2]
   let band = band + 1
-end
-
-* band figures
-let fmin_mhz = vecmin(freq)
-let fmax_mhz = vecmax(freq)
-
-let overlap_min_pct = 1000
-let band = 0
-while band < 15
-  let top = high[band]
-  if high[band + 1] < top
-    let top = high[band + 1]
-  end
-  let bottom = low[band]
-  if low[band + 1] > bottom
-    let bottom = low[band + 1]
-  end
-  let width = high[band] - low[band]
-  if high[band + 1] - low[band + 1] < width
-    let width = high[band + 1] - low[band + 1]
-  end
-  let overlap = 100 * (top - bottom) / width
-  if overlap < overlap_min_pct
-    let overlap_min_pct = overlap
-  end
-  let band = band + 1
-end
-
-* tuning over every band, gain over the bands that reach the lock range
-let tuning = 100 * (high - low) / middle
-let tuning_min_pct = vecmin(tuning)
-let tuning_max_pct = vecmax(tuning)
-let kvco_min_mhz_v = 1e9
-let kvco_max_mhz_v = 0
-let band = 0
-while band < 16
-  if high[band] >= 800 and low[band] <= 1000
-    let lower = (middle[band] - low[band]) / 0.25
-    let upper = (high[band] - middle[band]) / 0.25
-    if lower < kvco_min_mhz_v
-      let kvco_min_mhz_v = lower
-    end
-    if upper < kvco_min_mhz_v
-      let kvco_min_mhz_v = upper
-    end
-    if lower > kvco_max_mhz_v
-      let kvco_max_mhz_v = lower
-    end
-    if upper > kvco_max_mhz_v
-      let kvco_max_mhz_v = upper
-    end
-  end
-  let band = band + 1
-end
-
-if failed > 0
-  echo failed_points = $&failed
-else
-  echo fmin_mhz = $&fmin_mhz
-  echo fmax_mhz = $&fmax_mhz
-  echo overlap_min_pct = $&overlap_min_pct
-  echo tuning_min_pct = $&tuning_min_pct
-  echo tuning_max_pct = $&tuning_max_pct
-  echo kvco_min_mhz_v = $&kvco_min_mhz_v
-  echo kvco_max_mhz_v = $&kvco_max_mhz_v
 end
 
 * v2i pole, vctrl to the tail gate line at the 0.6 v operating point
