@@ -22,6 +22,7 @@ vss vss 0 0
 * one 50 mhz source for ref and fdiv
 vclk clksource vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clksource clk 1k
+xwire_clk clk vss cparasitic c=10f
 xrefbuf ref clk vdd vss sg13g2_buf_1
 xfdivbuf fdiv clk vdd vss sg13g2_buf_1
 

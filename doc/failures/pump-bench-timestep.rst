@@ -8,3 +8,8 @@ breakpoint spacing did not help. The bench now runs with gear and a 2 ns step
 limit, which completes at all three corners. The bench also checks that the
 transient reached its stop time, because the measurements after an aborted run
 had read as zero instead of failing.
+
+The mismatch sample seeded 2 at tt still stopped the same way at 65 ns, on the
+node between the 1 kohm source resistance and the two reference buffers, which
+carried only their gate capacitance. A 10 fF wire estimate on that node
+(``xwire_clk``) lets the same sample run through. It was rerun to 150 ns only.
