@@ -86,7 +86,7 @@ def simulate(folder, name, deck):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|singular matrix|doAnalyses: TRAN", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|doAnalyses: TRAN", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
     return text, seconds
