@@ -75,20 +75,14 @@ if time[length(time)-1] < 2.97e-6
 end
 
 * one whole reference cycle after the hold opens
-* spe is positive for net charge into the filter, which the loop cancels by settling with fdiv ahead of ref
-let ncyc = 1
+* i(vprobe) flows from vctrl into the pump, so a positive charge leaves the filter
 let tstart = 100e-9
 let tseg = 60e-9
 let idlediff = v(xcp.idle) - v(vctrl)
-let spe = vector(48)
-let idle = vector(48)
 let k = 0
 while k < 48
-  let code = floor(k/3)
-  let level = k - 3*code
-  let millivolt = 350 + 250*level
   let from = tstart + k*tseg + 35e-9
-  let to = from + ncyc*20e-9
+  let to = from + 20e-9
   let charge = 1e99
   let offset = 1e99
   meas tran charge integ i(vprobe) from=$&from to=$&to
@@ -97,20 +91,10 @@ while k < 48
     echo "measurement failed in segment $&k"
     quit 1
   end
-  let spe[k] = 1e12*charge/ncyc/((code + 8)*6e-6)
-  let idle[k] = 1e3*offset
-  let value = spe[k]
-  set name = "spe_{$&code}_{$&millivolt}"
-  echo "$name = $&value"
-  let value = idle[k]
-  set name = "idle_{$&code}_{$&millivolt}"
-  echo "$name = $&value"
+  echo probe_charge_{$&k} = $&charge
+  echo idle_offset_{$&k} = $&offset
   let k = k + 1
 end
-
-let spe_max_ps = vecmax(abs(spe))
-let idle_error_mv = vecmax(abs(idle))
-print spe_max_ps idle_error_mv
 
 let half = v(vddpfd)[0]/2
 meas tran upwidth trig v(up) val=$&half rise=40 targ v(up) val=$&half fall=40

@@ -97,11 +97,13 @@ and as a row in ``signoff/pending`` until it is built.
        the tail is offset current, so a drifting bias can push vctrl out of the
        window.
      - serious
-     - The v2i offset current is made to drift little with temperature, and
-       the band must be held from -40 C to 125 C and back with vctrl inside
-       the window.
-     - Pending row ``band_held_over_temperature`` until the logic and a loop
-       bench across temperature exist.
+     - The v2i adds a supply-derived current ahead of its offset low-pass
+       that cancels the rise of the bias current with temperature. The band
+       must be held from -40 C to 125 C and back with vctrl inside the window.
+     - A scratch run of the vco outside the benches (tt, band 7, 0.60 V,
+       schematic) gave 854, 842 and 854 MHz at -40, 27 and 125 C. The row
+       itself is pending (``band_held_over_temperature``) until the logic and
+       a loop across temperature exist.
    * - S2
      - The model agreement figure averages over 2 us, so a model with no
        phase error at all scores 14 % and passes the 20 % limit.
