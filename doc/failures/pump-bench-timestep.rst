@@ -15,7 +15,7 @@ carried only their gate capacitance. A 10 fF wire estimate on that node
 (``xwire_clk``) lets the same sample run through. It was rerun to 150 ns only.
 
 With that wire, the sample seeded 3 at tt stops at 2.545 us instead, at a
-reference edge, and it kept stopping there with a sine reference source, with
+reference edge. It still stopped, there or earlier, with a sine reference source, with
 trap, with the ladder tied down and with rshunt. Looser tolerances
 (abstol 1e-10, reltol 2e-3) let it finish, but then the phase errors of that
 sample moved by up to 30 ps against the tolerances of the other runs, because
