@@ -97,8 +97,10 @@ while k < 48
 end
 
 let half = v(vddpfd)[0]/2
-meas tran upwidth trig v(up) val=$&half rise=40 targ v(up) val=$&half fall=40
-meas tran dnwidth trig v(dn) val=$&half rise=40 targ v(dn) val=$&half fall=40
+* the 40th up pulse, its fall searched from its own rise
+meas tran uprise when v(up)=$&half rise=40
+meas tran upfall when v(up)=$&half fall=1 td=$&uprise
+let upwidth = upfall - uprise
 meas tran ipump avg i(vddcp) from=1.2e-6 to=1.24e-6
 meas tran ipfd avg i(vddpfd) from=1.2e-6 to=1.24e-6
 let reset_pulse_ps = 1e12*upwidth

@@ -36,13 +36,40 @@ ngspice (no layout is extracted yet), run by `signoff` on the bench named in
 the table. Figures of the model and the logic are not available yet; those rows
 are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The ring and pump figures come from the first whole `signoff run
+signoff/pll.toml` (commit 7f3ee41). The loop figures at tt come from
+`signoff sim signoff/pll.toml loop --corner tt` on the same circuits but for
+comments and three wire estimates of 1 to 5 fF.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency of the band set | at most 800 MHz | 507 MHz | 370 MHz | 712 MHz | ring |
+| Highest frequency of the band set | at least 1000 MHz | 1596 MHz | 1210 MHz | 2094 MHz | ring |
+| Least overlap of adjacent bands | at least 10 % | 31.3 % | 14.6 % | 38.0 % | ring |
+| Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 14.4 to 16.6 % | 12.5 to 14.2 % | 14.6 to 17.1 % | ring |
+| v2i pole (plan at least 150 MHz) | none | 526 MHz | 364 MHz | 705 MHz | ring |
+| Static phase error, 6 mismatch samples | at most 150 ps | 111 ps (5 samples) | 131 ps | 100 ps | pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.1 mV | 2.1 mV | pump |
+| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 50 cycles | LOOP_SLOW | LOOP_FAST | loop |
+| Count error over the held cycles | 0 | 0 | COUNT_SLOW | COUNT_FAST | loop |
+| Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | | | loop |
+
+At tt the loop picks band 4, presets vctrl to 0.505 V from its ring fit and
+settles at 0.502 V, with a static phase error of 58 ps (fdiv lagging). The
+loop run took 64 CPU minutes at tt, so a whole transistor loop of 2 us takes
+longer than the 30 minutes that a corner was budgeted. The sixth pump sample
+at tt stopped in ngspice before its end (see `signoff/pending`).
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The plot shows the loop run at tt (schematic): vctrl and the detector's phase
+error in each reference cycle after the 1 ns step.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the closed loop on transistors at the typical corner and prints its figures (about CPU_TT minutes). |
+| `make` | Runs the closed loop on transistors at the typical corner and prints its figures (about an hour of CPU). |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
 | `make ring`, `make pump` | Run one bench at one corner (`CORNER=slow` or `fast` selects another). |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run. |
