@@ -50,8 +50,8 @@ comments and three wire estimates of 1 to 5 fF.
 | v2i pole (plan at least 150 MHz) | none | 526 MHz | 364 MHz | 705 MHz | ring |
 | Static phase error, 6 mismatch samples | at most 150 ps | 111 ps (5 samples) | 131 ps | 100 ps | pump |
 | Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.1 mV | 2.1 mV | pump |
-| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 50 cycles | LOOP_SLOW | LOOP_FAST | loop |
-| Count error over the held cycles | 0 | 0 | COUNT_SLOW | COUNT_FAST | loop |
+| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 50 cycles | 45 cycles | LOOP_FAST | loop |
+| Count error over the held cycles | 0 | 0 | 0 | COUNT_FAST | loop |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | | | loop |
 
 At tt the loop picks band 4, presets vctrl to 0.505 V from its ring fit and
