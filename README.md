@@ -36,10 +36,9 @@ ngspice (no layout is extracted yet), run by `signoff` on the bench named in
 the table. Figures of the model and the logic are not available yet; those rows
 are listed in `signoff/pending`.
 
-The ring and pump figures come from the first whole `signoff run
-signoff/pll.toml` (commit 7f3ee41). The loop figures at tt come from
-`signoff sim signoff/pll.toml loop --corner tt` on the same circuits but for
-comments and three wire estimates of 1 to 5 fF.
+The figures come from the first whole `signoff run signoff/pll.toml`
+(commit 7f3ee41), except the loop at the fast corner, which comes from
+`signoff sim signoff/pll.toml loop --corner fast` on the same circuits.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -50,15 +49,19 @@ comments and three wire estimates of 1 to 5 fF.
 | v2i pole (plan at least 150 MHz) | none | 526 MHz | 364 MHz | 705 MHz | ring |
 | Static phase error, 6 mismatch samples | at most 150 ps | 111 ps (5 samples) | 131 ps | 100 ps | pump |
 | Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.1 mV | 2.1 mV | pump |
-| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 50 cycles | 45 cycles | LOOP_FAST | loop |
-| Count error over the held cycles | 0 | 0 | 0 | COUNT_FAST | loop |
-| Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | | | loop |
+| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 55 cycles | 45 cycles | 67 cycles | loop |
+| Count error over the held cycles | 0 | 0 | 0 | 0 | loop |
+| Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | 3.00 mW | 4.42 mW | loop |
 
 At tt the loop picks band 4, presets vctrl to 0.505 V from its ring fit and
-settles at 0.502 V, with a static phase error of 58 ps (fdiv lagging). The
-loop run took 64 CPU minutes at tt, so a whole transistor loop of 2 us takes
-longer than the 30 minutes that a corner was budgeted. The sixth pump sample
-at tt stopped in ngspice before its end (see `signoff/pending`).
+settles at 0.502 V, with a static phase error of 45 ps (fdiv lagging). At the
+slow corner it picks band 1 and settles at 0.520 V, and at the fast corner
+band 9 and 0.542 V. The loop run took 62 CPU minutes at tt, 55 at slow and 67
+at fast, so a whole transistor loop of 2 us takes longer than the 30 minutes
+that a corner was budgeted. One of the six pump samples at tt stopped in
+ngspice before its end (the sample seeded 2 in that run, and the one seeded 3
+since the bench's clock node got its wire load), so both pump rows stay open
+(see `signoff/pending`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
