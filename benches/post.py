@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+"""Figures from a bench's log, run by signoff after each run of the deck: post.py ring|pump."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import bands, pump  # noqa: E402
+from measure.waves import WaveError  # noqa: E402
+
+READERS = {"ring": (bands.read_table, bands.figures), "pump": (pump.read_segments, pump.figures)}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in READERS:
+        sys.exit(f"usage: post.py {'|'.join(READERS)}")
+    read, figures = READERS[sys.argv[1]]
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        if not log.is_file():
+            raise WaveError(f"{log}: no such log")
+        for name, value in figures(read(log.read_text(errors="replace"))).items():
+            print(f"{name} = {value:.6g}")
+    except WaveError as error:
+        print(f"post {sys.argv[1]}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -90,7 +90,7 @@ runs `make test`.
 | Path | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit per block. `vco`, `divider` and `pll` are parents of the leaf cells. |
-| `benches/` | ngspice decks `ring.sp` and `pump.sp`, the loop script `loop.py`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
+| `benches/` | ngspice decks `ring.sp` and `pump.sp` with `post.py`, which turns their logs into figures, the loop script `loop.py`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
 | `measure/` | Edge, phase-error, hold, count and power measurements used by the loop script, with tests in `tests/`. |
 | `signoff/` | `pll.toml` (cells and benches), the specification's locked limits and `pending`. |
 | `doc/` | `design_review.rst`, the datasheet notes, the design failure notes in `failures/` and the plots. |
