@@ -36,9 +36,8 @@ ngspice (no layout is extracted yet), run by `signoff` on the bench named in
 the table. Figures of the model and the logic are not available yet; those rows
 are listed in `signoff/pending`.
 
-The figures come from the first whole `signoff run signoff/pll.toml`
-(commit 7f3ee41), except the loop at the fast corner, which comes from
-`signoff sim signoff/pll.toml loop --corner fast` on the same circuits.
+The figures come from `signoff run signoff/pll.toml` in the CI run of
+commit d531dd9 on a clean clone.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -47,8 +46,8 @@ The figures come from the first whole `signoff run signoff/pll.toml`
 | Least overlap of adjacent bands | at least 10 % | 31.3 % | 14.6 % | 38.0 % | ring |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 14.4 to 16.6 % | 12.5 to 14.2 % | 14.6 to 17.1 % | ring |
 | v2i pole (plan at least 150 MHz) | none | 526 MHz | 364 MHz | 705 MHz | ring |
-| Static phase error, 6 mismatch samples | at most 150 ps | 111 ps (5 samples) | 131 ps | 100 ps | pump |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.1 mV | 2.1 mV | pump |
+| Static phase error, 6 mismatch samples | at most 150 ps | 89 ps (5 samples) | 127 ps (5 samples) | 115 ps | pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.2 mV (5 samples) | 2.1 mV | pump |
 | Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 55 cycles | 45 cycles | 67 cycles | loop |
 | Count error over the held cycles | 0 | 0 | 0 | 0 | loop |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | 3.00 mW | 4.42 mW | loop |
@@ -56,11 +55,10 @@ The figures come from the first whole `signoff run signoff/pll.toml`
 At tt the loop picks band 4, presets vctrl to 0.505 V from its ring fit and
 settles at 0.502 V, with a static phase error of 45 ps (fdiv lagging). At the
 slow corner it picks band 1 and settles at 0.520 V, and at the fast corner
-band 9 and 0.542 V. The loop run took 62 CPU minutes at tt, 55 at slow and 67
+band 9 and 0.542 V. The loop run took 59 CPU minutes at tt, 52 at slow and 66
 at fast, so a whole transistor loop of 2 us takes longer than the 30 minutes
-that a corner was budgeted. One of the six pump samples at tt stopped in
-ngspice before its end (the sample seeded 2 in that run, and the one seeded 3
-since the bench's clock node got its wire load), so both pump rows stay open
+that a corner was budgeted. One pump sample at tt (seeded 3) and one at slow
+(seeded 4) stopped in ngspice before their end, so both pump rows stay open
 (see `signoff/pending`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
