@@ -22,3 +22,6 @@ sample moved by up to 30 ps against the tolerances of the other runs, because
 the charge is integrated over a single reference cycle. The bench keeps the
 default tolerances, and the two pump rows stay open until the charge is taken
 over a longer window.
+
+The CI run with these settings also lost the sample seeded 4 at the slow
+corner, which stopped at its first time point.
