@@ -2,10 +2,6 @@
 """Closed loop on transistors at one corner, run by signoff as the command bench loop."""
 
 import argparse
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,11 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, steps  # noqa: E402
 from measure.lock import count_error, hold_cycles, phase_errors, supply_power  # noqa: E402
 from measure.waves import WaveError, crossings, mean_period, read_table  # noqa: E402
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PARENTS = ["vco", "divider", "pll"]
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_16"]
 
 REFERENCE_HZ = 50e6
@@ -30,66 +25,6 @@ HOLD_TOLERANCE = 20e-12
 LOCK_WINDOW = (0.35, 0.85)
 ICP_CODE = 6
 STEP = "20p"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    if missing := [name for name in names if not os.environ.get(name)]:
-        raise BenchError(f"{', '.join(missing)} not set: run this bench through 'signoff sim signoff/pll.toml loop'")
-    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
-
-
-def kit_cells(names, netlist):
-    """Kit subcircuits that the bench uses and the cells' netlist does not already define."""
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
-    defined = {name.lower() for name in defined}
-    text = STDCELLS.read_text()
-    found = []
-    for name in names:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*", text)
-        if not match:
-            raise BenchError(f"{name} is not in {STDCELLS}")
-        found.append(match[0])
-    return "\n".join(found)
-
-
-def preamble(netlist, cells):
-    lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / "circuits" / name}.sp"' for name in PARENTS]
-    used = [word for name in PARENTS for word in re.findall(r"(?im)\s(sg13g2_\w+)\s*$", (ROOT / "circuits" / f"{name}.sp").read_text())]
-    return "\n".join(lines) + "\n" + kit_cells(list(dict.fromkeys(cells + used)), netlist) + "\n"
-
-
-def ring_kick(vdd):
-    """An initial difference on the first ring stage's outputs, so that the ring starts at once."""
-    text = (ROOT / "circuits/vco.sp").read_text()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == "ringstage":
-            return f"v(xpll.xvco.{words[5]})={vdd:g} v(xpll.xvco.{words[6]})={vdd / 3:.3f}"
-    raise BenchError("circuits/vco.sp has no ringstage instance")
-
-
-def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|doAnalyses: TRAN", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
-    return text, seconds
 
 
 def sources(vdd, band, ratio_code):
@@ -105,22 +40,13 @@ def sources(vdd, band, ratio_code):
 SEGMENT = 40e-9
 
 
-def steps(levels, edge=100e-12):
-    """A PWL source text that holds each level for one segment."""
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        points += [(index * SEGMENT, levels[index - 1]), (index * SEGMENT + edge, level)]
-    return "pwl(" + " ".join(f"{time:.4e} {level:g}" for time, level in points) + ")"
-
-
 def sweep(folder, vdd, points, name):
     """Frequency of the vco with its bias and its divider load at each (band, vctrl) point, one segment each."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    body = preamble(netlist, ["sg13g2_buf_1", "sg13g2_tielo"])
+    body = preamble(["sg13g2_buf_1", "sg13g2_tielo"])
     bands = [band for band, _ in points]
     body += f"""
 vdd vdd 0 {vdd:g}
-vset vset 0 {steps([volts for _, volts in points])}
+vset vset 0 {steps([volts for _, volts in points], SEGMENT)}
 xsource vset vctrl 0 rppd w=2u l=10u
 xtie_low low vdd 0 sg13g2_tielo
 xbias vdd 0 low ipump iota iofs bias
@@ -128,14 +54,14 @@ xload_pump ipump 0 sink
 xload_ota iota 0 sink
 """
     for bit in range(4):
-        body += f"vb{bit} b{bit}s 0 {steps([vdd * (band >> bit & 1) for band in bands])}\n"
+        body += f"vb{bit} b{bit}s 0 {steps([vdd * (band >> bit & 1) for band in bands], SEGMENT)}\n"
         body += f"xbuf{bit} b{bit} b{bit}s vdd 0 sg13g2_buf_1\n"
     body += f"""xvco vdd 0 vctrl iofs low b0 b1 b2 b3 clk vco
 xdivider vdd 0 clk low low low low fdiv fcal divider
 .subckt sink in vss
 xm1 in in vss vss sg13_lv_nmos w=2u l=0.5u
 .ends sink
-.ic {ring_kick(vdd).replace("xpll.", "")}
+.ic {ring_kick(vdd, "xvco")}
 .option method=trap
 .save v(clk)
 .control
@@ -181,11 +107,10 @@ def fit_lock(folder, vdd):
 
 
 def loop_deck(vdd, band, vlock, reference_delay, enable_time, stop, name):
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
     ties, nets = sources(vdd, band, RATIO - 16)
     ports = "ref {pd} {byp} {b0} {b1} {b2} {b3} {icp0} {icp1} {icp2} {icp3} {p0} {p1} {p2} {p3} en {preset} {psel0} {psel1} clk_out fdiv fcal vctrl".format(**nets)
     half = 0.5 / REFERENCE_HZ
-    return preamble(netlist, BENCH_CELLS) + f"""
+    return preamble(BENCH_CELLS) + f"""
 vdd vdd 0 {vdd:g}
 vbench vbench 0 {vdd:g}
 vref refsource 0 pulse(0 {vdd:g} {reference_delay:.6e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
