@@ -1,0 +1,328 @@
+Control logic
+=============
+
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) runs on the 50 MHz reference clock. It holds
+an APB register block, the start-up sequencer, the band search, the Kvco
+measurement with the pump-current trim, and the lock detector. Every output that
+drives the analog blocks comes from a flip-flop. ``rst_n`` is asserted
+asynchronously and released synchronously by the system.
+
+Frequency is counted on ``fcal`` (fvco/8, meaningful with ``p = 0``) during
+calibration and on ``fdiv`` in lock. Each is counted in its own clock domain by a
+12-bit Gray counter. The Gray value is sampled on the falling edge of the
+reference, half a period away from the locked edges, and a second falling-edge
+flop gives the sample a full period to resolve before it is decoded. Because
+only one bit of a Gray count changes at an edge, a sample taken during a change
+reads either neighbour, so a window count is off by at most one and exact in
+lock.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Port
+     - Direction
+     - Use
+   * - ``clk``, ``rst_n``
+     - input
+     - Reference clock, active-low reset
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - input
+     - APB access
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - output
+     - APB response; ``pready`` is always high
+   * - ``fcal``, ``fdiv``
+     - input
+     - Divider's third-cell output and divider output
+   * - ``pd``
+     - output
+     - Bias power-down
+   * - ``byp``
+     - output
+     - v2i filter bypass during the bias start-up
+   * - ``pfd_en``
+     - output
+     - Detector enable (loop closed)
+   * - ``preset``, ``preset_sel[1:0]``
+     - output
+     - Filter preset from the ladder tap 0, 1 or 2 (vdd/3, vdd/2, 2vdd/3)
+   * - ``band[3:0]``, ``icp[3:0]``, ``p[3:0]``
+     - output
+     - Band, pump code, ratio code (N = 16 + p)
+   * - ``lock``, ``cal_error``
+     - output
+     - Status, also in STATUS
+
+Registers
+---------
+
+Byte addresses. Writes to a read-only or unused address are ignored without an
+error, and unused addresses read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 12 52
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - RATIO
+     - read/write
+     - 20
+     - [4:0] N, 16 to 20. Any other value is answered with PSLVERR and leaves
+       the ratio unchanged.
+   * - 0x04
+     - CONTROL
+     - read/write
+     - 0
+     - [0] enable, [1] auto_relock, [2] cal_start (a one-cycle pulse, reads 0)
+   * - 0x08
+     - STATUS
+     - read-only
+     - 0
+     - [0] lock, [1] cal_error, [2] cal_done
+   * - 0x0C
+     - BAND
+     - read-only
+     - 0
+     - [3:0] chosen band
+   * - 0x10
+     - ICP
+     - read-only
+     - 0
+     - [3:0] chosen pump code
+   * - 0x14
+     - COUNT_LOW
+     - read-only
+     - 0
+     - [11:0] last fcal count over 128 cycles at tap 0
+   * - 0x18
+     - COUNT_HIGH
+     - read-only
+     - 0
+     - [11:0] last fcal count over 128 cycles at tap 2
+   * - 0x1C
+     - COUNT_BAND
+     - read-only
+     - 0
+     - [11:0] last fcal count over 32 cycles of the band search
+
+Sequencer
+---------
+
+In reset and while enable is low the blocks are powered down (``pd`` and
+``byp`` high), the filter is preset from tap 1, the detector is disabled,
+``p = 0`` and ``lock`` is low. Every output is known from the assertion of
+``rst_n``. Setting enable starts the sequence below. The cycle counts are
+those of the default parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 15 15
+
+   * - Step
+     - Action
+     - Cycles
+     - Time
+   * - Bias
+     - ``pd`` falls; ``byp`` falls exactly 64 cycles later.
+     - 64
+     - 1.28 µs
+   * - Band search
+     - Tap 1, ``p = 0``. After 8 cycles of preset settling, four binary steps
+       from the MSB, each with 4 cycles of settling and a 32-cycle count of
+       ``fcal``. A trial band is kept when its count reaches the threshold
+       below.
+     - 152
+     - 3.04 µs
+   * - Kvco
+     - Tap 0, then tap 2, each with 4 cycles of settling and a 128-cycle
+       count (COUNT_LOW, COUNT_HIGH).
+     - 264
+     - 5.28 µs
+   * - Check
+     - The target 16N must lie between COUNT_LOW − span/8 and
+       COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW, which is
+       0.35 to 0.85 V at 1.2 V. Otherwise the band is stepped once toward the
+       target and the Kvco counts are repeated.
+     - 1 (265 with a step)
+     - 0 (5.3 µs)
+   * - Trim
+     - ICP from the trim law below.
+     - up to 24
+     - 0.5 µs
+   * - Close
+     - Tap 1 for 100 cycles, so that C1 settles through R (0.5 µs time
+       constant). Then ``preset`` falls, ``p = N − 16`` and ``pfd_en`` rises
+       together, and the lock windows start.
+     - 100
+     - 2.0 µs
+   * - Lock
+     - ``lock`` rises after four consecutive 32-cycle windows each holding
+       exactly 32 ``fdiv`` edges.
+     - 128
+     - 2.56 µs
+
+A cold start from enable to ``lock`` takes about 723 cycles (14.5 µs), one
+window more (15.1 µs) when the first window after the close is not exact, and
+about 990 cycles (19.8 µs) when the check steps a band.
+
+Band search
+~~~~~~~~~~~
+
+The target over a 32-cycle window is 4N counts. A band code runs from 0
+(fastest) to 15, and the bank's binary capacitors add linearly to the fixed
+capacitance C0 of a stage, so the step from trial band c to the faster band
+c − 1 is s = Cu/(C0 + (c − 1)·Cu). The trial band c is kept (the search goes on
+slower) when its count reaches 4N/(1 + s/2), so the search ends on the band
+nearest to the target. With ``BAND_C0_HALVES`` = 2·C0/Cu = 19,
+s/2 = 1/(17 + 2c), which is 5.3 % at band 1 and 2.2 % at band 15.
+
+Half a step is taken from the bank's capacitance ratio rather than as one
+fraction, because the steps in the model's parameter files (from the ring
+bench) fall from about 11 % at band 1 to 4 to 5 % at band 15, and C0/Cu = 9.5
+gives every step near 800 MHz to 1.0 GHz within 0.4 % at all three corners.
+
+Band 0 is never counted by the search. Whether it serves is decided, like any
+other band, by the Kvco counts and the check.
+
+Trim
+~~~~
+
+.. math::
+
+   n = \mathrm{round}\left(\frac{G \cdot N}{\mathrm{COUNT\_HIGH} - \mathrm{COUNT\_LOW}}\right),
+   \qquad \mathrm{ICP} = \min(\max(n - 8,\, 0),\, 15)
+
+G is the parameter ``TRIM_GAIN`` in units of 2^−8 (``TRIM_FRACTION_BITS`` = 8),
+so the default 7735 stands for 30.21. The counts span a third of vdd over
+128 reference cycles of fvco/8, so Kvco·vdd = 3·ΔCOUNT/(16·Tref), and the pump
+unit is V/R on a resistor of the filter resistor's width, so Icp·R = n·β·vdd.
+With fc = Icp·R·Kvco·(C1/Ct)/(2π·N), a 2.0 MHz crossover needs
+G = 32π·Tref·fc/(3·β·C1/Ct), which is 30.21 for β = 0.0455 (the unit's Icp·R/vdd
+at the three corners, schematic) and C1/Ct = 0.975. The quotient is found by repeated
+subtraction in at most 24 cycles, and n is limited to 23, the largest value
+that the clamp can use.
+
+Lock detector
+~~~~~~~~~~~~~
+
+The windows start when the loop is closed. ``lock`` rises after four exact
+windows in a row. While locked, the signed error of each window (count − 32) is
+added to a running sum, which starts at zero when ``lock`` rises, and ``lock``
+falls when the sum reaches +2 or −2. A steady frequency error of 0.5 % is
+therefore seen within 13 windows.
+
+Recalibration and errors
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibration runs again from the band search, with the bias left on, when
+one of these occurs while enabled and past the bias wait: a write of a ratio
+that differs from the one in use, a write of cal_start, or a loss of lock with
+auto_relock set. Without auto_relock the loop stays closed after a loss of
+lock, and ``lock`` rises again after four exact windows.
+
+``cal_error`` is set when a Kvco count is zero (a dead bias or oscillator), when
+COUNT_HIGH is not above COUNT_LOW, when the check fails after its one band step,
+or when the step would leave the band range. The loop then stays open, with the
+filter preset from tap 1, and ``lock`` stays low. ``cal_error`` clears when a
+new calibration starts.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``TRIM_GAIN``
+     - 7735
+     - Trim gain G in units of 2^−``TRIM_FRACTION_BITS`` (30.21)
+   * - ``TRIM_FRACTION_BITS``
+     - 8
+     - Fraction bits of ``TRIM_GAIN``
+   * - ``BAND_C0_HALVES``
+     - 19
+     - 2·C0/Cu of the ring stage's band bank
+   * - ``BIAS_CYCLES``
+     - 64
+     - Bias wait, ``pd`` fall to ``byp`` fall
+   * - ``PRESET_CYCLES``
+     - 8
+     - Extra settling before the first band step
+   * - ``SEARCH_SETTLE_CYCLES``, ``SEARCH_WINDOW_CYCLES``
+     - 4, 32
+     - Band search step
+   * - ``KVCO_SETTLE_CYCLES``, ``KVCO_WINDOW_CYCLES``
+     - 4, 128
+     - Kvco count at each tap
+   * - ``CLOSE_CYCLES``
+     - 100
+     - Preset from tap 1 before the loop closes
+   * - ``LOCK_WINDOW_CYCLES``, ``LOCK_WINDOWS``
+     - 32, 4
+     - Lock window and exact windows for lock
+
+Verification
+------------
+
+``make -s logic-bench`` runs ``benches/logic_tb.sv`` in Icarus around the
+real-number model (``model/pll_analog.sv``), once for each line of
+``tests/cases/logic_suites.txt``. A line names a corner's parameter file or a
+variant of it, which the bench writes into its build folder (tuning gain
+scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
+with its figures, and the last line is ``failures = N``. The bench exits
+non-zero when it does not compile or when the model stops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Check
+     - Passes when
+   * - ``cold_start_*``
+     - Lock within 20 µs of the enable write at N = 16 and 20, the search
+       ends on the nearest band, vctrl settles inside 0.35 to 0.85 V and
+       fvco is N·50 MHz within 0.1 %
+   * - ``R1_*``
+     - With ``fvco_scale`` stepped from 1.000 to 0.910 at N = 18, the search
+       ends on the band nearest the target (within one count in 4N plus
+       0.5 %) and the loop locks with vctrl inside 0.35 to 0.85 V
+   * - ``R3_*``
+     - At the lowest and highest gain variants, with ``fcal`` delayed by 0,
+       2, 4 and 6 ns, ICP is within one of the code that the trim law gives
+       from the exact fvco/8 frequencies at the two taps
+   * - ``R6_*``
+     - Writes of 24, 15 and 21 get PSLVERR and leave RATIO at 20, a write of
+       18 does not; with the model's bias held dead, ``cal_error`` is set,
+       the loop stays open and ``lock`` stays low; band 0 reaching 1.0 GHz
+       only at 0.725 V locks at N = 20
+   * - ``R7_*``
+     - With the loop held open at the model's detector enable and the
+       oscillator 0.5 % and 3 % off, ``lock`` falls within 13 windows
+   * - ``hold_*``
+     - After that loss of lock, without auto_relock and with the loop closed
+       again, ``lock`` returns within 20 windows with no new calibration
+   * - ``S3_tt``
+     - ``byp`` falls exactly 64 reference cycles after ``pd``
+   * - ``relock_tt_18``, ``ratio_change_*``, ``cal_start_tt_18``
+     - After a loss of lock with auto_relock, a write of a new ratio and a
+       write of cal_start, the calibration runs again and the loop relocks
+       at the right frequency within 20 µs
+   * - ``unreachable_*``
+     - With every band scaled so that band 0 reaches only 0.95 GHz at
+       0.85 V, N = 20 ends in ``cal_error`` with ``lock`` low
+
+``make -s reset-test`` asserts ``rst_n`` in Icarus with every input at a legal
+level, reads every register through APB, and prints the number of output bits
+that were unknown at any point as ``unknown_outputs``.

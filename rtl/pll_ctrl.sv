@@ -1,0 +1,482 @@
+module pll_ctrl #(
+  // trim gain in units of 2^-TRIM_FRACTION_BITS (7735 is 30.21)
+  parameter int unsigned TRIM_GAIN = 7735,
+  parameter int unsigned TRIM_FRACTION_BITS = 8,
+  // fixed capacitance of a ring stage in halves of the bank's unit capacitor (c0 / cu = 9.5)
+  parameter int unsigned BAND_C0_HALVES = 19,
+  parameter int unsigned BIAS_CYCLES = 64,
+  parameter int unsigned PRESET_CYCLES = 8,
+  parameter int unsigned SEARCH_SETTLE_CYCLES = 4,
+  parameter int unsigned SEARCH_WINDOW_CYCLES = 32,
+  parameter int unsigned KVCO_SETTLE_CYCLES = 4,
+  parameter int unsigned KVCO_WINDOW_CYCLES = 128,
+  parameter int unsigned CLOSE_CYCLES = 100,
+  parameter int unsigned LOCK_WINDOW_CYCLES = 32,
+  parameter int unsigned LOCK_WINDOWS = 4
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  input  logic        fcal,
+  input  logic        fdiv,
+
+  output logic        pd,
+  output logic        byp,
+  output logic        pfd_en,
+  output logic        preset,
+  output logic [1:0]  preset_sel,
+  output logic [3:0]  band,
+  output logic [3:0]  icp,
+  output logic [3:0]  p,
+  output logic        lock,
+  output logic        cal_error
+);
+
+  localparam int COUNT_BITS = 12;
+  localparam int TIMER_BITS = 10;
+
+  localparam logic [7:0] ADDR_RATIO      = 8'h00;
+  localparam logic [7:0] ADDR_CONTROL    = 8'h04;
+  localparam logic [7:0] ADDR_STATUS     = 8'h08;
+  localparam logic [7:0] ADDR_BAND       = 8'h0C;
+  localparam logic [7:0] ADDR_ICP        = 8'h10;
+  localparam logic [7:0] ADDR_COUNT_LOW  = 8'h14;
+  localparam logic [7:0] ADDR_COUNT_HIGH = 8'h18;
+  localparam logic [7:0] ADDR_COUNT_BAND = 8'h1C;
+
+  localparam logic [1:0] TAP_LOW  = 2'd0;
+  localparam logic [1:0] TAP_MID  = 2'd1;
+  localparam logic [1:0] TAP_HIGH = 2'd2;
+
+  typedef enum logic [3:0] {
+    OFF, BIAS, SEARCH, KVCO_LOW, KVCO_HIGH, CHECK, TRIM, CLOSE, RUN, FAULT
+  } state_t;
+
+  // register block
+
+  logic [4:0] ratio;
+  logic       enable;
+  logic       auto_relock;
+  logic       cal_start;
+  logic       cal_done;
+  logic [3:0] band_code;
+  logic [3:0] icp_code;
+  logic [COUNT_BITS-1:0] count_low;
+  logic [COUNT_BITS-1:0] count_high;
+  logic [COUNT_BITS-1:0] count_band;
+
+  logic write_access;
+  logic ratio_valid;
+
+  assign pready = 1'b1;
+  assign write_access = psel && penable && pwrite;
+  assign ratio_valid = pwdata >= 32'd16 && pwdata <= 32'd20;
+  assign pslverr = write_access && paddr == ADDR_RATIO && !ratio_valid;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio <= 5'd20;
+      enable <= 1'b0;
+      auto_relock <= 1'b0;
+      cal_start <= 1'b0;
+    end else begin
+      cal_start <= 1'b0;
+      if (write_access) begin
+        case (paddr)
+          ADDR_RATIO:
+            if (ratio_valid) ratio <= pwdata[4:0];
+          ADDR_CONTROL: begin
+            enable <= pwdata[0];
+            auto_relock <= pwdata[1];
+            cal_start <= pwdata[2];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    prdata = 32'd0;
+    case (paddr)
+      ADDR_RATIO:      prdata[4:0] = ratio;
+      ADDR_CONTROL:    prdata[1:0] = {auto_relock, enable};
+      ADDR_STATUS:     prdata[2:0] = {cal_done, cal_error, lock};
+      ADDR_BAND:       prdata[3:0] = band_code;
+      ADDR_ICP:        prdata[3:0] = icp_code;
+      ADDR_COUNT_LOW:  prdata[COUNT_BITS-1:0] = count_low;
+      ADDR_COUNT_HIGH: prdata[COUNT_BITS-1:0] = count_high;
+      ADDR_COUNT_BAND: prdata[COUNT_BITS-1:0] = count_band;
+      default: ;
+    endcase
+  end
+
+  // edge counters
+
+  logic [COUNT_BITS-1:0] fcal_count;
+  logic [COUNT_BITS-1:0] fdiv_count;
+  logic [COUNT_BITS-1:0] window_start;
+  logic [COUNT_BITS-1:0] window_count;
+
+  pll_ctrl_edge_counter #(.WIDTH(COUNT_BITS)) fcal_counter (
+    .clk(clk), .rst_n(rst_n), .counted(fcal), .count(fcal_count)
+  );
+
+  pll_ctrl_edge_counter #(.WIDTH(COUNT_BITS)) fdiv_counter (
+    .clk(clk), .rst_n(rst_n), .counted(fdiv), .count(fdiv_count)
+  );
+
+  // targets and thresholds
+
+  logic [4:0]  ratio_active;
+  logic [5:0]  search_halves;
+  logic [17:0] search_scaled;
+  logic [17:0] search_threshold;
+  logic [COUNT_BITS-1:0] kvco_target;
+  logic [COUNT_BITS-1:0] span;
+  logic [COUNT_BITS-1:0] extension;
+  logic [COUNT_BITS:0]   target_raised;
+  logic [COUNT_BITS:0]   high_edge;
+  logic band_too_fast;
+  logic band_too_slow;
+
+  // the step from trial band c to the faster band c - 1 is cu / (c0 + (c - 1) cu), and a trial
+  // band is kept when its count reaches the target 4N less half that step
+  assign search_halves = 6'(BAND_C0_HALVES) + {1'b0, band_code, 1'b0} - 6'd2;
+  assign search_scaled = 18'(window_count) * 18'(search_halves + 6'd1);
+  assign search_threshold = 18'({ratio_active, 2'b00}) * 18'(search_halves);
+  assign kvco_target = COUNT_BITS'(ratio_active) << 4;
+
+  // check window, the two tap counts extended by an eighth of their span
+  assign span = count_high - count_low;
+  assign extension = span >> 3;
+  assign target_raised = {1'b0, kvco_target} + {1'b0, extension};
+  assign high_edge = {1'b0, count_high} + {1'b0, extension};
+  assign band_too_fast = target_raised < {1'b0, count_low};
+  assign band_too_slow = {1'b0, kvco_target} > high_edge;
+
+  // trim division by repeated subtraction
+  localparam int TRIM_BITS = COUNT_BITS + TRIM_FRACTION_BITS + 8;
+  logic [TRIM_BITS-1:0] trim_numerator;
+  logic [TRIM_BITS-1:0] trim_divisor;
+  logic [TRIM_BITS-1:0] trim_sum;
+  logic [4:0]           trim_quotient;
+
+  assign trim_numerator = TRIM_BITS'(TRIM_GAIN) * TRIM_BITS'(ratio_active)
+                        + (TRIM_BITS'(span) << (TRIM_FRACTION_BITS - 1));
+  assign trim_divisor = TRIM_BITS'(span) << TRIM_FRACTION_BITS;
+
+  // sequencer
+
+  state_t state;
+  logic [TIMER_BITS-1:0] timer;
+  logic                  counting;
+  logic [3:0]            search_bit;
+  logic                  band_stepped;
+  logic [2:0]            exact_windows;
+  logic signed [2:0]     error_sum;
+
+  logic                  timer_done;
+  logic [3:0]            search_next;
+  logic                  search_keep;
+  logic signed [COUNT_BITS:0] window_error;
+  logic signed [COUNT_BITS+1:0] error_sum_next;
+  logic                  lock_lost;
+  logic                  start_search;
+
+  assign timer_done = timer == '0;
+  assign window_count = fcal_count - window_start;
+  assign search_keep = search_scaled >= search_threshold;
+  assign search_next = search_keep ? band_code : band_code & ~search_bit;
+  assign window_error = $signed({1'b0, fdiv_count - window_start})
+                      - $signed((COUNT_BITS+1)'(LOCK_WINDOW_CYCLES));
+  assign error_sum_next = (COUNT_BITS+2)'(window_error) + (COUNT_BITS+2)'(error_sum);
+
+  assign lock_lost = state == RUN && timer_done && lock
+                  && (error_sum_next >= 2 || error_sum_next <= -2);
+
+  // a search follows the bias wait, a new ratio, cal_start, and a loss of lock with auto_relock
+  assign start_search = (state == BIAS && timer_done)
+                     || (lock_lost && auto_relock)
+                     || (state != OFF && state != BIAS && (cal_start || ratio != ratio_active));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= OFF;
+      timer <= '0;
+      counting <= 1'b0;
+      window_start <= '0;
+      search_bit <= 4'b0000;
+      band_stepped <= 1'b0;
+      exact_windows <= '0;
+      error_sum <= '0;
+      ratio_active <= 5'd20;
+      trim_sum <= '0;
+      trim_quotient <= '0;
+      band_code <= 4'd0;
+      icp_code <= 4'd0;
+      count_low <= '0;
+      count_high <= '0;
+      count_band <= '0;
+      pd <= 1'b1;
+      byp <= 1'b1;
+      preset <= 1'b1;
+      preset_sel <= TAP_MID;
+      pfd_en <= 1'b0;
+      p <= 4'd0;
+      lock <= 1'b0;
+      cal_error <= 1'b0;
+      cal_done <= 1'b0;
+    end else if (!enable) begin
+      state <= OFF;
+      pd <= 1'b1;
+      byp <= 1'b1;
+      preset <= 1'b1;
+      preset_sel <= TAP_MID;
+      pfd_en <= 1'b0;
+      p <= 4'd0;
+      lock <= 1'b0;
+      cal_done <= 1'b0;
+    end else if (start_search) begin
+      state <= SEARCH;
+      ratio_active <= ratio;
+      timer <= TIMER_BITS'(PRESET_CYCLES + SEARCH_SETTLE_CYCLES - 1);
+      counting <= 1'b0;
+      search_bit <= 4'b1000;
+      band_code <= 4'b1000;
+      band_stepped <= 1'b0;
+      byp <= 1'b0;
+      preset <= 1'b1;
+      preset_sel <= TAP_MID;
+      pfd_en <= 1'b0;
+      p <= 4'd0;
+      lock <= 1'b0;
+      cal_error <= 1'b0;
+      cal_done <= 1'b0;
+    end else begin
+      if (!timer_done) timer <= timer - 1'b1;
+
+      case (state)
+        OFF: begin
+          state <= BIAS;
+          pd <= 1'b0;
+          timer <= TIMER_BITS'(BIAS_CYCLES - 1);
+        end
+
+        // byp stays high through the bias wait and falls with the search start
+        BIAS: ;
+
+        // binary search from the MSB, a higher code is slower
+        SEARCH:
+          if (timer_done && !counting) begin
+            counting <= 1'b1;
+            window_start <= fcal_count;
+            timer <= TIMER_BITS'(SEARCH_WINDOW_CYCLES - 1);
+          end else if (timer_done) begin
+            counting <= 1'b0;
+            count_band <= window_count;
+            search_bit <= search_bit >> 1;
+            if (search_bit[0]) begin
+              state <= KVCO_LOW;
+              band_code <= search_next;
+              preset_sel <= TAP_LOW;
+              timer <= TIMER_BITS'(KVCO_SETTLE_CYCLES - 1);
+            end else begin
+              band_code <= search_next | (search_bit >> 1);
+              timer <= TIMER_BITS'(SEARCH_SETTLE_CYCLES - 1);
+            end
+          end
+
+        KVCO_LOW:
+          if (timer_done && !counting) begin
+            counting <= 1'b1;
+            window_start <= fcal_count;
+            timer <= TIMER_BITS'(KVCO_WINDOW_CYCLES - 1);
+          end else if (timer_done) begin
+            counting <= 1'b0;
+            count_low <= window_count;
+            if (window_count == '0) begin
+              state <= FAULT;
+            end else begin
+              state <= KVCO_HIGH;
+              preset_sel <= TAP_HIGH;
+              timer <= TIMER_BITS'(KVCO_SETTLE_CYCLES - 1);
+            end
+          end
+
+        KVCO_HIGH:
+          if (timer_done && !counting) begin
+            counting <= 1'b1;
+            window_start <= fcal_count;
+            timer <= TIMER_BITS'(KVCO_WINDOW_CYCLES - 1);
+          end else if (timer_done) begin
+            counting <= 1'b0;
+            count_high <= window_count;
+            if (window_count == '0) state <= FAULT;
+            else state <= CHECK;
+          end
+
+        // one step of band toward the target is allowed, a second failure is final
+        CHECK:
+          if (count_high <= count_low) begin
+            state <= FAULT;
+          end else if (band_too_fast || band_too_slow) begin
+            if (band_stepped || (band_too_fast && band_code == 4'd15)
+                || (band_too_slow && band_code == 4'd0)) begin
+              state <= FAULT;
+            end else begin
+              state <= KVCO_LOW;
+              band_stepped <= 1'b1;
+              band_code <= band_too_fast ? band_code + 1'b1 : band_code - 1'b1;
+              preset_sel <= TAP_LOW;
+              timer <= TIMER_BITS'(KVCO_SETTLE_CYCLES - 1);
+            end
+          end else begin
+            state <= TRIM;
+            trim_sum <= trim_divisor;
+            trim_quotient <= '0;
+          end
+
+        // n = round(gain * N / span), code = clamp(n - 8, 0, 15)
+        TRIM:
+          if (trim_sum <= trim_numerator && trim_quotient != 5'd23) begin
+            trim_sum <= trim_sum + trim_divisor;
+            trim_quotient <= trim_quotient + 1'b1;
+          end else begin
+            state <= CLOSE;
+            icp_code <= trim_quotient < 5'd8 ? 4'd0 : 4'(trim_quotient - 5'd8);
+            preset_sel <= TAP_MID;
+            timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
+          end
+
+        CLOSE:
+          if (timer_done) begin
+            state <= RUN;
+            preset <= 1'b0;
+            p <= 4'(ratio_active - 5'd16);
+            pfd_en <= 1'b1;
+            cal_done <= 1'b1;
+            window_start <= fdiv_count;
+            exact_windows <= '0;
+            error_sum <= '0;
+            timer <= TIMER_BITS'(LOCK_WINDOW_CYCLES - 1);
+          end
+
+        // lock on consecutive exact windows, drop it on a running error of two
+        RUN:
+          if (timer_done) begin
+            window_start <= fdiv_count;
+            timer <= TIMER_BITS'(LOCK_WINDOW_CYCLES - 1);
+            if (!lock) begin
+              if (window_error != 0) begin
+                exact_windows <= '0;
+              end else if (exact_windows == 3'(LOCK_WINDOWS - 1)) begin
+                lock <= 1'b1;
+                error_sum <= '0;
+              end else begin
+                exact_windows <= exact_windows + 1'b1;
+              end
+            end else if (lock_lost) begin
+              lock <= 1'b0;
+              exact_windows <= '0;
+            end else begin
+              error_sum <= 3'(error_sum_next);
+            end
+          end
+
+        // the loop stays open with the filter held at the middle tap
+        FAULT: begin
+          cal_error <= 1'b1;
+          preset <= 1'b1;
+          preset_sel <= TAP_MID;
+          pfd_en <= 1'b0;
+          p <= 4'd0;
+        end
+
+        default:
+          state <= OFF;
+      endcase
+    end
+  end
+
+  assign band = band_code;
+  assign icp = icp_code;
+
+endmodule
+
+
+// kept in this file so that synthesis reads a single file
+/* verilator lint_off DECLFILENAME */
+module pll_ctrl_edge_counter #(
+  parameter int WIDTH = 12
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             counted,
+  output logic [WIDTH-1:0] count
+);
+
+  logic             reset_meta;
+  logic             counted_reset;
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] binary_next;
+  logic [WIDTH-1:0] gray;
+  logic [WIDTH-1:0] sampled;
+  logic [WIDTH-1:0] synchronised;
+  logic [WIDTH-1:0] decoded;
+
+  // reset released in the counted domain
+  always_ff @(posedge counted or negedge rst_n) begin
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      counted_reset <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      counted_reset <= reset_meta;
+    end
+  end
+
+  assign binary_next = binary + 1'b1;
+
+  always_ff @(posedge counted or negedge counted_reset) begin
+    if (!counted_reset) begin
+      binary <= '0;
+      gray <= '0;
+    end else begin
+      binary <= binary_next;
+      gray <= binary_next ^ (binary_next >> 1);
+    end
+  end
+
+  // only one gray bit changes at an edge, so a sample taken during the change reads either
+  // neighbour. The second flop gives the sample a full reference period to resolve.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sampled <= '0;
+      synchronised <= '0;
+    end else begin
+      sampled <= gray;
+      synchronised <= sampled;
+    end
+  end
+
+  for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : decode
+    assign decoded[bit_index] = ^(synchronised >> bit_index);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) count <= '0;
+    else count <= decoded;
+  end
+
+endmodule
+/* verilator lint_on DECLFILENAME */
