@@ -11,7 +11,7 @@
 .include ../circuits/v2i.sp
 
 .param vdd=1.2
-.param tstart=100n tseg=60n
+.param skew=150p tblock=300n
 
 * supplies, split to read each block's power
 vdd vdd 0 {vdd}
@@ -19,12 +19,35 @@ vddpfd vddpfd 0 {vdd}
 vddcp vddcp 0 {vdd}
 vss vss 0 0
 
-* one 50 mhz source for ref and fdiv
-vclk clksource vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clksource clk 1k
-xwire_clk clk vss cparasitic c=10f
-xrefbuf ref clk vdd vss sg13g2_buf_1
-xfdivbuf fdiv clk vdd vss sg13g2_buf_1
+* reference, 50 mhz
+vref refsource vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rref refsource refin 1k
+xwire_ref refin vss cparasitic c=10f
+xrefbuf ref refin vdd vss sg13g2_buf_1
+
+* divider stand-in, 50 mhz with its edge moved by -skew or +skew
+* Each code holds for 300 ns: 60 ns for the trim to settle, then one 80 ns segment
+* for each level, whose four cycles have the edge early, early, late and early.
+vfdiv fdivsource vss pwl(0 0
++ {5n-skew} 0 {5.1n-skew} {vdd} {15n-skew} {vdd} {15.1n-skew} 0
++ {25n-skew} 0 {25.1n-skew} {vdd} {35n-skew} {vdd} {35.1n-skew} 0
++ {45n-skew} 0 {45.1n-skew} {vdd} {55n-skew} {vdd} {55.1n-skew} 0
++ {65n-skew} 0 {65.1n-skew} {vdd} {75n-skew} {vdd} {75.1n-skew} 0
++ {85n-skew} 0 {85.1n-skew} {vdd} {95n-skew} {vdd} {95.1n-skew} 0
++ {105n+skew} 0 {105.1n+skew} {vdd} {115n+skew} {vdd} {115.1n+skew} 0
++ {125n-skew} 0 {125.1n-skew} {vdd} {135n-skew} {vdd} {135.1n-skew} 0
++ {145n-skew} 0 {145.1n-skew} {vdd} {155n-skew} {vdd} {155.1n-skew} 0
++ {165n-skew} 0 {165.1n-skew} {vdd} {175n-skew} {vdd} {175.1n-skew} 0
++ {185n+skew} 0 {185.1n+skew} {vdd} {195n+skew} {vdd} {195.1n+skew} 0
++ {205n-skew} 0 {205.1n-skew} {vdd} {215n-skew} {vdd} {215.1n-skew} 0
++ {225n-skew} 0 {225.1n-skew} {vdd} {235n-skew} {vdd} {235.1n-skew} 0
++ {245n-skew} 0 {245.1n-skew} {vdd} {255n-skew} {vdd} {255.1n-skew} 0
++ {265n+skew} 0 {265.1n+skew} {vdd} {275n+skew} {vdd} {275.1n+skew} 0
++ {285n-skew} 0 {285.1n-skew} {vdd} {295n-skew} {vdd} {295.1n-skew} 0
++ {tblock} 0) r=0
+rfdiv fdivsource fdivin 1k
+xwire_fdiv fdivin vss cparasitic c=10f
+xfdivbuf fdiv fdivin vdd vss sg13g2_buf_1
 
 * static controls
 vlow low vss 0
@@ -32,73 +55,106 @@ vhigh high vss {vdd}
 xlowbuf static0 low vdd vss sg13g2_buf_1
 xhighbuf static1 high vdd vss sg13g2_buf_1
 
-* pump code, one step every three segments
-vcode0 code0 vss pulse(0 {vdd} {tstart+3*tseg} 100p 100p {3*tseg-100p} {6*tseg})
-vcode1 code1 vss pulse(0 {vdd} {tstart+6*tseg} 100p 100p {6*tseg-100p} {12*tseg})
-vcode2 code2 vss pulse(0 {vdd} {tstart+12*tseg} 100p 100p {12*tseg-100p} {24*tseg})
-vcode3 code3 vss pulse(0 {vdd} {tstart+24*tseg} 100p 100p {24*tseg-100p} {48*tseg})
+* detector enable, low at the operating point
+* The detector's flops and their reset loop have more than one dc state, and
+* with some mismatch samples the operating point found none of them.
+venable enablesource vss pwl(0 0 1n 0 1.1n {vdd})
+xenablebuf enable enablesource vdd vss sg13g2_buf_1
+
+* pump code, one step every 300 ns
+vcode0 code0 vss pulse(0 {vdd} {tblock} 100p 100p {tblock-100p} {2*tblock})
+vcode1 code1 vss pulse(0 {vdd} {2*tblock} 100p 100p {2*tblock-100p} {4*tblock})
+vcode2 code2 vss pulse(0 {vdd} {4*tblock} 100p 100p {4*tblock-100p} {8*tblock})
+vcode3 code3 vss pulse(0 {vdd} {8*tblock} 100p 100p {8*tblock-100p} {16*tblock})
 xcode0buf icp0 code0 vdd vss sg13g2_buf_1
 xcode1buf icp1 code1 vdd vss sg13g2_buf_1
 xcode2buf icp2 code2 vdd vss sg13g2_buf_1
 xcode3buf icp3 code3 vdd vss sg13g2_buf_1
 
-* operating point 0.35, 0.60 and 0.85 v in turn, held for the first 30 ns of each segment
-vset vset vss pwl(0 0.35 100n 0.35 160n 0.35 161n 0.60 220n 0.60 221n 0.85 279n 0.85 280n 0.35) r=100n
-vhold hold vss pulse({vdd} 0 {tstart+30n} 100p 100p {tseg-30n-200p} {tseg})
+* operating point 0.35, 0.60 and 0.85 v in turn, held for the first 15 ns of each
+* segment and while the trim settles
+vset vset vss pwl(0 0.35 139.9n 0.35 140n 0.60 219.9n 0.60 220n 0.85 299.9n 0.85 {tblock} 0.35) r=0
+vhold hold vss pwl(0 {vdd} 75n {vdd} 75.1n 0 139.9n 0 140n {vdd} 155n {vdd} 155.1n 0
++ 219.9n 0 220n {vdd} 235n {vdd} 235.1n 0 299.9n 0 {tblock} {vdd}) r=0
 xholdbuf holdp hold vdd vss sg13g2_buf_4
 xholdinv holdn holdp vdd vss sg13g2_inv_4
 xmsetn vctrl holdp vset vss sg13_lv_nmos w=20u l=0.13u ng=4
 xmsetp vctrl holdn vset vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xmset1n vc1 holdp vset vss sg13_lv_nmos w=20u l=0.13u ng=4
-xmset1p vc1 holdn vset vdd sg13_lv_pmos w=40u l=0.13u ng=8
+* four times wider on c1, so that it settles within the 15 ns hold
+xmset1n vc1 holdp vset vss sg13_lv_nmos w=80u l=0.13u ng=16
+xmset1p vc1 holdn vset vdd sg13_lv_pmos w=160u l=0.13u ng=32
 
 * blocks
 xbias vdd vss static0 ipump iota iofs bias
-xpfd vddpfd vss ref fdiv static1 up upb dn dnb pfd
+xpfd vddpfd vss ref fdiv enable up upb dn dnb pfd
 * zero-volt probe: the charge the pump delivers into the filter
 vprobe vctrl pumpout 0
 xcp vddcp vss up upb dn dnb pumpout icp0 icp1 icp2 icp3 static0 static0 static0 ipump iota chargepump
 xlf vctrl vc1 vss loopfilter
 xv2i vdd vss vctrl iofs static1 itail v2i
 
-* Gear and a 2 ns step limit, because the run stopped on "timestep too small" at a
-* clock edge after 2 us with trap, and with gear alone, at the slow and fast corners.
 .option method=gear
-.tran 4n {tstart+48*tseg} 0 2n
+* Gear and a 2 ns step limit, because the first bench stopped on "timestep too
+* small" at a clock edge after 2 us with trap at the slow and fast corners.
+.tran 4n {16*tblock} 0 2n
 
 .control
 set noaskquit
 run
-if time[length(time)-1] < 2.97e-6
+if time[length(time)-1] < 4.799e-6
   echo "transient stopped early"
   quit 1
 end
 
-* one whole reference cycle after the hold opens
+* three measured cycles a segment, the divider edge early, late and early again
 * i(vprobe) flows from vctrl into the pump, so a positive charge leaves the filter
-let tstart = 100e-9
-let tseg = 60e-9
+let half = v(vddpfd)[0]/2
 let idlediff = v(xcp.idle) - v(vctrl)
 let k = 0
 while k < 48
-  let from = tstart + k*tseg + 35e-9
-  let to = from + 20e-9
-  let charge = 1e99
+  let segment = 300e-9*floor(k/3) + 60e-9 + 80e-9*(k - 3*floor(k/3))
+  let charge = vector(3)
+  let skew = vector(3)
+  let j = 1
+  while j < 4
+    let from = segment + j*20e-9 - 5e-9
+    let to = from + 20e-9
+    let q = 1e99
+    let tref = 1e99
+    let tfdiv = 1e99
+    meas tran q integ i(vprobe) from=$&from to=$&to
+    meas tran tref when v(ref)=$&half rise=1 td=$&from
+    meas tran tfdiv when v(fdiv)=$&half rise=1 td=$&from
+    if q > 1e98 | tref > 1e98 | tfdiv > 1e98
+      echo "measurement failed in segment $&k, cycle $&j"
+      quit 1
+    end
+    let charge[j-1] = q
+    let skew[j-1] = tfdiv - tref
+    let j = j + 1
+  end
+  let from = segment + 20e-9
+  let to = segment + 75e-9
   let offset = 1e99
-  meas tran charge integ i(vprobe) from=$&from to=$&to
   meas tran offset avg idlediff from=$&from to=$&to
-  if charge > 1e98 | offset > 1e98
+  if offset > 1e98
     echo "measurement failed in segment $&k"
     quit 1
   end
-  echo probe_charge_{$&k} = $&charge
+  let charge_early = (charge[0] + charge[2])/2
+  let charge_late = charge[1]
+  let skew_early = (skew[0] + skew[2])/2
+  let skew_late = skew[1]
+  echo probe_charge_early_{$&k} = $&charge_early
+  echo probe_charge_late_{$&k} = $&charge_late
+  echo fdiv_lag_early_{$&k} = $&skew_early
+  echo fdiv_lag_late_{$&k} = $&skew_late
   echo idle_offset_{$&k} = $&offset
   let k = k + 1
 end
 
-let half = v(vddpfd)[0]/2
-* the 40th up pulse, its fall searched from its own rise
-meas tran uprise when v(up)=$&half rise=40
+* the 41st up pulse, with fdiv early, its fall searched from its own rise
+meas tran uprise when v(up)=$&half rise=41
 meas tran upfall when v(up)=$&half fall=1 td=$&uprise
 let upwidth = upfall - uprise
 meas tran ipump avg i(vddcp) from=1.2e-6 to=1.24e-6

@@ -69,8 +69,8 @@ xw12 vg vss cparasitic c=3f
 * v over r leg
 * 2 um length to match the output mirror
 xmp vx vg vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-* 2 um wide like the loop filter resistor, 12 ua at vdd/4
-xrp vx vss vss rppd w=2u l=197u
+* 2 um wide like the loop filter resistor, 8.8 ua at vdd/4
+xrp vx vss vss rppd w=2u l=275u
 xw13 vx vss cparasitic c=3f
 
 * outputs

@@ -1,13 +1,16 @@
 .subckt chargepump vdd vss up upb dn dnb vctrl icp0 icp1 icp2 icp3 preset psel0 psel1 ipump iota
 
 * steering drive
-* minimum cells, gate loads only
+* Each pair of switch gates comes from two identical gates, so that both edges of
+* a pulse cross at the same level and the source node moves the same way on each.
+* Preset only has to turn the output switches off.
 xpresetinv presetb preset vdd vss sg13g2_inv_1
-* nor2 and nand2 so that preset parks both currents in idle
-xupon upon upb preset vdd vss sg13g2_nor2_1
-xupoff upoff up presetb vdd vss sg13g2_nand2_1
-xdnon dnon dnb preset vdd vss sg13g2_nor2_1
-xdnoff dnoff dn presetb vdd vss sg13g2_nand2_1
+xtiehi tiehi vdd vss sg13g2_tiehi
+xtielo tielo vdd vss sg13g2_tielo
+xupoff upoff up presetb vdd vss sg13g2_nand2_2
+xupon upon upb tiehi vdd vss sg13g2_nand2_2
+xdnon dnon dnb preset vdd vss sg13g2_nor2_2
+xdnoff dnoff dn tielo vdd vss sg13g2_nor2_2
 
 * trim bits
 * static, minimum size
@@ -40,7 +43,7 @@ xmnvcasp vcasp ipump vss vss sg13_lv_nmos w=8u l=2u
 xmpvcasp vcasp vcasp vdd vdd sg13_lv_pmos w=3u l=1u
 
 * down sources, 8 fixed units plus binary trim
-* 8 um / 2 um per 6 ua unit, weak inversion for headroom at 0.35 v
+* 8 um / 2 um per 4.4 ua unit, weak inversion for headroom at 0.35 v
 xmnfix dnfix ipump vss vss sg13_lv_nmos w=64u l=2u ng=8
 xmnbit0 dnbit0 ngate0 vss vss sg13_lv_nmos w=8u l=2u ng=1
 xmnbit1 dnbit1 ngate1 vss vss sg13_lv_nmos w=16u l=2u ng=2
@@ -95,16 +98,20 @@ xmpgp3 pbias bitb3 pgate3 vdd sg13_lv_pmos w=1u l=0.13u
 xmpgoff3 pgate3 icp3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * steering switches
-* wide enough to act as a cascode at 138 ua, minimum length for speed
-xmupout vctrl upoff upsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xmupidle idle upon upsrc vdd sg13_lv_pmos w=8u l=0.13u ng=2
+* smallest that still acts as a cascode at code 15, minimum length for speed
+* Their channel charge and the source node capacitance set most of the static phase error.
+xmupout vctrl upoff upsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmupidle idle upon upsrc vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * half the pmos width, nmos mobility is higher
-xmdnout vctrl dnon dnsrc vss sg13_lv_nmos w=4u l=0.13u ng=2
-xmdnidle idle dnoff dnsrc vss sg13_lv_nmos w=4u l=0.13u ng=2
+xmdnout vctrl dnon dnsrc vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmdnidle idle dnoff dnsrc vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * half-size dummies on vctrl take back the switch channel charge
-xmupdummy vctrl upon vctrl vdd sg13_lv_pmos w=4u l=0.13u
-xmdndummy vctrl dnoff vctrl vss sg13_lv_nmos w=2u l=0.13u
+xmupdummy vctrl upon vctrl vdd sg13_lv_pmos w=2u l=0.13u
+xmdndummy vctrl dnoff vctrl vss sg13_lv_nmos w=1u l=0.13u
+* the same on idle, so that both gates of a pair carry the same load
+xmupdummyidle idle upoff idle vdd sg13_lv_pmos w=2u l=0.13u
+xmdndummyidle idle dnon idle vss sg13_lv_nmos w=1u l=0.13u
 
 * buffer bias
 * 20 ua reference and its copies, 0.5 um for matching
@@ -161,7 +168,9 @@ xrlad3 tap4 tap3 vss rppd w=1u l=19u
 xrlad2 tap3 tap2 vss rppd w=1u l=19u
 xrlad1 tap2 tap1 vss rppd w=1u l=19u
 xrlad0 tap1 ladbot vss rppd w=1u l=19u
-xmladbot ladbot preset vss vss sg13_lv_nmos w=2u l=0.13u
+* Always on, so that the ladder rests at vss while preset is low. A floating ladder
+* left the operating point to leakage, and some mismatch samples gave no solution.
+xmladbot ladbot vdd vss vss sg13_lv_nmos w=2u l=0.13u
 
 * tap select
 xsello sello psel1 psel0 vdd vss sg13g2_nor2_1

@@ -22,11 +22,12 @@ xupbdrv upbfast qup rstd vdd vss sg13g2_nand2_2
 xdndrv dn qdn rstd vdd vss sg13g2_and2_2
 xdnbdrv dnbfast qdn rstd vdd vss sg13g2_nand2_2
 
-* complements held back by about one gate delay so that each pair crosses together
-xmupbn upbfast vdd upb vss sg13_lv_nmos w=0.3u l=0.5u
-xmupbp upbfast vss upb vdd sg13_lv_pmos w=0.3u l=0.5u
-xmdnbn dnbfast vdd dnb vss sg13_lv_nmos w=0.3u l=0.5u
-xmdnbp dnbfast vss dnb vdd sg13_lv_pmos w=0.3u l=0.5u
+* complements held back by one gate delay, so that each pair crosses together
+* The static phase error follows any skew between them closely.
+xmupbn upbfast vdd upb vss sg13_lv_nmos w=0.3u l=0.13u
+xmupbp upbfast vss upb vdd sg13_lv_pmos w=0.3u l=0.13u
+xmdnbn dnbfast vdd dnb vss sg13_lv_nmos w=0.3u l=0.13u
+xmdnbp dnbfast vss dnb vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * wire
 xw1 qup vss cparasitic c=2f

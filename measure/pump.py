@@ -1,4 +1,4 @@
-"""Static phase error and idle error of the pump bench, from its per-segment charges and offsets."""
+"""Static phase error, pump current and idle error of the pump bench, from its per-segment charges."""
 
 import math
 import re
@@ -7,41 +7,60 @@ from .waves import WaveError
 
 CODES = 16
 LEVELS_MV = (350, 600, 850)
-UNIT_CURRENT = 6e-6
+KINDS = ("probe_charge_early", "probe_charge_late", "fdiv_lag_early", "fdiv_lag_late", "idle_offset")
+
+# a pump current outside this range means a swapped sign, a lost pulse or a garbled log
+CURRENT_RANGE_A = (5e-6, 1e-3)
+LEAST_SPREAD_S = 50e-12
 
 
 def read_segments(text):
-    """[(charge in C, idle offset in V)] for the 48 segments, code-major, from the bench's lines."""
+    """One dict of the five printed values for each of the 48 segments, code-major."""
     found = {}
-    for kind, index, value in re.findall(r"(?m)^(probe_charge|idle_offset)_(\d+)\s*=\s*(\S+)\s*$", text):
+    for kind, index, value in re.findall(r"(?m)^(" + "|".join(KINDS) + r")_(\d+)\s*=\s*(\S+)\s*$", text):
         try:
-            found[kind, int(index)] = float(value)
+            number = float(value)
         except ValueError:
             raise WaveError(f"{kind}_{index} is not a number: {value!r}") from None
-        if not math.isfinite(found[kind, int(index)]):
+        if not math.isfinite(number):
             raise WaveError(f"{kind}_{index} is not finite")
+        found[kind, int(index)] = number
     count = CODES * len(LEVELS_MV)
-    missing = [f"{kind}_{index}" for index in range(count) for kind in ("probe_charge", "idle_offset") if (kind, index) not in found]
+    missing = [f"{kind}_{index}" for index in range(count) for kind in KINDS if (kind, index) not in found]
     if missing:
         raise WaveError(f"the pump bench printed no {', '.join(missing[:4])}" + " and more" * (len(missing) > 4))
-    return [(found["probe_charge", index], found["idle_offset", index]) for index in range(count)]
+    return [{kind: found[kind, index] for kind in KINDS} for index in range(count)]
+
+
+def crossing(segment):
+    """(fdiv lag in s at which the pump moves no net charge, pump current in A).
+
+    Each segment gives the charge drawn from the filter in a cycle with fdiv early
+    and in one with fdiv late. The charge falls with the lag at the rate of the
+    pump current, and the loop settles where it is zero.
+    """
+    lag_early, lag_late = segment["fdiv_lag_early"], segment["fdiv_lag_late"]
+    charge_early, charge_late = segment["probe_charge_early"], segment["probe_charge_late"]
+    if lag_late - lag_early < LEAST_SPREAD_S:
+        raise WaveError(f"fdiv lags of {lag_early:.3e} and {lag_late:.3e} s are too close to give a slope")
+    current = (charge_early - charge_late) / (lag_late - lag_early)
+    if not CURRENT_RANGE_A[0] <= current <= CURRENT_RANGE_A[1]:
+        raise WaveError(f"pump current of {current:.3e} A from the charge slope is implausible")
+    return lag_early + charge_early / current, current
 
 
 def figures(segments):
-    """Each segment's static phase error (ps, positive where fdiv would lag ref) and idle error (mV), and the worst of each.
-
-    The charge is the net charge that leaves the filter in one reference cycle with
-    ref and fdiv aligned. The loop cancels it by lagging fdiv until the up pulse
-    carries the same charge, so the lag is charge over Icp = (code + 8) * 6 uA.
-    """
+    """Each segment's static phase error (ps, positive where fdiv lags ref), current (uA) and idle error (mV), and the worst."""
     if len(segments) != CODES * len(LEVELS_MV):
         raise WaveError(f"{len(segments)} segments, not {CODES * len(LEVELS_MV)}")
     found, phase, idle = {}, [], []
-    for index, (charge, offset) in enumerate(segments):
+    for index, segment in enumerate(segments):
         code, millivolts = index // len(LEVELS_MV), LEVELS_MV[index % len(LEVELS_MV)]
-        phase.append(1e12 * charge / ((code + 8) * UNIT_CURRENT))
-        idle.append(1e3 * offset)
+        lag, current = crossing(segment)
+        phase.append(1e12 * lag)
+        idle.append(1e3 * segment["idle_offset"])
         found[f"spe_{code}_{millivolts}"] = phase[-1]
+        found[f"icp_{code}_{millivolts}"] = 1e6 * current
         found[f"idle_{code}_{millivolts}"] = idle[-1]
     found["spe_max_ps"] = max(map(abs, phase))
     found["idle_error_mv"] = max(map(abs, idle))
