@@ -25,32 +25,33 @@ xwire_iofs iofs 0 cparasitic c=10f
 vbypass bypass_in 0 pwl(0 {vdd} 12n {vdd} 12.1n 0)
 xbuffer_byp byp bypass_in vdd 0 sg13g2_buf_1
 
+* segment sources, written by benches/ring_segments.py
 * control voltage, one level per segment, through the source resistance
-vcontrol control 0 dc 0.6 ac 1 pwl(0 0.35 26.9n 0.35 27n 0.6 31.9n 0.6 32n 0.85 36.9n 0.85 37n 0.35 42.4n 0.35 42.5n 0.6
-+ 47.9n 0.6 48n 0.85 53.4n 0.85 53.5n 0.35 59.4n 0.35 59.5n 0.6 65.4n 0.6 65.5n 0.85
-+ 71.4n 0.85 71.5n 0.35 77.9n 0.35 78n 0.6 84.4n 0.6 84.5n 0.85 90.9n 0.85 91n 0.35
-+ 97.9n 0.35 98n 0.6 104.9n 0.6 105n 0.85 111.9n 0.85 112n 0.35 119.4n 0.35 119.5n 0.6
-+ 126.9n 0.6 127n 0.85 134.4n 0.85 134.5n 0.35 141.9n 0.35 142n 0.6 149.4n 0.6
-+ 149.5n 0.85 156.9n 0.85 157n 0.35 164.9n 0.35 165n 0.6 172.9n 0.6 173n 0.85 180.9n 0.85
-+ 181n 0.35 189.4n 0.35 189.5n 0.6 197.9n 0.6 198n 0.85 206.4n 0.85 206.5n 0.35
-+ 215.4n 0.35 215.5n 0.6 224.4n 0.6 224.5n 0.85 233.4n 0.85 233.5n 0.35 242.9n 0.35
-+ 243n 0.6 252.4n 0.6 252.5n 0.85 261.9n 0.85 262n 0.35 271.9n 0.35 272n 0.6 281.9n 0.6
-+ 282n 0.85 291.9n 0.85 292n 0.35 302.4n 0.35 302.5n 0.6 312.9n 0.6 313n 0.85 323.4n 0.85
-+ 323.5n 0.35 334.4n 0.35 334.5n 0.6 345.4n 0.6 345.5n 0.85 356.4n 0.85 356.5n 0.35
-+ 367.9n 0.35 368n 0.6 379.4n 0.6 379.5n 0.85 390.9n 0.85 391n 0.35 402.4n 0.35
-+ 402.5n 0.6 413.9n 0.6 414n 0.85)
+vcontrol control 0 dc 0.6 ac 1 pwl(0 0.35 28.7n 0.35 28.8n 0.6 35.3n 0.6 35.4n 0.85 41.6n 0.85
++ 41.7n 0.35 49.0n 0.35 49.1n 0.6 56.1n 0.6 56.2n 0.85 63.0n 0.85 63.1n 0.35 71.0n 0.35
++ 71.1n 0.6 78.7n 0.6 78.8n 0.85 86.1n 0.85 86.2n 0.35 94.7n 0.35 94.8n 0.6 103.0n 0.6
++ 103.1n 0.85 110.9n 0.85 111.0n 0.35 120.1n 0.35 120.2n 0.6 128.9n 0.6 129.0n 0.85 137.4n 0.85
++ 137.5n 0.35 147.2n 0.35 147.3n 0.6 156.6n 0.6 156.7n 0.85 165.6n 0.85 165.7n 0.35 176.0n 0.35
++ 176.1n 0.6 186.0n 0.6 186.1n 0.85 195.5n 0.85 195.6n 0.35 206.5n 0.35 206.6n 0.6 217.0n 0.6
++ 217.1n 0.85 227.1n 0.85 227.2n 0.35 238.7n 0.35 238.8n 0.6 249.8n 0.6 249.9n 0.85 260.4n 0.85
++ 260.5n 0.35 272.6n 0.35 272.7n 0.6 284.3n 0.6 284.4n 0.85 295.4n 0.85 295.5n 0.35 308.2n 0.35
++ 308.3n 0.6 320.4n 0.6 320.5n 0.85 332.1n 0.85 332.2n 0.35 345.5n 0.35 345.6n 0.6 358.3n 0.6
++ 358.4n 0.85 370.5n 0.85 370.6n 0.35 384.5n 0.35 384.6n 0.6 397.9n 0.6 398.0n 0.85 410.6n 0.85
++ 410.7n 0.35 425.2n 0.35 425.3n 0.6 439.1n 0.6 439.2n 0.85 452.4n 0.85 452.5n 0.35 467.6n 0.35
++ 467.7n 0.6 482.1n 0.6 482.2n 0.85 495.9n 0.85 496.0n 0.35 511.7n 0.35 511.8n 0.6 526.7n 0.6
++ 526.8n 0.85)
+* band code, counting up one band every three segments
+vband0 band0 0 pwl(0 0 41.3n 0 41.4n {vdd} 62.7n {vdd} 62.8n 0 85.8n 0 85.9n {vdd} 110.6n {vdd}
++ 110.7n 0 137.1n 0 137.2n {vdd} 165.3n {vdd} 165.4n 0 195.2n 0 195.3n {vdd} 226.8n {vdd}
++ 226.9n 0 260.1n 0 260.2n {vdd} 295.1n {vdd} 295.2n 0 331.8n 0 331.9n {vdd} 370.2n {vdd}
++ 370.3n 0 410.3n 0 410.4n {vdd} 452.1n {vdd} 452.2n 0 495.6n 0 495.7n {vdd})
+vband1 band1 0 pwl(0 0 62.7n 0 62.8n {vdd} 110.6n {vdd} 110.7n 0 165.3n 0 165.4n {vdd}
++ 226.8n {vdd} 226.9n 0 295.1n 0 295.2n {vdd} 370.2n {vdd} 370.3n 0 452.1n 0 452.2n {vdd})
+vband2 band2 0 pwl(0 0 110.6n 0 110.7n {vdd} 226.8n {vdd} 226.9n 0 370.2n 0 370.3n {vdd})
+vband3 band3 0 pwl(0 0 226.8n 0 226.9n {vdd})
+* end of segment sources
 xsource control vctrl 0 rppd w=2u l=20u
 xwire_vctrl vctrl 0 cparasitic c=15f
-
-* band code, counting up one band every three segments
-vband0 band0 0 pwl(0 0 36.6n 0 36.7n {vdd} 53.1n {vdd} 53.2n 0 71.1n 0 71.2n {vdd} 90.6n {vdd} 90.7n 0
-+ 111.6n 0 111.7n {vdd} 134.1n {vdd} 134.2n 0 156.6n 0 156.7n {vdd} 180.6n {vdd} 180.7n 0
-+ 206.1n 0 206.2n {vdd} 233.1n {vdd} 233.2n 0 261.6n 0 261.7n {vdd} 291.6n {vdd} 291.7n 0
-+ 323.1n 0 323.2n {vdd} 356.1n {vdd} 356.2n 0 390.6n 0 390.7n {vdd})
-vband1 band1 0 pwl(0 0 53.1n 0 53.2n {vdd} 90.6n {vdd} 90.7n 0 134.1n 0 134.2n {vdd} 180.6n {vdd} 180.7n 0
-+ 233.1n 0 233.2n {vdd} 291.6n {vdd} 291.7n 0 356.1n 0 356.2n {vdd})
-vband2 band2 0 pwl(0 0 90.6n 0 90.7n {vdd} 180.6n {vdd} 180.7n 0 291.6n 0 291.7n {vdd})
-vband3 band3 0 pwl(0 0 180.6n 0 180.7n {vdd})
 xbuffer0 b0 band0 vdd 0 sg13g2_buf_1
 xbuffer1 b1 band1 vdd 0 sg13g2_buf_1
 xbuffer2 b2 band2 vdd 0 sg13g2_buf_1
@@ -68,24 +69,27 @@ xwire_load clk_load 0 cparasitic c=5f
 .option method=trap
 .control
 * 20 ps step gives 50 points a cycle at 1 ghz
-tran 20p 425.5n 0 20p
+* segment windows, written by benches/ring_segments.py
+tran 20p 541.1n 0 20p
+let settle = 2e-09
+compose start values 22.0n 28.8n 35.4n 41.7n 49.1n 56.2n 63.1n 71.1n 78.8n 86.2n 94.8n 103.1n
++ 111.0n 120.2n 129.0n 137.5n 147.3n 156.7n 165.7n 176.1n 186.1n 195.6n 206.6n 217.1n 227.2n
++ 238.8n 249.9n 260.5n 272.7n 284.4n 295.5n 308.3n 320.5n 332.2n 345.6n 358.4n 370.6n 384.6n
++ 398.0n 410.7n 425.3n 439.2n 452.5n 467.7n 482.2n 496.0n 511.8n 526.8n
+compose finish values 28.8n 35.4n 41.7n 49.1n 56.2n 63.1n 71.1n 78.8n 86.2n 94.8n 103.1n 111.0n
++ 120.2n 129.0n 137.5n 147.3n 156.7n 165.7n 176.1n 186.1n 195.6n 206.6n 217.1n 227.2n 238.8n
++ 249.9n 260.5n 272.7n 284.4n 295.5n 308.3n 320.5n 332.2n 345.6n 358.4n 370.6n 384.6n 398.0n
++ 410.7n 425.3n 439.2n 452.5n 467.7n 482.2n 496.0n 511.8n 526.8n 541.1n
+* end of segment windows
 
-* segment windows, each settles for 1 ns and then counts three periods
+* each window settles, then counts three periods
 let ring = v(xvco.op3) - v(xvco.on3)
-compose start values 22n 27n 32n 37n 42.5n 48n 53.5n 59.5n 65.5n 71.5n 78n 84.5n 91n 98n 105n 112n 119.5n
-+ 127n 134.5n 142n 149.5n 157n 165n 173n 181n 189.5n 198n 206.5n 215.5n 224.5n 233.5n
-+ 243n 252.5n 262n 272n 282n 292n 302.5n 313n 323.5n 334.5n 345.5n 356.5n 368n 379.5n
-+ 391n 402.5n 414n
-compose finish values 27n 32n 37n 42.5n 48n 53.5n 59.5n 65.5n 71.5n 78n 84.5n 91n 98n 105n 112n 119.5n 127n
-+ 134.5n 142n 149.5n 157n 165n 173n 181n 189.5n 198n 206.5n 215.5n 224.5n 233.5n 243n
-+ 252.5n 262n 272n 282n 292n 302.5n 313n 323.5n 334.5n 345.5n 356.5n 368n 379.5n 391n
-+ 402.5n 414n 425.5n
 let count = length(start)
 let freq = vector(count) * 0
 let valid = vector(count) * 0
 let k = 0
 while k < count
-  let from = start[k] + 1e-9
+  let from = start[k] + settle
   let first = -1
   let fourth = -1
   meas tran first when ring=0 rise=1 td=$&from > /dev/null
