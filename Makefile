@@ -3,12 +3,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop ring pump test pytest signoff plots clean
+.PHONY: all loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test
 
 all: loop
 
 loop ring pump:
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(or $(CORNER),tt)
+
+# the whole 2 us loop on transistors, about an hour a corner; recorded, not run in CI
+loop-full:
+	LOOP_RUN=full $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-full
 
 test: pytest signoff
 
@@ -26,6 +30,40 @@ signoff:
 
 plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+logic-bench:
+	@dir=$${SIGNOFF_DIR:-build/logic/bench}; mkdir -p $$dir; \
+	if ! iverilog -g2012 -s logic_tb -o $$dir/logic_tb.vvp benches/logic_tb.sv model/*.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
+	  cat $$dir/compile.log >&2; echo "logic-bench: the bench does not compile" >&2; exit 1; \
+	fi; \
+	failures=0; \
+	while read -r suite params options; do \
+	  case "$$suite" in ""|"#"*) continue;; esac; \
+	  file=$$params; \
+	  if [ -n "$$options" ]; then \
+	    file=$$dir/$$suite.params; \
+	    if ! vvp -n $$dir/logic_tb.vvp +params=$$params +variant_out=$$file $$options > $$dir/$$suite.variant.log 2>&1; then \
+	      tail -n 5 $$dir/$$suite.variant.log >&2; echo "logic-bench: variant $$suite was not written" >&2; exit 1; \
+	    fi; \
+	  fi; \
+	  if ! vvp -n $$dir/logic_tb.vvp +suite=$$suite +params=$$file > $$dir/$$suite.log 2>&1 \
+	     || ! grep -q '^DONE suite' $$dir/$$suite.log; then \
+	    tail -n 5 $$dir/$$suite.log >&2; echo "logic-bench: suite $$suite stopped" >&2; exit 1; \
+	  fi; \
+	  grep '^\(PASS\|FAIL\) ' $$dir/$$suite.log; \
+	  failures=$$((failures + $$(grep -c '^FAIL ' $$dir/$$suite.log))); \
+	done < tests/cases/logic_suites.txt; \
+	echo "failures = $$failures"
+
+reset-test:
+	@dir=$${SIGNOFF_DIR:-build/logic/reset}; mkdir -p $$dir; \
+	if ! iverilog -g2012 -s reset_tb -o $$dir/reset_tb.vvp benches/reset_tb.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
+	  cat $$dir/compile.log >&2; echo "reset-test: the test does not compile" >&2; exit 1; \
+	fi; \
+	if ! vvp -n $$dir/reset_tb.vvp > $$dir/reset.log 2>&1 || ! grep -q '^unknown_outputs = ' $$dir/reset.log; then \
+	  tail -n 5 $$dir/reset.log >&2; echo "reset-test: the test stopped" >&2; exit 1; \
+	fi; \
+	grep '^unknown_outputs = ' $$dir/reset.log
 
 clean:
 	rm -rf build

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, run by signoff as the command bench loop."""
+"""Blocks and loop benches of the PLL, run by signoff (LOOP_RUN=full makes the loop bench the whole 2 us transistor loop)."""
 
 import argparse
+import math
+import os
+import resource
 import sys
 from pathlib import Path
 
@@ -10,119 +13,130 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, steps  # noqa: E402
-from measure.lock import count_error, hold_cycles, phase_errors, supply_power  # noqa: E402
-from measure.waves import WaveError, crossings, mean_period, read_table  # noqa: E402
+from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate  # noqa: E402
+from measure.lock import count_error, hold_cycles, phase_errors, slip_count, step_error, supply_power, wrong_corrections  # noqa: E402
+from measure.waves import crossings, mean_period, read_table  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_buf_1", "sg13g2_buf_16"]
 
 REFERENCE_HZ = 50e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+RATIOS = range(16, 21)
 RATIO = 20
-TARGET_HZ = REFERENCE_HZ * RATIO
 PHASE_STEP = 1e-9
-RUN_TIME = 2e-6
+SETTLING_TIME = 2e-6
+TRANSISTOR_CYCLES = 10
+COMPARED_CYCLES = 5
 HOLD_TOLERANCE = 20e-12
+CORRECTION_THRESHOLD = 200e-12
 LOCK_WINDOW = (0.35, 0.85)
-ICP_CODE = 6
+TABLE_MV = (350, 475, 600, 725, 850)
 STEP = "20p"
 
+# behavioural oscillator and divider
+# d_osc sums its phase from the frequency at the end of each analog step, which
+# lags the pump's vctrl pulses. Against a 5 ps step, a 20 ps step moves the phase
+# step response by up to 6 ps and a 50 ps step by up to 17 ps, so 20 ps is kept.
+SETTLING_STEP = "20p"
+BRIDGE_EDGE = 60e-12
 
-def sources(vdd, band, ratio_code):
-    """Tie cells for the codes that the logic holds during the run."""
+
+def cpu_now():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def edges(table, name, vdd):
+    return crossings(table["time"], table[name], vdd / 2, "rise", hysteresis=0.1 * vdd)
+
+
+def report(title, figures):
+    """Names the run, then prints its figures as signoff reads them."""
+    print(f"{title}: {', '.join(figures)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# preset from the fit
+
+
+def tuning(params, band):
+    volts = np.array(TABLE_MV) / 1e3
+    try:
+        freqs = np.array([float(params[f"f_{band}_{mv}"]) for mv in TABLE_MV])
+    except KeyError as missing:
+        raise BenchError(f"the fit has no {missing} for band {band}") from None
+    if not np.all(np.isfinite(freqs)) or np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"band {band}: fitted frequency does not rise with vctrl: {freqs}")
+    return volts, freqs
+
+
+def lock_voltage(params, band):
+    """Control voltage at which the band's fitted table gives the target, and the gain there."""
+    target = REFERENCE_HZ * RATIO
+    volts, freqs = tuning(params, band)
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"band {band} does not reach {target / 1e6:g} MHz inside {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
+    vlock = float(np.interp(target, freqs, volts))
+    slope = float(np.interp(vlock, (volts[1:] + volts[:-1]) / 2, np.diff(freqs) / np.diff(volts)))
+    return vlock, slope
+
+
+def preset_codes(folder, params, params_file):
+    """Band and pump code that the logic chooses in the model's cold start at this corner.
+
+    The model runs pll_ctrl itself, because the Kvco counts start four reference
+    cycles after each preset step while vctrl still settles through the filter's
+    R and C1, so the code differs from the trim law on settled counts (3 against
+    7 at tt).
+    """
+    from model import run as model
+
+    cold = model.cold_start(folder, params_file, RATIO)
+    if cold["cal_error"] or not math.isfinite(cold["lock_s"]):
+        raise BenchError(f"N = {RATIO}: the model's cold start ended in a calibration error or without lock")
+    vlock, kvco = lock_voltage(params, cold["band"])
+    return {"band": cold["band"], "icp": cold["icp"], "vctrl": vlock}, kvco
+
+
+# decks
+
+
+def ties(vdd, band, icp, ratio):
+    """Tie cells for the codes that the logic holds during a run."""
     bits = {f"b{k}": band >> k & 1 for k in range(4)}
-    bits |= {f"icp{k}": ICP_CODE >> k & 1 for k in range(4)}
-    bits |= {f"p{k}": ratio_code >> k & 1 for k in range(4)}
+    bits |= {f"icp{k}": icp >> k & 1 for k in range(4)}
+    bits |= {f"p{k}": ratio - 16 >> k & 1 for k in range(4)}
     bits |= {"pd": 0, "byp": 0, "preset": 0, "psel0": 1, "psel1": 0}
     lines = ["xtie_high high vdd 0 sg13g2_tiehi", "xtie_low low vdd 0 sg13g2_tielo"]
-    return lines, {name: ("high" if value else "low") for name, value in bits.items()}
+    return "\n".join(lines), {name: ("high" if value else "low") for name, value in bits.items()}
 
 
-SEGMENT = 40e-9
-
-
-def sweep(folder, vdd, points, name):
-    """Frequency of the vco with its bias and its divider load at each (band, vctrl) point, one segment each."""
-    body = preamble(["sg13g2_buf_1", "sg13g2_tielo"])
-    bands = [band for band, _ in points]
-    body += f"""
-vdd vdd 0 {vdd:g}
-vset vset 0 {steps([volts for _, volts in points], SEGMENT)}
-xsource vset vctrl 0 rppd w=2u l=10u
-xtie_low low vdd 0 sg13g2_tielo
-xbias vdd 0 low ipump iota iofs bias
-xload_pump ipump 0 sink
-xload_ota iota 0 sink
-"""
-    for bit in range(4):
-        body += f"vb{bit} b{bit}s 0 {steps([vdd * (band >> bit & 1) for band in bands], SEGMENT)}\n"
-        body += f"xbuf{bit} b{bit} b{bit}s vdd 0 sg13g2_buf_1\n"
-    body += f"""xvco vdd 0 vctrl iofs low b0 b1 b2 b3 clk vco
-xdivider vdd 0 clk low low low low fdiv fcal divider
-.subckt sink in vss
-xm1 in in vss vss sg13_lv_nmos w=2u l=0.5u
-.ends sink
-.ic {ring_kick(vdd, "xvco")}
-.option method=trap
-.save v(clk)
-.control
-set wr_singlescale
-set wr_vecnames
-tran {STEP} {len(points) * SEGMENT:.4e} 0 {STEP}
-wrdata {name}.txt v(clk)
-.endc
-"""
-    _, seconds = simulate(folder, name, body)
-    table = read_table(folder / f"{name}.txt")
-    rising = edges(table, "v(clk)", vdd)
-    found = {}
-    for index, point in enumerate(points):
-        inside = rising[(rising > index * SEGMENT + 15e-9) & (rising < (index + 1) * SEGMENT)]
-        found[point] = 1 / mean_period(inside)
-    return found, seconds
-
-
-def fit_lock(folder, vdd):
-    """Band nearest the target at the window's middle, from 1/f linear in the band code, and the control voltage of the target in it."""
-    low, middle, high = LOCK_WINDOW[0] + 0.1, sum(LOCK_WINDOW) / 2, LOCK_WINDOW[1] - 0.1
-    ends, cpu = sweep(folder, vdd, [(0, middle), (15, middle)], "sweep_ends")
-    fastest, slowest = ends[(0, middle)], ends[(15, middle)]
-    share = (1 / TARGET_HZ - 1 / fastest) / (1 / slowest - 1 / fastest)
-    band = int(np.clip(round(15 * share), 0, 15))
-    for _ in range(3):
-        fine, seconds = sweep(folder, vdd, [(band, low), (band, middle), (band, high)], f"sweep_band{band}")
-        cpu += seconds
-        volts = np.array([low, middle, high])
-        freqs = np.array([fine[(band, volts_)] for volts_ in volts])
-        if np.any(np.diff(freqs) <= 0):
-            raise BenchError(f"band {band}: frequency does not rise with vctrl: {freqs}")
-        slope, offset = np.polyfit(volts, freqs, 1)
-        vlock = float((TARGET_HZ - offset) / slope)
-        if vlock < LOCK_WINDOW[0] + 0.05 and band < 15:
-            band += 1
-        elif vlock > LOCK_WINDOW[1] - 0.05 and band > 0:
-            band -= 1
-        else:
-            return band, vlock, float(slope), cpu
-    return band, vlock, float(slope), cpu
-
-
-def loop_deck(vdd, band, vlock, reference_delay, enable_time, stop, name):
-    ties, nets = sources(vdd, band, RATIO - 16)
-    ports = "ref {pd} {byp} {b0} {b1} {b2} {b3} {icp0} {icp1} {icp2} {icp3} {p0} {p1} {p2} {p3} en {preset} {psel0} {psel1} clk_out fdiv fcal vctrl".format(**nets)
-    half = 0.5 / REFERENCE_HZ
-    return preamble(BENCH_CELLS) + f"""
+def stimuli(vdd, reference_delay, enable_time):
+    half = REFERENCE_PERIOD / 2
+    return f"""
 vdd vdd 0 {vdd:g}
 vbench vbench 0 {vdd:g}
-vref refsource 0 pulse(0 {vdd:g} {reference_delay:.6e} 100p 100p {half - 100e-12:.6e} {2 * half:.6e})
+vref refsource 0 pulse(0 {vdd:g} {reference_delay:.6e} 100p 100p {half - 100e-12:.6e} {REFERENCE_PERIOD:.6e})
 rsource refsource refin 50
 xref_buffer ref refin vbench 0 sg13g2_buf_1
 ven ensource 0 pulse(0 {vdd:g} {enable_time:.6e} 100p 100p 1 2)
 xen_buffer en ensource vbench 0 sg13g2_buf_1
-{chr(10).join(ties)}
+"""
+
+
+def transistor_deck(vdd, preset, reference_delay, enable_time, stop, name):
+    """Every block on transistors (the pll subcircuit), the clock tree's buffer as load."""
+    tie_lines, nets = ties(vdd, preset["band"], preset["icp"], RATIO)
+    ports = "ref {pd} {byp} {b0} {b1} {b2} {b3} {icp0} {icp1} {icp2} {icp3} {p0} {p1} {p2} {p3} en {preset} {psel0} {psel1} clk_out fdiv fcal vctrl".format(**nets)
+    vctrl = preset["vctrl"]
+    return preamble(BENCH_CELLS) + stimuli(vdd, reference_delay, enable_time) + f"""
+{tie_lines}
 xpll vdd 0 {ports} pll
 xtree tree clk_out vbench 0 sg13g2_buf_16
 xwire_tree clk_out 0 cparasitic c=100f
-.ic v(vctrl)={vlock:.4f} v(xpll.vc1)={vlock:.4f} {ring_kick(vdd)}
+.ic v(vctrl)={vctrl:.4f} v(xpll.vc1)={vctrl:.4f} {ring_kick(vdd)}
 .option method=trap
 .save v(refin) v(ref) v(fdiv) v(xpll.clk) v(vctrl) v(clk_out) i(vdd)
 .control
@@ -134,63 +148,273 @@ wrdata {name}.txt v(refin) v(ref) v(fdiv) v(xpll.clk) v(vctrl) v(clk_out) i(vdd)
 """
 
 
-def edges(table, name, vdd):
-    return crossings(table["time"], table[name], vdd / 2, "rise", hysteresis=0.1 * vdd)
+def settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name):
+    """Detector, pump, filter, bias and v2i on transistors; oscillator and divider behavioural."""
+    tie_lines, nets = ties(vdd, preset["band"], preset["icp"], RATIO)
+    volts, freqs = tuning(params, preset["band"])
+    vctrl = preset["vctrl"]
+    # the bridge's ramp reaches mid-supply half an edge after the divider's event
+    divider_delay = float(params["div_delay_s"]) - BRIDGE_EDGE / 2 - 1e-12
+    if divider_delay <= 0:
+        raise BenchError(f"fitted divider delay {params['div_delay_s']} s is shorter than the bridge's edge")
+    codes = " ".join(nets[f"{bit}"] for bit in ("icp0", "icp1", "icp2", "icp3", "preset", "psel0", "psel1"))
+    return preamble(BENCH_CELLS) + stimuli(vdd, reference_delay, enable_time) + f"""
+{tie_lines}
+xbias vdd 0 {nets["pd"]} ipump iota iofs bias
+xpfd vdd 0 ref fdiv en up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb vctrl {codes} ipump iota chargepump
+xfilter vctrl vc1 0 loopfilter
+xv2i vdd 0 vctrl iofs {nets["byp"]} itail v2i
+
+* ring tails as the v2i's load
+xtail1 vdd itail 0 0 sg13_lv_nmos w=24u l=0.26u ng=4
+xtail2 vdd itail 0 0 sg13_lv_nmos w=24u l=0.26u ng=4
+xtail3 vdd itail 0 0 sg13_lv_nmos w=24u l=0.26u ng=4
+
+* wiring, as in the pll
+xwire_up up 0 cparasitic c=3f
+xwire_upb upb 0 cparasitic c=3f
+xwire_dn dn 0 cparasitic c=3f
+xwire_dnb dnb 0 cparasitic c=3f
+xwire_vctrl vctrl 0 cparasitic c=15f
+xwire_fdiv fdiv 0 cparasitic c=5f
+xwire_ipump ipump 0 cparasitic c=5f
+xwire_iota iota 0 cparasitic c=5f
+xwire_iofs iofs 0 cparasitic c=10f
+xwire_itail itail 0 cparasitic c=10f
+
+* oscillator and divider fitted at this corner, band {preset["band"]}
+aoscillator vctrl clock oscillator
+.model oscillator d_osc(cntl_array=[{" ".join(f"{v:g}" for v in volts)}] freq_array=[{" ".join(f"{f:.6e}" for f in freqs)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+adivider clock divided divider
+.model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})
+abridge [divided] [fdiv] bridge
+.model bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})
+
+.ic v(vctrl)={vctrl:.4f} v(vc1)={vctrl:.4f}
+.option method=trap
+.save v(refin) v(ref) v(fdiv) v(vctrl) v(vc1)
+.control
+set wr_singlescale
+set wr_vecnames
+tran {SETTLING_STEP} {stop:.6e} 0 {SETTLING_STEP}
+wrdata {name}.txt v(refin) v(ref) v(fdiv) v(vctrl) v(vc1)
+.endc
+"""
+
+
+def probe(folder, vdd, deck, name, stop=50e-9):
+    """Runs the deck with the detector held off to find the divider's phase. Returns the
+    probe's table, the reference edge that puts a divider edge one phase step behind it,
+    and the delay from the reference source's setting to the buffered edge."""
+    simulate(folder, f"{name}_probe", deck(5e-9, 1.0, stop, f"{name}_probe"))
+    table = read_table(folder / f"{name}_probe.txt")
+    source_edge = crossings(table["time"], table["v(refin)"], vdd / 2, "rise")[0]
+    buffer_delay = edges(table, "v(ref)", vdd)[0] - source_edge
+    divider_edges = edges(table, "v(fdiv)", vdd)
+    later = divider_edges[divider_edges > stop / 2]
+    if later.size == 0:
+        raise BenchError(f"{name}: the divider gave no edge in the probe run")
+    return table, later[0] - PHASE_STEP, buffer_delay + (source_edge - 5e-9)
+
+
+# runs
+
+
+def fit(folder, vdd):
+    from benches import fit as fitting
+
+    params, _ = fitting.fit_blocks(folder, vdd)
+    params_file = folder / "model.params"
+    if not params_file.is_file():
+        raise BenchError(f"the block fit wrote no {params_file}")
+    return params, params_file
+
+
+def settling_run(folder, vdd, params, preset):
+    def deck(reference_delay, enable_time, stop, name):
+        return settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name)
+
+    start = cpu_now()
+    _, first_reference, offset = probe(folder, vdd, deck, "settling")
+    stop = first_reference + SETTLING_TIME + 1e-9
+    simulate(folder, "settling", deck(first_reference - offset, first_reference - 3e-9, stop, "settling"))
+    table = read_table(folder / "settling.txt")
+    errors = phase_errors(edges(table, "v(ref)", vdd), edges(table, "v(fdiv)", vdd))
+    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
+    settled = errors[-min(held, 20):, 0]
+    vctrl = float(np.mean(np.interp(settled, table["time"], table["v(vc1)"])))
+    np.savetxt(folder / "settling_phase_error.txt", errors, header="reference_edge_s phase_error_s (settling run)")
+    return {
+        "hold_cycles": held,
+        "settling_initial_error_ps": errors[0, 1] * 1e12,
+        "settling_final_error_ps": errors[-1, 1] * 1e12,
+        "settling_vctrl_v": vctrl,
+        "settling_cpu_s": cpu_now() - start,
+    }
+
+
+def transistor_run(folder, vdd, preset, kvco):
+    """Ten reference cycles on transistors from lock. The probe's ring frequency trims the
+    preset vctrl onto the transistor ring, because a fit error of 0.1 % alone drifts the
+    phase by 200 ps over the run; the divider edge found by the probe is moved to match."""
+    def deck(reference_delay, enable_time, stop, name):
+        return transistor_deck(vdd, start_point, reference_delay, enable_time, stop, name)
+
+    start = cpu_now()
+    start_point = dict(preset)
+    table, first_reference, offset = probe(folder, vdd, deck, "transistors")
+    oscillator = edges(table, "v(xpll.clk)", vdd)
+    frequency = 1 / mean_period(oscillator[oscillator > 25e-9])
+    target = REFERENCE_HZ * RATIO
+    start_point["vctrl"] = preset["vctrl"] + (target - frequency) / kvco
+    first_reference = (first_reference + PHASE_STEP) * frequency / target - PHASE_STEP
+
+    stop = first_reference + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 5e-9
+    simulate(folder, "transistors", deck(first_reference - offset, first_reference - 3e-9, stop, "transistors"))
+    table = read_table(folder / "transistors.txt")
+    reference, divider, oscillator = (edges(table, name, vdd) for name in ("v(ref)", "v(fdiv)", "v(xpll.clk)"))
+    errors = phase_errors(reference, divider)
+    errors = errors[errors[:, 0] > first_reference - REFERENCE_PERIOD / 2]
+    if errors.shape[0] < TRANSISTOR_CYCLES + 1:
+        raise BenchError(f"the transistor run gave {errors.shape[0]} phase errors for {TRANSISTOR_CYCLES + 1} reference edges")
+    first_divider = errors[0, 0] + errors[0, 1]
+    counted = slip_count(divider[divider >= first_divider - 1e-12], oscillator, RATIO, TRANSISTOR_CYCLES)
+    wrong = wrong_corrections(errors, table["time"], table["v(vctrl)"], CORRECTION_THRESHOLD, TRANSISTOR_CYCLES)
+    power = supply_power(table["time"], table["i(vdd)"], vdd, errors[0, 0], errors[TRANSISTOR_CYCLES, 0])
+    np.savetxt(folder / "transistor_phase_error.txt", errors, header="reference_edge_s phase_error_s (transistor run)")
+    return errors, {
+        "count_error": counted,
+        "wrong_corrections": wrong,
+        "power_mw": power * 1e3,
+        "transistor_initial_error_ps": errors[0, 1] * 1e12,
+        "transistor_probe_mhz": frequency / 1e6,
+        "transistor_vctrl_v": start_point["vctrl"],
+        "transistor_cpu_s": cpu_now() - start,
+    }
+
+
+def model_run(folder, params_file, preset, transistor_errors):
+    from model import run as model
+
+    start = cpu_now()
+    step = float(transistor_errors[0, 1])
+    response = np.asarray(model.step_response(folder, params_file, RATIO, preset["band"], preset["icp"], preset["vctrl"], step, TRANSISTOR_CYCLES), float)
+    if response.ndim != 2 or response.shape[1] != 2:
+        raise BenchError(f"the model's step response has shape {response.shape}, not rows of (edge, error)")
+    np.savetxt(folder / "model_phase_error.txt", response, header="reference_edge_s phase_error_s (model run)")
+    return {
+        "step_error_pct": step_error(response[:, 1], transistor_errors[:, 1], step, COMPARED_CYCLES),
+        "model_cpu_s": cpu_now() - start,
+    }
+
+
+def loop_bench(folder, vdd):
+    start = cpu_now()
+    params, params_file = fit(folder, vdd)
+    fit_cpu = cpu_now() - start
+    preset, kvco = preset_codes(folder, params, params_file)
+    report("block fit at this corner, codes from the logic in the model's cold start", {
+        "band": preset["band"], "icp": preset["icp"], "vctrl_preset_v": preset["vctrl"], "kvco_mhz_v": kvco / 1e6, "fit_cpu_s": fit_cpu,
+    })
+
+    settling = settling_run(folder, vdd, params, preset)
+    report("settling run, behavioural oscillator and divider fitted at this corner, other blocks on transistors", settling)
+
+    locked = dict(preset, vctrl=settling["settling_vctrl_v"])
+    errors, transistors = transistor_run(folder, vdd, locked, kvco)
+    report("transistor run, every block on transistors, ten reference cycles from lock after a phase step", transistors)
+
+    compared = model_run(folder, params_file, locked, errors)
+    report("model run on the transistor run's phase step, against the transistor run", compared)
+    report("whole bench", {"cpu_s": cpu_now() - start})
+
+
+def full_bench(folder, vdd):
+    """The whole 2 us loop on transistors from preset codes and voltages and a phase step."""
+    start = cpu_now()
+    params, params_file = fit(folder, vdd)
+    preset, kvco = preset_codes(folder, params, params_file)
+
+    def deck(reference_delay, enable_time, stop, name):
+        return transistor_deck(vdd, preset, reference_delay, enable_time, stop, name)
+
+    _, first_reference, offset = probe(folder, vdd, deck, "loop")
+    stop = first_reference + SETTLING_TIME + 1e-9
+    simulate(folder, "loop", deck(first_reference - offset, first_reference - 3e-9, stop, "loop"))
+    table = read_table(folder / "loop.txt")
+    reference, divider, oscillator = (edges(table, name, vdd) for name in ("v(ref)", "v(fdiv)", "v(xpll.clk)"))
+    errors = phase_errors(reference, divider)
+    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
+    window = min(max(held, 20), len(errors) - 1)
+    counted = count_error(errors[:, 0], oscillator, RATIO, window)
+    begin, end = errors[-1 - window, 0], errors[-1, 0]
+    power = supply_power(table["time"], table["i(vdd)"], vdd, begin, end)
+    np.savetxt(folder / "phase_error.txt", errors, header="reference_edge_s phase_error_s (whole transistor loop)")
+    report("whole loop on transistors, 2 us from preset codes and a phase step", {
+        "band": preset["band"], "icp": preset["icp"], "vctrl_preset_v": preset["vctrl"], "kvco_mhz_v": kvco / 1e6,
+        "initial_error_ps": errors[0, 1] * 1e12, "final_error_ps": errors[-1, 1] * 1e12,
+        "hold_cycles": held, "count_error": abs(counted), "power_mw": power * 1e3,
+        "fvco_mhz": 1e-6 / mean_period(oscillator[(oscillator >= begin) & (oscillator < end)]),
+        "vctrl_final_v": float(np.interp(end, table["time"], table["v(vctrl)"])),
+        "cpu_s": cpu_now() - start,
+    })
+
+
+def blocks_bench(folder, vdd):
+    from model import loopgain, noise
+    from model import run as model
+
+    start = cpu_now()
+    params, params_file = fit(folder, vdd)
+    figures, starts = {}, {}
+    for ratio in RATIOS:
+        cold = model.cold_start(folder, params_file, ratio)
+        if cold["cal_error"] or not math.isfinite(cold["lock_s"]):
+            raise BenchError(f"N = {ratio}: the model's cold start ended in a calibration error or without lock")
+        loop = loopgain.loop_figures(params, cold["band"], cold["icp"], ratio, cold["vctrl"])
+        figures |= {
+            f"band_{ratio}": cold["band"], f"icp_{ratio}": cold["icp"],
+            f"bw_{ratio}_mhz": loop["fc_hz"] / 1e6, f"pm_{ratio}_deg": loop["pm_deg"],
+            f"lock_{ratio}_us": cold["lock_s"] * 1e6, f"vctrl_{ratio}_v": cold["vctrl"],
+        }
+        starts[ratio] = cold
+    bandwidths = [figures[f"bw_{ratio}_mhz"] for ratio in RATIOS]
+    summary = {
+        "model_bw_min_mhz": min(bandwidths),
+        "model_bw_max_mhz": max(bandwidths),
+        "model_pm_min_deg": min(figures[f"pm_{ratio}_deg"] for ratio in RATIOS),
+        "model_lock_us": max(figures[f"lock_{ratio}_us"] for ratio in RATIOS),
+    }
+
+    # the noise budget runs at N = 20 alone, to keep its CPU inside the bench's budget
+    cold = starts[RATIO]
+    budget, _ = noise.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"])
+    report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
+    sources = {f"noise_{name}": value for name, value in budget.items() if name != "rj_ps"}
+    report(f"noise budget at N = {RATIO} from simulated sensitivities and device noise, an estimate", {"model_rj_ps": budget["rj_ps"]} | sources)
+    report("whole bench", {"cpu_s": cpu_now() - start})
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    bench = parser.parse_args().bench
     folder, vdd = environment()
-    cpu = 0.0
-
-    band, vlock, kvco, seconds = fit_lock(folder, vdd)
-    cpu += seconds
-    if not LOCK_WINDOW[0] <= vlock <= LOCK_WINDOW[1]:
-        raise BenchError(f"band {band} reaches {TARGET_HZ / 1e6:g} MHz only at {vlock:.3f} V, outside the control window")
-
-    # the probe runs open (detector held off) to find the divider's phase
-    probe_stop = 50e-9
-    _, seconds = simulate(folder, "probe", loop_deck(vdd, band, vlock, 5e-9, 1.0, probe_stop, "probe"))
-    cpu += seconds
-    probe = read_table(folder / "probe.txt")
-    source_edge = crossings(probe["time"], probe["v(refin)"], vdd / 2, "rise")[0]
-    buffer_delay = edges(probe, "v(ref)", vdd)[0] - source_edge
-    divider_edges = edges(probe, "v(fdiv)", vdd)
-    later = divider_edges[divider_edges > 25e-9]
-    if later.size == 0:
-        raise BenchError("the divider gave no edge in the probe run")
-    first_reference = later[0] - PHASE_STEP
-    reference_delay = first_reference - buffer_delay - (source_edge - 5e-9)
-    stop = first_reference + RUN_TIME + 1e-9
-
-    _, seconds = simulate(folder, "loop", loop_deck(vdd, band, vlock, reference_delay, first_reference - 3e-9, stop, "loop"))
-    cpu += seconds
-    table = read_table(folder / "loop.txt")
-    reference, divider, oscillator = edges(table, "v(ref)", vdd), edges(table, "v(fdiv)", vdd), edges(table, "v(xpll.clk)", vdd)
-    errors = phase_errors(reference, divider)
-    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
-    window = max(held, 20)
-    counted = count_error(errors[:, 0], oscillator, RATIO, min(window, len(errors) - 1))
-    start, end = errors[-1 - min(window, len(errors) - 1), 0], errors[-1, 0]
-    power = supply_power(table["time"], table["i(vdd)"], vdd, start, end)
-    period = mean_period(oscillator[(oscillator >= start) & (oscillator < end)])
-
-    figures = {
-        "band": band, "vctrl_preset_v": vlock, "kvco_mhz_v": kvco / 1e6,
-        "initial_error_ps": errors[0, 1] * 1e12, "final_error_ps": errors[-1, 1] * 1e12,
-        "hold_cycles": held, "count_error": abs(counted), "power_mw": power * 1e3,
-        "fvco_mhz": 1e-6 / period, "vctrl_final_v": float(np.interp(end, table["time"], table["v(vctrl)"])),
-        "cpu_s": cpu,
-    }
-    np.savetxt(folder / "phase_error.txt", errors, header="reference_edge_s phase_error_s")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if bench == "blocks":
+        blocks_bench(folder, vdd)
+    elif os.environ.get("LOOP_RUN", "split") == "full":
+        full_bench(folder, vdd)
+    elif os.environ.get("LOOP_RUN", "split") == "split":
+        loop_bench(folder, vdd)
+    else:
+        raise BenchError(f"LOOP_RUN is full or split, not {os.environ['LOOP_RUN']!r}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, WaveError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
