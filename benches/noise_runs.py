@@ -25,11 +25,17 @@ KICKED_PORT = "outp"
 # kick run
 KICKS = 30
 KICK_PERIODS = 5
-KICK_CHARGE = 0.1e-15
-DOUBLES = 4
+KICK_CHARGE = 0.25e-15
+DOUBLES = 12
 KICK_RISE = 5e-12
 SETTLE = 12e-9
 STEPS_PER_PERIOD = 200
+WALK = 1.5
+
+# period run
+PERIOD_RUN = 15e-9
+PERIOD_CYCLES = 8
+SMALLEST_SWING = 0.2
 
 # bias points and spectra
 BIAS_POINTS = 16
@@ -63,17 +69,19 @@ xm1 in in vss vss sg13_lv_nmos w=2u l=0.5u
 """
 
 
-def kick_times(f0):
-    """Start of each node and pair kick, then four double node kicks a quarter cycle apart.
+def kick_times(period):
+    """Start of each node, pair and double node kick.
 
-    Node and pair kicks alternate. Each kind steps by two spacings plus 1/KICKS
-    of a cycle, so each walks once around the cycle.
+    The kinds follow in turn, node and pair alternating and the doubles last,
+    KICK_PERIODS cycles apart. Within each kind the kicks step WALK / count of
+    a cycle, so a kind walks one and a half times around the cycle. The extra
+    half keeps the walk closed when the period drifts some tenths of a percent
+    from the one measured before the run.
     """
-    period = 1 / f0
-    spacing = (KICK_PERIODS + 1 / (2 * KICKS)) * period
-    starts = SETTLE + spacing * np.arange(2 * KICKS)
-    doubles = SETTLE + spacing * 2 * KICKS + (KICK_PERIODS + 0.25) * period * np.arange(DOUBLES)
-    return {"node": starts[0::2], "pair": starts[1::2], "double": doubles}
+    phases = {kind: np.mod(WALK / count * np.arange(count) + offset, 1.0)
+              for kind, count, offset in (("node", KICKS, 0.0), ("pair", KICKS, 0.5), ("double", DOUBLES, 0.25))}
+    slots = {"node": 2 * np.arange(KICKS), "pair": 2 * np.arange(KICKS) + 1, "double": 2 * KICKS + np.arange(DOUBLES)}
+    return {kind: SETTLE + period * (KICK_PERIODS * slots[kind] + phases[kind]) for kind in phases}
 
 
 def kick_source(times, scale=1.0):
@@ -84,15 +92,51 @@ def kick_source(times, scale=1.0):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
-def kick_run(folder, vdd, band, vctrl, f0):
-    """Rising crossings of the kicked stage, kick times and one clean cycle of every ring node.
+def ring_period(folder, vdd, band, vctrl):
+    """Mean period of the free-running ring over the cycles after SETTLE, and the CPU seconds of the run."""
+    step = 1e-9 / STEPS_PER_PERIOD
+    nodes = [f"v(xvco.{KICKED})", "v(xvco.on1)"]
+    deck = preamble(BENCH_CELLS) + vco_bench(vdd, band, vctrl) + f"""
+.ic {ring_kick(vdd, "xvco")}
+.option method=trap
+.save {" ".join(nodes)}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.4e} {SETTLE + PERIOD_RUN:.6e} 0 {step:.4e}
+wrdata period.txt {" ".join(nodes)}
+.endc
+.end
+"""
+    _, seconds = simulate(folder, "noise_period", deck)
+    return read_period(Path(folder) / "period.txt", band, vctrl), seconds
+
+
+def read_period(path, band, vctrl):
+    try:
+        table = read_table(path)
+        difference = table[f"v(xvco.{KICKED})"] - table["v(xvco.on1)"]
+        rising = crossings(table["time"], difference, 0.0, "rise", hysteresis=0.05)
+    except (WaveError, KeyError) as error:
+        raise BenchError(f"period run: {error}") from None
+    late = table["time"] >= SETTLE
+    swing = float(np.ptp(difference[late])) if np.any(late) else 0.0
+    rising = rising[rising >= SETTLE]
+    if rising.size < PERIOD_CYCLES + 1 or swing < SMALLEST_SWING:
+        raise BenchError(f"the ring does not oscillate at band {band}, vctrl {vctrl:.4f} V: {max(rising.size - 1, 0)} cycles"
+                         f" of {swing:.3f} V in {PERIOD_RUN * 1e9:g} ns")
+    return float((rising[-1] - rising[0]) / (rising.size - 1))
+
+
+def kick_run(folder, vdd, band, vctrl, period):
+    """Rising crossings of the kicked stage, kick times, the ring's mean frequency and one clean cycle of every ring node.
 
     Node kicks go from ground into the kicked output. Pair kicks go from the
     stage's tail into the same output, across the pair device whose drain it is.
     """
-    times = kick_times(f0)
-    stop = times["double"][-1] + (KICK_PERIODS + 1) / f0
-    step = 1 / (f0 * STEPS_PER_PERIOD)
+    times = kick_times(period)
+    stop = times["double"][-1] + (KICK_PERIODS + 1) * period
+    step = period / STEPS_PER_PERIOD
     nodes = [f"v(xvco.{node})" for node in RING_NODES + TAIL_NODES]
     # byp stays low, as in lock. With the bypass closed the offset gate's MOS
     # capacitor follows the ring's kickback within some 50 ns, and that drift
@@ -113,11 +157,11 @@ wrdata kicks.txt {" ".join(nodes)}
 .end
 """
     _, seconds = simulate(folder, "noise_kicks", deck)
-    return read_kicks(folder, f0, seconds)
+    return read_kicks(folder, period, seconds)
 
 
-def read_kicks(folder, f0, seconds):
-    times = kick_times(f0)
+def read_kicks(folder, period, seconds):
+    times = kick_times(period)
     try:
         table = read_table(Path(folder) / "kicks.txt")
         difference = table[f"v(xvco.{KICKED})"] - table["v(xvco.on1)"]
@@ -126,6 +170,8 @@ def read_kicks(folder, f0, seconds):
         raise BenchError(f"kick run: {error}") from None
     if rising.size < 2 * KICKS * KICK_PERIODS:
         raise BenchError(f"kick run: only {rising.size} cycles, the ring did not run")
+    settled = rising[rising >= SETTLE]
+    f0 = (settled.size - 1) / float(settled[-1] - settled[0])
 
     # one clean cycle just before the first kick
     before = rising[rising < times["node"][0] - 1e-12]
@@ -141,7 +187,7 @@ def read_kicks(folder, f0, seconds):
     return {
         "rising": rising, "charge": KICK_CHARGE, "times": {kind: start + KICK_RISE for kind, start in times.items()},
         "bias_phases": phases, "bias_levels": levels, "swing": float(kicked.max() - kicked.min()),
-        "tail_mean": tail_mean, "cpu_s": seconds,
+        "tail_mean": tail_mean, "f0": f0, "cpu_s": seconds,
     }
 
 

@@ -9,26 +9,61 @@ at one corner through the corner's header and the cells' netlist, and
 ``model/noise.py`` turns them into closed-loop phase noise by source. The rms
 jitter is integrated from 10 kHz to 25 MHz as
 σt = √(2 ∫ L(f) df) / (2π f0), with L the single-sideband phase noise and f0
-the locked oscillator frequency. The blocks bench calls ``noise_budget`` at
-N = 20 with the band, pump code and control voltage of the model's cold start,
-and prints ``model_rj_ps``.
+the ring's frequency measured in the kick run. The blocks bench calls
+``noise_budget`` at N = 20 with the band, pump code and control voltage of the
+model's cold start and prints ``model_rj_ps``. The ring then runs near N · fref
+but not exactly at it, and every run is timed from the ring's own period.
 
 Sources
 -------
 
 Ring
-   One transient of the vco with its bias, at the lock band and control
-   voltage, carries 30 node kicks of 0.1 fC from ground into ``op1`` and 30
-   pair kicks of 0.1 fC from the first stage's tail into ``op1``, across the
-   pair device whose drain ``op1`` is. The two kinds alternate five cycles
-   apart, and each kind steps 1/30 of a cycle, so each walks once around the
-   cycle. Four node kicks of twice the charge follow, a quarter cycle apart.
-   A kick's phase shift is the excess of the three cycles that hold it and
-   its response over a polynomial through the clean cycles. The shifts, scaled by qmax over the
-   charge, give Γ(x) of each kind as a Fourier series of order 6, from which
-   Γrms and Γdc follow. A least-squares slope of the double kicks' shifts
-   against twice the fitted node Γ at their phases must lie between 0.8 and
-   1.25, and the kick must stay under 1 % of qmax.
+   A short transient of the vco with its bias, at the lock band and control
+   voltage, gives the ring's period as the mean over its cycles from 12 ns to
+   27 ns. If the ring makes fewer than 8 cycles of 0.2 V differential there,
+   the budget stops with an error that names the band and ``vctrl``. It also
+   stops if the ring runs more than 10 % from N · fref, because the band and
+   ``vctrl`` then do not describe a lock point. The kicks of the second
+   transient are timed from this period, and f0 of the budget is the ring's
+   mean frequency over that transient, not N · fref.
+
+   The second transient carries 30 node kicks of 0.25 fC from ground into
+   ``op1`` and 30 pair kicks of 0.25 fC from the first stage's tail into
+   ``op1``, across the pair device whose drain ``op1`` is, and then 12 node
+   kicks of twice the charge. The kicks are five cycles apart. Within each
+   kind they step 1.5/30 of a cycle (1.5/12 for the doubles), so each kind
+   walks one and a half times around the cycle. The extra half keeps the walk
+   closed while the ring in this transient runs up to 0.16 % slower or about
+   0.5 % faster than in the short one. In the runs made it ran 0.01 % to 0.09 %
+   faster, because its period falls slowly over the run. A kick's phase
+   is measured from the crossings themselves, and its phase shift is the
+   excess of the three cycles that hold it and its response over a polynomial
+   through the clean cycles. The shifts, scaled by qmax over the charge, give
+   Γ(x) of each kind as a Fourier series of order 6, from which Γrms and Γdc
+   follow. The fit stops if the kicks leave a gap wider than 2/13 of a cycle
+   or bunch at too few phases.
+
+   The kick must stay under 1 % of qmax, and the double kicks must show that
+   the shift is still linear in the charge. The single node kicks scatter
+   about their fit by σ = 0.05 to 0.07 in units of Γ. The scatter is mostly
+   the part of Γ's two sharp peaks that an order-6 series leaves out, so it
+   grows with the charge (σ was 0.067 at 0.1 fC and 0.055 at 0.25 fC at tt,
+   0.473 V), and twice the fit misses a double kick by about 2σ. The error of
+   the fit itself at a double's phase adds 4σ²h, with h the leverage of that
+   phase in the fit. The check has two parts.
+
+   - The least-squares slope of the double kicks' Γ against twice the fitted
+     node Γ at their phases must lie within four standard errors of 1, or
+     within 3 % where that is wider. The budget stops if four standard errors
+     exceed 0.5, because the check would then mean nothing.
+   - The mean of each double kick's squared deviation over its expected
+     variance must stay under 6. A second-order term in the phase response
+     changes the shape of Γ more than its scale, and this part catches it
+     where the slope may not.
+
+   On synthetic crossings in ``tests/test_noise.py``, a phase response with a
+   second-order term as large as the first passes both parts at the working
+   charge and fails both at 20 times the charge.
 
    At 16 points of one clean cycle every ring output and tail node is held at
    its level by a source, and ``.noise`` gives the short-circuit current noise

@@ -17,11 +17,16 @@ PLOT_HZ = (1e3, 100e6)
 POINTS_PER_DECADE = 100
 SOURCES = ("ring", "bias", "pump", "filter")
 ISF_ORDER = 6
+BUNCHING = 30.0
 RESPONSE_PERIODS = 3
 TREND_DEGREE = 4
 RING_NODES = 6
 LARGEST_KICK = 0.01
-LINEARITY = (0.8, 1.25)
+LINEARITY_SIGMAS = 4.0
+LINEARITY_FLOOR = 0.03
+LINEARITY_SPREAD = 0.5
+LINEARITY_RESIDUAL = 6.0
+FREQUENCY_WINDOW = 0.1
 
 
 class NoiseError(ValueError):
@@ -116,6 +121,8 @@ def isf_fit(phases, shifts, charge, qmax, order=ISF_ORDER):
     ordered = np.sort(wrapped)
     if np.max(np.diff(np.append(ordered, ordered[0] + 1))) > 2.0 / (2 * order + 1):
         raise NoiseError("the kicks leave a gap in the cycle")
+    if np.linalg.cond(_fourier(wrapped, order)) > BUNCHING:
+        raise NoiseError(f"the kicks bunch at too few phases for a fit of order {order}")
     gamma = shifts * qmax / charge
     coefficients = np.linalg.lstsq(_fourier(wrapped, order), gamma, rcond=None)[0]
     dc = float(coefficients[0])
@@ -133,6 +140,57 @@ def _fourier(phases, order):
 def isf_value(coefficients, phases):
     coefficients = np.asarray(coefficients, float)
     return _fourier(np.mod(np.asarray(phases, float), 1.0), (coefficients.size - 1) // 2) @ coefficients
+
+
+def kick_linearity(single, double, charge, qmax, order=ISF_ORDER):
+    """Slope of the double kicks' Gamma against twice the single kicks' fit, its standard error and the residual ratio.
+
+    single and double are (phases, shifts). The single kicks' scatter about
+    their fit, sigma in Gamma units, is mostly the part of Gamma's sharp peaks
+    that the series leaves out, so it grows with the charge. Twice the fit then
+    misses a double kick by about 2 sigma, and the fit's own error at the
+    double's phase adds 4 sigma^2 h (h its leverage).
+    The slope must lie within LINEARITY_SIGMAS standard errors of 1 (or within
+    LINEARITY_FLOOR where that is wider), and the
+    mean squared deviation over its expected variance under LINEARITY_RESIDUAL.
+    A second-order phase response turns up in the residual even where it
+    leaves the slope alone.
+    """
+    fit = isf_fit(*single, charge, qmax, order)
+    phases, shifts = _array(single[0], "kick phases"), _array(single[1], "phase shifts")
+    double_phases, double_shifts = _array(double[0], "double kick phases"), _array(double[1], "double kick shifts")
+    if double_phases.size != double_shifts.size or double_phases.size < 4:
+        raise NoiseError("four or more double kicks, each with a phase and a shift, are needed")
+    design = _fourier(np.mod(phases, 1.0), order)
+    residual = shifts * qmax / charge - design @ fit["coefficients"]
+    freedom = phases.size - design.shape[1]
+    sigma = math.sqrt(float(np.sum(residual ** 2)) / freedom)
+    inverse = np.linalg.pinv(design.T @ design)
+    rows = _fourier(np.mod(double_phases, 1.0), order)
+    leverage = np.einsum("ij,jk,ik->i", rows, inverse, rows)
+    expected = 2 * rows @ fit["coefficients"]
+    measured = double_shifts * qmax / charge
+    weight = float(np.sum(expected ** 2))
+    if not weight > 0 or not sigma > 0:
+        raise NoiseError("the double kicks or the single kicks' scatter are zero, so linearity cannot be checked")
+    variance = 4 * sigma ** 2 * (1 + leverage)
+    slope = float(np.sum(measured * expected) / weight)
+    error = math.sqrt(float(np.sum(expected ** 2 * variance))) / weight
+    residual_ratio = float(np.mean((measured - expected) ** 2 / variance))
+    return {"slope": slope, "slope_error": error, "residual_ratio": residual_ratio, "sigma": sigma}
+
+
+def check_linearity(linearity):
+    slope, error, ratio = linearity["slope"], linearity["slope_error"], linearity["residual_ratio"]
+    if LINEARITY_SIGMAS * error > LINEARITY_SPREAD:
+        raise NoiseError(f"the kicks scatter too much to check linearity: slope error {error:.3f}")
+    window = max(LINEARITY_FLOOR, LINEARITY_SIGMAS * error)
+    if abs(slope - 1) > window:
+        raise NoiseError(f"double kicks shift the phase {slope:.3f} times twice a single kick's, outside 1 +- {window:.3f},"
+                         " so the kicks are not small")
+    if ratio > LINEARITY_RESIDUAL:
+        raise NoiseError(f"double kicks deviate from twice the single kicks' Gamma by {math.sqrt(ratio):.1f} times their scatter,"
+                         " so the kicks are not small")
 
 
 # spectra
@@ -258,6 +316,12 @@ def read_phase_noise(path):
 
 # budget
 
+def check_frequency(f0, target, band, vctrl):
+    if not abs(f0 / target - 1) <= FREQUENCY_WINDOW:
+        raise NoiseError(f"the ring runs at {f0 / 1e6:.1f} MHz at band {band}, vctrl {vctrl:.4f} V,"
+                         f" more than {FREQUENCY_WINDOW:.0%} from the lock frequency {target / 1e6:g} MHz")
+
+
 def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=None):
     """Rms jitter (ps) over BAND_HZ in lock, by source and in all, and the CPU seconds of the noise runs.
 
@@ -270,7 +334,7 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     if open_loop is None:
         open_loop = loopgain.open_loop
     folder = Path(folder)
-    f0 = ratio * REFERENCE_HZ
+    target = ratio * REFERENCE_HZ
     try:
         icp = loopgain.pump_current(params, icp_code)
         kvco = loopgain.oscillator_gain(params, band, vctrl)
@@ -279,7 +343,11 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
         raise NoiseError(str(error)) from None
 
     # ring sensitivity and node noise
-    kick = noise_runs.kick_run(folder, vdd, band, vctrl, f0)
+    period, period_cpu = noise_runs.ring_period(folder, vdd, band, vctrl)
+    check_frequency(1 / period, target, band, vctrl)
+    kick = noise_runs.kick_run(folder, vdd, band, vctrl, period)
+    f0 = kick["f0"]
+    check_frequency(f0, target, band, vctrl)
     nodes = noise_runs.node_noise(folder, vdd, band, vctrl, kick, f0)
     qmax = float(np.mean(nodes["capacitance"])) * kick["swing"]
     if kick["charge"] > LARGEST_KICK * qmax:
@@ -289,11 +357,8 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     split = np.cumsum([kick["times"][kind].size for kind in kinds])[:-1]
     measured = dict(zip(kinds, zip(np.split(phases, split), np.split(shifts, split))))
     isf = {kind: isf_fit(*measured[kind], kick["charge"], qmax) for kind in ("node", "pair")}
-    double_phases, double_shifts = measured["double"]
-    expected = 2 * isf_value(isf["node"]["coefficients"], double_phases) * kick["charge"] / qmax
-    linearity = float(np.sum(double_shifts * expected) / np.sum(expected ** 2))
-    if not LINEARITY[0] <= linearity <= LINEARITY[1]:
-        raise NoiseError(f"double kicks shift the phase {linearity:.2f} times twice a single kick's, so the kicks are not small")
+    linearity = kick_linearity(measured["node"], measured["double"], kick["charge"], qmax)
+    check_linearity(linearity)
 
     # the pair's own noise goes with the pair's ISF, the rest with the node's
     rest = np.maximum(nodes["spectra"] - nodes["pair"], 0.0)
@@ -324,16 +389,17 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     sources = closed_loop(grid)
     jitter = {f"{name}_ps": rms_jitter(grid, sources[name], f0) * 1e12 for name in SOURCES}
     budget = {"rj_ps": rms_jitter(grid, sources["total"], f0) * 1e12} | jitter
-    cpu = kick["cpu_s"] + nodes["cpu_s"] + tail["cpu_s"] + pump["cpu_s"]
+    cpu = period_cpu + kick["cpu_s"] + nodes["cpu_s"] + tail["cpu_s"] + pump["cpu_s"]
 
     plot = offsets(PLOT_HZ, 20)
     write_phase_noise(folder / "phase_noise.txt", plot, closed_loop(plot),
                       f"band {band}, pump code {icp_code}, N = {ratio}, vctrl {vctrl:.3f} V, vdd {vdd:g} V")
     summary = {
-        "f0_hz": f0, "gamma_rms": isf["node"]["gamma_rms"], "gamma_dc": isf["node"]["gamma_dc"],
+        "f0_hz": f0, "f0_offset": f0 / target - 1, "gamma_rms": isf["node"]["gamma_rms"], "gamma_dc": isf["node"]["gamma_dc"],
         "pair_gamma_rms": isf["pair"]["gamma_rms"], "pair_gamma_dc": isf["pair"]["gamma_dc"], "qmax_c": qmax,
         "node_capacitance_f": float(np.mean(nodes["capacitance"])), "swing_v": kick["swing"],
-        "kick_charge_c": kick["charge"], "kick_linearity": linearity,
+        "kick_charge_c": kick["charge"], "kick_linearity": linearity["slope"], "kick_linearity_error": linearity["slope_error"],
+        "kick_residual_ratio": linearity["residual_ratio"], "kick_scatter_gamma": linearity["sigma"],
         "node_white_a2_hz_mean": float(np.mean(groups[0][1])), "node_flicker_a2_mean": float(np.mean(groups[0][2])),
         "pair_white_a2_hz_mean": float(np.mean(groups[1][1])), "pair_flicker_a2_mean": float(np.mean(groups[1][2])),
         "tail_current_a": tail["current"], "tail_slope_a_v": tail["slope"], "kvco_hz_v": kvco, "hz_per_amp": hz_per_amp,

@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 
 from benches.ngspice import BenchError
-from benches.noise_runs import check_totals, device_shares, pair_device, read_spectrum, tail_device
-from model.noise import (NoiseError, isf_fit, isf_value, kick_shifts, largest_source, offsets, read_params,
-                         read_phase_noise, ring_phase_noise, rms_jitter, shaping, split_spectrum, write_phase_noise)
+from benches.noise_runs import check_totals, device_shares, kick_times, pair_device, read_period, read_spectrum, tail_device
+from model.noise import (NoiseError, check_frequency, check_linearity, isf_fit, isf_value, kick_linearity, kick_shifts,
+                         largest_source, offsets, read_params, read_phase_noise, ring_phase_noise, rms_jitter, shaping,
+                         split_spectrum, write_phase_noise)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -116,10 +117,162 @@ def test_isf_fit_keeps_the_sign_of_the_mean():
     (np.arange(30) / 60, np.ones(30)),
     (np.arange(30) / 30, np.r_[np.ones(29), np.nan]),
     (np.arange(30) / 30, np.ones(29)),
+    (np.repeat(np.arange(10) / 10, 3), np.ones(30)),
 ])
 def test_isf_fit_refuses_bad_kicks(phases, shifts):
     with pytest.raises(NoiseError):
         isf_fit(phases, shifts, 1e-16, 1e-14)
+
+
+# kick schedule and period
+
+@pytest.mark.parametrize("error", [-3e-3, -6e-4, 0.0, 6e-4, 1.5e-3])
+def test_kicks_cover_the_cycle_when_the_period_is_off(error):
+    period = 1e-9
+    true_period = period * (1 + error)
+    times = kick_times(period)
+    assert [times[kind].size for kind in ("node", "pair", "double")] == [30, 30, 12]
+    starts = np.sort(np.concatenate(list(times.values())))
+    assert np.min(np.diff(starts)) > 4 * period
+    assert times["double"].min() > max(times["node"].max(), times["pair"].max())
+    for kind, kicks in times.items():
+        phases = np.sort(np.mod(kicks / true_period, 1.0))
+        gaps = np.diff(np.append(phases, phases[0] + 1))
+        assert gaps.max() < (0.1 if kind != "double" else 0.16), kind
+
+
+def ring_table(path, period, amplitude, stop=42e-9, step=5e-12):
+    time = np.arange(0, stop, step)
+    wave = amplitude * np.sin(2 * math.pi * time / period)
+    rows = ["time v(xvco.op1) v(xvco.on1)"] + [f"{t:.6e} {v / 2 + 0.6:.6e} {-v / 2 + 0.6:.6e}" for t, v in zip(time, wave)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_period_of_a_known_ring(tmp_path):
+    assert read_period(ring_table(tmp_path / "period.txt", 1.0013e-9, 1.0), 4, 0.5) == pytest.approx(1.0013e-9, rel=1e-5)
+    assert read_period(ring_table(tmp_path / "period.txt", 1.1e-9, 1.0), 4, 0.5) == pytest.approx(1.1e-9, rel=1e-5)
+
+
+def test_a_ring_that_does_not_oscillate_fails(tmp_path):
+    with pytest.raises(BenchError, match="does not oscillate"):
+        read_period(ring_table(tmp_path / "period.txt", 1e-9, 0.01), 4, 0.5)
+    with pytest.raises(BenchError, match="does not oscillate"):
+        read_period(ring_table(tmp_path / "period.txt", 5e-9, 1.0), 4, 0.5)
+    with pytest.raises(BenchError):
+        read_period(CASES / "table_garbled.txt", 4, 0.5)
+
+
+def test_a_ring_far_from_the_lock_frequency_fails():
+    check_frequency(0.95e9, 1e9, 4, 0.5)
+    check_frequency(1.05e9, 1e9, 4, 0.5)
+    with pytest.raises(NoiseError, match="band 4"):
+        check_frequency(0.85e9, 1e9, 4, 0.5)
+    with pytest.raises(NoiseError, match="band 4"):
+        check_frequency(1.15e9, 1e9, 4, 0.5)
+    with pytest.raises(NoiseError):
+        check_frequency(float("nan"), 1e9, 4, 0.5)
+
+
+# kick linearity
+
+def second_order(phases):
+    return -known_isf(phases) + 0.5 * np.cos(4 * math.pi * phases)
+
+
+def kicked_ring(kicks, response, cycles=400):
+    """Crossings of a drifting ring kicked in turn, each kick moving every crossing after the next by response(phase).
+
+    Leaving the next crossing alone keeps a large kick just before a crossing
+    from moving that crossing ahead of the kick.
+    """
+    rising = synthetic_crossings([], [], cycles=cycles)
+    period = np.mean(np.diff(rising))
+    for index, kick in enumerate(kicks):
+        held = np.searchsorted(rising, kick, side="right") - 1
+        phase = (kick - rising[held]) / (rising[held + 1] - rising[held])
+        rising[held + 2:] -= response(phase, index) * period / (2 * math.pi)
+    return rising
+
+
+def kick_experiment(scale, scatter=1e-4, seed=1, bend=second_order):
+    """Single and double kicks of scale times 0.1 fC into a ring of qmax 60 fC, through kick_shifts.
+
+    A kick of charge fraction u shifts the phase by Gamma(x) u + bend(x) u^2,
+    and every measured shift carries the same absolute scatter (rad).
+    """
+    charge, qmax = scale * 0.1e-15, 60e-15
+    times = {kind: start + 5e-12 for kind, start in kick_times(1e-9).items()}
+    kicks = np.concatenate([times["node"], times["double"]])
+    order = np.argsort(kicks)
+    size = np.r_[np.full(times["node"].size, charge), np.full(times["double"].size, 2 * charge)][order] / qmax
+    noise = np.random.default_rng(seed).normal(0.0, scatter, kicks.size)
+    rising = kicked_ring(kicks[order], lambda phase, index: known_isf(phase) * size[index] + bend(phase) * size[index] ** 2 + noise[index])
+    phases, shifts = kick_shifts(rising, kicks)
+    single = slice(0, times["node"].size)
+    double = slice(times["node"].size, None)
+    return kick_linearity((phases[single], shifts[single]), (phases[double], shifts[double]), charge, qmax)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_small_kicks_pass_the_linearity_check(seed):
+    linearity = kick_experiment(1, seed=seed)
+    assert linearity["sigma"] == pytest.approx(1e-4 * 600, rel=0.5)
+    assert abs(linearity["slope"] - 1) < 0.15
+    check_linearity(linearity)
+
+
+def test_a_kick_of_twenty_times_the_charge_fails_the_linearity_check():
+    linearity = kick_experiment(20)
+    assert linearity["residual_ratio"] > 20
+    with pytest.raises(NoiseError, match="not small"):
+        check_linearity(linearity)
+
+
+def test_a_linear_ring_passes_with_a_large_kick():
+    linearity = kick_experiment(20, bend=lambda phases: 0 * phases)
+    assert linearity["slope"] == pytest.approx(1, abs=0.01)
+    check_linearity(linearity)
+
+
+def test_a_compressing_kick_fails_on_its_slope():
+    linearity = kick_experiment(20, bend=lambda phases: -known_isf(phases))
+    assert linearity["slope"] < 1 - 4 * linearity["slope_error"]
+    with pytest.raises(NoiseError, match="not small"):
+        check_linearity(linearity)
+
+
+def test_kicks_lost_in_their_scatter_fail_the_linearity_check():
+    with pytest.raises(NoiseError, match="scatter"):
+        check_linearity(kick_experiment(1, scatter=2e-3))
+
+
+@pytest.mark.parametrize("slope, error, passes", [
+    (1.025, 0.001, True), (0.975, 0.001, True), (1.035, 0.001, False), (0.965, 0.001, False),
+    (1.15, 0.04, True), (0.85, 0.04, True), (1.17, 0.04, False), (0.83, 0.04, False),
+])
+def test_linearity_window_is_four_errors_or_three_percent(slope, error, passes):
+    linearity = {"slope": slope, "slope_error": error, "residual_ratio": 1.0, "sigma": 0.05}
+    if passes:
+        check_linearity(linearity)
+    else:
+        with pytest.raises(NoiseError, match="not small"):
+            check_linearity(linearity)
+
+
+def test_linearity_residual_over_six_fails():
+    check_linearity({"slope": 1.0, "slope_error": 0.01, "residual_ratio": 5.5, "sigma": 0.05})
+    with pytest.raises(NoiseError, match="not small"):
+        check_linearity({"slope": 1.0, "slope_error": 0.01, "residual_ratio": 6.5, "sigma": 0.05})
+
+
+def test_linearity_needs_double_kicks():
+    phases = np.arange(30) / 30
+    single = (phases, known_isf(phases) * 1e-3)
+    with pytest.raises(NoiseError):
+        kick_linearity(single, (phases[:3], 2 * known_isf(phases[:3]) * 1e-3), 1e-3, 1.0)
+    with pytest.raises(NoiseError):
+        kick_linearity(single, (phases[:6], np.r_[np.ones(5), np.nan]), 1e-3, 1.0)
 
 
 # ring phase noise
