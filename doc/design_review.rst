@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, against the specification
 alone. Each fault below was shown with a failing case worked by hand. A second
 reading of the plan added S1 to S3, which were also found by hand and not by
-simulation. A fix marked as built is in the circuits or benches of this
-repository. A fix whose part is not built yet is carried as a rule for that part
-and as a row in ``signoff/pending`` until it is built.
+simulation. The first closed loop was then reviewed by reading its netlists,
+benches, logs and lock transient and by running the ring bench at two
+crossings and two supplies, which gave F1 to F7. A fix marked as built is in
+the circuits or benches of this repository. A fix whose part is not built yet
+is carried as a row in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +27,10 @@ and as a row in ``signoff/pending`` until it is built.
      - Count fvco/8 during calibration, compare each count with the target
        less half a band step, and confirm with the Kvco counts that the target
        lies inside the chosen band's window.
-     - Logic bench around the model (pending row ``pll:spec:logic_bench``).
-       The loop bench prints the settled ``vctrl_final_v``.
+     - Logic bench (row ``logic_bench``): targets stepped across one band at
+       each corner's parameters, the search must end on the nearest band and
+       the settled vctrl inside the window. The blocks bench prints the
+       model's lock vctrl for each ratio.
    * - R2
      - Binary band capacitors give steps of 8 % at code 0 and 3.6 % at code 15.
        With 8 % tuning, bands 0 and 1 overlap by 0 to 4 %.
@@ -40,8 +44,9 @@ and as a row in ``signoff/pending`` until it is built.
      - serious
      - Count fvco/8, at least 24 counts of difference, and trim
        (code + 8) times 6 uA with code = Icp/6 uA - 8.
-     - Pump trim (code + 8) times 6 uA is built and swept by the pump bench.
-       The counting logic is pending (``pll:spec:logic_bench``).
+     - Logic bench at the lowest and highest Kvco with the divider's start
+       phase stepped (chosen code within one of the ideal). Model rows
+       ``bandwidth_low`` and ``bandwidth_high`` at every corner and ratio.
    * - R4
      - Both pump currents end in the idle branch in lock, so the buffer sinks
        Iup - Idn. A weak buffer gives 21 to 34 mV of idle error.
@@ -55,30 +60,34 @@ and as a row in ``signoff/pending`` until it is built.
        loop delay and vctrl parasitics counted.
      - moderate
      - b = 40 and a v2i pole of 150 MHz or more.
-     - Ring bench prints ``v2i_pole_mhz``. The model's margin is pending
-       (``pll:spec:phase_margin``).
+     - Ring bench prints ``v2i_pole_mhz``. Row ``phase_margin`` (model, every
+       corner and ratio, the v2i pole and the detector's and divider's delays
+       included).
    * - R6
      - Band 0 is never counted by the search, so a dead bias or an illegal
        ratio closes the loop with vctrl at a rail.
      - serious
      - Success is decided from the chosen band's Kvco counts, a zero count
        sets cal_error, and the ratio register refuses values outside 16 to 20.
-     - Logic bench (pending).
+     - Logic bench cases: band 0 barely reaching 1 GHz at slow, writes of
+       24, 15 and 21, the model's bias held at zero, and a band set that
+       cannot reach the target (``cal_error``, lock low).
    * - R7
      - A slip of under one cycle per 32-cycle window is never seen, so lock
        stays asserted while cycles are lost.
      - serious
      - A signed running sum of window errors drops lock at 2, and lock needs
        four exact windows.
-     - Logic bench (pending).
+     - Logic bench: the model's oscillator forced 0.5 % and 3 % off after
+       lock. Lock drops within 13 windows.
    * - R8
      - Beta-multiplier noise in the ring's offset current gives about 12 ps
        rms of jitter, against 2 ps budgeted.
      - serious
      - The v2i low-passes its offset mirror gate at about 100 kHz, with a
        bypass during bias start-up.
-     - Built in ``circuits/v2i.sp``. Jitter by source is pending
-       (``pll:spec:random_jitter``).
+     - Built in ``circuits/v2i.sp``. The noise budget of the blocks bench
+       prints the bias term apart (``bias_ps``), row ``random_jitter``.
    * - R9
      - A spur bench with the ring running takes hours a corner, and CI does
        not fit.
@@ -86,12 +95,12 @@ and as a row in ``signoff/pending`` until it is built.
      - The spur bench sweeps codes on the pump alone and multiplies by each
        band's measured gain. The loop runs 2 us from a ring fit.
      - The loop bench records its CPU time (``cpu_s``). The spur bench is
-       pending (``pll:spec:reference_spur``).
+       built (row ``reference_spur``).
    * - R10
      - Cold start adds up to 17.7 us, not 16.5 us.
      - moderate
      - Lock windows start at release.
-     - Model cold start (pending ``pll:spec:cold_start``).
+     - Row ``cold_start`` (model, every corner, ratios 16 to 20).
    * - S1
      - A die calibrated at -40 C heats to 125 C with its band held. Most of
        the tail is offset current, so a drifting bias can push vctrl out of the
@@ -100,10 +109,10 @@ and as a row in ``signoff/pending`` until it is built.
      - The v2i adds a supply-derived current ahead of its offset low-pass
        that cancels the rise of the bias current with temperature. The band
        must be held from -40 C to 125 C and back with vctrl inside the window.
-     - A scratch run of the vco outside the benches (tt, band 7, 0.60 V,
-       schematic) gave 854, 842 and 854 MHz at -40, 27 and 125 C. The row
-       itself is pending (``band_held_over_temperature``) until the logic and
-       a loop across temperature exist.
+     - Project row ``band_held_over_temperature`` (bench ``temperature``, at
+       the slow and fast processes): the band chosen at one end of the
+       temperature range by the search's rule must hold every ratio inside
+       the window at the other end.
    * - S2
      - The model agreement figure averages over 2 us, so a model with no
        phase error at all scores 14 % and passes the 20 % limit.
@@ -111,12 +120,76 @@ and as a row in ``signoff/pending`` until it is built.
      - Take the rms difference over the first five reference cycles after the
        step, where doubled loop gain scores about 22 %, and test that a model
        with doubled gain fails.
-     - Pending row ``pll:spec:model_agreement`` until the model exists.
+     - Row ``model_agreement`` (loop bench, first five cycles after the
+       step). ``tests/test_lock.py`` checks that a response of doubled loop
+       gain scores over 20 %.
    * - S3
      - Nothing ends the v2i's start-up bypass. If ``pd`` controlled it, the
        band search would start with the offset mirror at 55 % of its travel.
      - serious
      - The v2i has its own ``byp`` input. The control logic must hold it high
        until the 64-cycle bias wait ends.
-     - Pending row ``v2i_bypass_release`` until the logic and a start-up bench
-       that releases ``pd`` exist.
+     - Logic bench: ``byp`` falls exactly 64 reference cycles after ``pd``.
+       Project row ``v2i_bypass_release`` (bench ``bypass``): the ring's tail
+       current lies within 1 % of its final value from 1.3 us after ``pd``
+       falls, with ``byp`` released at 1.28 us.
+   * - F1
+     - CI took 79 minutes, because each whole transistor loop of 2 us runs
+       about an hour a corner.
+     - blocking
+     - Two runs take its place: a settling run with the oscillator and
+       divider behavioural and fitted at the corner, and ten reference cycles
+       on transistors alone from lock. The whole loop is ``make loop-full``.
+     - The CI wall time in each closing note.
+   * - F2
+     - Two pump mismatch samples (seeded 3 at tt, 4 at slow) stopped with
+       "timestep too small".
+     - blocking
+     - The preset ladder no longer floats while preset is low, the bench
+       holds the detector in reset for its first nanosecond so that the
+       operating point is unique, and the charge is taken over several
+       cycles.
+     - Rows ``static_phase_error`` and ``idle_tracking``, 6 samples at every
+       corner.
+   * - F3
+     - The static phase error was divided by the nominal pump current, so at
+       slow it read 14 % low.
+     - serious
+     - Each segment runs at two phase offsets. The zero crossing of the net
+       charge gives the error and the slope gives the measured current.
+     - ``tests/test_pump.py`` (a pump 14 % weak reads the same error) and row
+       ``static_phase_error``.
+   * - F4
+     - The ring bench's segment for band 15 at 0.35 V was too short at ss,
+       1.14 V, -40 C, so no frequency was printed there.
+     - moderate
+     - ``benches/ring_segments.py`` writes the segment times from the expected
+       period at the slowest crossing.
+     - The ring bench at ss, 1.14 V, -40 C measured every point (band 15 at
+       0.35 V, 363 MHz). ``tests/test_ring_segments.py`` keeps the deck in
+       step with its generator.
+   * - F5
+     - The ring moves by about 1.3 GHz/V of supply at tt, four times its
+       control gain.
+     - noted
+     - No row of the specification covers it. A regulator for the oscillator
+       is the first step beyond it.
+     - Open until the datasheet states it (``datasheet`` in
+       ``signoff/pending``).
+   * - F6
+     - The static phase error was mostly systematic, 40 to 127 ps in every
+       sample.
+     - serious
+     - Its cause was the steering drive, whose complement inputs lagged, so
+       each switch pair broke before it made on one edge. Both gates of a pair
+       now come from identical, equally loaded cells.
+     - Row ``static_phase_error``, 6 samples at every corner.
+   * - F7
+     - The trim sat near its bottom code, because the pump and filter were
+       sized for a Kvco of 225 MHz/V and the ring measures 277 to 359 MHz/V.
+     - moderate
+     - The pump unit is 4.40 uA instead of 6 uA (a longer reference
+       resistor), and the logic's trim gain follows it. A 2.0 MHz loop then
+       needs codes 2 to 10 over the corners and ratios.
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` at every corner and ratio.
+       The blocks bench prints the chosen code of each ratio (``icp_N``).
