@@ -86,10 +86,10 @@ def lock_voltage(params, band):
 def preset_codes(folder, params, params_file):
     """Band and pump code that the logic chooses in the model's cold start at this corner.
 
-    The model runs pll_ctrl itself, because the Kvco counts start four reference
-    cycles after each preset step while vctrl still settles through the filter's
-    R and C1, so the code differs from the trim law on settled counts (3 against
-    7 at tt).
+    The model runs pll_ctrl itself, so the trim law and its gain live in the logic
+    alone. Its Kvco counts start four reference cycles after each preset step,
+    while a few percent of the step still settles into C1, which moves the code up
+    by about one against counts at the settled taps.
     """
     from model import run as model
 

@@ -43,7 +43,8 @@ is carried as a row in ``signoff/pending`` until it is built.
        Icp 35 % high.
      - serious
      - Count fvco/8, at least 24 counts of difference, and trim
-       (code + 8) times 6 uA with code = Icp/6 uA - 8.
+       Icp = (code + 8) units with code = Icp/unit - 8. The unit was 6 uA
+       and is 4.40 uA since F7.
      - Logic bench at the lowest and highest Kvco with the divider's start
        phase stepped (chosen code within one of the ideal). Model rows
        ``bandwidth_low`` and ``bandwidth_high`` at every corner and ratio.

@@ -135,14 +135,10 @@ Approximations
 Results
 -------
 
-The figures below come from ``noise_budget`` run outside signoff at each
-corner on the schematic, with the corner's header and the nine cells'
-netlist, and with the typed parameters of ``tests/cases/model_<corner>.params``
-in place of a fit. Band, pump code and ``vctrl`` are the lock point of the
-first loop, with the code from the trim law. Each corner was run as
-``python3 benches/noise_runs.py tests/cases/model_tt.params --band 4 --icp 3
---vctrl 0.502`` (tt shown) with the ``SIGNOFF_`` variables set by hand. The
-blocks bench has not yet run the budget in CI.
+The figures below come from the blocks bench in the CI run of commit c6d8704
+(``signoff run signoff/pll.toml``), on the schematic at each corner, with the
+parameters that the bench fitted at that corner. Band, pump code and ``vctrl``
+are those of the model's cold start at N = 20.
 
 .. list-table::
    :header-rows: 1
@@ -159,51 +155,49 @@ blocks bench has not yet run the budget in CI.
      - Total (ps)
      - CPU (s)
    * - tt
-     - 4, 3, 0.502 V
-     - 0.549, 0.676
-     - 0.188, 0.315
-     - 61.7
-     - 7.8
-     - 17.1
-     - 0.58
+     - 4, 7, 0.473 V
+     - 0.549, 0.650
+     - 0.167, 0.288
+     - 61.8
+     - 7.3
+     - 6.1
+     - 0.53
      - 0.71
-     - 18.8
-     - 151
+     - 9.5
+     - 189
    * - slow
-     - 1, 6, 0.520 V
-     - 0.479, 0.606
-     - 0.160, 0.282
+     - 1, 11, 0.546 V
+     - 0.496, 0.592
+     - 0.165, 0.269
      - 43.9
-     - 8.7
-     - 15.6
-     - 0.60
-     - 0.70
-     - 17.9
-     - 181
+     - 9.0
+     - 5.7
+     - 0.57
+     - 0.73
+     - 10.7
+     - 194
    * - fast
-     - 9, 2, 0.542 V
-     - 0.563, 0.689
-     - 0.174, 0.311
-     - 87.6
-     - 6.0
-     - 16.4
-     - 0.52
-     - 0.63
-     - 17.5
-     - 176
+     - 10, 6, 0.653 V
+     - 0.566, 0.700
+     - 0.162, 0.311
+     - 92.8
+     - 5.8
+     - 5.4
+     - 0.43
+     - 0.57
+     - 8.0
+     - 196
 
-The double kicks read 1.02, 1.14 and 1.06 times twice a node kick (tt,
-slow, fast). The estimate misses the specification's 12 ps at every corner,
-and the bias path through the tail is the largest source at each of them.
-Over 300 kHz to 3 MHz about 93 % of the tail's current noise comes from three
-v2i devices, the tail master ``xm9`` (33 %) and the summing mirror ``xm8`` and
-``xm7`` (31 % and 29 % at tt), and 76 % is their flicker noise. All three are
-0.26 µm long and sit after the offset low-pass. The filter's zero near
-320 kHz lets this noise through from about 100 kHz to 10 MHz.
+The double kicks read 0.96, 1.03, 1.05 times twice the fitted sensitivity (tt, slow,
+fast). The estimate meets the specification's 12 ps at every corner and misses
+the 9 ps goal at tt and slow. The ring itself is now the largest source at
+every corner. Of the tail's current noise over 300 kHz to 3 MHz, the v2i's tail
+master ``xm9`` gives 57 % at tt, and the three ring tails about a fifth.
 
 .. figure:: plots/phase_noise.png
 
-   Closed-loop phase noise by source at tt, the worst corner (band 4, pump
-   code 3, N = 20, 1.0 GHz). An estimate from schematic sensitivities and
-   device noise, drawn by ``doc/plots/phase_noise.py`` from the run's
-   ``phase_noise.txt``. The grey band is the integration range.
+   Closed-loop phase noise by source at slow, the worst corner (band
+   1, pump code 11, N = 20), from the same CI run. An estimate from
+   schematic sensitivities and device noise, drawn by
+   ``doc/plots/phase_noise.py`` from the run's ``phase_noise.txt``. The grey
+   band is the integration range.

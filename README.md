@@ -4,7 +4,9 @@ kappa-fabric is a clock multiplier for the on-chip network of a switch ASIC, bui
 at transistor level in IHP SG13G2 on sg13_lv devices at 1.2 V ±5 % over −40 to
 125 °C. An integer-N charge-pump PLL multiplies a 50 MHz reference by N = 16 to
 20, so the clock tree receives 800 MHz to 1.0 GHz in 50 MHz steps, with a loop
-bandwidth of 2 MHz.
+bandwidth of 2 MHz. It calibrates itself: the control logic picks the
+oscillator's band, measures its gain and trims the pump current so that the
+bandwidth stays at 2 MHz over bands, ratios and corners.
 
 The charge pump is current-steering. Each of its up and down currents always
 flows, either into the loop filter or into an idle branch, and a single-stage
@@ -22,73 +24,101 @@ pump of "Design of a Phase-Locked Loop Circuit in 180 nm CMOS Technology"
   │            icp[3:0]     │        │loopfilter │      band[3:0]│           │
   │  ┌─────────┐            │        └───────────┘               │           │
   └──┤ divider │◄───────────┼────────────────────────────────────┼───────────┘
-     │ 4 x 2/3 │◄── p[3:0]  │                                    │
-     └─┬────┬──┘            └───────── codes from the control logic (not built yet)
-       │    └── fdiv
-       └─────── fcal = fvco/8, for calibration counts
-                   bias ──► pump, v2i
+     │ 4 x 2/3 │◄── p[3:0]  │            ┌────────────────┐      │
+     └─┬────┬──┘            └────────────┤    pll_ctrl    ├──────┘
+       │    └── fdiv ──────────────────► │ (SystemVerilog)├── APB, lock
+       └─────── fvco/8 (calibration) ──► └────────────────┘
+                   bias ──► every block
 ```
+
+The pump's unit current is a fraction of the supply across an rppd resistor of
+the filter resistor's width, so Icp·R moves only with the supply. The logic
+counts fvco/8 at two preset control voltages and sets the pump code from
+N over that count difference. The register map and the sequencer are in
+`doc/registers.rst`, the model in `doc/model.rst`, the loop equations in
+`doc/loop.rst` and the noise budget in `doc/noise.rst`.
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in
-ngspice (no layout is extracted yet), run by `signoff` on the bench named in
-the table. Figures of the model and the logic are not available yet; those rows
-are listed in `signoff/pending`.
+The figures come from `signoff run signoff/pll.toml` in the CI run of commit
+c6d8704 on a clean clone. Every transistor figure is from the schematic with
+estimated wire loads (no layout is extracted yet). The model figures come from
+`pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
+that corner from its own block runs. The random jitter is an estimate from
+simulated sensitivities and device noise, not from a noisy transient.
 
-The figures come from `signoff run signoff/pll.toml` in the CI run of
-commit d531dd9 on a clean clone.
+| Row | Limit | tt | slow | fast | Bench and run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency of the band set | at most 800 MHz | 512 MHz | 366 MHz | 719 MHz | ring | schematic |
+| Highest frequency of the band set | at least 1000 MHz | 1598 MHz | 1203 MHz | 2098 MHz | ring | schematic |
+| Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.6 % | 35.1 % | ring | schematic |
+| Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
+| v2i pole (plan at least 150 MHz) | none | 443 MHz | 353 MHz | 549 MHz | ring | schematic |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.03 to 2.19 MHz | 1.93 to 2.22 MHz | 2.01 to 2.17 MHz | blocks, model after the fit | model |
+| Phase margin, ratios 16 to 20 | at least 55° | 62.3° | 61.1° | 62.5° | blocks, model after the fit | model |
+| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model |
+| Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 8.0 ps | blocks, noise budget | model (estimate) |
+| Reference spur, worst band and code | at most −35 dBc | -60.7 dBc | -61.2 dBc | -57.3 dBc | spur, detector, pump and filter with the ring's gain | schematic |
+| Static phase error, 6 mismatch samples | at most 150 ps | 67.3 ps | 65.7 ps | 35.4 ps | pump | schematic |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 2.59 mV | 4.47 mV | 2.38 mV | pump | schematic |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 54 cycles | 53 cycles | 57 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic |
+| Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
+| Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
+| Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.51 % | 1.41 % | 2.09 % | loop, model on the transistor run's step | model and schematic |
+| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model | model |
+| Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
+| Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
+| Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency of the band set | at most 800 MHz | 507 MHz | 370 MHz | 712 MHz | ring |
-| Highest frequency of the band set | at least 1000 MHz | 1596 MHz | 1210 MHz | 2094 MHz | ring |
-| Least overlap of adjacent bands | at least 10 % | 31.3 % | 14.6 % | 38.0 % | ring |
-| Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 14.4 to 16.6 % | 12.5 to 14.2 % | 14.6 to 17.1 % | ring |
-| v2i pole (plan at least 150 MHz) | none | 526 MHz | 364 MHz | 705 MHz | ring |
-| Static phase error, 6 mismatch samples | at most 150 ps | 89 ps (5 samples) | 127 ps (5 samples) | 115 ps | pump |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 2.4 mV (5 samples) | 5.2 mV (5 samples) | 2.1 mV | pump |
-| Loop hold at N = 20 after a 1 ns step | at least 20 cycles | 55 cycles | 45 cycles | 67 cycles | loop |
-| Count error over the held cycles | 0 | 0 | 0 | 0 | loop |
-| Supply power in lock at 1.0 GHz | at most 14 mW | 3.53 mW | 3.00 mW | 4.42 mW | loop |
-
-At tt the loop picks band 4, presets vctrl to 0.505 V from its ring fit and
-settles at 0.502 V, with a static phase error of 45 ps (fdiv lagging). At the
-slow corner it picks band 1 and settles at 0.520 V, and at the fast corner
-band 9 and 0.542 V. The loop run took 59 CPU minutes at tt, 52 at slow and 66
-at fast, so a whole transistor loop of 2 us takes longer than the 30 minutes
-that a corner was budgeted. One pump sample at tt (seeded 3) and one at slow
-(seeded 4) stopped in ngspice before their end, so both pump rows stay open
-(see `signoff/pending`).
+By source, the jitter at N = 20 is tt: ring 7.3, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.0, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.57 ps. The pump code that the logic chooses
+lies between codes 6 and 11 over the corners and ratios, with room on both sides.
+The loop bench took the band and code of the model's cold start at N = 20
+(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). Its CPU time was 20, 19, 21 minutes at tt, slow and fast, and the
+blocks bench took 9.3, 9.8, 9.1 minutes.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot shows the loop run at tt (schematic): vctrl and the detector's phase
-error in each reference cycle after the 1 ns step.
+The plot shows the loop bench at tt (schematic): the settling run's detector
+phase error and vctrl after the 1 ns step, and the ten transistor cycles against
+the model on the same step.
+
+The whole 2 µs transistor loop (`make loop-full`) was not rerun with this
+version of the circuits. Its last recorded runs, on the first loop's pump, v2i
+and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
+(CI run of commit d531dd9, 59, 52 and 66 CPU minutes).
+
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the closed loop on transistors at the typical corner and prints its figures (about an hour of CPU). |
+| `make` | Runs the loop bench at the typical corner and prints its figures (about 20 minutes of CPU). |
+| `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
+| `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
+| `make ring`, `make pump` | Run one bench at one corner. |
+| `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
-| `make ring`, `make pump` | Run one bench at one corner (`CORNER=slow` or `fast` selects another). |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run. |
 
 The tools needed are ngspice 45 with the OSDI device models of the PDK, the IHP
-SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy and pytest
-(matplotlib for the plots), and `signoff`, the project's sign-off command. The
-last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failed item stands in `signoff/pending` with its
-reason. `.ci/run` installs the Python packages in a virtual environment and
-runs `make test`.
+SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys, GNU make,
+Python 3 with NumPy and pytest (matplotlib for the plots), and `signoff`, the
+project's sign-off command. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
+stands in `signoff/pending` with its reason. `.ci/run` checks that the tools are
+installed, installs the Python packages in a virtual environment and runs
+`make test`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit per block. `vco`, `divider` and `pll` are parents of the leaf cells. |
-| `benches/` | ngspice decks `ring.sp` and `pump.sp` with `post.py`, which turns their logs into figures, the loop script `loop.py`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
-| `measure/` | Edge, phase-error, hold, count and power measurements used by the loop script, with tests in `tests/`. |
-| `signoff/` | `pll.toml` (cells and benches), the specification's locked limits and `pending`. |
-| `doc/` | `design_review.rst`, the datasheet notes, the design failure notes in `failures/` and the plots. |
+| `rtl/` | `pll_ctrl.sv`, the control logic. |
+| `model/` | The real-number SystemVerilog models of the analog blocks around the logic, their runner `run.py`, the loop equations `loopgain.py` and the noise budget `noise.py`. |
+| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the deck `bypass.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
+| `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
+| `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, not drawn yet), the specification's locked limits and `pending`. |
+| `tests/` | The pytest suite, its inputs in `cases/`, and the planted faults in `faults/`. |
+| `doc/` | The register map, the model, the loop equations, the noise budget, `design_review.rst`, the design failure notes in `failures/` and the plots. |
