@@ -225,9 +225,11 @@ Cold start on the typed estimates
 ---------------------------------
 
 The figures below come from the model (``cold_start`` in Verilator on the typed
-estimate files); Icarus gives the same figures. The trim law of ``pll_ctrl``
-puts the model's bandwidth at 1.93 to 2.11 MHz at these points
-(``model/loopgain.py``).
+estimate files, with ``pll_ctrl`` at its trim gain of 30.21). The typed files
+still hold the first pump's unit of 6 µA, against 4.40 µA in the circuit, so
+the trim law puts the model's bandwidth at 2.61 to 2.68 MHz at these points
+(``model/loopgain.py``). With the parameters that the blocks bench fits at each
+corner, the bandwidth is 1.93 to 2.22 MHz (README).
 
 .. list-table::
    :header-rows: 1
@@ -242,44 +244,44 @@ puts the model's bandwidth at 1.93 to 2.11 MHz at these points
      - cal_error
    * - tt
      - 16
-     - 15.08
+     - 15.16
      - 8
-     - 3
+     - 7
      - 0.627
      - 0
    * - tt
      - 20
-     - 14.44
+     - 15.14
      - 4
-     - 3
+     - 6
      - 0.478
      - 0
    * - slow
      - 16
-     - 15.16
+     - 15.24
      - 4
-     - 7
+     - 11
      - 0.688
      - 0
    * - slow
      - 20
-     - 15.14
+     - 14.58
      - 1
-     - 6
+     - 10
      - 0.520
      - 0
    * - fast
      - 16
-     - 15.06
+     - 15.14
      - 15
-     - 2
+     - 6
      - 0.662
      - 0
    * - fast
      - 20
-     - 14.42
+     - 15.14
      - 10
-     - 2
+     - 6
      - 0.691
      - 0
 
