@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import BenchError, preamble, ring_kick, simulate  # noqa: E402
+from benches.ngspice import BenchError, preamble, ring_kick, simulate, together  # noqa: E402
 from measure.waves import WaveError, crossings  # noqa: E402
 
 BANDS = 16
@@ -37,6 +37,8 @@ PROBE_MARGIN = 3.0
 GUESS_MARGIN = 1.15
 SETTLE_PERIODS = 1
 COUNTED_EDGES = 5
+# the sweep's bands run as four transients at once, four bands each
+SWEEP_PARTS = 4
 
 
 def param_names():
@@ -287,12 +289,19 @@ def sweep(folder, vdd, points, guess, margin, name):
 
 def oscillator(folder, vdd):
     probe, cpu = sweep(folder, vdd, PROBE_POINTS, guess_hz, PROBE_MARGIN, "oscillator_probe")
-    frequencies, seconds = sweep(folder, vdd, sweep_points(), scaled_guess(probe), GUESS_MARGIN, "oscillator")
-    cpu += seconds
+    guess = scaled_guess(probe)
+    points = sweep_points()
+    share = len(points) // SWEEP_PARTS
+
+    def part(index):
+        return lambda: sweep(folder, vdd, points[index * share:(index + 1) * share], guess, GUESS_MARGIN, f"oscillator_{index}")
+
+    parts = together(*(part(index) for index in range(SWEEP_PARTS)), lambda: simulate(folder, "v2i", v2i_deck(vdd)))
+    frequencies = np.concatenate([found for found, _ in parts[:-1]])
+    cpu += sum(seconds for _, seconds in parts)
     params = {f"f_{band}_{mv}": hz for (band, mv), hz in band_table(frequencies).items()}
 
-    text, seconds = simulate(folder, "v2i", v2i_deck(vdd))
-    cpu += seconds
+    text = parts[-1][0]
     pole = echoed(text, "v2i_pole_hz")
     if pole <= 0:
         raise BenchError("the v2i response does not fall by 3 dB below 20 GHz")
@@ -671,24 +680,26 @@ def divider(folder, vdd):
     return {"div_delay_s": max(delays[f"div{code}"] for code in DIVIDER_CODES), "cal_delay_s": delays["cal0"]}, seconds, delays
 
 
-def fit_blocks(folder, vdd):
-    """Runs every block at the corner that signoff set, writes folder/model.params and returns (params, CPU s)."""
+def pump_and_detector(folder, vdd):
+    """The detector's run needs the pump current that the pump's run measures."""
+    params, cpu = pump(folder, vdd)
+    found, seconds = detector(folder, vdd, params[f"icp_up_{DETECTOR_CODE}"])
+    return params | found, cpu + seconds
+
+
+def fit_blocks(folder, vdd, *more):
+    """Runs every block at the corner that signoff set, writes folder/model.params and returns
+    (params, CPU s). The block runs are independent and run at once; jobs given as more run
+    beside them and add nothing to the CPU count."""
     folder = Path(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     params, cpu = {"vdd": float(vdd)}, 0.0
 
-    for run in (oscillator, pump, preset, startup):
-        found, seconds = run(folder, vdd)
+    runs = (oscillator, pump_and_detector, preset, startup, divider)
+    results = together(*(lambda run=run: run(folder, vdd) for run in runs), *more)
+    for found, seconds, *_ in results[:len(runs)]:
         params |= found
         cpu += seconds
-
-    found, seconds = detector(folder, vdd, params[f"icp_up_{DETECTOR_CODE}"])
-    params |= found
-    cpu += seconds
-
-    found, seconds, _ = divider(folder, vdd)
-    params |= found
-    cpu += seconds
 
     where = ", ".join([corner] + [f"{os.environ[name]}{unit}" for name, unit in
                                   (("SIGNOFF_PROCESS", ""), ("SIGNOFF_VDD", " V"), ("SIGNOFF_TEMP", " C")) if os.environ.get(name)])

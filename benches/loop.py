@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate  # noqa: E402
+from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, together  # noqa: E402
 from measure.lock import count_error, hold_cycles, phase_errors, slip_count, step_error, supply_power, wrong_corrections  # noqa: E402
 from measure.waves import crossings, mean_period, read_table  # noqa: E402
 
@@ -208,7 +208,7 @@ def probe(folder, vdd, deck, name, stop=50e-9):
     """Runs the deck with the detector held off to find the divider's phase. Returns the
     probe's table, the reference edge that puts a divider edge one phase step behind it,
     and the delay from the reference source's setting to the buffered edge."""
-    simulate(folder, f"{name}_probe", deck(5e-9, 1.0, stop, f"{name}_probe"))
+    _, seconds = simulate(folder, f"{name}_probe", deck(5e-9, 1.0, stop, f"{name}_probe"))
     table = read_table(folder / f"{name}_probe.txt")
     source_edge = crossings(table["time"], table["v(refin)"], vdd / 2, "rise")[0]
     buffer_delay = edges(table, "v(ref)", vdd)[0] - source_edge
@@ -216,16 +216,19 @@ def probe(folder, vdd, deck, name, stop=50e-9):
     later = divider_edges[divider_edges > stop / 2]
     if later.size == 0:
         raise BenchError(f"{name}: the divider gave no edge in the probe run")
-    return table, later[0] - PHASE_STEP, buffer_delay + (source_edge - 5e-9)
+    return table, later[0] - PHASE_STEP, buffer_delay + (source_edge - 5e-9), seconds
 
 
 # runs
 
 
-def fit(folder, vdd):
+def fit(folder, vdd, *harnesses):
+    """The block fit at this corner, with the model's harnesses built beside its runs."""
     from benches import fit as fitting
+    from model import run as model
 
-    params, _ = fitting.fit_blocks(folder, vdd)
+    builds = [lambda top=top: model.build(folder, top) for top in harnesses]
+    params, _ = fitting.fit_blocks(folder, vdd, *builds)
     params_file = folder / "model.params"
     if not params_file.is_file():
         raise BenchError(f"the block fit wrote no {params_file}")
@@ -236,10 +239,9 @@ def settling_run(folder, vdd, params, preset):
     def deck(reference_delay, enable_time, stop, name):
         return settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name)
 
-    start = cpu_now()
-    _, first_reference, offset = probe(folder, vdd, deck, "settling")
+    _, first_reference, offset, probe_cpu = probe(folder, vdd, deck, "settling")
     stop = first_reference + SETTLING_TIME + 1e-9
-    simulate(folder, "settling", deck(first_reference - offset, first_reference - 3e-9, stop, "settling"))
+    _, run_cpu = simulate(folder, "settling", deck(first_reference - offset, first_reference - 3e-9, stop, "settling"))
     table = read_table(folder / "settling.txt")
     errors = phase_errors(edges(table, "v(ref)", vdd), edges(table, "v(fdiv)", vdd))
     held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
@@ -251,20 +253,21 @@ def settling_run(folder, vdd, params, preset):
         "settling_initial_error_ps": errors[0, 1] * 1e12,
         "settling_final_error_ps": errors[-1, 1] * 1e12,
         "settling_vctrl_v": vctrl,
-        "settling_cpu_s": cpu_now() - start,
+        "settling_cpu_s": probe_cpu + run_cpu,
     }
 
 
 def transistor_run(folder, vdd, preset, kvco):
     """Ten reference cycles on transistors from lock. The probe's ring frequency trims the
     preset vctrl onto the transistor ring, because a fit error of 0.1 % alone drifts the
-    phase by 200 ps over the run; the divider edge found by the probe is moved to match."""
+    phase by 200 ps over the run; the divider edge found by the probe is moved to match.
+    Lock is thus taken from the transistor ring itself, and the run does not wait for the
+    settling run."""
     def deck(reference_delay, enable_time, stop, name):
         return transistor_deck(vdd, start_point, reference_delay, enable_time, stop, name)
 
-    start = cpu_now()
     start_point = dict(preset)
-    table, first_reference, offset = probe(folder, vdd, deck, "transistors")
+    table, first_reference, offset, probe_cpu = probe(folder, vdd, deck, "transistors")
     oscillator = edges(table, "v(xpll.clk)", vdd)
     frequency = 1 / mean_period(oscillator[oscillator > 25e-9])
     target = REFERENCE_HZ * RATIO
@@ -272,7 +275,7 @@ def transistor_run(folder, vdd, preset, kvco):
     first_reference = (first_reference + PHASE_STEP) * frequency / target - PHASE_STEP
 
     stop = first_reference + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 5e-9
-    simulate(folder, "transistors", deck(first_reference - offset, first_reference - 3e-9, stop, "transistors"))
+    _, run_cpu = simulate(folder, "transistors", deck(first_reference - offset, first_reference - 3e-9, stop, "transistors"))
     table = read_table(folder / "transistors.txt")
     reference, divider, oscillator = (edges(table, name, vdd) for name in ("v(ref)", "v(fdiv)", "v(xpll.clk)"))
     errors = phase_errors(reference, divider)
@@ -291,7 +294,7 @@ def transistor_run(folder, vdd, preset, kvco):
         "transistor_initial_error_ps": errors[0, 1] * 1e12,
         "transistor_probe_mhz": frequency / 1e6,
         "transistor_vctrl_v": start_point["vctrl"],
-        "transistor_cpu_s": cpu_now() - start,
+        "transistor_cpu_s": probe_cpu + run_cpu,
     }
 
 
@@ -311,22 +314,22 @@ def model_run(folder, params_file, preset, transistor_errors):
 
 
 def loop_bench(folder, vdd):
+    """The settling run and the transistor run start from the same preset and run at once;
+    the model then takes the transistor run's step at the model's own lock voltage."""
     start = cpu_now()
-    params, params_file = fit(folder, vdd)
+    params, params_file = fit(folder, vdd, "cold_tb", "step_tb")
     fit_cpu = cpu_now() - start
     preset, kvco = preset_codes(folder, params, params_file)
     report("block fit at this corner, codes from the logic in the model's cold start", {
         "band": preset["band"], "icp": preset["icp"], "vctrl_preset_v": preset["vctrl"], "kvco_mhz_v": kvco / 1e6, "fit_cpu_s": fit_cpu,
     })
 
-    settling = settling_run(folder, vdd, params, preset)
+    settling, (errors, transistors) = together(lambda: settling_run(folder, vdd, params, preset),
+                                               lambda: transistor_run(folder, vdd, preset, kvco))
     report("settling run, behavioural oscillator and divider fitted at this corner, other blocks on transistors", settling)
-
-    locked = dict(preset, vctrl=settling["settling_vctrl_v"])
-    errors, transistors = transistor_run(folder, vdd, locked, kvco)
     report("transistor run, every block on transistors, ten reference cycles from lock after a phase step", transistors)
 
-    compared = model_run(folder, params_file, locked, errors)
+    compared = model_run(folder, params_file, preset, errors)
     report("model run on the transistor run's phase step, against the transistor run", compared)
     report("whole bench", {"cpu_s": cpu_now() - start})
 
@@ -340,7 +343,7 @@ def full_bench(folder, vdd):
     def deck(reference_delay, enable_time, stop, name):
         return transistor_deck(vdd, preset, reference_delay, enable_time, stop, name)
 
-    _, first_reference, offset = probe(folder, vdd, deck, "loop")
+    _, first_reference, offset, _ = probe(folder, vdd, deck, "loop")
     stop = first_reference + SETTLING_TIME + 1e-9
     simulate(folder, "loop", deck(first_reference - offset, first_reference - 3e-9, stop, "loop"))
     table = read_table(folder / "loop.txt")
@@ -363,23 +366,38 @@ def full_bench(folder, vdd):
 
 
 def blocks_bench(folder, vdd):
+    """The block fit, the model's cold starts at ratios 16 to 20 and the loop equations, and the
+    noise budget at N = 20 alone (to keep its CPU inside the bench's budget), which runs as soon
+    as that ratio's cold start has given its codes, beside the other ratios' cold starts."""
     from model import loopgain, noise
     from model import run as model
 
-    start = cpu_now()
-    params, params_file = fit(folder, vdd)
-    figures, starts = {}, {}
-    for ratio in RATIOS:
+    def cold_start(ratio):
         cold = model.cold_start(folder, params_file, ratio)
         if cold["cal_error"] or not math.isfinite(cold["lock_s"]):
             raise BenchError(f"N = {ratio}: the model's cold start ended in a calibration error or without lock")
+        return cold
+
+    def other_ratios():
+        return {ratio: cold_start(ratio) for ratio in RATIOS if ratio != RATIO}
+
+    start = cpu_now()
+    params, params_file = fit(folder, vdd, "cold_tb")
+    starts = {RATIO: cold_start(RATIO)}
+    cold = starts[RATIO]
+    (budget, _), others = together(lambda: noise.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"]),
+                                   other_ratios)
+    starts |= others
+
+    figures = {}
+    for ratio in RATIOS:
+        cold = starts[ratio]
         loop = loopgain.loop_figures(params, cold["band"], cold["icp"], ratio, cold["vctrl"])
         figures |= {
             f"band_{ratio}": cold["band"], f"icp_{ratio}": cold["icp"],
             f"bw_{ratio}_mhz": loop["fc_hz"] / 1e6, f"pm_{ratio}_deg": loop["pm_deg"],
             f"lock_{ratio}_us": cold["lock_s"] * 1e6, f"vctrl_{ratio}_v": cold["vctrl"],
         }
-        starts[ratio] = cold
     bandwidths = [figures[f"bw_{ratio}_mhz"] for ratio in RATIOS]
     summary = {
         "model_bw_min_mhz": min(bandwidths),
@@ -387,10 +405,6 @@ def blocks_bench(folder, vdd):
         "model_pm_min_deg": min(figures[f"pm_{ratio}_deg"] for ratio in RATIOS),
         "model_lock_us": max(figures[f"lock_{ratio}_us"] for ratio in RATIOS),
     }
-
-    # the noise budget runs at N = 20 alone, to keep its CPU inside the bench's budget
-    cold = starts[RATIO]
-    budget, _ = noise.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"])
     report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
     sources = {f"noise_{name}": value for name, value in budget.items() if name != "rj_ps"}
     report(f"noise budget at N = {RATIO} from simulated sensitivities and device noise, an estimate", {"model_rj_ps": budget["rj_ps"]} | sources)

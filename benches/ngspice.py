@@ -2,8 +2,8 @@
 
 import os
 import re
-import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -47,20 +47,46 @@ def preamble(cells, parents=PARENTS):
     return "\n".join(lines) + "\n" + kit_cells(list(dict.fromkeys(list(cells) + used)), netlist) + "\n"
 
 
+def counted_run(command, cwd, out, err=subprocess.STDOUT):
+    """Runs one program with its output into the open file out (its errors too, unless err is
+    another file); returns its exit code and its own CPU seconds, read from its own rusage,
+    so that runs made at once are told apart."""
+    child = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime
+
+
 def simulate(folder, name, deck, failures=r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|doAnalyses: TRAN"):
     """Runs one deck in ngspice; returns its log and the CPU seconds it took."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        code, seconds = counted_run(["ngspice", "-b", path.name], folder, out)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if re.search(failures, line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    if code != 0 or bad:
+        raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % code])[0].strip()}")
     return text, seconds
+
+
+def together(*jobs):
+    """Runs independent jobs (callables without arguments) at once, each in a thread of its
+    own, so that their ngspice runs overlap; returns their results in order. Every job runs
+    to its end, and the first failure in the given order is raised."""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append((future.result(), None))
+            except Exception as error:  # noqa: BLE001 - raised below once every job has ended
+                outcomes.append((None, error))
+    for _, error in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _ in outcomes]
 
 
 def ring_kick(vdd, prefix="xpll.xvco"):

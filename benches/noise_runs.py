@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate  # noqa: E402
+from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, together  # noqa: E402
 from measure.waves import WaveError, crossings, read_table  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2"]
@@ -27,6 +27,9 @@ KICKS = 30
 KICK_PERIODS = 5
 KICK_CHARGE = 0.25e-15
 DOUBLES = 12
+# two transients at once: the node kicks with the doubles that check their
+# linearity, and the pair kicks; the first gives the bias levels
+KICK_RUNS = {"kicks": ("node", "double"), "kicks_pair": ("pair",)}
 KICK_RISE = 5e-12
 SETTLE = 12e-9
 STEPS_PER_PERIOD = 200
@@ -69,19 +72,24 @@ xm1 in in vss vss sg13_lv_nmos w=2u l=0.5u
 """
 
 
-def kick_times(period):
-    """Start of each node, pair and double node kick.
+def kick_times(period, kinds=("node", "pair", "double")):
+    """Start of each kick of the kinds given (node, pair and double node kicks) in one run.
 
-    The kinds follow in turn, node and pair alternating and the doubles last,
+    The kinds follow in turn, the single kinds alternating and the doubles last,
     KICK_PERIODS cycles apart. Within each kind the kicks step WALK / count of
     a cycle, so a kind walks one and a half times around the cycle. The extra
     half keeps the walk closed when the period drifts some tenths of a percent
     from the one measured before the run.
     """
-    phases = {kind: np.mod(WALK / count * np.arange(count) + offset, 1.0)
-              for kind, count, offset in (("node", KICKS, 0.0), ("pair", KICKS, 0.5), ("double", DOUBLES, 0.25))}
-    slots = {"node": 2 * np.arange(KICKS), "pair": 2 * np.arange(KICKS) + 1, "double": 2 * KICKS + np.arange(DOUBLES)}
-    return {kind: SETTLE + period * (KICK_PERIODS * slots[kind] + phases[kind]) for kind in phases}
+    plan = {"node": (KICKS, 0.0), "pair": (KICKS, 0.5), "double": (DOUBLES, 0.25)}
+    if not kinds or any(kind not in plan for kind in kinds):
+        raise BenchError(f"kick kinds are node, pair and double, not {kinds}")
+    singles = [kind for kind in plan if kind in kinds and kind != "double"]
+    slots = {kind: len(singles) * np.arange(KICKS) + index for index, kind in enumerate(singles)}
+    if "double" in kinds:
+        slots["double"] = len(singles) * KICKS + np.arange(DOUBLES)
+    return {kind: SETTLE + period * (KICK_PERIODS * slots[kind] + np.mod(WALK / plan[kind][0] * np.arange(plan[kind][0]) + plan[kind][1], 1.0))
+            for kind in slots}
 
 
 def kick_source(times, scale=1.0):
@@ -128,23 +136,21 @@ def read_period(path, band, vctrl):
     return float((rising[-1] - rising[0]) / (rising.size - 1))
 
 
-def kick_run(folder, vdd, band, vctrl, period):
-    """Rising crossings of the kicked stage, kick times, the ring's mean frequency and one clean cycle of every ring node.
-
-    Node kicks go from ground into the kicked output. Pair kicks go from the
-    stage's tail into the same output, across the pair device whose drain it is.
-    """
-    times = kick_times(period)
-    stop = times["double"][-1] + (KICK_PERIODS + 1) * period
+def kick_deck(vdd, band, vctrl, period, name, kinds):
+    """Node kicks go from ground into the kicked output. Pair kicks go from the
+    stage's tail into the same output, across the pair device whose drain it is."""
+    times = kick_times(period, kinds)
+    stop = max(kicks[-1] for kicks in times.values()) + (KICK_PERIODS + 1) * period
     step = period / STEPS_PER_PERIOD
     nodes = [f"v(xvco.{node})" for node in RING_NODES + TAIL_NODES]
+    sources = {"node": f"ikick_node 0 xvco.{KICKED}", "double": f"ikick_double 0 xvco.{KICKED}",
+               "pair": f"ikick_pair xvco.{KICKED_STAGE}.tail xvco.{KICKED}"}
+    kicks = "\n".join(f"{sources[kind]} {kick_source(times[kind], 2.0 if kind == 'double' else 1.0)}" for kind in times)
     # byp stays low, as in lock. With the bypass closed the offset gate's MOS
     # capacitor follows the ring's kickback within some 50 ns, and that drift
     # buries the kicks.
-    deck = preamble(BENCH_CELLS) + vco_bench(vdd, band, vctrl) + f"""
-ikick_node 0 xvco.{KICKED} {kick_source(times["node"])}
-ikick_double 0 xvco.{KICKED} {kick_source(times["double"], 2.0)}
-ikick_pair xvco.{KICKED_STAGE}.tail xvco.{KICKED} {kick_source(times["pair"])}
+    return preamble(BENCH_CELLS) + vco_bench(vdd, band, vctrl) + f"""
+{kicks}
 .ic {ring_kick(vdd, "xvco")}
 .option method=trap
 .save {" ".join(nodes)}
@@ -152,29 +158,45 @@ ikick_pair xvco.{KICKED_STAGE}.tail xvco.{KICKED} {kick_source(times["pair"])}
 set wr_singlescale
 set wr_vecnames
 tran {step:.4e} {stop:.6e} 0 {step:.4e}
-wrdata kicks.txt {" ".join(nodes)}
+wrdata {name}.txt {" ".join(nodes)}
 .endc
 .end
 """
-    _, seconds = simulate(folder, "noise_kicks", deck)
-    return read_kicks(folder, period, seconds)
+
+
+def kick_run(folder, vdd, band, vctrl, period):
+    """The kick runs of KICK_RUNS at once: for each, the rising crossings of the kicked stage
+    and the kick times by kind; the ring's mean frequency and one clean cycle of every ring
+    node from the first."""
+    def run(name, kinds):
+        _, seconds = simulate(folder, f"noise_{name}", kick_deck(vdd, band, vctrl, period, name, kinds))
+        return seconds
+
+    seconds = together(*(lambda name=name, kinds=kinds: run(name, kinds) for name, kinds in KICK_RUNS.items()))
+    return read_kicks(folder, period, sum(seconds))
 
 
 def read_kicks(folder, period, seconds):
-    times = kick_times(period)
-    try:
-        table = read_table(Path(folder) / "kicks.txt")
-        difference = table[f"v(xvco.{KICKED})"] - table["v(xvco.on1)"]
-        rising = crossings(table["time"], difference, 0.0, "rise", hysteresis=0.05)
-    except (WaveError, KeyError) as error:
-        raise BenchError(f"kick run: {error}") from None
-    if rising.size < 2 * KICKS * KICK_PERIODS:
-        raise BenchError(f"kick run: only {rising.size} cycles, the ring did not run")
+    runs = []
+    for name, kinds in KICK_RUNS.items():
+        times = kick_times(period, kinds)
+        try:
+            table = read_table(Path(folder) / f"{name}.txt")
+            difference = table[f"v(xvco.{KICKED})"] - table["v(xvco.on1)"]
+            rising = crossings(table["time"], difference, 0.0, "rise", hysteresis=0.05)
+        except (WaveError, KeyError) as error:
+            raise BenchError(f"kick run {name}: {error}") from None
+        if rising.size < KICKS * KICK_PERIODS:
+            raise BenchError(f"kick run {name}: only {rising.size} cycles, the ring did not run")
+        runs.append({"name": name, "table": table, "rising": rising, "times": {kind: start + KICK_RISE for kind, start in times.items()}})
+
+    first = runs[0]
+    table, rising = first["table"], first["rising"]
     settled = rising[rising >= SETTLE]
     f0 = (settled.size - 1) / float(settled[-1] - settled[0])
 
     # one clean cycle just before the first kick
-    before = rising[rising < times["node"][0] - 1e-12]
+    before = rising[rising < min(kicks[0] for kicks in first["times"].values()) - KICK_RISE - 1e-12]
     if before.size < 2:
         raise BenchError("kick run: no whole cycle before the first kick")
     begin, end = before[-2], before[-1]
@@ -185,7 +207,7 @@ def read_kicks(folder, period, seconds):
     kicked = table[f"v(xvco.{KICKED})"][inside]
     tail_mean = float(np.mean([np.mean(table[f"v(xvco.{node})"][inside]) for node in TAIL_NODES]))
     return {
-        "rising": rising, "charge": KICK_CHARGE, "times": {kind: start + KICK_RISE for kind, start in times.items()},
+        "runs": [{"rising": run["rising"], "times": run["times"]} for run in runs], "charge": KICK_CHARGE,
         "bias_phases": phases, "bias_levels": levels, "swing": float(kicked.max() - kicked.min()),
         "tail_mean": tail_mean, "f0": f0, "cpu_s": seconds,
     }

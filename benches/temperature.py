@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import BenchError, environment  # noqa: E402
+from benches.ngspice import BenchError, environment, together  # noqa: E402
 from benches.spur import REFERENCE_HZ, RATIOS, WINDOW, ring_sweep  # noqa: E402
 from measure.temperature import chosen_band, lock_voltage, margin_mv  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
@@ -24,11 +24,13 @@ LEVELS = (0.35, 0.6, 0.85)
 def main():
     folder, vdd = environment()
     preset = vdd / 2
-    cpu, sweeps = 0.0, {}
-    for temperature in (COLD, HOT):
-        found, seconds = ring_sweep(folder, vdd, [(band, volts) for band in range(16) for volts in LEVELS], f"sweep_{temperature}c", temperature)
-        cpu += seconds
-        sweeps[temperature] = {band: [(volts, found[band, volts]) for volts in LEVELS] for band in range(16)}
+    points = [(band, volts) for band in range(16) for volts in LEVELS]
+    # the two sweeps are independent and run at once
+    runs = together(*(lambda temperature=temperature: ring_sweep(folder, vdd, points, f"sweep_{temperature}c", temperature)
+                      for temperature in (COLD, HOT)))
+    cpu = sum(seconds for _, seconds in runs)
+    sweeps = {temperature: {band: [(volts, found[band, volts]) for volts in LEVELS] for band in range(16)}
+              for temperature, (found, _) in zip((COLD, HOT), runs)}
 
     margins = {}
     for ratio in RATIOS:

@@ -57,7 +57,9 @@ Parameters from the block runs
 
 ``fit_blocks()`` runs each block at the corner that signoff sets, through
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes ``model.params`` in the
-run folder. The pump's currents and every other figure are measured from the
+run folder. The block runs are independent and run at once, each in an
+ngspice of its own; only the detector's run waits for the pump's, whose
+current it needs. The pump's currents and every other figure are measured from the
 netlist at run time. Every block is driven through kit cells or a resistive
 source, and loaded by the stage that follows it in ``circuits/pll.sp``.
 
@@ -70,8 +72,9 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
      - Measurement
    * - ``f_B_MV``
      - oscillator
-     - The vco with its bias, loaded by the divider's first 2/3 cell, in one
-       transient over 16 bands times 350, 475, 600, 725 and 850 mV. A short
+     - The vco with its bias, loaded by the divider's first 2/3 cell, in four
+       transients run at once, four bands each, over 16 bands times 350, 475,
+       600, 725 and 850 mV. A short
        probe run first measures bands 0 and 15 at 0.60 V, and scales a guess
        of the tt band set to the corner. Each segment then settles for 1 ns
        and one guessed period, and holds five rising edges of ``clk`` at

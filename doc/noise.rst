@@ -23,22 +23,27 @@ Ring
    27 ns. If the ring makes fewer than 8 cycles of 0.2 V differential there,
    the budget stops with an error that names the band and ``vctrl``. It also
    stops if the ring runs more than 10 % from N · fref, because the band and
-   ``vctrl`` then do not describe a lock point. The kicks of the second
-   transient are timed from this period, and f0 of the budget is the ring's
-   mean frequency over that transient, not N · fref.
+   ``vctrl`` then do not describe a lock point. The kicks of the two kick
+   transients are timed from this period, and f0 of the budget is the ring's
+   mean frequency over the first of them, not N · fref.
 
-   The second transient carries 30 node kicks of 0.25 fC from ground into
-   ``op1`` and 30 pair kicks of 0.25 fC from the first stage's tail into
-   ``op1``, across the pair device whose drain ``op1`` is, and then 12 node
-   kicks of twice the charge. The kicks are five cycles apart. Within each
+   Two kick transients run at once, from the same start. The first carries 30
+   node kicks of 0.25 fC from ground into ``op1`` and then 12 node kicks of
+   twice the charge; the second carries 30 pair kicks of 0.25 fC from the
+   first stage's tail into ``op1``, across the pair device whose drain
+   ``op1`` is. Until commit 909bc81 all three kinds ran in one transient,
+   node and pair kicks alternating; they were split so that the blocks bench,
+   which the pump-reference fault reruns at every corner, takes about a
+   minute less. The kicks are five cycles apart. Within each
    kind they step 1.5/30 of a cycle (1.5/12 for the doubles), so each kind
    walks one and a half times around the cycle. The extra half keeps the walk
-   closed while the ring in this transient runs up to 0.16 % slower or about
-   0.5 % faster than in the short one. In the runs made it ran 0.01 % to 0.09 %
-   faster, because its period falls slowly over the run. A kick's phase
-   is measured from the crossings themselves, and its phase shift is the
+   closed while the ring in a kick transient runs some tenths of a percent
+   slower or faster than in the short one. In the runs made with one transient
+   it ran 0.01 % to 0.09 % faster, because its period falls slowly over the
+   run. A kick's phase
+   is measured from its own transient's crossings, and its phase shift is the
    excess of the three cycles that hold it and its response over a polynomial
-   through the clean cycles. The shifts, scaled by qmax over the charge, give
+   through that transient's clean cycles. The shifts, scaled by qmax over the charge, give
    Γ(x) of each kind as a Fourier series of order 6, from which Γrms and Γdc
    follow. The fit stops if the kicks leave a gap wider than 2/13 of a cycle
    or bunch at too few phases.

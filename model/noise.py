@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so the ring's noise comes from its impulse sensitivity function (charge kicks in
-one transient) and the .noise densities of its devices at bias points over the
+two transients run at once) and the .noise densities of its devices at bias points over the
 cycle. The figures are estimates and are never the jitter of a transient run.
 """
 
@@ -352,10 +352,12 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     qmax = float(np.mean(nodes["capacitance"])) * kick["swing"]
     if kick["charge"] > LARGEST_KICK * qmax:
         raise NoiseError(f"kick of {kick['charge']:.3g} C is over {LARGEST_KICK:.0%} of qmax {qmax:.3g} C")
-    kinds = list(kick["times"])
-    phases, shifts = kick_shifts(kick["rising"], np.concatenate([kick["times"][kind] for kind in kinds]))
-    split = np.cumsum([kick["times"][kind].size for kind in kinds])[:-1]
-    measured = dict(zip(kinds, zip(np.split(phases, split), np.split(shifts, split))))
+    measured = {}
+    for run in kick["runs"]:
+        kinds = list(run["times"])
+        phases, shifts = kick_shifts(run["rising"], np.concatenate([run["times"][kind] for kind in kinds]))
+        split = np.cumsum([run["times"][kind].size for kind in kinds])[:-1]
+        measured |= dict(zip(kinds, zip(np.split(phases, split), np.split(shifts, split))))
     isf = {kind: isf_fit(*measured[kind], kick["charge"], qmax) for kind in ("node", "pair")}
     linearity = kick_linearity(measured["node"], measured["double"], kick["charge"], qmax)
     check_linearity(linearity)

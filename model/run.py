@@ -3,9 +3,9 @@
 import hashlib
 import math
 import re
-import resource
-import subprocess
 import sys
+import tempfile
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches.ngspice import counted_run  # noqa: E402
 from measure.lock import phase_errors  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
 
@@ -27,6 +28,7 @@ FINISH = re.compile(r"^- \S+:\d+: Verilog \$finish$")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 _spent = [0.0]
+_spending = threading.Lock()
 
 
 class ModelError(RuntimeError):
@@ -38,9 +40,15 @@ def cpu_seconds():
     return _spent[0]
 
 
-def _children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def _counted(command, cwd, out, err=None):
+    """Runs a build or a harness; returns its exit code, and adds its own CPU time to the tally."""
+    try:
+        code, seconds = counted_run(command, cwd, out, *([err] if err else []))
+    except FileNotFoundError:
+        raise ModelError(f"{command[0]} is not installed") from None
+    with _spending:
+        _spent[0] += seconds
+    return code
 
 
 def sources(top):
@@ -79,17 +87,11 @@ def build(folder, top, simulator="verilator"):
 
     stamp.unlink(missing_ok=True)
     log = where / "build.log"
-    before = _children_cpu()
-    try:
-        with open(log, "w") as out:
-            done = subprocess.run(command, cwd=where, stdout=out, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise ModelError(f"{command[0]} is not installed") from None
-    finally:
-        _spent[0] += _children_cpu() - before
-    if done.returncode != 0 or not program.is_file():
+    with open(log, "w") as out:
+        code = _counted(command, where, out)
+    if code != 0 or not program.is_file():
         errors = [line for line in log.read_text(errors="replace").splitlines() if "rror" in line]
-        raise ModelError(f"{simulator} build of {top} failed ({log}): {(errors or ['exit code %d' % done.returncode])[0].strip()}")
+        raise ModelError(f"{simulator} build of {top} failed ({log}): {(errors or ['exit code %d' % code])[0].strip()}")
     stamp.write_text(digest.hexdigest())
     return runner
 
@@ -100,19 +102,17 @@ def run(folder, top, params_file, plusargs, simulator="verilator"):
     if not params.is_file():
         raise ModelError(f"{params}: no such parameter file")
     command = build(folder, top, simulator) + [f"+params={params}"] + [f"+{name}={value}" for name, value in plusargs.items()]
-    before = _children_cpu()
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, errors="replace")
-    except FileNotFoundError:
-        raise ModelError(f"{command[0]} is not installed") from None
-    finally:
-        _spent[0] += _children_cpu() - before
-    (Path(folder) / f"model_{top}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        lines = (done.stdout + done.stderr).splitlines()
+    with tempfile.TemporaryFile("w+", errors="replace") as out, tempfile.TemporaryFile("w+", errors="replace") as err:
+        code = _counted(command, folder, out, err)
+        out.seek(0)
+        err.seek(0)
+        text, complaints = out.read(), err.read()
+    (Path(folder) / f"model_{top}.log").write_text(text + complaints)
+    if code != 0:
+        lines = (text + complaints).splitlines()
         errors = [line for line in lines if re.search(r"fatal|error", line, re.IGNORECASE)]
-        raise ModelError(f"{simulator} run of {top} failed: {(errors or lines[-1:] or ['exit code %d' % done.returncode])[0].strip()}")
-    return done.stdout
+        raise ModelError(f"{simulator} run of {top} failed: {(errors or lines[-1:] or ['exit code %d' % code])[0].strip()}")
+    return text
 
 
 def parse_figures(text, required):

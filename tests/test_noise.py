@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches.ngspice import BenchError
-from benches.noise_runs import check_totals, device_shares, kick_times, pair_device, read_period, read_spectrum, tail_device
+from benches.noise_runs import KICK_RUNS, check_totals, device_shares, kick_times, pair_device, read_period, read_spectrum, tail_device
 from model.noise import (NoiseError, check_frequency, check_linearity, isf_fit, isf_value, kick_linearity, kick_shifts,
                          largest_source, offsets, read_params, read_phase_noise, ring_phase_noise, rms_jitter, shaping,
                          split_spectrum, write_phase_noise)
@@ -126,19 +126,34 @@ def test_isf_fit_refuses_bad_kicks(phases, shifts):
 
 # kick schedule and period
 
+@pytest.mark.parametrize("kinds", [("node", "pair", "double"), *KICK_RUNS.values()])
 @pytest.mark.parametrize("error", [-3e-3, -6e-4, 0.0, 6e-4, 1.5e-3])
-def test_kicks_cover_the_cycle_when_the_period_is_off(error):
+def test_kicks_cover_the_cycle_when_the_period_is_off(error, kinds):
     period = 1e-9
     true_period = period * (1 + error)
-    times = kick_times(period)
-    assert [times[kind].size for kind in ("node", "pair", "double")] == [30, 30, 12]
+    times = kick_times(period, kinds)
+    assert {kind: times[kind].size for kind in times} == {kind: {"double": 12}.get(kind, 30) for kind in kinds}
     starts = np.sort(np.concatenate(list(times.values())))
     assert np.min(np.diff(starts)) > 4 * period
-    assert times["double"].min() > max(times["node"].max(), times["pair"].max())
+    assert starts[0] == pytest.approx(12e-9, abs=period)
+    if "double" in kinds:
+        assert times["double"].min() > max(times[kind].max() for kind in kinds if kind != "double")
     for kind, kicks in times.items():
         phases = np.sort(np.mod(kicks / true_period, 1.0))
         gaps = np.diff(np.append(phases, phases[0] + 1))
         assert gaps.max() < (0.1 if kind != "double" else 0.16), kind
+
+
+def test_the_kick_runs_hold_every_kind_once():
+    kinds = [kind for run in KICK_RUNS.values() for kind in run]
+    assert sorted(kinds) == ["double", "node", "pair"]
+    assert "node" in next(iter(KICK_RUNS.values())), "the bias levels come from the clean cycle before the first run's node kicks"
+
+
+@pytest.mark.parametrize("kinds", [(), ("node", "wrong"), ("triple",)])
+def test_unknown_kick_kinds_fail(kinds):
+    with pytest.raises(BenchError):
+        kick_times(1e-9, kinds)
 
 
 def ring_table(path, period, amplitude, stop=42e-9, step=5e-12):
