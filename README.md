@@ -41,7 +41,7 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-c6d8704 on a clean clone. Every transistor figure is from the schematic with
+05812bd on a clean clone. Every transistor figure is from the schematic with
 estimated wire loads (no layout is extracted yet). The model figures come from
 `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
 that corner from its own block runs. The random jitter is an estimate from
@@ -54,10 +54,10 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.6 % | 35.1 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | v2i pole (plan at least 150 MHz) | none | 443 MHz | 353 MHz | 549 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.03 to 2.19 MHz | 1.93 to 2.22 MHz | 2.01 to 2.17 MHz | blocks, model after the fit | model |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model |
 | Phase margin, ratios 16 to 20 | at least 55° | 62.3° | 61.1° | 62.5° | blocks, model after the fit | model |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model |
-| Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 8.0 ps | blocks, noise budget | model (estimate) |
+| Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate) |
 | Reference spur, worst band and code | at most −35 dBc | -60.7 dBc | -61.2 dBc | -57.3 dBc | spur, detector, pump and filter with the ring's gain | schematic |
 | Static phase error, 6 mismatch samples | at most 150 ps | 67.3 ps | 65.7 ps | 35.4 ps | pump | schematic |
 | Idle branch error, 6 mismatch samples | at most 15 mV | 2.59 mV | 4.47 mV | 2.38 mV | pump | schematic |
@@ -65,17 +65,19 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic |
-| Model against transistors, first five cycles after the step | at most 20 % | 0.51 % | 1.41 % | 2.09 % | loop, model on the transistor run's step | model and schematic |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.57 % | 1.59 % | 2.53 % | loop, model on the transistor run's step | model and schematic |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 
-By source, the jitter at N = 20 is tt: ring 7.3, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.0, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.57 ps. The pump code that the logic chooses
+By source, the jitter at N = 20 is tt: ring 7.2, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.7, bias 5.4, pump 0.44 and filter 0.58 ps. The pump code that the logic chooses
 lies between codes 6 and 11 over the corners and ratios, with room on both sides.
 The loop bench took the band and code of the model's cold start at N = 20
-(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). Its CPU time was 20, 19, 21 minutes at tt, slow and fast, and the
-blocks bench took 9.3, 9.8, 9.1 minutes.
+(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). Its CPU time was 22, 22, 22 minutes at tt, slow and fast, and the
+blocks bench took 9.9, 10.2, 9.4 minutes. Both run their independent ngspice runs
+at once (the block runs of the fit, the settling and transistor runs, the two
+kick transients), so the loop bench took 14 minutes of wall time a corner in CI.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -93,7 +95,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the loop bench at the typical corner and prints its figures (about 20 minutes of CPU). |
+| `make` | Runs the loop bench at the typical corner and prints its figures (about 22 minutes of CPU, 10 of wall time on an idle machine). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
