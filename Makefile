@@ -1,17 +1,25 @@
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := build/gds/chargepump.gds
 
-.PHONY: all loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test
+.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test
 
 all: loop
 
-loop ring pump:
+loop ring pump: $(LAYOUTS)
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(or $(CORNER),tt)
 
+# the drawn pump, from its klayout script; never committed
+gds: $(LAYOUTS)
+
+build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pcells.py
+	$(PYTHON_EXE) layout/chargepump.py $@
+
 # the whole 2 us loop on transistors, about an hour a corner; recorded, not run in CI
-loop-full:
+loop-full: $(LAYOUTS)
 	LOOP_RUN=full $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-full
 
 test: pytest signoff
@@ -19,17 +27,23 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# The configurations run at once, so that one's short runs fill the cores that
+# the other's last long runs leave idle.
+signoff: $(LAYOUTS)
 	@mkdir -p build
-	@set -o pipefail; status=0; \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & \
+	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config | tee build/signoff-$$name.log || status=1; \
+	  cat build/signoff-$$name.log; \
 	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-plots:
+plots: $(LAYOUTS)
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
 
 logic-bench:
 	@dir=$${SIGNOFF_DIR:-build/logic/bench}; mkdir -p $$dir; \

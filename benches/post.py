@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Figures from a bench's log, run by signoff after each run of the deck: post.py ring|pump."""
+"""Figures from a bench's log, run by signoff after each run of the deck: post.py ring|pump|pumpcell."""
 
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -10,7 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import bands, pump  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
 
-READERS = {"ring": (bands.read_table, bands.figures), "pump": (pump.read_segments, pump.figures)}
+READERS = {
+    "ring": (bands.read_table, bands.figures),
+    "pump": (pump.read_segments, pump.figures),
+    "pumpcell": (partial(pump.read_segments, kinds=pump.CHARGE_KINDS), partial(pump.figures, idle=False)),
+}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in READERS:

@@ -8,16 +8,18 @@ from .waves import WaveError
 CODES = 16
 LEVELS_MV = (350, 600, 850)
 KINDS = ("probe_charge_early", "probe_charge_late", "fdiv_lag_early", "fdiv_lag_late", "idle_offset")
+# the drawn pump's own bench probes no inner node, so it prints no idle offset
+CHARGE_KINDS = KINDS[:4]
 
 # a pump current outside this range means a swapped sign, a lost pulse or a garbled log
 CURRENT_RANGE_A = (5e-6, 1e-3)
 LEAST_SPREAD_S = 50e-12
 
 
-def read_segments(text):
-    """One dict of the five printed values for each of the 48 segments, code-major."""
+def read_segments(text, kinds=KINDS):
+    """One dict of the printed values of kinds for each of the 48 segments, code-major."""
     found = {}
-    for kind, index, value in re.findall(r"(?m)^(" + "|".join(KINDS) + r")_(\d+)\s*=\s*(\S+)\s*$", text):
+    for kind, index, value in re.findall(r"(?m)^(" + "|".join(kinds) + r")_(\d+)\s*=\s*(\S+)\s*$", text):
         try:
             number = float(value)
         except ValueError:
@@ -26,10 +28,10 @@ def read_segments(text):
             raise WaveError(f"{kind}_{index} is not finite")
         found[kind, int(index)] = number
     count = CODES * len(LEVELS_MV)
-    missing = [f"{kind}_{index}" for index in range(count) for kind in KINDS if (kind, index) not in found]
+    missing = [f"{kind}_{index}" for index in range(count) for kind in kinds if (kind, index) not in found]
     if missing:
         raise WaveError(f"the pump bench printed no {', '.join(missing[:4])}" + " and more" * (len(missing) > 4))
-    return [{kind: found[kind, index] for kind in KINDS} for index in range(count)]
+    return [{kind: found[kind, index] for kind in kinds} for index in range(count)]
 
 
 def crossing(segment):
@@ -49,19 +51,21 @@ def crossing(segment):
     return lag_early + charge_early / current, current
 
 
-def figures(segments):
+def figures(segments, idle=True):
     """Each segment's static phase error (ps, positive where fdiv lags ref), current (uA) and idle error (mV), and the worst."""
     if len(segments) != CODES * len(LEVELS_MV):
         raise WaveError(f"{len(segments)} segments, not {CODES * len(LEVELS_MV)}")
-    found, phase, idle = {}, [], []
+    found, phase, offsets = {}, [], []
     for index, segment in enumerate(segments):
         code, millivolts = index // len(LEVELS_MV), LEVELS_MV[index % len(LEVELS_MV)]
         lag, current = crossing(segment)
         phase.append(1e12 * lag)
-        idle.append(1e3 * segment["idle_offset"])
         found[f"spe_{code}_{millivolts}"] = phase[-1]
         found[f"icp_{code}_{millivolts}"] = 1e6 * current
-        found[f"idle_{code}_{millivolts}"] = idle[-1]
+        if idle:
+            offsets.append(1e3 * segment["idle_offset"])
+            found[f"idle_{code}_{millivolts}"] = offsets[-1]
     found["spe_max_ps"] = max(map(abs, phase))
-    found["idle_error_mv"] = max(map(abs, idle))
+    if idle:
+        found["idle_error_mv"] = max(map(abs, offsets))
     return found

@@ -1,0 +1,148 @@
+Charge pump layout
+==================
+
+The charge pump and its unity-gain buffer are the one drawn block of the PLL.
+``layout/chargepump.py`` draws them with the kit's PCells and standard cells
+and writes ``build/gds/chargepump.gds`` (``make gds``, run by ``$PYTHON_EXE``,
+which has the klayout module). The GDS is never committed. Each of the four
+groups below is drawn by its own script, ``layout/chargepump_<group>.py``,
+which can also write the group alone for checking, and ``layout/pcells.py``
+holds the kit setup and the drawing primitives that they share.
+
+.. image:: plots/chargepump_layout.png
+
+The drawn pump is 175.8 µm × 132.3 µm (23,250 µm², as signoff reports it).
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Group
+     - Size
+     - Contents
+   * - sources
+     - 90.6 × 62.6 µm
+     - Up and down current-source rows with their cascode rows, the pump
+       reference, the cascode gate bias and the trim gate switches. Lower left
+       of the block.
+   * - switches
+     - 34.2 × 17.6 µm
+     - Steering gates (kit NAND and NOR cells), the four steering switches
+       with their dummies, the buffer's input and output steering. East of the
+       sources, with ``upsrc`` and ``dnsrc`` on its south edge.
+   * - buffer
+     - 41.0 × 58.6 µm
+     - The folded-cascode buffer with its bias. East of the switches, with
+       ``plus`` and ``idle`` facing them across a 3 µm gap.
+   * - ladder
+     - 44.5 × 26.0 µm
+     - Preset ladder, tap select cells and tap switches, and the four trim
+       inverters. North of the sources.
+   * - decap
+     - 36.5 × 36.5 µm
+     - The 2 pF ``cap_cmim`` on ``idle``, south of the buffer.
+
+Each group uses Metal1 to Metal3 and brings every net that leaves it to a
+Metal3 pad on its edge. The top cell wires between the pads on Metal4
+(vertical) and Metal5 (horizontal), which no group uses, so a top-level wire
+may pass over any group. ``vss`` and ``vdd`` run as 2 µm Metal5 rails along the
+bottom and the top of the block, with a 1 µm Metal4 drop to each group's
+supply pads. The decap's bottom plate (Metal5) joins the ``vss`` rail
+directly, and its top plate comes up through TopMetal1 to the ``idle`` wire in
+the gap between the switches and the buffer.
+
+Every port is labelled in the top cell: the signal ports on a Metal4 pin over
+their group's pad (``icp0`` to ``icp3`` on the ladder's pads), ``vdd`` and
+``vss`` on Metal5 at the west end of their rails.
+
+Matching
+--------
+
+The down row holds 28 unit fingers of 8 µm / 2 µm and the up row 26 of
+6 µm / 1 µm, in two-finger pairs. The fixed sources, the four trim bits, the
+references and the cascode bias diodes are placed mirror-symmetric about the
+row centre, so that every device has its centroid there (bit 0 and the single
+bias finger sit half a finger off it, on either side). The cascode rows follow
+in the same order, with one dummy finger at each end, and the unit rows end in
+a dummy pair. Every dummy has gate, source and drain on its rail, so LVS drops
+it. A substrate tie ring surrounds the down rows and an n-well tie ring the up
+rows.
+
+In the buffer the input pairs, ``ptop`` and ``nbot`` are each one diffusion of
+two-finger units in ABBA order; ``pcas`` and ``ncas`` have sources on
+different nets and are separate pieces in ABBA order. The left and right
+branches are routed as mirror images. The steering switches form a quad of
+dummy, output switch, idle switch and dummy for each polarity, the two
+switches being the same PCell shifted by 1.6 µm, with their sources joined in
+the middle. Their four gate lines are each 6.2 µm long, and ``vctrl`` and
+``idle`` leave the switches as a pair of 0.6 µm Metal3 lines between ``vss``
+lines. The six ladder segments are 1 µm × 19 µm rppd bars side by side with a
+dummy bar at each end.
+
+Checks
+------
+
+``signoff run signoff/chargepump.toml`` runs the kit's KLayout DRC deck and
+LVS by Magic and netgen against ``circuits/chargepump.sp``, whose estimated
+wire loads were taken out when the block was drawn. Both pass on the whole
+block. The layout fault ``tests/faults/layout-source-node-open.patch`` leaves
+out the vias on the switches' ``upsrc`` and ``dnsrc`` pads, and LVS must fail
+on it.
+
+Extracted capacitance
+---------------------
+
+Magic's extraction (capacitance only) gives the following wiring capacitance
+on the pump's sensitive nets, read from the extracted netlist of a
+``signoff sim signoff/pll.toml pump --corner tt`` run on this layout. The
+schematic carried the estimated loads in the last column until the block was
+drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
+``circuits/pll.sp`` and in the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 26 24
+
+   * - Net
+     - To vss
+     - Coupling
+     - Largest coupling
+     - Estimate in the schematic
+   * - ``vctrl``
+     - 5.0 fF
+     - 12.1 fF
+     - ``idle`` 8.5 fF
+     - none inside the pump
+   * - ``idle``
+     - 24.4 fF
+     - 57.0 fF
+     - ``foldr`` 10.7 fF, ``vdd`` 10.5 fF
+     - 5 fF
+   * - ``upsrc``
+     - 3.0 fF
+     - 36.6 fF
+     - ``vcasp`` 9.3 fF, ``vdd`` 5.0 fF
+     - 5 fF
+   * - ``dnsrc``
+     - 9.4 fF
+     - 18.5 fF
+     - ``vcasn`` 6.6 fF, ``ipump`` 3.5 fF
+     - 5 fF
+
+The source nodes carry five to eight times the estimate, mostly from the
+cascode drains and the bias lines that run beside them, and their drain
+junction is 20.5 µm² (``dnsrc``) and 57.8 µm² (``upsrc``) against 15.8 µm² and
+29.2 µm² in the schematic. The static phase error of the same run stayed within
+the schematic's spread at tt (42 to 63 ps over 6 samples, against 27 to 67 ps
+on the schematic in the CI run of commit 05812bd).
+
+Simulation cost
+---------------
+
+Magic extracts each gate finger as a device of its own, so the extracted pump
+has 485 devices where the schematic has 122 instances, most of them
+multi-finger. The pump bench took 12.7 CPU minutes a sample on the extracted
+pump against 5.3 on the schematic, nearly all of it in device evaluation.
