@@ -82,13 +82,27 @@ the middle. Their four gate lines are each 6.2 µm long, and ``vctrl`` and
 lines. The six ladder segments are 1 µm × 19 µm rppd bars side by side with a
 dummy bar at each end.
 
+Status
+------
+
+In the CI run of commit 7c5cdcf, ``signoff run signoff/chargepump.toml`` ended
+SIGNOFF PASS on this layout: DRC, LVS and extraction passed,
+``pump_phase_error`` was met on the extraction with 6 samples at tt, and the
+layout fault was caught. In the same run every PLL bench simulated the
+extracted pump, and the block fit of the blocks and loop benches stopped at
+slow and fast (see ``failures/loop-fit-extracted-pump.rst``). The layout keys
+of both configurations were taken out again in the commit after it, so the
+PLL's benches and the pump's own bench run the schematic with its estimated
+wire loads until the fit is mended. The drawing and this page stand as they
+were checked.
+
 Checks
 ------
 
-``signoff run signoff/chargepump.toml`` runs the kit's KLayout DRC deck and
-LVS by Magic and netgen against ``circuits/chargepump.sp``, whose estimated
-wire loads were taken out when the block was drawn. Both pass on the whole
-block. The layout fault ``tests/faults/layout-source-node-open.patch`` leaves
+With its layout key set, ``signoff run signoff/chargepump.toml`` runs the
+kit's KLayout DRC deck and LVS by Magic and netgen against
+``circuits/chargepump.sp``, whose estimated wire loads must then be taken out
+(LVS refuses the ideal wire capacitors). Both passed on the whole block. The layout fault ``tests/faults/layout-source-node-open.patch`` leaves
 out the vias on the switches' ``upsrc`` and ``dnsrc`` pads, and LVS must fail
 on it.
 

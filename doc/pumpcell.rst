@@ -6,8 +6,9 @@ its unity-gain buffer, the cell ``chargepump``, without the rest of the loop. It
 gives the figure of the specification's row ``pump_phase_error`` in
 ``signoff/chargepump.toml``, the static phase error of the drawn pump at every
 pump code over the 0.35 to 0.85 V control window, with 6 mismatch samples at
-every corner. signoff simulates the extracted netlist of the drawn cell in this
-testbench.
+every corner. With the layout key of ``chargepump`` set, signoff simulates the
+extracted netlist of the drawn cell in this testbench; without it, the
+schematic.
 
 Circuit
 -------

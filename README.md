@@ -99,7 +99,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
-| `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); every bench and `make test` build it first. |
+| `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run and `doc/plots/chargepump_layout.png` from the GDS. |
@@ -123,6 +123,6 @@ installed, installs the Python packages in a virtual environment and runs
 | `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the deck `bypass.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
-| `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump: DRC, LVS, extraction and its bench `pumpcell`), the specification's locked limits and `pending`. |
+| `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump and its bench `pumpcell`; its layout key is off until the block fit runs on the extracted pump, see `doc/layout.rst`), the specification's locked limits and `pending`. |
 | `tests/` | The pytest suite, its inputs in `cases/`, and the planted faults in `faults/`. |
 | `doc/` | The register map, the model, the loop equations, the noise budget, the pump's layout, `design_review.rst`, the design failure notes in `failures/` and the plots. |
