@@ -41,7 +41,8 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-05812bd on a clean clone. Every transistor figure is from the schematic with
+05812bd on a clean clone; the CI run of commit 8b6511b repeated every one of
+them within 10 %. Every transistor figure is from the schematic with
 estimated wire loads (no layout is extracted yet). The model figures come from
 `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
 that corner from its own block runs. The random jitter is an estimate from
