@@ -3,6 +3,7 @@
 import hashlib
 import math
 import re
+import subprocess
 import sys
 import tempfile
 import threading
@@ -40,10 +41,10 @@ def cpu_seconds():
     return _spent[0]
 
 
-def _counted(command, cwd, out, err=None):
+def _counted(command, cwd, out, err=subprocess.STDOUT):
     """Runs a build or a harness; returns its exit code, and adds its own CPU time to the tally."""
     try:
-        code, seconds = counted_run(command, cwd, out, *([err] if err else []))
+        code, seconds = counted_run(command, cwd, out, err)
     except FileNotFoundError:
         raise ModelError(f"{command[0]} is not installed") from None
     with _spending:
