@@ -21,9 +21,10 @@ REFERENCE_HZ = 50e6
 HOLD_V = 0.60
 BYPASS_CYCLES = 64
 STEP = 20e-12
-# The rppd's spread capacitance bends Z above this, by 7 % at 30 MHz at the slow corner.
-# The loop's gain is decided below 10 times its crossover.
-FILTER_FIT_HZ = 20e6
+# The rppd's spread capacitance and, on the extracted pump, the couplings of vctrl bend Z
+# above this (5.3 % at 20 MHz at slow on the extraction, 1.8 % at 10 MHz). The loop's gain
+# is decided below five times its crossover.
+FILTER_FIT_HZ = 10e6
 
 # Band set at tt. The probe run scales it to the corner at bands 0 and 15, and the
 # sweep's segments are sized from the scaled guess.

@@ -58,14 +58,18 @@ def counted_run(command, cwd, out, err=subprocess.STDOUT):
 
 
 def simulate(folder, name, deck, failures=r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|doAnalyses: TRAN"):
-    """Runs one deck in ngspice; returns its log and the CPU seconds it took."""
+    """Runs one deck in ngspice; returns its log (standard output only, so that notes on the
+    error stream never break a printed line) and the CPU seconds it took. Failures are looked
+    for in both streams; the errors are kept beside the log as NAME.err."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
-    with open(log, "w") as out:
-        code, seconds = counted_run(["ngspice", "-b", path.name], folder, out)
+    errors = Path(folder) / f"{name}.err"
+    with open(log, "w") as out, open(errors, "w") as err:
+        code, seconds = counted_run(["ngspice", "-b", path.name], folder, out, err)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(failures, line)]
+    lines = text.splitlines() + errors.read_text(errors="replace").splitlines()
+    bad = [line for line in lines if re.search(failures, line)]
     if code != 0 or bad:
         raise BenchError(f"ngspice failed on {path}: {(bad or ['exit code %d' % code])[0].strip()}")
     return text, seconds

@@ -196,31 +196,4 @@ xmtargp target presetb plus vdd sg13_lv_pmos w=1u l=0.13u
 xmdriven idle preset vctrl vss sg13_lv_nmos w=8u l=0.13u ng=2
 xmdrivep idle presetb vctrl vdd sg13_lv_pmos w=16u l=0.13u ng=4
 
-* wire
-xw1 upsrc vss cparasitic c=5f
-xw2 dnsrc vss cparasitic c=5f
-xw3 idle vss cparasitic c=5f
-xw4 ipump vss cparasitic c=3f
-xw5 pbias vss cparasitic c=3f
-xw6 vcasn vss cparasitic c=2f
-xw7 vcasp vss cparasitic c=2f
-xw8 upon vss cparasitic c=2f
-xw9 upoff vss cparasitic c=2f
-xw10 dnon vss cparasitic c=2f
-xw11 dnoff vss cparasitic c=2f
-xw12 plus vss cparasitic c=2f
-xw13 foldl vss cparasitic c=2f
-xw14 foldr vss cparasitic c=2f
-xw15 sinkl vss cparasitic c=2f
-xw16 sinkr vss cparasitic c=2f
-xw17 diode vss cparasitic c=2f
-xw18 ntail vss cparasitic c=2f
-xw19 ptail vss cparasitic c=2f
-xw20 pbota vss cparasitic c=2f
-xw21 pbtop vss cparasitic c=2f
-xw22 vcp vss cparasitic c=2f
-xw23 vcn vss cparasitic c=2f
-xw24 target vss cparasitic c=2f
-xw25 presetb vss cparasitic c=1f
-
 .ends

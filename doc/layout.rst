@@ -90,19 +90,19 @@ SIGNOFF PASS on this layout: DRC, LVS and extraction passed,
 ``pump_phase_error`` was met on the extraction with 6 samples at tt, and the
 layout fault was caught. In the same run every PLL bench simulated the
 extracted pump, and the block fit of the blocks and loop benches stopped at
-slow and fast (see ``failures/loop-fit-extracted-pump.rst``). The layout keys
-of both configurations were taken out again in the commit after it, so the
-PLL's benches and the pump's own bench run the schematic with its estimated
-wire loads until the fit is mended. The drawing and this page stand as they
-were checked.
+slow and fast (see ``failures/loop-fit-extracted-pump.rst``). Both causes are
+mended: the benches keep ngspice's error stream out of the logs that they
+parse, and the filter fit ends at 10 MHz. The layout keys are set in both
+configurations, so every PLL bench and the pump's own bench simulate the
+extraction, and ``circuits/chargepump.sp`` carries no estimated wire loads.
 
 Checks
 ------
 
 With its layout key set, ``signoff run signoff/chargepump.toml`` runs the
 kit's KLayout DRC deck and LVS by Magic and netgen against
-``circuits/chargepump.sp``, whose estimated wire loads must then be taken out
-(LVS refuses the ideal wire capacitors). Both passed on the whole block. The layout fault ``tests/faults/layout-source-node-open.patch`` leaves
+``circuits/chargepump.sp``, which carries no estimated wire loads (LVS refuses
+ideal wire capacitors, and the extraction brings the wiring). Both passed on the whole block. The layout fault ``tests/faults/layout-source-node-open.patch`` leaves
 out the vias on the switches' ``upsrc`` and ``dnsrc`` pads, and LVS must fail
 on it.
 

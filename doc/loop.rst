@@ -92,11 +92,12 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
        only dn on, at each code. Both must rise with the code.
    * - ``filter_r``, ``filter_c1``, ``filter_c2``
      - pump
-     - AC impedance of the vctrl node (filter, wire estimate, pump output and
-       v2i gate) from 10 kHz to 20 MHz, fitted to R and C1 in series with C2
-       and a shunt conductance across them. C2 therefore holds the vctrl
-       wiring and gate loads. Above 20 MHz the spread capacitance of the
-       rppd bends the impedance away from the lumped form.
+     - AC impedance of the vctrl node (filter, extracted wiring, pump output
+       and v2i gate) from 10 kHz to 10 MHz, fitted to R and C1 in series with
+       C2 and a shunt conductance across them. C2 therefore holds the vctrl
+       wiring and gate loads. Above 10 MHz the spread capacitance of the
+       rppd and the extracted couplings of vctrl bend the impedance away
+       from the lumped form (5.3 % at 20 MHz at slow).
    * - ``preset_v0`` to ``preset_v2``
      - preset
      - Transient of bias, pump, filter and v2i with preset high, selecting

@@ -1,10 +1,11 @@
+import os
 import sys
 import tempfile
 import threading
 
 import pytest
 
-from benches.ngspice import counted_run, together
+from benches.ngspice import BenchError, counted_run, simulate, together
 
 
 def test_together_returns_results_in_the_order_given():
@@ -43,3 +44,36 @@ def test_counted_run_gives_the_exit_code_and_the_output(code):
 def test_counted_run_of_a_missing_program_fails():
     with tempfile.TemporaryFile("w+") as out, pytest.raises(FileNotFoundError):
         counted_run(["no-such-program-here"], None, out)
+
+
+def fake_ngspice(folder, monkeypatch, body):
+    """A stand-in for ngspice on PATH: a Python script that runs body, for the tests of simulate."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!{sys.executable}\nimport sys\n{body}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+
+
+def test_simulate_keeps_the_error_stream_out_of_the_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "for k in range(3):\n"
+                 "    sys.stdout.write(f'icp_up_{k} = '); sys.stdout.flush()\n"
+                 "    sys.stderr.write('Note: trying gmin stepping\\n'); sys.stderr.flush()\n"
+                 "    print(f'{k}e-6')")
+    log, seconds = simulate(tmp_path, "deck", "* empty\n")
+    assert log.splitlines() == ["icp_up_0 = 0e-6", "icp_up_1 = 1e-6", "icp_up_2 = 2e-6"]
+    assert (tmp_path / "deck.err").read_text().count("gmin") == 3
+    assert seconds >= 0
+
+
+@pytest.mark.parametrize("stream", ["stdout", "stderr"])
+def test_simulate_fails_on_a_failure_in_either_stream(tmp_path, monkeypatch, stream):
+    fake_ngspice(tmp_path, monkeypatch, f"print('fine')\nprint('doAnalyses: TRAN:  Timestep too small', file=sys.{stream})")
+    with pytest.raises(BenchError, match="Timestep too small"):
+        simulate(tmp_path, "deck", "* empty\n")
+
+
+def test_simulate_fails_on_an_exit_code(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "print('fine')\nraise SystemExit(1)")
+    with pytest.raises(BenchError, match="exit code 1"):
+        simulate(tmp_path, "deck", "* empty\n")

@@ -22,9 +22,11 @@ so the reader found no line for it.
 
 Fix
 ---
-Not mended yet. The layout keys were taken out of signoff/pll.toml and
-signoff/chargepump.toml, and circuits/chargepump.sp got its estimated wire
-loads back, so CI runs the schematic as before. Before the keys return, the
-ngspice runs of the benches should keep stderr apart from the log that they
-parse, and the filter fit should end at 10 MHz, five times the loop
-bandwidth, where the fit still holds within 2 %.
+``benches/ngspice.py`` runs every deck with ngspice's error stream in a file of
+its own (``NAME.err`` beside ``NAME.log``); the benches parse the standard
+output alone, and failures are looked for in both. The filter fit ends at
+10 MHz, five times the loop bandwidth, where it holds within 2 % at slow on
+the extraction. With both, ``signoff sim signoff/pll.toml blocks`` on the
+extracted pump ran through at slow and at fast (bandwidth 1.93 to 2.22 MHz and
+2.03 to 2.18 MHz, phase margin at least 60.7° and 62.3°, cold start 15.24 and
+15.16 µs, random jitter 10.7 and 7.9 ps), and the layout keys were set again.

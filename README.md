@@ -42,8 +42,9 @@ N over that count difference. The register map and the sequencer are in
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
 05812bd on a clean clone; the CI run of commit 8b6511b repeated every one of
-them within 10 %. Every transistor figure is from the schematic with
-estimated wire loads (no layout is extracted yet). The model figures come from
+them within 10 %. Every transistor figure in the table is from the schematic
+with estimated wire loads in the pump. Since then every bench simulates the
+extracted pump; the figures of that version are not in the table yet. The model figures come from
 `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
 that corner from its own block runs. The random jitter is an estimate from
 simulated sensitivities and device noise, not from a noisy transient.
@@ -124,6 +125,6 @@ installed, installs the Python packages in a virtual environment and runs
 | `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the deck `bypass.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
-| `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump and its bench `pumpcell`; its layout key is off until the block fit runs on the extracted pump, see `doc/layout.rst`), the specification's locked limits and `pending`. |
+| `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, its bench `pumpcell` and its layout fault; every bench of both configurations simulates the extracted pump), the specification's locked limits and `pending`. |
 | `tests/` | The pytest suite, its inputs in `cases/`, and the planted faults in `faults/`. |
 | `doc/` | The register map, the model, the loop equations, the noise budget, the pump's layout, `design_review.rst`, the design failure notes in `failures/` and the plots. |
