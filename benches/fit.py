@@ -332,8 +332,10 @@ STEERING_WIRES = ["xwire_up up 0 cparasitic c=3f", "xwire_upb upb 0 cparasitic c
                   "xwire_dn dn 0 cparasitic c=3f", "xwire_dnb dnb 0 cparasitic c=3f"]
 
 
-def pump_deck(vdd):
-    lines = pump_bench(vdd, 0) + STEERING_WIRES
+def pump_deck(vdd, codes=(), impedance=False):
+    """Pump currents into and out of vctrl at the codes given, or the vctrl impedance with
+    both switches off at the highest code."""
+    lines = pump_bench(vdd, CODES - 1 if impedance else 0) + STEERING_WIRES
     lines += ["vups ups 0 dc 0", "xupbuf up ups vdd 0 sg13g2_buf_1", "xupinv upb ups vdd 0 sg13g2_inv_1",
               "vdns dns 0 dc 0", "xdnbuf dn dns vdd 0 sg13g2_buf_1", "xdninv dnb dns vdd 0 sg13g2_inv_1",
               "xcp vdd 0 up upb dn dnb pumpout icp0 icp1 icp2 icp3 low low low ipump iota chargepump",
@@ -342,13 +344,14 @@ def pump_deck(vdd):
               f"vhold hold 0 dc {HOLD_V:g}", "rhold hold vctrl 1",
               "iac 0 vctrl dc 0 ac 1"]
     control = []
-    for code in range(CODES):
+    for code in codes:
         control += [f"alter v{name}s dc = {level:g}" for name, level in bits("icp", code, vdd).items()]
         control += [f"alter vups dc = {vdd:g}", "alter vdns dc = 0", "op", "let current = i(vprobe)", f"echo icp_up_{code} = $&current"]
         control += ["alter vups dc = 0", f"alter vdns dc = {vdd:g}", "op", "let current = -i(vprobe)", f"echo icp_dn_{code} = $&current"]
     # the hold is loosened for the impedance run, and its conductance is fitted out
-    control += ["alter vdns dc = 0", "alter rhold resistance = 1e6", f"ac dec 20 10k {FILTER_FIT_HZ:.4g}",
-                "let zreal = real(v(vctrl))", "let zimag = imag(v(vctrl))", "wrdata filter.txt zreal zimag"]
+    if impedance:
+        control += ["alter rhold resistance = 1e6", f"ac dec 20 10k {FILTER_FIT_HZ:.4g}",
+                    "let zreal = real(v(vctrl))", "let zimag = imag(v(vctrl))", "wrdata filter.txt zreal zimag"]
     return (preamble(["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_tielo", "sg13g2_tiehi"]) + "\n".join(lines)
             + "\n.control\nset wr_singlescale\nset wr_vecnames\n" + "\n".join(control) + "\n.endc\n")
 
@@ -383,17 +386,23 @@ def fit_filter(freqs, impedance, iterations=8):
     return {"filter_r": a / c1, "filter_c1": c1, "filter_c2": c2}
 
 
-def pump(folder, vdd):
-    text, seconds = simulate(folder, "pump", pump_deck(vdd))
-    params = {f"icp_{side}_{code}": echoed(text, f"icp_{side}_{code}") for side in ("up", "dn") for code in range(CODES)}
+def pump_currents(folder, vdd, codes, name):
+    text, seconds = simulate(folder, name, pump_deck(vdd, codes=codes))
+    return {f"icp_{side}_{code}": echoed(text, f"icp_{side}_{code}") for side in ("up", "dn") for code in codes}, seconds
+
+
+def pump_impedance(folder, vdd):
+    _, seconds = simulate(folder, "filter", pump_deck(vdd, impedance=True))
+    table = read_wave(Path(folder) / "filter.txt")
+    inside = table["frequency"] <= FILTER_FIT_HZ
+    return fit_filter(table["frequency"][inside], (table["zreal"] + 1j * table["zimag"])[inside]), seconds
+
+
+def check_pump(params):
     for side in ("up", "dn"):
         currents = np.array([params[f"icp_{side}_{code}"] for code in range(CODES)])
         if np.any(currents <= 0) or np.any(np.diff(currents) <= 0):
             raise BenchError(f"the pump's {side} current does not rise with the trim code")
-    table = read_wave(Path(folder) / "filter.txt")
-    inside = table["frequency"] <= FILTER_FIT_HZ
-    params |= fit_filter(table["frequency"][inside], (table["zreal"] + 1j * table["zimag"])[inside])
-    return params, seconds
 
 
 # detector
@@ -682,10 +691,22 @@ def divider(folder, vdd):
 
 
 def pump_and_detector(folder, vdd):
-    """The detector's run needs the pump current that the pump's run measures."""
-    params, cpu = pump(folder, vdd)
-    found, seconds = detector(folder, vdd, params[f"icp_up_{DETECTOR_CODE}"])
-    return params | found, cpu + seconds
+    """The pump's operating points take a few seconds each on the extracted cell, so they run
+    in two halves beside the impedance run. The detector's run needs the current at its code,
+    which the first half measures."""
+    half = CODES // 2
+    assert DETECTOR_CODE < half
+
+    def first_half():
+        params, cpu = pump_currents(folder, vdd, range(half), "pump_low")
+        found, seconds = detector(folder, vdd, params[f"icp_up_{DETECTOR_CODE}"])
+        return params | found, cpu + seconds
+
+    results = together(first_half, lambda: pump_currents(folder, vdd, range(half, CODES), "pump_high"),
+                       lambda: pump_impedance(folder, vdd))
+    params = {key: value for found, _ in results for key, value in found.items()}
+    check_pump(params)
+    return params, sum(seconds for _, seconds in results)
 
 
 def fit_blocks(folder, vdd, *more):

@@ -58,7 +58,7 @@ Parameters from the block runs
 ``fit_blocks()`` runs each block at the corner that signoff sets, through
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and writes ``model.params`` in the
 run folder. The block runs are independent and run at once, each in an
-ngspice of its own; only the detector's run waits for the pump's, whose
+ngspice of its own; only the detector's run waits for the pump_low run, whose
 current it needs. The pump's currents and every other figure are measured from the
 netlist at run time. Every block is driven through kit cells or a resistive
 source, and loaded by the stage that follows it in ``circuits/pll.sp``.
@@ -86,13 +86,15 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
      - AC run from vctrl to the ring's tail line at 0.60 V, at the ring's
        balanced operating point; the −3 dB frequency.
    * - ``icp_up_C``, ``icp_dn_C``
-     - pump
+     - pump_low, pump_high
      - Operating points of bias, pump, filter and v2i with vctrl held at
        0.60 V; the current into vctrl with only up on, and out of vctrl with
-       only dn on, at each code. Both must rise with the code.
+       only dn on, at each code. Both must rise with the code. Codes 0 to 7
+       and 8 to 15 are two runs at once, because each operating point of the
+       extracted pump takes several seconds.
    * - ``filter_r``, ``filter_c1``, ``filter_c2``
-     - pump
-     - AC impedance of the vctrl node (filter, extracted wiring, pump output
+     - filter
+     - AC impedance, with both switches off at code 15, of the vctrl node (filter, extracted wiring, pump output
        and v2i gate) from 10 kHz to 10 MHz, fitted to R and C1 in series with
        C2 and a shunt conductance across them. C2 therefore holds the vctrl
        wiring and gate loads. Above 10 MHz the spread capacitance of the
