@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
 
-.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test
+.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test flow bringup
 
 all: loop
 
@@ -44,6 +44,7 @@ signoff: $(LAYOUTS)
 plots: $(LAYOUTS)
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
+	$(PYTHON) doc/plots/tuning_curves.py build/signoff/pll/spec/ring/tt build/signoff/pll/spec/ring/slow build/signoff/pll/spec/ring/fast doc/plots/tuning_curves.png
 
 logic-bench:
 	@dir=$${SIGNOFF_DIR:-build/logic/bench}; mkdir -p $$dir; \
@@ -78,6 +79,14 @@ reset-test:
 	  tail -n 5 $$dir/reset.log >&2; echo "reset-test: the test stopped" >&2; exit 1; \
 	fi; \
 	grep '^unknown_outputs = ' $$dir/reset.log
+
+# the logic through the stock OpenROAD flow, timed at its slow and fast Liberty corners
+flow:
+	@flow/run.sh $${SIGNOFF_DIR:-build/flow}
+
+# the C bring-up code against the model in Verilator
+bringup:
+	@sw/run.sh $(or $(PARAMS),tests/cases/model_tt.params)
 
 clean:
 	rm -rf build

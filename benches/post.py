@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from a bench's log, run by signoff after each run of the deck: post.py ring|pump|pumpcell."""
+"""Figures from a bench's log, run by signoff after each run of the deck: post.py ring|pump|pumpcell|clock."""
 
 import os
 import sys
@@ -8,20 +8,34 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import bands, pump  # noqa: E402
+from measure import bands, duty, pump  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
+
+FOLDER = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def clock_runs(text):
+    """Duty of every cycle at the clock tree's input, after the converter and after the tree's buffer."""
+    return {prefix: duty.read_runs(FOLDER, text, column) for prefix, column in
+            (("", "v(clk_out)"), ("d2c_", "v(clk)"), ("tree_", "v(tree)"))}
+
+
+def clock_figures(runs):
+    return {name: value for prefix, duties in runs.items() for name, value in duty.figures(duties, prefix).items()}
+
 
 READERS = {
     "ring": (bands.read_table, bands.figures),
     "pump": (pump.read_segments, pump.figures),
     "pumpcell": (partial(pump.read_segments, kinds=pump.CHARGE_KINDS), partial(pump.figures, idle=False)),
+    "clock": (clock_runs, clock_figures),
 }
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in READERS:
         sys.exit(f"usage: post.py {'|'.join(READERS)}")
     read, figures = READERS[sys.argv[1]]
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    log = FOLDER / "run.log"
     try:
         if not log.is_file():
             raise WaveError(f"{log}: no such log")

@@ -233,7 +233,10 @@ lock, and ``lock`` rises again after four exact windows.
 COUNT_HIGH is not above COUNT_LOW, when the check fails after its one band step,
 or when the step would leave the band range. The loop then stays open, with the
 filter preset from tap 1, and ``lock`` stays low. ``cal_error`` clears when a
-new calibration starts.
+new calibration starts. It is kept while enable is low and through the bias
+wait that follows enable, so a driver that restarts after a failed calibration
+must not read it before the band search has begun, 65 reference cycles after
+enable (``sw/pll_driver.c`` waits 66).
 
 Parameters
 ----------

@@ -1,0 +1,106 @@
+#include <stdarg.h>
+#include <stdio.h>
+
+#include "bringup.h"
+#include "pll_ctrl_regs.h"
+#include "pll_driver.h"
+#include "pll_hal.h"
+
+static int failures;
+
+static void check(int ok, const char *step, const char *name, const char *format, ...)
+{
+  va_list args;
+
+  if (!ok)
+    failures++;
+  printf("%s %s_%s: ", ok ? "PASS" : "FAIL", step, name);
+  va_start(args, format);
+  vprintf(format, args);
+  va_end(args);
+  putchar('\n');
+}
+
+static double microseconds(uint32_t cycles)
+{
+  return cycles * 1e6 / PLL_REFERENCE_HZ;
+}
+
+/* the logic's trim law: n = round(G N / span) up to 23, code n - 8 from 0 */
+static unsigned trim_code(unsigned ratio, unsigned count_low, unsigned count_high)
+{
+  uint32_t span, n;
+
+  if (count_high <= count_low)
+    return 0;
+  span = count_high - count_low;
+  n = ((uint32_t)PLL_TRIM_GAIN * ratio + (span << (PLL_TRIM_FRACTION_BITS - 1u)))
+      / (span << PLL_TRIM_FRACTION_BITS);
+  if (n > PLL_TRIM_LIMIT)
+    n = PLL_TRIM_LIMIT;
+  return n < PLL_TRIM_OFFSET ? 0 : n - PLL_TRIM_OFFSET;
+}
+
+/* the taps sit at 0.40 and 0.80 V, so the target 16N within the two counts widened by
+   an eighth of their span puts the lock voltage inside 0.35 to 0.85 V */
+static int counts_bracket(unsigned ratio, unsigned count_low, unsigned count_high)
+{
+  unsigned target = 16u * ratio;
+  unsigned extension;
+
+  if (count_high <= count_low)
+    return 0;
+  extension = (count_high - count_low) / 8u;
+  return target + extension >= count_low && target <= count_high + extension;
+}
+
+static void check_locked(const char *step, unsigned ratio, enum pll_result result, uint32_t waited,
+                         struct pll_status *status)
+{
+  unsigned expected;
+
+  pll_read_status(status);
+  check(result == PLL_OK && status->lock && status->cal_done, step, "lock",
+        "%s, lock %u cal_done %u after %lu cycles of waiting (%.2f us)", pll_result_name(result),
+        status->lock, status->cal_done, (unsigned long)waited, microseconds(waited));
+  check(status->ratio == ratio, step, "ratio", "RATIO reads %u, %u written", status->ratio, ratio);
+  check(counts_bracket(ratio, status->count_low, status->count_high), step, "band",
+        "band %u, COUNT_LOW %u COUNT_HIGH %u around 16N = %u", status->band, status->count_low,
+        status->count_high, 16u * ratio);
+
+  expected = trim_code(ratio, status->count_low, status->count_high);
+  check(status->icp == expected && status->icp >= 1 && status->icp <= PLL_ICP_MASK - 1, step, "icp",
+        "icp %u, trim law %u, unclamped range 1 to %u", status->icp, expected, PLL_ICP_MASK - 1);
+  check(!status->cal_error, step, "cal_error", "cal_error %u", status->cal_error);
+}
+
+int pll_bringup(void)
+{
+  struct pll_status cold, fast, back, off;
+  enum pll_result result;
+  uint32_t waited;
+
+  failures = 0;
+
+  result = pll_cold_start(16, &waited);
+  check_locked("cold_16", 16, result, waited, &cold);
+
+  result = pll_set_ratio(20, &waited);
+  check_locked("ratio_20", 20, result, waited, &fast);
+  check(fast.band <= cold.band, "ratio_20", "band_order", "band %u at N = 20, band %u at N = 16",
+        fast.band, cold.band);
+
+  result = pll_set_ratio(16, &waited);
+  check_locked("ratio_16", 16, result, waited, &back);
+  check(back.band == cold.band && back.icp == cold.icp, "ratio_16", "repeat",
+        "band %u icp %u, cold start band %u icp %u", back.band, back.icp, cold.band, cold.icp);
+
+  pll_power_down();
+  pll_hal_wait(2);
+  pll_read_status(&off);
+  check(!off.enabled && !off.lock && !off.cal_done, "power", "down", "enable %u lock %u cal_done %u",
+        off.enabled, off.lock, off.cal_done);
+
+  printf("failures = %d\n", failures);
+  return failures;
+}
