@@ -41,10 +41,13 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-05812bd on a clean clone; the CI run of commit 8b6511b repeated every one of
-them within 10 %. Every transistor figure in the table is from the schematic
-with estimated wire loads in the pump. Since then every bench simulates the
-extracted pump; the figures of that version are not in the table yet. The model figures come from
+b8bcff6 on a clean clone. In that run every bench that holds the charge pump
+(pump, spur, blocks and loop) simulated its extracted layout (Magic,
+capacitance only), and every other block its schematic. The ring, temperature
+and bypass benches hold no pump, so their figures are from the schematic. Where
+a figure of a bench that holds the pump differs by more than 10 % from the
+schematic's, which carried estimated wire loads in the pump (CI run of commit
+05812bd), the schematic figure stands beside it. The model figures come from
 `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
 that corner from its own block runs. The random jitter is an estimate from
 simulated sensitivities and device noise, not from a noisy transient.
@@ -56,30 +59,40 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.6 % | 35.1 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | v2i pole (plan at least 150 MHz) | none | 443 MHz | 353 MHz | 549 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model |
-| Phase margin, ratios 16 to 20 | at least 55° | 62.3° | 61.1° | 62.5° | blocks, model after the fit | model |
-| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model |
-| Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate) |
-| Reference spur, worst band and code | at most −35 dBc | -60.7 dBc | -61.2 dBc | -57.3 dBc | spur, detector, pump and filter with the ring's gain | schematic |
-| Static phase error, 6 mismatch samples | at most 150 ps | 67.3 ps | 65.7 ps | 35.4 ps | pump | schematic |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 2.59 mV | 4.47 mV | 2.38 mV | pump | schematic |
-| Hold after a 1 ns step, N = 20 | at least 20 cycles | 54 cycles | 53 cycles | 57 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic |
-| Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
-| Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic |
-| Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic |
-| Model against transistors, first five cycles after the step | at most 20 % | 0.57 % | 1.59 % | 2.53 % | loop, model on the transistor run's step | model and schematic |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
+| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.7° | 62.3° | blocks, model after the fit | model, fitted with the extracted pump |
+| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
+| Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
+| Reference spur, worst band and code | at most −35 dBc | -54.7 dBc (schematic -60.7) | -51.1 dBc (schematic -61.2) | -61.6 dBc (schematic -57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
+| Static phase error, 6 mismatch samples | at most 150 ps | 62.6 ps | 77.4 ps (schematic 65.7) | 69.7 ps (schematic 35.4) | pump | schematic, extracted pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 3.35 mV (schematic 2.59) | 5.20 mV (schematic 4.47) | 2.82 mV (schematic 2.38) | pump | schematic, extracted pump |
+| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 72.4 ps | 44.3 ps (signoff sim) | 52.7 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted layout |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 54 cycles | 52 cycles | 58 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic, extracted pump |
+| Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
+| Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
+| Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.66 % | 1.75 % | 2.31 % | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 
-By source, the jitter at N = 20 is tt: ring 7.2, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.7, bias 5.4, pump 0.44 and filter 0.58 ps. The pump code that the logic chooses
+With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
+and the worst static phase error at fast nearly doubled, while every row stays
+within its limit. The extraction puts five to eight times the estimated
+capacitance on the pump's source nodes (`doc/layout.rst`), which is the likely
+cause. No run has yet separated it from the other extracted loads.
+
+By source, the jitter at N = 20 is tt: ring 7.2, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump). The pump code that the logic chooses
 lies between codes 6 and 11 over the corners and ratios, with room on both sides.
 The loop bench took the band and code of the model's cold start at N = 20
-(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). Its CPU time was 22, 22, 22 minutes at tt, slow and fast, and the
-blocks bench took 9.9, 10.2, 9.4 minutes. Both run their independent ngspice runs
-at once (the block runs of the fit, the settling and transistor runs, the two
-kick transients), so the loop bench took 14 minutes of wall time a corner in CI.
+(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). With
+the extracted pump its CPU time was 72, 71 and 72 minutes at tt, slow and fast
+(the settling run alone 38, 39 and 37), and the blocks bench took 23, 25 and 23
+minutes, against 22 and 10 minutes on the schematic. Both run their
+independent ngspice runs at once, but the settling run is one run, so the loop
+bench took about 54 minutes of wall time a corner in CI, and CI took more than
+its 120 minutes (see `doc/failures/ci-bench-timeouts.rst`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
