@@ -120,7 +120,7 @@ xmnpbias pbota iota vss vss sg13_lv_nmos w=2u l=0.5u
 xmppbias pbota pbota vdd vdd sg13_lv_pmos w=6u l=0.5u
 xmnptop pbtop iota vss vss sg13_lv_nmos w=2u l=0.5u
 * sets 240 ua in the folding sources
-xmpptop pbtop pbtop vdd vdd sg13_lv_pmos w=10u l=0.26u ng=2
+xmpptop pbtop pbtop vdd vdd sg13_lv_pmos w=10u l=0.26u ng=1
 xmnvcp vcp iota vss vss sg13_lv_nmos w=2u l=0.5u
 * denser than the cascodes, leaves about 0.14 v on the folding sources
 xmpvcp vcp vcp vdd vdd sg13_lv_pmos w=4u l=0.26u
@@ -131,28 +131,29 @@ xmnvcn vcn vcn vss vss sg13_lv_nmos w=1u l=1u
 * input pairs
 * 320 ua, 16x the reference
 xmntail ntail iota vss vss sg13_lv_nmos w=32u l=0.5u ng=16
-* wide for gm of 2 ma/v at 160 ua each on the slow corner
-xmninp foldl plus ntail vss sg13_lv_nmos w=144u l=0.26u ng=24
-xmninn foldr idle ntail vss sg13_lv_nmos w=144u l=0.26u ng=24
+* wide for gm of 2 ma/v at 160 ua each on the slow corner, in 18 um fingers
+* to keep the extracted device count down
+xmninp foldl plus ntail vss sg13_lv_nmos w=144u l=0.26u ng=8
+xmninn foldr idle ntail vss sg13_lv_nmos w=144u l=0.26u ng=8
 * 320 ua
 xmptail ptail pbota vdd vdd sg13_lv_pmos w=96u l=0.5u ng=16
 * wide for gm of 2 ma/v with the pmos pair alone at 0.30 v
-xmpinp sinkl plus ptail vdd sg13_lv_pmos w=120u l=0.26u ng=20
-xmpinn sinkr idle ptail vdd sg13_lv_pmos w=120u l=0.26u ng=20
+xmpinp sinkl plus ptail vdd sg13_lv_pmos w=120u l=0.26u ng=8
+xmpinn sinkr idle ptail vdd sg13_lv_pmos w=120u l=0.26u ng=8
 
 * folded cascode and mirror
 * 240 ua each, short and wide for a low saturation voltage
-xmptopl foldl pbtop vdd vdd sg13_lv_pmos w=120u l=0.26u ng=20
-xmptopr foldr pbtop vdd vdd sg13_lv_pmos w=120u l=0.26u ng=20
+xmptopl foldl pbtop vdd vdd sg13_lv_pmos w=120u l=0.26u ng=12
+xmptopr foldr pbtop vdd vdd sg13_lv_pmos w=120u l=0.26u ng=12
 * wide for headroom with the output at 0.90 v
-xmpcasl diode vcp foldl vdd sg13_lv_pmos w=80u l=0.26u ng=16
-xmpcasr idle vcp foldr vdd sg13_lv_pmos w=80u l=0.26u ng=16
+xmpcasl diode vcp foldl vdd sg13_lv_pmos w=80u l=0.26u ng=8
+xmpcasr idle vcp foldr vdd sg13_lv_pmos w=80u l=0.26u ng=8
 * carries 80 to 240 ua
 xmncasl diode vcn sinkl vss sg13_lv_nmos w=20u l=0.26u ng=4
 xmncasr idle vcn sinkr vss sg13_lv_nmos w=20u l=0.26u ng=4
 * mirror carries up to 400 ua with the output at 0.30 v
-xmnbotl sinkl diode vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-xmnbotr sinkr diode vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xmnbotl sinkl diode vss vss sg13_lv_nmos w=32u l=0.5u ng=4
+xmnbotr sinkr diode vss vss sg13_lv_nmos w=32u l=0.5u ng=4
 
 * idle decap
 * 2 pf, the dominant pole of the buffer

@@ -11,7 +11,7 @@ holds the kit setup and the drawing primitives that they share.
 
 .. image:: plots/chargepump_layout.png
 
-The drawn pump is 175.8 µm × 132.3 µm (23,250 µm², as signoff reports it).
+The drawn pump is 175.8 µm × 116.2 µm (20,428 µm², as signoff reports it).
 
 Floorplan
 ---------
@@ -34,7 +34,7 @@ Floorplan
        with their dummies, the buffer's input and output steering. East of the
        sources, with ``upsrc`` and ``dnsrc`` on its south edge.
    * - buffer
-     - 41.0 × 58.6 µm
+     - 41.0 × 95.7 µm
      - The folded-cascode buffer with its bias. East of the switches, with
        ``plus`` and ``idle`` facing them across a 3 µm gap.
    * - ladder
@@ -43,7 +43,8 @@ Floorplan
        inverters. North of the sources.
    * - decap
      - 36.5 × 36.5 µm
-     - The 2 pF ``cap_cmim`` on ``idle``, south of the buffer.
+     - The 2 pF ``cap_cmim`` on ``idle``, south of the switches and west of
+       the buffer, below the wires of the source nodes.
 
 Each group uses Metal1 to Metal3 and brings every net that leaves it to a
 Metal3 pad on its edge. The top cell wires between the pads on Metal4
@@ -72,29 +73,89 @@ it. A substrate tie ring surrounds the down rows and an n-well tie ring the up
 rows.
 
 In the buffer the input pairs, ``ptop`` and ``nbot`` are each one diffusion of
-two-finger units in ABBA order; ``pcas`` and ``ncas`` have sources on
-different nets and are separate pieces in ABBA order. The left and right
-branches are routed as mirror images. The steering switches form a quad of
-dummy, output switch, idle switch and dummy for each polarity, the two
-switches being the same PCell shifted by 1.6 µm, with their sources joined in
-the middle. Their four gate lines are each 6.2 µm long, and ``vctrl`` and
-``idle`` leave the switches as a pair of 0.6 µm Metal3 lines between ``vss``
-lines. The six ladder segments are 1 µm × 19 µm rppd bars side by side with a
-dummy bar at each end.
+two-finger units in ABBA order between two dummies; ``pcas`` and ``ncas`` have
+sources on different nets and are separate pieces in ABBA order. The left and
+right branches are routed as mirror images. The input pairs, the cascodes and
+``nbot`` are drawn in few wide fingers, because Magic extracts every finger as
+a device of its own (see Simulation cost). The three current mirrors keep the
+finger width of their reference instead (``xmntail`` that of ``xmnbias``,
+``xmptail`` that of ``xmppbias``, ``ptop`` that of ``xmpptop``). The kit's PSP
+model has narrow-width effects, and a copy in wider fingers than its reference
+carries a different current, which upsets the balance of the folded cascode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Device
+     - Fingers
+     - Finger width
+     - Length
+   * - ``xmninp``, ``xmninn``
+     - 8 each
+     - 18 µm
+     - 0.26 µm
+   * - ``xmpinp``, ``xmpinn``
+     - 8 each
+     - 15 µm
+     - 0.26 µm
+   * - ``xmptopl``, ``xmptopr``
+     - 12 each
+     - 10 µm
+     - 0.26 µm
+   * - ``xmpcasl``, ``xmpcasr``
+     - 8 each, in 4-finger pieces
+     - 10 µm
+     - 0.26 µm
+   * - ``xmncasl``, ``xmncasr``
+     - 4 each, in 2-finger pieces
+     - 5 µm
+     - 0.26 µm
+   * - ``xmnbotl``, ``xmnbotr``
+     - 4 each
+     - 8 µm
+     - 0.5 µm
+   * - ``xmntail``
+     - 16
+     - 2 µm
+     - 0.5 µm
+   * - ``xmptail``
+     - 16
+     - 6 µm
+     - 0.5 µm
+   * - ``xmpptop``
+     - 1
+     - 10 µm
+     - 0.26 µm
+
+Each row is as tall as its widest finger, so the buffer is a tall stack of
+narrow rows, with the Metal3 columns of the bias nets beside them. The other
+bias devices have one or two fingers of 1 to 6 µm.
+
+The steering switches form a quad of dummy, output switch, idle switch and
+dummy for each polarity, the two switches being the same PCell shifted by 1.6
+µm, with their sources joined in the middle. Their four gate lines are each 6.2
+µm long, and ``vctrl`` and ``idle`` leave the switches as a pair of 0.6 µm
+Metal3 lines between ``vss`` lines. The six ladder segments are 1 µm × 19 µm
+rppd bars side by side with a dummy bar at each end.
 
 Status
 ------
 
 In the CI run of commit 7c5cdcf, ``signoff run signoff/chargepump.toml`` ended
-SIGNOFF PASS on this layout: DRC, LVS and extraction passed,
-``pump_phase_error`` was met on the extraction with 6 samples at tt, and the
-layout fault was caught. In the same run every PLL bench simulated the
-extracted pump, and the block fit of the blocks and loop benches stopped at
-slow and fast (see ``failures/loop-fit-extracted-pump.rst``). Both causes are
-mended: the benches keep ngspice's error stream out of the logs that they
-parse, and the filter fit ends at 10 MHz. The layout keys are set in both
+SIGNOFF PASS on the earlier drawing of the buffer in 6 µm fingers: DRC, LVS and
+extraction passed, ``pump_phase_error`` was met on the extraction with 6
+samples at tt, and the layout fault was caught. In the same run every PLL bench
+simulated the extracted pump, and the block fit of the blocks and loop benches
+stopped at slow and fast (see ``failures/loop-fit-extracted-pump.rst``). Both
+causes are mended: the benches keep ngspice's error stream out of the logs that
+they parse, and the filter fit ends at 10 MHz. The layout keys are set in both
 configurations, so every PLL bench and the pump's own bench simulate the
-extraction, and ``circuits/chargepump.sp`` carries no estimated wire loads.
+extraction, and ``circuits/chargepump.sp`` carries no estimated wire loads. The
+present drawing, with the buffer in the fingers of the table above and the
+decap under the switches, has passed DRC and LVS (``signoff run
+signoff/chargepump.toml --only drc,lvs``). The extraction check, the benches
+and the capacitance figures below have not been run on it yet.
 
 Checks
 ------
@@ -157,6 +218,8 @@ Simulation cost
 ---------------
 
 Magic extracts each gate finger as a device of its own, so the extracted pump
-has 485 devices where the schematic has 122 instances, most of them
-multi-finger. The pump bench took 12.7 CPU minutes a sample on the extracted
-pump against 5.3 on the schematic, nearly all of it in device evaluation.
+has 388 devices where the schematic has 122 instances, most of them
+multi-finger. The buffer holds 143 of them, dummies included. With the earlier
+drawing of the buffer, 485 devices in all, the pump bench took 12.7 CPU
+minutes a sample on the extracted pump against 5.3 on the schematic, nearly
+all of it in device evaluation.

@@ -124,7 +124,7 @@ def draw(drawing):
     for index, net in enumerate(["icp0", "bitb0", "icp1", "bitb1", "icp2", "bitb2", "icp3", "bitb3"]):
         top.link(sources[net][0], ladder[net][0], sources_box.top + (index + 1.5) * TRACK_PITCH)
 
-    # buffer input and output across the gap, the decap below it on idle
+    # buffer input and output across the gap
     (ix, iy), (jx, jy) = centre(switches["idle"][0]), centre(buffer["idle"][0])
     top.drop(ix, iy)
     top.drop(jx, jy)
@@ -137,11 +137,12 @@ def draw(drawing):
     top.m4(column, py, qy)
     top.m4_across(qy, column, qx)
 
+    # decap on idle under the switches, its top plate reached from the idle wire in the gap
     decap = drawing.pcell("cmim", w=f"{DECAP}u", l=f"{DECAP}u")
-    decap_top = buffer_box.bottom - DECAP_GAP
-    decap_left = gap - 1.5
-    drawing.place(top.cell, decap, decap_left, decap_top - DECAP)
+    decap_top = min(sources[net][0].bottom for net in ("upsrc", "dnsrc")) - DECAP_GAP
     tap = gap + 0.6
+    decap_left = tap + 1.0 - DECAP
+    drawing.place(top.cell, decap, decap_left, decap_top - DECAP)
     tap_height = decap_top + 1.2
     top.m4(tap, iy, tap_height, SUPPLY)
     top.turn(tap, tap_height)
@@ -158,7 +159,7 @@ def draw(drawing):
     top.hop(lx, ly)
 
     # supplies, a Metal5 rail below and above everything
-    vss_rail = decap_top - DECAP - 0.6 - GAP
+    vss_rail = min(decap_top - DECAP - 0.6, buffer_box.bottom) - GAP
     vdd_rail = max(ladder_box.top, buffer_box.top) + GAP
     left, right = -1.0, max(buffer_box.right, decap_left + DECAP) + 1.0
     top.m5(vss_rail, left, right, RAIL)

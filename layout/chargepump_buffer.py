@@ -14,7 +14,7 @@ SPACING = 0.30
 STRAP = (0.40, 0.70)
 VIA_PAD = 0.145
 WIDTH = 41.0
-HEIGHT = 58.6
+HEIGHT = 95.7
 CENTRE = WIDTH / 2
 
 
@@ -229,16 +229,29 @@ def dummy(kind, finger, length, rail, side):
     return Island(kind, finger, length, [rail, rail], [rail], dummy=side)
 
 
-def input_pair(buffer, kind, name, y, tail, drains, rail, fingers, gate_sides):
+def lanes(finger, common, drains, rail):
+    """Lanes of a pair row: common lanes at both edges and between groups of drain, rail and drain."""
+    groups = round((finger - 1.0) / 5.0)
+    step = (finger - 1.0) / groups
+    found = []
+    for group in range(groups):
+        base = 0.5 + group * step
+        found += [(common, base), (drains[0], base + step / 4),
+                  (rail, base + step / 2), (drains[1], base + 3 * step / 4)]
+    found.append((common, finger - 0.5))
+    return [(net, round(offset * 20) / 20, 0.36) for net, offset in found]
+
+
+def input_pair(buffer, kind, name, y, finger, tail, drains, rail, fingers, gate_sides):
     """An input pair row between two dummies; gate_sides gives the strap side of plus and of idle."""
-    end = "bottom" if rail == "vss" else "top"
-    islands = [dummy(kind, 6.0, 0.26, rail, end),
-               pair(kind, 6.0, 0.26, tail, drains, ["plus", "idle"], fingers),
-               dummy(kind, 6.0, 0.26, rail, end)]
+    # The dummies are tied on the plus side, because the idle strap runs
+    # past the row end to its column.
+    end = gate_sides[0]
+    islands = [dummy(kind, finger, 0.26, rail, end),
+               pair(kind, finger, 0.26, tail, drains, ["plus", "idle"], fingers),
+               dummy(kind, finger, 0.26, rail, end)]
     buffer.centred(islands, y)
-    buffer.row(name, islands, dict(zip(["plus", "idle"], gate_sides)),
-               [(tail, 0.5, 0.36), (drains[0], 2.0, 0.36), (rail, 3.0, 0.36),
-                (drains[1], 4.0, 0.36), (tail, 5.5, 0.36)])
+    buffer.row(name, islands, dict(zip(["plus", "idle"], gate_sides)), lanes(finger, tail, drains, rail))
 
 
 def draw(drawing):
@@ -286,7 +299,7 @@ def draw(drawing):
     for side in "lr":
         source, drain = cascode[side]
         islands.append(Island(n, 5.0, 0.26, [source, drain, source], ["vcn"] * 2))
-    islands.append(pair(n, 4.0, 0.5, "vss", ["sinkl", "sinkr"], ["diode", "diode"], 8))
+    islands.append(pair(n, 8.0, 0.5, "vss", ["sinkl", "sinkr"], ["diode", "diode"], 4))
     for side in "rl":
         source, drain = cascode[side]
         islands.append(Island(n, 5.0, 0.26, [source, drain, source], ["vcn"] * 2))
@@ -294,28 +307,31 @@ def draw(drawing):
     buffer.centred(islands, y)
     buffer.row("n2", islands, {"vcn": "top", "diode": "bottom"},
                [("diode", 0.5, 0.5), ("sinkl", 1.3, 0.36), ("vss", 2.1, 0.36),
-                ("sinkr", 2.9, 0.36), ("idle", 3.7, 0.5)])
+                ("sinkr", 2.9, 0.36), ("idle", 3.7, 0.5), ("sinkl", 5.3, 0.36),
+                ("vss", 6.1, 0.36), ("sinkr", 6.9, 0.36)])
 
     # input pairs
-    y = 16.6
-    input_pair(buffer, n, "n3", y, "ntail", ["foldl", "foldr"], "vss", 24, ("top", "bottom"))
-    n3_top = y + 6.0 + sum(STRAP) / 2
-    y = 27.6
-    input_pair(buffer, p, "p1", y, "ptail", ["sinkl", "sinkr"], "vdd", 20, ("bottom", "top"))
+    y = 19.6
+    input_pair(buffer, n, "n3", y, 18.0, "ntail", ["foldl", "foldr"], "vss", 8, ("top", "bottom"))
+    n3_top = y + 18.0 + sum(STRAP) / 2
+    y = 42.6
+    input_pair(buffer, p, "p1", y, 15.0, "ptail", ["sinkl", "sinkr"], "vdd", 8, ("bottom", "top"))
     p1_bottom = y - sum(STRAP) / 2
 
     # pmos tail and bias diodes
-    y = 35.3
+    y = 59.3
     tail = Island(p, 6.0, 0.5, ["vdd", "ptail"] * 8 + ["vdd"], ["pbota"] * 16)
     buffer.centred([tail], y)
     mirror = Island(p, 6.0, 0.5, ["pbota", "vdd", "vcn"], ["pbota"] * 2, ties=[0])
     mirror.x, mirror.y = tail.x - SPACING - mirror.span, y
 
-    # the two diodes sit under their columns, so that their bars stay short
-    folding = Island(p, 5.0, 0.26, ["vdd", "pbtop", "vdd"], ["pbtop"] * 2, ties=[1])
-    folding.x, folding.y = CENTRE - 11.6 - folding.span / 2, y
+    # The two diodes sit under their columns, so that their bars stay short.
+    # xmpptop sits at the island spacing from xmpvcp, because a gap near
+    # 0.66 um leaves a pSD notch under the 0.31 um rule.
     cascode = Island(p, 4.0, 0.26, ["vdd", "vcp"], ["vcp"], ties=[1])
     cascode.x, cascode.y = CENTRE - 13.2 - FINGER - 0.13, y
+    folding = Island(p, 10.0, 0.26, ["vdd", "pbtop"], ["pbtop"], ties=[1])
+    folding.x, folding.y = cascode.x + cascode.span + SPACING, y
     first = dummy(p, 6.0, 0.5, "vdd", "top")
     first.x, first.y = cascode.x - SPACING - first.span, y
     last = dummy(p, 6.0, 0.5, "vdd", "top")
@@ -326,26 +342,25 @@ def draw(drawing):
                 ("vdd", 5.5, 0.36)])
 
     # pmos cascodes
-    y = 43.0
-    islands = [dummy(p, 5.0, 0.26, "vdd", "bottom")]
-    for side in "lrrllrrl":
+    y = 71.0
+    islands = [dummy(p, 10.0, 0.26, "vdd", "bottom")]
+    for side in "lrrl":
         source, drain = {"l": ("foldl", "diode"), "r": ("foldr", "idle")}[side]
-        islands.append(Island(p, 5.0, 0.26, [source, drain, source, drain, source], ["vcp"] * 4))
-    islands.append(dummy(p, 5.0, 0.26, "vdd", "bottom"))
+        islands.append(Island(p, 10.0, 0.26, [source, drain, source, drain, source], ["vcp"] * 4))
+    islands.append(dummy(p, 10.0, 0.26, "vdd", "bottom"))
     buffer.centred(islands, y)
     buffer.row("p3", islands, {"vcp": "top"},
                [("diode", 0.5, 0.6), ("foldl", 1.5, 0.36), ("vdd", 2.5, 0.36), ("foldr", 3.5, 0.36),
-                ("idle", 4.5, 0.6)])
+                ("idle", 4.5, 0.6), ("diode", 5.5, 0.6), ("foldl", 6.5, 0.36), ("vdd", 7.5, 0.36),
+                ("foldr", 8.5, 0.36), ("idle", 9.5, 0.6)])
 
     # pmos folding sources
-    y = 49.8
-    islands = [dummy(p, 6.0, 0.26, "vdd", "bottom"),
-               pair(p, 6.0, 0.26, "vdd", ["foldl", "foldr"], ["pbtop", "pbtop"], 20),
-               dummy(p, 6.0, 0.26, "vdd", "bottom")]
+    y = 82.8
+    islands = [dummy(p, 10.0, 0.26, "vdd", "bottom"),
+               pair(p, 10.0, 0.26, "vdd", ["foldl", "foldr"], ["pbtop", "pbtop"], 12),
+               dummy(p, 10.0, 0.26, "vdd", "bottom")]
     buffer.centred(islands, y)
-    buffer.row("p4", islands, {"pbtop": "top"},
-               [("vdd", 0.5, 0.36), ("foldl", 2.0, 0.36), ("vdd", 3.0, 0.36), ("foldr", 4.0, 0.36),
-                ("vdd", 5.5, 0.36)])
+    buffer.row("p4", islands, {"pbtop": "top"}, lanes(10.0, "vdd", ["foldl", "foldr"], "vdd"))
 
     # taps, well and rails
     taps(buffer)
@@ -357,13 +372,13 @@ def draw(drawing):
 
     # ports
     idle = next(column for column in buffer.columns if column.net == "idle")
-    low, high = 23.6, 25.0
+    low, high = 38.6, 40.0
     buffer.box("Metal3", idle.x, low, WIDTH, high)
     idle.touch((low + high) / 2)
     port(buffer, "idle", WIDTH - 1.2, low, WIDTH, high)
 
-    plus = CENTRE + 12.0
-    level = 26.0
+    plus = CENTRE + 4.0
+    level = 41.0
     for y in (n3_top, p1_bottom):
         buffer.via(plus, y, "Metal1", "Metal2")
     buffer.box("Metal2", plus - 0.2, n3_top - 0.1, plus + 0.2, p1_bottom + 0.1)
@@ -415,11 +430,13 @@ def ring(buffer, kind, low, high, left, right, side, strap, tap_height):
 
 def taps(buffer):
     # substrate ring around the nmos rows
-    low, high, side = 0.4, 23.8, 0.78
+    low, high, side = 0.4, 38.8, 0.78
     ring(buffer, "ptap1", low, high, 0.4, WIDTH - 0.4, side, (0.14, 0.09, 0.5, 0.69), low + side / 2)
 
     # n-well with its tap ring around the pmos rows
-    low, high, left, right, side = 25.54, HEIGHT - 1.7, CENTRE - 18.0, CENTRE + 18.0, 1.0
+    # The pcell centres its contacts on a post, and a post of 52.36 um leaves
+    # them 0.17 um from the strip's, so HEIGHT gives 52.46 um.
+    low, high, left, right, side = 40.54, HEIGHT - 1.7, CENTRE - 18.0, CENTRE + 18.0, 1.0
     buffer.box("NWell", left - 0.24, low - 0.24, right + 0.24, high + side + 0.24)
     ring(buffer, "ntap1", low, high, left, right, side, (0.08, 0.11, 0.84, 0.89), high + side / 2)
 
