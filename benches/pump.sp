@@ -93,9 +93,11 @@ xcp vddcp vss up upb dn dnb pumpout icp0 icp1 icp2 icp3 static0 static0 static0 
 xlf vctrl vc1 vss loopfilter
 xv2i vdd vss vctrl iofs static1 itail v2i
 
-.option method=gear
+.option method=gear abstol=1e-13 vntol=1e-7
 * Gear and a 2 ns step limit, because the first bench stopped on "timestep too
 * small" at a clock edge after 2 us with trap at the slow and fast corners.
+* Tighter abstol and vntol, because gear stopped the same way on the detector's
+* reset edge at 26 ns in one mismatch sample of the extracted pump.
 .tran 4n {16*tblock} 0 2n
 
 .control

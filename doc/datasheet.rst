@@ -303,19 +303,17 @@ Charge pump layout
 The pump and its unity-gain buffer are the one drawn block
 (``doc/layout.rst``). They are drawn by ``layout/chargepump.py`` with the PDK's
 PCells and standard cells into ``build/gds/chargepump.gds``, which is never
-committed. The block is 175.8 µm × 132.3 µm (23,250 µm², as signoff reports
+committed. The block is 175.8 µm × 116.2 µm (20,428 µm², as signoff reports
 it) and uses Metal1 to Metal5, with TopMetal1 to the top plate of the 2 pF
 decap on ``idle``.
 
-In the CI run of commit 7c5cdcf, ``signoff run signoff/chargepump.toml`` ended
-SIGNOFF PASS on this layout with DRC, LVS and extraction passed, and the
-layout has not changed since. A ``signoff sim signoff/pll.toml pump --corner
-tt`` run on the extracted layout gave a static phase error of 42 to 63 ps over
-6 samples at tt, within the schematic's 27 to 67 ps in the CI run of commit
-05812bd.
+In the CI run of commit 7e1a4bd, ``signoff run signoff/chargepump.toml`` ended
+SIGNOFF PASS on this layout with DRC, LVS and extraction passed, and
+``pump_phase_error`` met with 6 samples at tt (44.4 to 93.4 ps on the
+extraction).
 
 .. figure:: plots/chargepump_layout.png
 
    The drawn pump and buffer with the PDK's layer colours, the layout of the CI
-   run of commit 7c5cdcf. Drawn by ``doc/plots/chargepump_layout.py`` from
+   run of commit 7e1a4bd. Drawn by ``doc/plots/chargepump_layout.py`` from
    ``build/gds/chargepump.gds``.

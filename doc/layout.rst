@@ -142,20 +142,15 @@ rppd bars side by side with a dummy bar at each end.
 Status
 ------
 
-In the CI run of commit 7c5cdcf, ``signoff run signoff/chargepump.toml`` ended
-SIGNOFF PASS on the earlier drawing of the buffer in 6 µm fingers: DRC, LVS and
-extraction passed, ``pump_phase_error`` was met on the extraction with 6
-samples at tt, and the layout fault was caught. In the same run every PLL bench
-simulated the extracted pump, and the block fit of the blocks and loop benches
-stopped at slow and fast (see ``failures/loop-fit-extracted-pump.rst``). Both
-causes are mended: the benches keep ngspice's error stream out of the logs that
-they parse, and the filter fit ends at 10 MHz. The layout keys are set in both
-configurations, so every PLL bench and the pump's own bench simulate the
-extraction, and ``circuits/chargepump.sp`` carries no estimated wire loads. The
-present drawing, with the buffer in the fingers of the table above and the
-decap under the switches, has passed DRC and LVS (``signoff run
-signoff/chargepump.toml --only drc,lvs``). The extraction check, the benches
-and the capacitance figures below have not been run on it yet.
+In the CI run of commit 7e1a4bd, ``signoff run signoff/chargepump.toml`` ended
+SIGNOFF PASS on the present drawing: DRC, LVS and extraction passed,
+``pump_phase_error`` was met on the extraction with 6 samples at tt (44.4 to
+93.4 ps), and the layout fault was caught. The locked row names no corners,
+so CI runs its samples at tt, and the samples at slow and fast come from
+``signoff sim signoff/chargepump.toml pumpcell --corner slow,fast --samples 6``
+on the same drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps). In the same CI run every PLL bench simulated the
+extraction (README). The layout keys are set in both configurations, and
+``circuits/chargepump.sp`` carries no estimated wire loads.
 
 Checks
 ------
@@ -172,7 +167,8 @@ Extracted capacitance
 
 Magic's extraction (capacitance only) gives the following wiring capacitance
 on the pump's sensitive nets, read from the extracted netlist of a
-``signoff sim signoff/pll.toml pump --corner tt`` run on this layout. The
+``signoff sim signoff/pll.toml pump --corner tt --samples 0`` run on the
+present drawing (commit 7e1a4bd). The
 schematic carried the estimated loads in the last column until the block was
 drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
 ``circuits/pll.sp`` and in the benches.
@@ -192,9 +188,9 @@ drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
      - ``idle`` 8.5 fF
      - none inside the pump
    * - ``idle``
-     - 24.4 fF
-     - 57.0 fF
-     - ``foldr`` 10.7 fF, ``vdd`` 10.5 fF
+     - 23.4 fF
+     - 51.2 fF
+     - ``vdd`` 11.0 fF, ``foldr`` 10.0 fF
      - 5 fF
    * - ``upsrc``
      - 3.0 fF
@@ -210,16 +206,20 @@ drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
 The source nodes carry five to eight times the estimate, mostly from the
 cascode drains and the bias lines that run beside them, and their drain
 junction is 20.5 µm² (``dnsrc``) and 57.8 µm² (``upsrc``) against 15.8 µm² and
-29.2 µm² in the schematic. The static phase error of the same run stayed within
-the schematic's spread at tt (42 to 63 ps over 6 samples, against 27 to 67 ps
-on the schematic in the CI run of commit 05812bd).
+29.2 µm² in the schematic. The same run, without mismatch, gave a static phase
+error of 49.3 ps and an idle error of 1.22 mV. The first drawing of the buffer,
+in 6 µm fingers with the decap under the buffer, had 1.0 fF more on ``idle`` to
+``vss`` and 5.8 fF more coupling, and the other three nets are unchanged.
 
 Simulation cost
 ---------------
 
 Magic extracts each gate finger as a device of its own, so the extracted pump
-has 388 devices where the schematic has 122 instances, most of them
-multi-finger. The buffer holds 143 of them, dummies included. With the earlier
-drawing of the buffer, 485 devices in all, the pump bench took 12.7 CPU
-minutes a sample on the extracted pump against 5.3 on the schematic, nearly
-all of it in device evaluation.
+has 388 transistors where the schematic has 99 transistor instances, most of
+them multi-finger, and 16 kit cells. The buffer holds 143 of them, dummies
+included. The simulation
+time of a run that holds the pump grows almost in proportion to that count,
+which is why the buffer's large devices are drawn in wide fingers. With the
+first drawing of the buffer, 485 devices in all, the loop bench took 72 CPU
+minutes a corner in CI, and 54 to 55 with the present one
+(``failures/ci-time-extracted-devices.rst``).

@@ -41,16 +41,17 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-b8bcff6 on a clean clone. In that run every bench that holds the charge pump
-(pump, spur, blocks and loop) simulated its extracted layout (Magic,
-capacitance only), and every other block its schematic. The ring, temperature
-and bypass benches hold no pump, so their figures are from the schematic. Where
-a figure of a bench that holds the pump differs by more than 10 % from the
-schematic's, which carried estimated wire loads in the pump (CI run of commit
-05812bd), the schematic figure stands beside it. The model figures come from
-`pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits at
-that corner from its own block runs. The random jitter is an estimate from
-simulated sensitivities and device noise, not from a noisy transient.
+7e1a4bd on a clean clone, the first with the buffer drawn in wide fingers
+(`doc/layout.rst`). In that run every bench that holds the charge pump (pump,
+spur, blocks and loop) simulated its extracted layout (Magic, capacitance
+only), and every other block its schematic. The ring, temperature and bypass
+benches hold no pump, so their figures are from the schematic. Where a figure
+of a bench that holds the pump differs by more than 10 % from the schematic's,
+which carried estimated wire loads in the pump (CI run of commit 05812bd), the
+schematic figure stands beside it. The model figures come from `pll_analog`
+and `pll_ctrl` with the parameters that the blocks bench fits at that corner
+from its own block runs. The random jitter is an estimate from simulated
+sensitivities and device noise, not from a noisy transient.
 
 | Row | Limit | tt | slow | fast | Bench and run | Source |
 |---|---|---|---|---|---|---|
@@ -59,23 +60,35 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.6 % | 35.1 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | v2i pole (plan at least 150 MHz) | none | 443 MHz | 353 MHz | 549 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
-| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.7° | 62.3° | blocks, model after the fit | model, fitted with the extracted pump |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.19 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
+| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.8° | 62.4° | blocks, model after the fit | model, fitted with the extracted pump |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
-| Reference spur, worst band and code | at most −35 dBc | -54.7 dBc (schematic -60.7) | -51.1 dBc (schematic -61.2) | -61.6 dBc (schematic -57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
-| Static phase error, 6 mismatch samples | at most 150 ps | 62.6 ps | 77.4 ps (schematic 65.7) | 69.7 ps (schematic 35.4) | pump | schematic, extracted pump |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 3.35 mV (schematic 2.59) | 5.20 mV (schematic 4.47) | 2.82 mV (schematic 2.38) | pump | schematic, extracted pump |
-| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 72.4 ps | 44.3 ps (signoff sim) | 52.7 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted layout |
-| Hold after a 1 ns step, N = 20 | at least 20 cycles | 54 cycles | 52 cycles | 58 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic, extracted pump |
+| Reference spur, worst band and code | at most −35 dBc | -54.5 dBc (schematic -60.7) | -50.9 dBc (schematic -61.2) | -61.5 dBc (schematic -57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
+| Static phase error, 6 mismatch samples | at most 150 ps | 62.3 ps (see below) | 74.1 ps (schematic 65.7) | 67.2 ps (schematic 35.4) | pump | schematic, extracted pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 3.10 mV (see below, schematic 2.59) | 5.05 mV (schematic 4.47) | 2.49 mV | pump | schematic, extracted pump |
+| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 93.4 ps | 70.1 ps (signoff sim) | 71.4 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 56 cycles | 52 cycles | 57 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic, extracted pump |
 | Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
-| Model against transistors, first five cycles after the step | at most 20 % | 0.66 % | 1.75 % | 2.31 % | loop, model on the transistor run's step | model and schematic, extracted pump |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.64 % (schematic 0.57) | 1.79 % (schematic 1.59) | 2.22 % (schematic 2.53) | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
+
+In that CI run the pump bench's fifth sample at tt stopped at 26 ns on
+"timestep too small" on the detector's reset edge, so pll ended SIGNOFF FAIL
+with the two pump rows unmeasured at tt (`doc/failures/pump-bench-gear-reset.rst`).
+The tt figures of those rows are from the other five samples. The pump bench
+now runs with tighter absolute tolerances. With them, `signoff sim
+signoff/pll.toml pump --corner tt,fast --samples 6` ran every sample: the fifth
+at tt gave 39.2 ps and 1.89 mV, and the other five at tt stayed within 1 ps and
+0.01 mV of CI. CI has not yet run the bench in this form. The pumpcell figures
+at slow and fast come from `signoff sim signoff/chargepump.toml pumpcell
+--corner slow,fast --samples 6` on the same drawing (22.3 to 70.1 ps and 30.2
+to 71.4 ps).
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
 and the worst static phase error at fast nearly doubled, while every row stays
@@ -83,16 +96,14 @@ within its limit. The extraction puts five to eight times the estimated
 capacitance on the pump's source nodes (`doc/layout.rst`), which is the likely
 cause. No run has yet separated it from the other extracted loads.
 
-By source, the jitter at N = 20 is tt: ring 7.2, bias 6.1, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump). The pump code that the logic chooses
-lies between codes 6 and 11 over the corners and ratios, with room on both sides.
+By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump).
 The loop bench took the band and code of the model's cold start at N = 20
 (band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). With
-the extracted pump its CPU time was 72, 71 and 72 minutes at tt, slow and fast
-(the settling run alone 38, 39 and 37), and the blocks bench took 23, 25 and 23
-minutes, against 22 and 10 minutes on the schematic. Both run their
-independent ngspice runs at once, but the settling run is one run, so the loop
-bench took about 54 minutes of wall time a corner in CI, and CI took more than
-its 120 minutes (see `doc/failures/ci-bench-timeouts.rst`).
+the buffer in wide fingers the extracted pump holds 388 devices against 485
+before, and the loop bench took 55, 54 and 54 CPU minutes at tt, slow and fast
+(the settling run alone 25, 27 and 26), against 72 minutes with the first
+drawing. The blocks bench took 21, 21 and 20 minutes and the spur bench 18, 16
+and 18. CI took 99.9 minutes of wall time (`doc/failures/ci-time-extracted-devices.rst`).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -110,7 +121,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the loop bench at the typical corner and prints its figures (about 22 minutes of CPU, 10 of wall time on an idle machine). |
+| `make` | Runs the loop bench at the typical corner and prints its figures (55 CPU minutes and 38 of wall time in the CI run of 7e1a4bd, beside the other benches). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
