@@ -59,6 +59,14 @@ SWEEP_CELLS = ["sg13g2_tielo", "sg13g2_buf_1", "sg13g2_inv_2"]
 PUMP_CELLS = ["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4"]
 
 
+def verified_window(vdd):
+    """Control window that the benches verify at a supply: 0.35 to 0.85 V, widened with 10 mV to
+    spare to the window that the band search accepts where that reaches further. The search
+    accepts a band between its ladder taps at 2/6 and 4/6 of vdd extended by an eighth of
+    their span, so its window follows the supply (0.33 V at 1.14 V, 0.89 V at 1.26 V)."""
+    return min(WINDOW[0], 7 * vdd / 24 - 0.01), max(WINDOW[1], 17 * vdd / 24 + 0.01)
+
+
 def pwl(points, per_line=8):
     """PWL source text from (time, level) corners, continued over lines."""
     pairs = [f"{time:.6e} {level:.6g}" for time, level in points]
