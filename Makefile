@@ -1,16 +1,29 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := build/venv
+PYTHON_PACKAGES := numpy pytest
+SYSTEM_PYTHON := $(shell command -v python3)
+# the benches that signoff starts call python3, so the environment's own comes first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
 
-.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test flow bringup
+.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
 
 all: loop
 
-loop ring pump: $(LAYOUTS)
+loop ring pump: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(or $(CORNER),tt)
+
+# Python environment for the benches, measurements and tests
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
 
 # the drawn pump, from its klayout script; never committed
 gds: $(LAYOUTS)
@@ -19,17 +32,17 @@ build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pce
 	$(PYTHON_EXE) layout/chargepump.py $@
 
 # the whole 2 us loop on transistors, about an hour a corner; recorded, not run in CI
-loop-full: $(LAYOUTS)
+loop-full: $(LAYOUTS) $(VENV)/ready
 	LOOP_RUN=full $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-full
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run at once, so that one's short runs fill the cores that
 # the other's last long runs leave idle.
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) $(VENV)/ready
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -41,7 +54,8 @@ signoff: $(LAYOUTS)
 	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
-plots: $(LAYOUTS)
+plots: $(LAYOUTS) $(VENV)/ready
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/pll/spec/ring/tt build/signoff/pll/spec/ring/slow build/signoff/pll/spec/ring/fast doc/plots/tuning_curves.png
