@@ -369,7 +369,8 @@ def blocks_bench(folder, vdd):
     """The block fit, the model's cold starts at ratios 16 to 20 and the loop equations, and the
     noise budget at N = 20 alone (to keep its CPU inside the bench's budget), which runs as soon
     as that ratio's cold start has given its codes, beside the other ratios' cold starts."""
-    from model import loopgain, noise
+    from benches import noise_runs
+    from model import loopgain
     from model import run as model
 
     def cold_start(ratio):
@@ -385,7 +386,7 @@ def blocks_bench(folder, vdd):
     params, params_file = fit(folder, vdd, "cold_tb")
     starts = {RATIO: cold_start(RATIO)}
     cold = starts[RATIO]
-    (budget, _), others = together(lambda: noise.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"]),
+    (budget, _), others = together(lambda: noise_runs.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"]),
                                    other_ratios)
     starts |= others
 

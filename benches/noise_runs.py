@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""ngspice runs behind the noise budget: charge kicks into the running ring, and .noise of the ring, tail, pump and filter."""
+"""ngspice runs behind the noise budget: charge kicks into the running ring, and .noise of the ring, tail, pump and filter.
+
+The runs' numbers go to model/noise.py, which turns them into closed-loop phase noise."""
 
 import argparse
 import os
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, together  # noqa: E402
 from measure.waves import WaveError, crossings, read_table  # noqa: E402
+from model import noise  # noqa: E402
 
 BENCH_CELLS = ["sg13g2_tiehi", "sg13g2_tielo", "sg13g2_inv_2"]
 RING_NODES = ("op1", "on1", "op2", "on2", "op3", "on3")
@@ -461,6 +464,34 @@ echo pump_current = $&pump_current
     return {"freqs": freqs, "pump": pump, "filter": filter_density, "net_current": float(match[1]), "cpu_s": seconds}
 
 
+def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl):
+    """Rms jitter (ps) in lock by source and in all, and the CPU seconds of the noise runs.
+
+    Writes folder/phase_noise.txt (closed-loop phase noise by source) and
+    folder/noise_budget.txt (the sensitivities and densities behind it).
+    """
+    folder = Path(folder)
+    target = ratio * noise.REFERENCE_HZ
+
+    # ring period, kicks and node noise
+    period, period_cpu = ring_period(folder, vdd, band, vctrl)
+    noise.check_frequency(1 / period, target, band, vctrl)
+    kick = kick_run(folder, vdd, band, vctrl, period)
+    noise.check_frequency(kick["f0"], target, band, vctrl)
+    nodes = node_noise(folder, vdd, band, vctrl, kick, kick["f0"])
+
+    # tail, pump and filter
+    tail = tail_noise(folder, vdd, vctrl, kick["tail_mean"])
+    pump = pump_noise(folder, vdd, icp_code, vctrl)
+    cpu = period_cpu + kick["cpu_s"] + nodes["cpu_s"] + tail["cpu_s"] + pump["cpu_s"]
+
+    budget, summary, (plot, spectra) = noise.noise_budget(params, band, icp_code, ratio, vctrl, kick, nodes, tail, pump)
+    noise.write_phase_noise(folder / "phase_noise.txt", plot, spectra,
+                            f"band {band}, pump code {icp_code}, N = {ratio}, vctrl {vctrl:.3f} V, vdd {vdd:g} V")
+    noise.write_budget(folder / "noise_budget.txt", summary | {"cpu_s": cpu})
+    return budget, cpu
+
+
 def main():
     parser = argparse.ArgumentParser(description="Noise runs at the corner that signoff or the environment names, then the budget")
     parser.add_argument("params", help="model parameter file from benches/fit.py")
@@ -469,12 +500,11 @@ def main():
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--vctrl", type=float, required=True)
     arguments = parser.parse_args()
-    from model.noise import NoiseError, noise_budget, read_params
-
     folder, vdd = environment()
     try:
-        budget, seconds = noise_budget(folder, vdd, read_params(arguments.params), arguments.band, arguments.icp, arguments.ratio, arguments.vctrl)
-    except NoiseError as error:
+        budget, seconds = noise_budget(folder, vdd, noise.read_params(arguments.params), arguments.band, arguments.icp,
+                                       arguments.ratio, arguments.vctrl)
+    except noise.NoiseError as error:
         raise BenchError(str(error)) from None
     for name, value in budget.items():
         print(f"{name} = {value:.4g}")

@@ -1,15 +1,18 @@
 """Random jitter of the locked loop, estimated from simulated sensitivities and device noise.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
-so the ring's noise comes from its impulse sensitivity function (charge kicks in
-two transients run at once) and the .noise densities of its devices at bias points over the
-cycle. The figures are estimates and are never the jitter of a transient run.
+so the ring's noise comes from its impulse sensitivity function, measured with
+small charge kicks, and the .noise densities of its devices at bias points over
+the cycle. This module takes those numbers from the bench runs and runs nothing
+itself. The figures are estimates and are never the jitter of a transient run.
 """
 
 import math
 from pathlib import Path
 
 import numpy as np
+
+from model import loopgain
 
 REFERENCE_HZ = 50e6
 BAND_HZ = (10e3, 25e6)
@@ -322,18 +325,20 @@ def check_frequency(f0, target, band, vctrl):
                          f" more than {FREQUENCY_WINDOW:.0%} from the lock frequency {target / 1e6:g} MHz")
 
 
-def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=None):
-    """Rms jitter (ps) over BAND_HZ in lock, by source and in all, and the CPU seconds of the noise runs.
+def noise_budget(params, band, icp_code, ratio, vctrl, kick, nodes, tail, pump, open_loop=None):
+    """Rms jitter (ps) over BAND_HZ in lock by source and in all, the figures behind it, and the
+    closed-loop phase noise by source on PLOT_HZ, from measured sensitivities and densities.
 
-    Writes folder/phase_noise.txt (closed-loop phase noise by source) and
-    folder/noise_budget.txt (the sensitivities and densities behind it).
+    kick holds the kick runs (each with its rising crossings and its kick times by kind), the
+    kick charge (C), the ring's frequency f0 (Hz), the kicked node's swing (V), the bias phases
+    and the tails' mean level (V). nodes holds, at each bias phase, the short-circuit noise
+    into the kicked node and the pair device's part of it (A^2/Hz over freqs), and the node
+    capacitance (F). tail holds the summed tail current's density (A^2/Hz over freqs), its
+    current (A), its slope with vctrl (A/V) and each device's share. pump holds the pump's
+    and the filter's output current densities (A^2/Hz over freqs).
     """
-    from benches import noise_runs
-    from model import loopgain
-
     if open_loop is None:
         open_loop = loopgain.open_loop
-    folder = Path(folder)
     target = ratio * REFERENCE_HZ
     try:
         icp = loopgain.pump_current(params, icp_code)
@@ -342,14 +347,13 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     except loopgain.LoopError as error:
         raise NoiseError(str(error)) from None
 
-    # ring sensitivity and node noise
-    period, period_cpu = noise_runs.ring_period(folder, vdd, band, vctrl)
-    check_frequency(1 / period, target, band, vctrl)
-    kick = noise_runs.kick_run(folder, vdd, band, vctrl, period)
+    # ring sensitivity
     f0 = kick["f0"]
     check_frequency(f0, target, band, vctrl)
-    nodes = noise_runs.node_noise(folder, vdd, band, vctrl, kick, f0)
-    qmax = float(np.mean(nodes["capacitance"])) * kick["swing"]
+    capacitance = _array(nodes["capacitance"], "node capacitance")
+    if np.any(capacitance <= 0) or not kick["swing"] > 0:
+        raise NoiseError("the node capacitance and the swing must be positive")
+    qmax = float(np.mean(capacitance)) * kick["swing"]
     if kick["charge"] > LARGEST_KICK * qmax:
         raise NoiseError(f"kick of {kick['charge']:.3g} C is over {LARGEST_KICK:.0%} of qmax {qmax:.3g} C")
     measured = {}
@@ -358,21 +362,27 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
         phases, shifts = kick_shifts(run["rising"], np.concatenate([run["times"][kind] for kind in kinds]))
         split = np.cumsum([run["times"][kind].size for kind in kinds])[:-1]
         measured |= dict(zip(kinds, zip(np.split(phases, split), np.split(shifts, split))))
+    missing = {"node", "pair", "double"} - set(measured)
+    if missing:
+        raise NoiseError(f"the kick runs hold no {', '.join(sorted(missing))} kicks")
     isf = {kind: isf_fit(*measured[kind], kick["charge"], qmax) for kind in ("node", "pair")}
     linearity = kick_linearity(measured["node"], measured["double"], kick["charge"], qmax)
     check_linearity(linearity)
 
     # the pair's own noise goes with the pair's ISF, the rest with the node's
-    rest = np.maximum(nodes["spectra"] - nodes["pair"], 0.0)
+    spectra, pair = np.asarray(nodes["spectra"], float), np.asarray(nodes["pair"], float)
+    if spectra.ndim != 2 or spectra.shape != pair.shape or spectra.shape[0] != capacitance.size:
+        raise NoiseError("node spectra, the pair's part and the capacitances differ in shape")
+    rest = np.maximum(spectra - pair, 0.0)
     groups = []
-    for kind, spectra in (("node", rest), ("pair", nodes["pair"])):
-        white = np.array([density_at(nodes["freqs"], spectrum, f0)[()] for spectrum in spectra])
-        flicker = np.array([split_spectrum(nodes["freqs"], spectrum, f0 / 10)[1] for spectrum in spectra])
+    for kind, parts in (("node", rest), ("pair", pair)):
+        white = np.array([density_at(nodes["freqs"], spectrum, f0)[()] for spectrum in parts])
+        flicker = np.array([split_spectrum(nodes["freqs"], spectrum, f0 / 10)[1] for spectrum in parts])
         groups.append((isf[kind]["coefficients"], white, flicker))
 
     # tail, pump and filter
-    tail = noise_runs.tail_noise(folder, vdd, vctrl, kick["tail_mean"])
-    pump = noise_runs.pump_noise(folder, vdd, icp_code, vctrl)
+    if not tail["slope"] > 0:
+        raise NoiseError(f"tail current slope {tail['slope']!r} A/V")
     pump_white, pump_flicker = split_spectrum(pump["freqs"], pump["pump"], 1e8)
     hz_per_amp = kvco / tail["slope"]
 
@@ -391,25 +401,25 @@ def noise_budget(folder, vdd, params, band, icp_code, ratio, vctrl, open_loop=No
     sources = closed_loop(grid)
     jitter = {f"{name}_ps": rms_jitter(grid, sources[name], f0) * 1e12 for name in SOURCES}
     budget = {"rj_ps": rms_jitter(grid, sources["total"], f0) * 1e12} | jitter
-    cpu = period_cpu + kick["cpu_s"] + nodes["cpu_s"] + tail["cpu_s"] + pump["cpu_s"]
-
     plot = offsets(PLOT_HZ, 20)
-    write_phase_noise(folder / "phase_noise.txt", plot, closed_loop(plot),
-                      f"band {band}, pump code {icp_code}, N = {ratio}, vctrl {vctrl:.3f} V, vdd {vdd:g} V")
+
     summary = {
         "f0_hz": f0, "f0_offset": f0 / target - 1, "gamma_rms": isf["node"]["gamma_rms"], "gamma_dc": isf["node"]["gamma_dc"],
         "pair_gamma_rms": isf["pair"]["gamma_rms"], "pair_gamma_dc": isf["pair"]["gamma_dc"], "qmax_c": qmax,
-        "node_capacitance_f": float(np.mean(nodes["capacitance"])), "swing_v": kick["swing"],
+        "node_capacitance_f": float(np.mean(capacitance)), "swing_v": kick["swing"],
         "kick_charge_c": kick["charge"], "kick_linearity": linearity["slope"], "kick_linearity_error": linearity["slope_error"],
         "kick_residual_ratio": linearity["residual_ratio"], "kick_scatter_gamma": linearity["sigma"],
         "node_white_a2_hz_mean": float(np.mean(groups[0][1])), "node_flicker_a2_mean": float(np.mean(groups[0][2])),
         "pair_white_a2_hz_mean": float(np.mean(groups[1][1])), "pair_flicker_a2_mean": float(np.mean(groups[1][2])),
         "tail_current_a": tail["current"], "tail_slope_a_v": tail["slope"], "kvco_hz_v": kvco, "hz_per_amp": hz_per_amp,
         "icp_a": icp, "pump_duty": duty, "pump_white_a2_hz": pump_white, "pump_flicker_a2": pump_flicker,
-        "largest_source": largest_source(jitter).removesuffix("_ps"), "cpu_s": cpu,
+        "largest_source": largest_source(jitter).removesuffix("_ps"),
         "tail_devices": ", ".join(f"{name} {share:.0%}" for name, share in list(tail["devices"].items())[:6]),
     } | budget
-    (folder / "noise_budget.txt").write_text(
+    return budget, summary, (plot, closed_loop(plot))
+
+
+def write_budget(path, summary):
+    Path(path).write_text(
         "# noise budget, an estimate from simulated sensitivities and device noise, written by model/noise.py\n"
         + "".join(f"{name} = {value:.6g}\n" if not isinstance(value, str) else f"{name} = {value}\n" for name, value in summary.items()))
-    return budget, cpu

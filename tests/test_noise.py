@@ -4,11 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.ngspice import BenchError
-from benches.noise_runs import KICK_RUNS, check_totals, device_shares, kick_times, pair_device, read_period, read_spectrum, tail_device
+from model import loopgain
 from model.noise import (NoiseError, check_frequency, check_linearity, isf_fit, isf_value, kick_linearity, kick_shifts,
-                         largest_source, offsets, read_params, read_phase_noise, ring_phase_noise, rms_jitter, shaping,
-                         split_spectrum, write_phase_noise)
+                         largest_source, noise_budget, offsets, read_params, read_phase_noise, ring_phase_noise, rms_jitter,
+                         shaping, split_spectrum, write_budget, write_phase_noise)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -124,59 +123,7 @@ def test_isf_fit_refuses_bad_kicks(phases, shifts):
         isf_fit(phases, shifts, 1e-16, 1e-14)
 
 
-# kick schedule and period
-
-@pytest.mark.parametrize("kinds", [("node", "pair", "double"), *KICK_RUNS.values()])
-@pytest.mark.parametrize("error", [-3e-3, -6e-4, 0.0, 6e-4, 1.5e-3])
-def test_kicks_cover_the_cycle_when_the_period_is_off(error, kinds):
-    period = 1e-9
-    true_period = period * (1 + error)
-    times = kick_times(period, kinds)
-    assert {kind: times[kind].size for kind in times} == {kind: {"double": 12}.get(kind, 30) for kind in kinds}
-    starts = np.sort(np.concatenate(list(times.values())))
-    assert np.min(np.diff(starts)) > 4 * period
-    assert starts[0] == pytest.approx(12e-9, abs=period)
-    if "double" in kinds:
-        assert times["double"].min() > max(times[kind].max() for kind in kinds if kind != "double")
-    for kind, kicks in times.items():
-        phases = np.sort(np.mod(kicks / true_period, 1.0))
-        gaps = np.diff(np.append(phases, phases[0] + 1))
-        assert gaps.max() < (0.1 if kind != "double" else 0.16), kind
-
-
-def test_the_kick_runs_hold_every_kind_once():
-    kinds = [kind for run in KICK_RUNS.values() for kind in run]
-    assert sorted(kinds) == ["double", "node", "pair"]
-    assert "node" in next(iter(KICK_RUNS.values())), "the bias levels come from the clean cycle before the first run's node kicks"
-
-
-@pytest.mark.parametrize("kinds", [(), ("node", "wrong"), ("triple",)])
-def test_unknown_kick_kinds_fail(kinds):
-    with pytest.raises(BenchError):
-        kick_times(1e-9, kinds)
-
-
-def ring_table(path, period, amplitude, stop=42e-9, step=5e-12):
-    time = np.arange(0, stop, step)
-    wave = amplitude * np.sin(2 * math.pi * time / period)
-    rows = ["time v(xvco.op1) v(xvco.on1)"] + [f"{t:.6e} {v / 2 + 0.6:.6e} {-v / 2 + 0.6:.6e}" for t, v in zip(time, wave)]
-    path.write_text("\n".join(rows) + "\n")
-    return path
-
-
-def test_period_of_a_known_ring(tmp_path):
-    assert read_period(ring_table(tmp_path / "period.txt", 1.0013e-9, 1.0), 4, 0.5) == pytest.approx(1.0013e-9, rel=1e-5)
-    assert read_period(ring_table(tmp_path / "period.txt", 1.1e-9, 1.0), 4, 0.5) == pytest.approx(1.1e-9, rel=1e-5)
-
-
-def test_a_ring_that_does_not_oscillate_fails(tmp_path):
-    with pytest.raises(BenchError, match="does not oscillate"):
-        read_period(ring_table(tmp_path / "period.txt", 1e-9, 0.01), 4, 0.5)
-    with pytest.raises(BenchError, match="does not oscillate"):
-        read_period(ring_table(tmp_path / "period.txt", 5e-9, 1.0), 4, 0.5)
-    with pytest.raises(BenchError):
-        read_period(CASES / "table_garbled.txt", 4, 0.5)
-
+# lock frequency
 
 def test_a_ring_far_from_the_lock_frequency_fails():
     check_frequency(0.95e9, 1e9, 4, 0.5)
@@ -210,6 +157,11 @@ def kicked_ring(kicks, response, cycles=400):
     return rising
 
 
+def walk(count, offset, slots, period=1e-9):
+    """Kick times five periods apart from 12 ns, stepping 1.5 / count of a cycle from offset, 5 ps into the kick's rise."""
+    return 12e-9 + period * (5 * np.asarray(slots) + np.mod(1.5 / count * np.arange(count) + offset, 1.0)) + 5e-12
+
+
 def kick_experiment(scale, scatter=1e-4, seed=1, bend=second_order):
     """Single and double kicks of scale times 0.1 fC into a ring of qmax 60 fC, through kick_shifts.
 
@@ -217,7 +169,7 @@ def kick_experiment(scale, scatter=1e-4, seed=1, bend=second_order):
     and every measured shift carries the same absolute scatter (rad).
     """
     charge, qmax = scale * 0.1e-15, 60e-15
-    times = {kind: start + 5e-12 for kind, start in kick_times(1e-9).items()}
+    times = {"node": walk(30, 0.0, 2 * np.arange(30)), "double": walk(12, 0.25, 60 + np.arange(12))}
     kicks = np.concatenate([times["node"], times["double"]])
     order = np.argsort(kicks)
     size = np.r_[np.full(times["node"].size, charge), np.full(times["double"].size, 2 * charge)][order] / qmax
@@ -410,57 +362,161 @@ def test_garbled_params_fail(tmp_path):
         read_params(path)
 
 
-@pytest.mark.parametrize("case", ["noise_spectrum_nan.txt", "noise_spectrum_negative.txt", "table_garbled.txt"])
-def test_bad_noise_spectrum_fails(case):
-    with pytest.raises(BenchError):
-        read_spectrum(CASES / case)
 
 
-def test_noise_spectrum_is_squared():
-    freqs, density = read_spectrum(CASES / "noise_spectrum_good.txt")
-    assert freqs[0] == pytest.approx(1e3)
-    assert density[0] == pytest.approx(4e-18, rel=1e-9)
+# budget
+
+PARAMS = read_params(CASES / "model_tt.params")
+FREQS = np.geomspace(1e3, 1e10, 29)
+BIAS_PHASES = (np.arange(16) + 0.5) / 16
+CHARGE = 0.25e-15
+CAPACITANCE = 50e-15
+SWING = 1.2
+QMAX = CAPACITANCE * SWING
 
 
-def test_pair_device_from_the_ring_stage(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt ringstage vdd vss inp inn outp outn itail\n"
-                       "xm1 outn inp tail vss sg13_lv_nmos w=7u l=0.13u ng=2\n"
-                       "XM2 outp inn tail vss sg13_lv_nmos w=7u l=0.13u ng=2\n"
-                       "xm5 outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2\n.ends ringstage\n")
-    assert pair_device(netlist) == ("xm2", "sg13_lv_nmos")
-    netlist.write_text(".subckt ringstage vdd vss outp\nxm5 outp outn vdd vdd sg13_lv_pmos w=4u l=0.13u\n.ends\n")
-    with pytest.raises(BenchError):
-        pair_device(netlist)
+def kick_runs(node=known_isf, pair=known_isf, scatter=2e-5, seed=1):
+    """The node run (30 node kicks, then 12 doubles) and the pair run, kicked along the given ISFs."""
+    size = CHARGE / QMAX
+    noise = np.random.default_rng(seed).normal(0.0, scatter, 72)
+    node_times, double_times = walk(30, 0.0, np.arange(30)), walk(12, 0.25, 30 + np.arange(12))
+    pair_times = walk(30, 0.5, np.arange(30))
+    scale = np.r_[np.ones(30), np.full(12, 2.0)]
+    first = kicked_ring(np.r_[node_times, double_times], lambda phase, index: node(phase) * scale[index] * size + noise[index])
+    second = kicked_ring(pair_times, lambda phase, index: pair(phase) * size + noise[42 + index])
+    settled = first[first >= 12e-9]
+    return {
+        "runs": [{"rising": first, "times": {"node": node_times, "double": double_times}},
+                 {"rising": second, "times": {"pair": pair_times}}],
+        "charge": CHARGE, "f0": (settled.size - 1) / (settled[-1] - settled[0]), "swing": SWING,
+        "bias_phases": BIAS_PHASES, "tail_mean": 0.3,
+    }
 
 
-def test_tail_device_from_the_ring_stage(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt v2i a b\nxm9 itail itail vss vss sg13_lv_nmos w=3u l=0.26u\n.ends\n"
-                       ".subckt ringstage vdd vss inp inn outp outn itail\n"
-                       "xm1 outn inp tail vss sg13_lv_nmos w=7u l=0.13u ng=2\n"
-                       "xm3 tail itail vss vss sg13_lv_nmos w=24u l=0.26u ng=4\n.ends ringstage\n")
-    assert tail_device(netlist) == "sg13_lv_nmos w=24u l=0.26u ng=4"
-    netlist.write_text(".subckt ringstage vdd vss itail\nxm1 a b vss vss sg13_lv_nmos w=1u l=1u\n.ends\n")
-    with pytest.raises(BenchError):
-        tail_device(netlist)
+def node_spectra(white=1e-22, pair_share=0.5):
+    spectra = np.full((16, FREQS.size), white)
+    return {"freqs": FREQS, "spectra": spectra, "pair": pair_share * spectra, "capacitance": np.full(16, CAPACITANCE)}
 
 
-def test_device_shares_add_the_parts_in_power():
-    shares = device_shares(CASES / "noise_totals.txt")
-    assert list(shares) == ["xv2i.xm9", "xv2i.xr1"]
-    assert shares["xv2i.xm9"] == pytest.approx(25 / 34, rel=1e-6)
-    assert shares["xv2i.xr1"] == pytest.approx(9 / 34, rel=1e-6)
+def tail_spectrum(density=1e-40, slope=2e-4):
+    return {"freqs": FREQS, "density": np.full(FREQS.size, density), "current": 1e-4, "slope": slope, "devices": {"xv2i.xm9": 1.0}}
 
 
-def test_device_shares_without_totals_fail():
-    with pytest.raises(BenchError):
-        device_shares(CASES / "noise_spectrum_good.txt")
+def pump_spectra(white=1e-40, flicker=0.0, filtered=1e-40):
+    return {"freqs": FREQS, "pump": white + flicker / FREQS, "filter": np.full(FREQS.size, filtered)}
 
 
-@pytest.mark.parametrize("case", ["noise_totals_nan.txt", "noise_totals_negative.txt", "noise_spectrum_good.txt"])
-def test_negative_nan_or_missing_noise_totals_fail(case):
-    with pytest.raises(BenchError):
-        check_totals(CASES / case)
-    with pytest.raises(BenchError):
-        device_shares(CASES / case)
+def budget(kick=None, nodes=None, tail=None, pump=None, gain=0.0):
+    kick = kick_runs() if kick is None else kick
+    return noise_budget(PARAMS, 4, 7, 20, 0.5, kick, nodes or node_spectra(), tail or tail_spectrum(), pump or pump_spectra(),
+                        open_loop=lambda *arguments: np.full(np.size(arguments[-1]), gain, complex))
+
+
+def white_jitter_ps(level, f0=1e9):
+    """Jitter (ps) of L = level / f^2 over 10 kHz to 25 MHz."""
+    return math.sqrt(2 * level * (1 / 10e3 - 1 / 25e6)) / (2 * math.pi * f0) * 1e12
+
+
+def flat_jitter_ps(level, f0=1e9):
+    return math.sqrt(2 * level * (25e6 - 10e3)) / (2 * math.pi * f0) * 1e12
+
+
+def test_free_ring_jitter_by_the_isf_formula():
+    kick = kick_runs()
+    found, summary, _ = budget(kick)
+    gamma_squared = np.mean(known_isf(BIAS_PHASES) ** 2)
+    expected = white_jitter_ps(6 * gamma_squared * 1e-22 / (8 * math.pi ** 2 * QMAX ** 2), kick["f0"])
+    assert found["ring_ps"] == pytest.approx(expected, rel=0.02)
+    assert found["rj_ps"] == pytest.approx(expected, rel=0.02)
+    assert summary["gamma_rms"] == pytest.approx(math.sqrt(0.01 + 0.25 / 2 + 0.04 / 2), rel=0.01)
+    assert summary["qmax_c"] == pytest.approx(QMAX)
+    assert summary["largest_source"] == "ring"
+
+
+def test_pair_noise_goes_with_the_pair_isf():
+    kick = kick_runs(pair=lambda phase: 2 * known_isf(phase))
+    found, _, _ = budget(kick, node_spectra(pair_share=0.25))
+    gamma_squared = np.mean(known_isf(BIAS_PHASES) ** 2)
+    expected = white_jitter_ps(6 * gamma_squared * (0.75 + 0.25 * 4) * 1e-22 / (8 * math.pi ** 2 * QMAX ** 2), kick["f0"])
+    assert found["ring_ps"] == pytest.approx(expected, rel=0.02)
+
+
+def test_bias_jitter_through_the_tail_slope():
+    kick = kick_runs()
+    found, summary, _ = budget(kick, tail=tail_spectrum(density=1e-20, slope=2e-4))
+    hz_per_amp = loopgain.oscillator_gain(PARAMS, 4, 0.5) / 2e-4
+    assert summary["hz_per_amp"] == pytest.approx(hz_per_amp)
+    assert found["bias_ps"] == pytest.approx(white_jitter_ps(hz_per_amp ** 2 * 1e-20 / 2, kick["f0"]), rel=1e-3)
+
+
+def test_pump_and_filter_jitter_at_the_detector():
+    kick = kick_runs()
+    found, summary, _ = budget(kick, pump=pump_spectra(white=1e-22, filtered=3e-24), gain=1e9)
+    to_phase = (2 * math.pi / loopgain.pump_current(PARAMS, 7)) ** 2 / 2 * 20 ** 2
+    duty = PARAMS["pfd_reset_s"] * 50e6
+    assert summary["pump_duty"] == pytest.approx(duty)
+    assert found["pump_ps"] == pytest.approx(flat_jitter_ps(duty * 1e-22 * to_phase, kick["f0"]), rel=1e-3)
+    assert found["filter_ps"] == pytest.approx(flat_jitter_ps(3e-24 * to_phase, kick["f0"]), rel=1e-3)
+    assert found["ring_ps"] < 1e-6 and found["bias_ps"] < 1e-6
+
+
+def test_pump_flicker_is_weighted_by_the_square_of_the_duty():
+    kick = kick_runs()
+    found, _, _ = budget(kick, pump=pump_spectra(flicker=1e-14), gain=1e9)
+    to_phase = (2 * math.pi / loopgain.pump_current(PARAMS, 7)) ** 2 / 2 * 20 ** 2
+    level = (PARAMS["pfd_reset_s"] * 50e6) ** 2 * 1e-14 * to_phase
+    expected = math.sqrt(2 * level * math.log(25e6 / 10e3)) / (2 * math.pi * kick["f0"]) * 1e12
+    assert found["pump_ps"] == pytest.approx(expected, rel=0.01)
+
+
+def test_the_loop_takes_the_ring_noise_and_passes_the_pump_noise():
+    kick = kick_runs()
+    pump = pump_spectra(white=1e-22)
+    free, _, _ = budget(kick, pump=pump, gain=0.0)
+    locked, _, _ = budget(kick, pump=pump, gain=1e9)
+    assert locked["ring_ps"] < 1e-6 * free["ring_ps"]
+    assert free["pump_ps"] < 1e-6 * locked["pump_ps"]
+
+
+def test_budget_returns_the_plot_spectra():
+    _, _, (freqs, sources) = budget()
+    assert freqs[0] == pytest.approx(1e3) and freqs[-1] == pytest.approx(100e6)
+    assert sources["total"] == pytest.approx(sum(sources[name] for name in ("ring", "bias", "pump", "filter")))
+
+
+def test_a_tail_slope_of_the_wrong_sign_fails():
+    with pytest.raises(NoiseError, match="slope"):
+        budget(tail=tail_spectrum(slope=-2e-4))
+
+
+def test_missing_or_garbled_measurements_fail():
+    kick = kick_runs()
+    without_pair = dict(kick, runs=kick["runs"][:1])
+    with pytest.raises(NoiseError, match="pair"):
+        budget(without_pair)
+    nodes = node_spectra()
+    nodes["spectra"][3, 5] = float("nan")
+    with pytest.raises(NoiseError):
+        budget(kick, nodes)
+    with pytest.raises(NoiseError):
+        budget(kick, dict(node_spectra(), capacitance=np.full(15, CAPACITANCE)))
+    with pytest.raises(NoiseError):
+        budget(kick, dict(node_spectra(), capacitance=np.zeros(16)))
+    with pytest.raises(NoiseError, match="band 4"):
+        budget(dict(kick, f0=0.8e9))
+
+
+def test_a_large_kick_fails():
+    with pytest.raises(NoiseError, match="qmax"):
+        budget(dict(kick_runs(), charge=1e-15))
+
+
+def test_budget_file_lists_every_figure(tmp_path):
+    _, summary, _ = budget()
+    write_budget(tmp_path / "noise_budget.txt", summary | {"cpu_s": 12.0})
+    lines = (tmp_path / "noise_budget.txt").read_text().splitlines()
+    assert lines[0].startswith("#")
+    written = dict(line.split(" = ", 1) for line in lines[1:])
+    assert written["largest_source"] == "ring"
+    assert float(written["rj_ps"]) == pytest.approx(summary["rj_ps"], rel=1e-5)
+    assert float(written["cpu_s"]) == 12.0
