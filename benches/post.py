@@ -25,7 +25,7 @@ def clock_figures(runs):
 
 
 READERS = {
-    "ring": (bands.read_table, bands.figures),
+    "ring": (bands.read_bench, bands.bench_figures),
     "pump": (pump.read_segments, pump.figures),
     "pumpcell": (partial(pump.read_segments, kinds=pump.CHARGE_KINDS), partial(pump.figures, idle=False)),
     "clock": (clock_runs, clock_figures),

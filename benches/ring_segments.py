@@ -19,6 +19,12 @@ GENERATOR = "benches/ring_segments.py"
 BANDS = 16
 LEVELS = (0.35, 0.6, 0.85)
 
+# The verified window's ends follow the supply, so the deck computes them from
+# vdd with the expressions of verified_window in benches/spur.py.
+WINDOW = {"low": "min(0.35, 7 * vdd / 24 - 0.01)", "high": "max(0.85, 17 * vdd / 24 + 0.01)"}
+# low end at 1.14 V, the lowest supply of any corner
+LOWEST_WINDOW_END = 0.3225
+
 # slowest crossing, 0.35 v: band 0 and band 15 (1/f is linear in the band code)
 SLOWEST_BAND0_HZ = 1043e6
 SLOWEST_BAND15_HZ = 363e6
@@ -46,13 +52,27 @@ def segment_length(band, volts):
     return RESOLUTION * math.ceil(length / RESOLUTION - 1e-6)
 
 
+def levels():
+    """Name and timing voltage of each level of a band, in the order run.
+
+    The window's ends are timed at their slowest: the low end at the lowest
+    supply, the high end at 0.85 V.
+    """
+    return [("low", LOWEST_WINDOW_END)] + [(f"{round(1000 * volts)}", volts) for volts in LEVELS] + [("high", LEVELS[-1])]
+
+
+def level_value(name):
+    """The level as the control source writes it."""
+    return f"{{window_{name}}}" if name in WINDOW else f"{int(name) / 1000:g}"
+
+
 def segments():
-    """[(band, volts, start, finish)] in the order the bench runs them."""
+    """[(band, level name, start, finish)] in the order the bench runs them."""
     found, time = [], START
     for band in range(BANDS):
-        for volts in LEVELS:
+        for name, volts in levels():
             length = segment_length(band, volts)
-            found.append((band, volts, time, time + length))
+            found.append((band, name, time, time + length))
             time += length
     return found
 
@@ -73,9 +93,9 @@ def wrapped(head, words, width=96):
 
 
 def control_source(table):
-    pairs = [f"pwl(0 {table[0][1]:g}"]
-    for (_, volts, _, finish), (_, following, _, _) in zip(table, table[1:]):
-        pairs += [f"{nanoseconds(finish - CONTROL_EDGE)} {volts:g}", f"{nanoseconds(finish)} {following:g}"]
+    pairs = [f"pwl(0 {level_value(table[0][1])}"]
+    for (_, name, _, finish), (_, following, _, _) in zip(table, table[1:]):
+        pairs += [f"{nanoseconds(finish - CONTROL_EDGE)} {level_value(name)}", f"{nanoseconds(finish)} {level_value(following)}"]
     pairs[-1] += ")"
     return wrapped("vcontrol control 0 dc 0.6 ac 1", pairs)
 
@@ -94,9 +114,11 @@ def band_source(bit, table):
 
 
 def source_lines(table):
-    lines = [f"* segment sources, written by {GENERATOR}", "* control voltage, one level per segment, through the source resistance"]
+    lines = [f"* segment sources, written by {GENERATOR}", "* verified control window at the deck's supply"]
+    lines += [f".param window_{name} = {{{expression}}}" for name, expression in WINDOW.items()]
+    lines += ["* control voltage, one level per segment, through the source resistance"]
     lines += control_source(table)
-    lines += ["* band code, counting up one band every three segments"]
+    lines += [f"* band code, counting up one band every {len(levels())} segments"]
     for bit in range(4):
         lines += band_source(bit, table)
     return lines + ["* end of segment sources"]
@@ -104,7 +126,8 @@ def source_lines(table):
 
 def window_lines(table):
     stop = table[-1][3]
-    lines = [f"* segment windows, written by {GENERATOR}", f"tran 20p {nanoseconds(stop)} 0 20p", f"let settle = {SETTLE:g}"]
+    lines = [f"* segment windows, written by {GENERATOR}", f"tran 20p {nanoseconds(stop)} 0 20p", f"let settle = {SETTLE:g}",
+             f"set levels = ( {' '.join(name for name, _ in levels())} )"]
     lines += wrapped("compose start values", [nanoseconds(start) for _, _, start, _ in table])
     lines += wrapped("compose finish values", [nanoseconds(finish) for _, _, _, finish in table])
     return lines + ["* end of segment windows"]

@@ -7,6 +7,9 @@ from .waves import WaveError
 LEVELS_MV = (350, 600, 850)
 BANDS = 16
 LOCK_RANGE_MHZ = (800, 1000)
+WINDOW_ENDS = ("low", "high")
+# levels closer than this are one level, as the window's ends can meet 0.35 or 0.85 V
+SAME_LEVEL_V = 1e-3
 
 
 def read_table(text):
@@ -45,3 +48,53 @@ def figures(table):
         "overlap_min_pct": min(overlaps), "tuning_min_pct": min(tuning), "tuning_max_pct": max(tuning),
         "kvco_min_mhz_v": min(slopes), "kvco_max_mhz_v": max(slopes),
     }
+
+
+def read_window(text):
+    """Ends of the verified window (V) and {(band, end): MHz} from the bench's lines
+    window_<end>_v = value and f_b<band>_<end> = value."""
+    ends = {}
+    for end in WINDOW_ENDS:
+        found = re.findall(rf"(?m)^window_{end}_v\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise WaveError(f"the ring bench printed {len(found)} lines window_{end}_v, one is needed")
+        try:
+            ends[end] = float(found[0])
+        except ValueError:
+            raise WaveError(f"window_{end}_v is not a number: {found[0]!r}") from None
+    if not ends["low"] <= LEVELS_MV[0] / 1000 + SAME_LEVEL_V or not ends["high"] >= LEVELS_MV[-1] / 1000 - SAME_LEVEL_V:
+        raise WaveError(f"the verified window {ends['low']:g} to {ends['high']:g} V does not hold 0.35 to 0.85 V")
+    table = {}
+    for band, end, value in re.findall(r"(?m)^f_b(\d+)_(low|high)\s*=\s*(\S+)\s*$", text):
+        try:
+            table[int(band), end] = float(value)
+        except ValueError:
+            raise WaveError(f"f_b{band}_{end} is not a number: {value!r}") from None
+    missing = [f"f_b{band}_{end}" for band in range(BANDS) for end in WINDOW_ENDS if (band, end) not in table]
+    if missing:
+        raise WaveError(f"the ring bench printed no {', '.join(missing[:4])}" + " and more" * (len(missing) > 4))
+    return ends, table
+
+
+def window_figures(table, ends, window):
+    """Least frequency step between adjacent levels over the verified window in any band, and
+    the band set's ends there. table holds the 350, 600 and 850 mV points, window the ends'."""
+    steps, every = [], []
+    for band in range(BANDS):
+        points = [(ends["low"], window[band, "low"])] + [(mv / 1000, table[band, mv]) for mv in LEVELS_MV]
+        points.append((ends["high"], window[band, "high"]))
+        every += [mhz for _, mhz in points]
+        for (volts, mhz), (next_volts, next_mhz) in zip(points, points[1:]):
+            if next_volts - volts > SAME_LEVEL_V:
+                steps.append((next_mhz - mhz, band))
+    step, band = min(steps)
+    return {"window_step_min_mhz": step, "window_step_min_band": band, "window_fmin_mhz": min(every), "window_fmax_mhz": max(every)}
+
+
+def read_bench(text):
+    return read_table(text), read_window(text)
+
+
+def bench_figures(tables):
+    table, (ends, window) = tables
+    return figures(table) | window_figures(table, ends, window)

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.bands import figures, overlap_pct, read_table
+from measure.bands import bench_figures, figures, overlap_pct, read_bench, read_table
 from measure.waves import WaveError
 
 
@@ -78,3 +78,61 @@ def test_garbled_value_fails():
     text = table_text(geometric_spans()).replace("f_b3_850 = ", "f_b3_850 = x")
     with pytest.raises(WaveError):
         read_table(text)
+
+
+def bench_text(spans, low=0.34, high=0.86, middle_share=0.5):
+    """Bench lines with the verified window's ends, each band tuning linearly through its 350 and 850 mV points."""
+    lines = [table_text(spans, middle_share), f"window_low_v = {low}", f"window_high_v = {high}"]
+    for band, (start, stop) in enumerate(spans):
+        gain = (stop - start) / 0.5
+        lines += [f"f_b{band}_low = {start + gain * (low - 0.35)}", f"f_b{band}_high = {stop + gain * (high - 0.85)}"]
+    return "\n".join(lines)
+
+
+def test_window_figures_of_a_known_band_set():
+    spans = geometric_spans()
+    found = bench_figures(read_bench(bench_text(spans)))
+    gains = [(stop - start) / 0.5 for start, stop in spans]
+    assert found["window_step_min_mhz"] == pytest.approx(min(gains) * 0.01)
+    assert found["window_step_min_band"] == 15
+    assert found["window_fmin_mhz"] == pytest.approx(spans[15][0] - gains[15] * 0.01)
+    assert found["window_fmax_mhz"] == pytest.approx(spans[0][1] + gains[0] * 0.01)
+    assert found["fmin_mhz"] == pytest.approx(spans[15][0])
+    assert found["fmax_mhz"] == pytest.approx(spans[0][1])
+
+
+def test_a_band_that_turns_back_at_either_end_gives_a_negative_step():
+    for band in (2, 12):
+        for end, line in (("high", "_high = "), ("low", "_low = ")):
+            text = bench_text(geometric_spans())
+            table, (ends, window) = read_bench(text)
+            spans = geometric_spans()
+            turned = spans[band][1] - 5 if end == "high" else spans[band][0] + 5
+            text = text.replace(f"f_b{band}{line}{window[band, end]}", f"f_b{band}{line}{turned}")
+            found = bench_figures(read_bench(text))
+            assert found["window_step_min_mhz"] == pytest.approx(-5)
+            assert found["window_step_min_band"] == band
+
+
+def test_window_ends_on_a_row_level_are_one_level():
+    spans = geometric_spans()
+    text = bench_text(spans, low=0.35, high=0.9025)
+    text = text.replace(f"f_b4_low = {spans[4][0]}", f"f_b4_low = {spans[4][0] + 0.2}")
+    found = bench_figures(read_bench(text))
+    gains = [(stop - start) / 0.5 for start, stop in spans]
+    assert found["window_step_min_mhz"] == pytest.approx(min(gains) * 0.0525)
+
+
+@pytest.mark.parametrize("change", [
+    ("f_b9_high", "f_b9_top"),
+    ("window_low_v = 0.34", "window_low_v = x"),
+    ("window_high_v = 0.86\n", ""),
+    ("window_low_v = 0.34", "window_low_v = 0.34\nwindow_low_v = 0.36"),
+    ("window_low_v = 0.34", "window_low_v = 0.40"),
+    ("window_high_v = 0.86", "window_high_v = 0.80"),
+])
+def test_missing_or_garbled_window_lines_fail(change):
+    text = bench_text(geometric_spans()) + "\n"
+    assert change[0] in text
+    with pytest.raises(WaveError):
+        read_bench(text.replace(*change))
