@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Reference spur at one corner, run by signoff as the command bench spur.
 
-The ring does not run with the pump. A short ring sweep gives the lock voltage
-of each band at every ratio it reaches, and its local gain there. The detector,
+The ring does not run with the pump. A short ring sweep over the control window
+that the benches verify at the bench's supply gives the lock voltage of each
+band at every ratio it reaches there, and its local gain. The detector,
 pump and filter, with the v2i as load, then run with ref and fdiv aligned at
 those voltages over every pump code, and the ripple at the reference frequency
 on vctrl is taken over one cycle with the drift removed. The net charge of each
@@ -27,8 +28,8 @@ REFERENCE_HZ = 50e6
 CYCLE = 1 / REFERENCE_HZ
 RATIOS = range(16, 21)
 WINDOW = (0.35, 0.85)
-EDGE_LEVELS = (0.35, 0.85)
-INNER_LEVELS = (0.475, 0.6, 0.725)
+# inner sweep levels as shares of the verified window
+INNER_SHARES = (0.25, 0.5, 0.75)
 CODES = 16
 # Gray order within each half of the code, bit 3 turned on only while c1 is held
 ORDER = [8, 9, 11, 10, 14, 15, 13, 12, 4, 5, 7, 6, 2, 3, 1, 0]
@@ -65,6 +66,11 @@ def verified_window(vdd):
     accepts a band between its ladder taps at 2/6 and 4/6 of vdd extended by an eighth of
     their span, so its window follows the supply (0.33 V at 1.14 V, 0.89 V at 1.26 V)."""
     return min(WINDOW[0], 7 * vdd / 24 - 0.01), max(WINDOW[1], 17 * vdd / 24 + 0.01)
+
+
+def inner_levels(window):
+    low, high = window
+    return tuple(round(low + share * (high - low), 4) for share in INNER_SHARES)
 
 
 def pwl(points, per_line=8):
@@ -279,22 +285,24 @@ def merged(voltages):
 def main():
     folder, vdd = environment()
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
+    window = verified_window(vdd)
     cpu = 0.0
 
-    # band ends, then the inner levels of the bands that reach a target
-    ends, seconds = ring_sweep(folder, vdd, [(band, volts) for band in range(16) for volts in EDGE_LEVELS], "sweep_ends")
+    # window ends, then the inner levels of the bands that reach a target
+    ends, seconds = ring_sweep(folder, vdd, [(band, volts) for band in range(16) for volts in window], "sweep_ends")
     cpu += seconds
-    reaching = [band for band in range(16) if ends[band, EDGE_LEVELS[0]] <= targets[-1] and ends[band, EDGE_LEVELS[1]] >= targets[0]]
+    reaching = [band for band in range(16) if ends[band, window[0]] <= targets[-1] and ends[band, window[1]] >= targets[0]]
     if not reaching:
-        raise BenchError("no band reaches 800 to 1000 MHz inside the window")
-    periods = {band: 1 / ends[band, EDGE_LEVELS[0]] for band in reaching}
-    inner, seconds = ring_sweep(folder, vdd, [(band, volts) for band in reaching for volts in INNER_LEVELS], "sweep_inner", periods=periods)
+        raise BenchError(f"no band reaches 800 to 1000 MHz inside {window[0]:.4f} to {window[1]:.4f} V")
+    periods = {band: 1 / ends[band, window[0]] for band in reaching}
+    inner, seconds = ring_sweep(folder, vdd, [(band, volts) for band in reaching for volts in inner_levels(window)], "sweep_inner",
+                                periods=periods)
     cpu += seconds
     sweep = {band: [(volts, hz) for (swept, volts), hz in (ends | inner).items() if swept == band] for band in reaching}
-    locks, unlocked = lock_points(sweep, targets, WINDOW)
+    locks, unlocked = lock_points(sweep, targets, window)
     unlocked = sorted(set(unlocked) | (set(range(16)) - set(reaching)))
     if not locks:
-        raise BenchError("no band holds a target inside the window")
+        raise BenchError(f"no band holds a target inside {window[0]:.4f} to {window[1]:.4f} V")
 
     # ripple over codes at the lock voltages
     levels, owner = merged({key: volts for key, (volts, _) in locks.items()})
@@ -307,8 +315,10 @@ def main():
             spurs[band, round(target / REFERENCE_HZ), code] = spur_dbc(gain, ripple[owner[band, target], code], REFERENCE_HZ)
     (worst_band, worst_ratio, worst_code), worst_dbc = worst(spurs)
 
+    print(f"window_low_v = {window[0]:.4f}")
+    print(f"window_high_v = {window[1]:.4f}")
     for band in unlocked:
-        print(f"band {band} reaches no ratio of 16 to 20 inside {WINDOW[0]} to {WINDOW[1]} V")
+        print(f"band {band} reaches no ratio of 16 to 20 inside {window[0]:.4f} to {window[1]:.4f} V")
     for (band, target), (volts, gain) in sorted(locks.items()):
         ratio = round(target / REFERENCE_HZ)
         print(f"lock_b{band}_n{ratio}_v = {volts:.4f}")

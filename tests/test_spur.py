@@ -149,3 +149,43 @@ def test_close_lock_voltages_share_a_run():
     levels, owner = merged({(5, 18): 0.40, (6, 17): 0.44, (7, 16): 0.47, (4, 20): 0.50})
     assert levels == pytest.approx([0.42, 0.485])
     assert owner == {(5, 18): 0, (6, 17): 0, (7, 16): 1, (4, 20): 1}
+
+
+def test_inner_levels_follow_the_verified_window():
+    from benches.spur import inner_levels, verified_window
+
+    assert inner_levels((0.35, 0.85)) == pytest.approx((0.475, 0.6, 0.725))
+    assert inner_levels(verified_window(1.26)) == pytest.approx((0.48812, 0.62625, 0.76438), abs=1e-4)
+    assert inner_levels(verified_window(1.14)) == pytest.approx((0.45438, 0.58625, 0.71812), abs=1e-4)
+
+
+def window_band(low, high, window):
+    """A straight band through low at 0.35 V and high at 0.85 V, swept at the window's ends and inner levels."""
+    from benches.spur import inner_levels
+
+    levels = (window[0], *inner_levels(window), window[1])
+    return [(volts, low + (high - low) * (volts - 0.35) / 0.5) for volts in levels]
+
+
+def test_lock_points_above_0_85_v_count_at_a_wide_window():
+    window = (0.35, 0.9025)
+    sweep = {6: window_band(880e6, 990e6, window)}
+    found, unlocked = lock_points(sweep, [900e6, 950e6, 1000e6], window)
+    assert unlocked == []
+    assert found[6, 1000e6][0] == pytest.approx(0.35 + 120 / 220)
+    assert found[6, 1000e6][1] == pytest.approx(220e6)
+    narrow, _ = lock_points(sweep, [900e6, 950e6, 1000e6], (0.35, 0.85))
+    assert (6, 1000e6) not in narrow
+
+
+def test_lock_points_below_0_35_v_count_at_a_wide_window():
+    window = (0.3225, 0.85)
+    found, _ = lock_points({9: window_band(805e6, 905e6, window)}, [800e6], window)
+    assert found[9, 800e6][0] == pytest.approx(0.325)
+
+
+def test_a_sweep_short_of_the_verified_window_fails():
+    with pytest.raises(WaveError, match="span"):
+        lock_points({6: window_band(880e6, 980e6, (0.35, 0.85))}, [900e6], (0.35, 0.9025))
+    with pytest.raises(WaveError, match="span"):
+        lock_points({6: window_band(880e6, 980e6, (0.35, 0.85))}, [900e6], (0.3225, 0.85))
