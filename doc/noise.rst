@@ -5,13 +5,16 @@ The random jitter of the locked loop is an estimate from simulated
 sensitivities and device noise. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the jitter of a noiseless transient is
 never taken as random jitter. ``benches/noise_runs.py`` makes the ngspice runs
-at one corner through the corner's header and the cells' netlist, and
-``model/noise.py`` turns them into closed-loop phase noise by source. The rms
-jitter is integrated from 10 kHz to 25 MHz as
+at one corner through the corner's header and the cells' netlist and hands
+their numbers to ``noise_budget`` in ``model/noise.py``. The model takes the
+crossings and kick times, the node, tail, pump and filter noise densities, the
+node capacitance and the loop parameters, and turns them into closed-loop phase
+noise by source. It imports nothing from ``benches/``, and its pytest cases run
+without a simulator. The rms jitter is integrated from 10 kHz to 25 MHz as
 σt = √(2 ∫ L(f) df) / (2π f0), with L the single-sideband phase noise and f0
 the ring's frequency measured in the kick run. The blocks bench calls
-``noise_budget`` at N = 20 with the band, pump code and control voltage of the
-model's cold start and prints ``model_rj_ps``. The ring then runs near N · fref
+``noise_budget`` of ``benches/noise_runs.py`` at N = 20 with the band, pump code
+and control voltage of the model's cold start and prints ``model_rj_ps``. The ring then runs near N · fref
 but not exactly at it, and every run is timed from the ring's own period.
 
 Sources
@@ -106,7 +109,7 @@ v2i pole included), ring and bias noise are shaped by \|1/(1+G)\|², and pump
 and filter noise by \|N G/(1+G)\|². A negative or nan density, or a negative
 or nan total of any device's noise part, stops the budget with an error.
 
-The budget writes two files into the run folder beside the decks and logs.
+The bench writes two files into the run folder beside the decks and logs.
 
 .. list-table::
    :header-rows: 1
