@@ -30,43 +30,43 @@ xbuffer_byp byp bypass_in vdd 0 sg13g2_buf_1
 .param window_low = {min(0.35, 7 * vdd / 24 - 0.01)}
 .param window_high = {max(0.85, 17 * vdd / 24 + 0.01)}
 * control voltage, one level per segment, through the source resistance
-vcontrol control 0 dc 0.6 ac 1 pwl(0 {window_low} 28.8n {window_low} 28.9n 0.35 35.6n 0.35
-+ 35.7n 0.6 42.2n 0.6 42.3n 0.85 48.5n 0.85 48.6n {window_high} 54.8n {window_high}
-+ 54.9n {window_low} 62.3n {window_low} 62.4n 0.35 69.7n 0.35 69.8n 0.6 76.8n 0.6 76.9n 0.85
-+ 83.7n 0.85 83.8n {window_high} 90.6n {window_high} 90.7n {window_low} 98.7n {window_low}
-+ 98.8n 0.35 106.7n 0.35 106.8n 0.6 114.4n 0.6 114.5n 0.85 121.8n 0.85 121.9n {window_high}
-+ 129.2n {window_high} 129.3n {window_low} 137.9n {window_low} 138.0n 0.35 146.5n 0.35
-+ 146.6n 0.6 154.8n 0.6 154.9n 0.85 162.7n 0.85 162.8n {window_high} 170.6n {window_high}
-+ 170.7n {window_low} 179.9n {window_low} 180.0n 0.35 189.1n 0.35 189.2n 0.6 197.9n 0.6
-+ 198.0n 0.85 206.4n 0.85 206.5n {window_high} 214.9n {window_high} 215.0n {window_low}
-+ 224.8n {window_low} 224.9n 0.35 234.6n 0.35 234.7n 0.6 244.0n 0.6 244.1n 0.85 253.0n 0.85
-+ 253.1n {window_high} 262.0n {window_high} 262.1n {window_low} 272.5n {window_low} 272.6n 0.35
-+ 282.9n 0.35 283.0n 0.6 292.9n 0.6 293.0n 0.85 302.4n 0.85 302.5n {window_high}
-+ 311.9n {window_high} 312.0n {window_low} 323.0n {window_low} 323.1n 0.35 334.0n 0.35
-+ 334.1n 0.6 344.5n 0.6 344.6n 0.85 354.6n 0.85 354.7n {window_high} 364.7n {window_high}
-+ 364.8n {window_low} 376.4n {window_low} 376.5n 0.35 388.0n 0.35 388.1n 0.6 399.1n 0.6
-+ 399.2n 0.85 409.7n 0.85 409.8n {window_high} 420.3n {window_high} 420.4n {window_low}
-+ 432.6n {window_low} 432.7n 0.35 444.8n 0.35 444.9n 0.6 456.5n 0.6 456.6n 0.85 467.6n 0.85
-+ 467.7n {window_high} 478.7n {window_high} 478.8n {window_low} 491.6n {window_low} 491.7n 0.35
-+ 504.4n 0.35 504.5n 0.6 516.6n 0.6 516.7n 0.85 528.3n 0.85 528.4n {window_high}
-+ 540.0n {window_high} 540.1n {window_low} 553.5n {window_low} 553.6n 0.35 566.9n 0.35
-+ 567.0n 0.6 579.7n 0.6 579.8n 0.85 591.9n 0.85 592.0n {window_high} 604.1n {window_high}
-+ 604.2n {window_low} 618.2n {window_low} 618.3n 0.35 632.2n 0.35 632.3n 0.6 645.6n 0.6
-+ 645.7n 0.85 658.3n 0.85 658.4n {window_high} 671.0n {window_high} 671.1n {window_low}
-+ 685.7n {window_low} 685.8n 0.35 700.3n 0.35 700.4n 0.6 714.2n 0.6 714.3n 0.85 727.5n 0.85
-+ 727.6n {window_high} 740.8n {window_high} 740.9n {window_low} 756.1n {window_low} 756.2n 0.35
-+ 771.3n 0.35 771.4n 0.6 785.8n 0.6 785.9n 0.85 799.6n 0.85 799.7n {window_high}
-+ 813.4n {window_high} 813.5n {window_low} 829.3n {window_low} 829.4n 0.35 845.1n 0.35
-+ 845.2n 0.6 860.1n 0.6 860.2n 0.85 874.4n 0.85 874.5n {window_high})
+vcontrol control 0 dc 0.6 ac 1 pwl(0 {window_low} 30.8n {window_low} 30.9n 0.35 37.6n 0.35
++ 37.7n 0.6 44.2n 0.6 44.3n 0.85 50.5n 0.85 50.6n {window_high} 56.8n {window_high}
++ 56.9n {window_low} 66.3n {window_low} 66.4n 0.35 73.7n 0.35 73.8n 0.6 80.8n 0.6 80.9n 0.85
++ 87.7n 0.85 87.8n {window_high} 94.6n {window_high} 94.7n {window_low} 104.7n {window_low}
++ 104.8n 0.35 112.7n 0.35 112.8n 0.6 120.4n 0.6 120.5n 0.85 127.8n 0.85 127.9n {window_high}
++ 135.2n {window_high} 135.3n {window_low} 145.9n {window_low} 146.0n 0.35 154.5n 0.35
++ 154.6n 0.6 162.8n 0.6 162.9n 0.85 170.7n 0.85 170.8n {window_high} 178.6n {window_high}
++ 178.7n {window_low} 189.9n {window_low} 190.0n 0.35 199.1n 0.35 199.2n 0.6 207.9n 0.6
++ 208.0n 0.85 216.4n 0.85 216.5n {window_high} 224.9n {window_high} 225.0n {window_low}
++ 236.8n {window_low} 236.9n 0.35 246.6n 0.35 246.7n 0.6 256.0n 0.6 256.1n 0.85 265.0n 0.85
++ 265.1n {window_high} 274.0n {window_high} 274.1n {window_low} 286.5n {window_low} 286.6n 0.35
++ 296.9n 0.35 297.0n 0.6 306.9n 0.6 307.0n 0.85 316.4n 0.85 316.5n {window_high}
++ 325.9n {window_high} 326.0n {window_low} 339.0n {window_low} 339.1n 0.35 350.0n 0.35
++ 350.1n 0.6 360.5n 0.6 360.6n 0.85 370.6n 0.85 370.7n {window_high} 380.7n {window_high}
++ 380.8n {window_low} 394.4n {window_low} 394.5n 0.35 406.0n 0.35 406.1n 0.6 417.1n 0.6
++ 417.2n 0.85 427.7n 0.85 427.8n {window_high} 438.3n {window_high} 438.4n {window_low}
++ 452.6n {window_low} 452.7n 0.35 464.8n 0.35 464.9n 0.6 476.5n 0.6 476.6n 0.85 487.6n 0.85
++ 487.7n {window_high} 498.7n {window_high} 498.8n {window_low} 513.6n {window_low} 513.7n 0.35
++ 526.4n 0.35 526.5n 0.6 538.6n 0.6 538.7n 0.85 550.3n 0.85 550.4n {window_high}
++ 562.0n {window_high} 562.1n {window_low} 577.5n {window_low} 577.6n 0.35 590.9n 0.35
++ 591.0n 0.6 603.7n 0.6 603.8n 0.85 615.9n 0.85 616.0n {window_high} 628.1n {window_high}
++ 628.2n {window_low} 644.2n {window_low} 644.3n 0.35 658.2n 0.35 658.3n 0.6 671.6n 0.6
++ 671.7n 0.85 684.3n 0.85 684.4n {window_high} 697.0n {window_high} 697.1n {window_low}
++ 713.7n {window_low} 713.8n 0.35 728.3n 0.35 728.4n 0.6 742.2n 0.6 742.3n 0.85 755.5n 0.85
++ 755.6n {window_high} 768.8n {window_high} 768.9n {window_low} 786.1n {window_low} 786.2n 0.35
++ 801.3n 0.35 801.4n 0.6 815.8n 0.6 815.9n 0.85 829.6n 0.85 829.7n {window_high}
++ 843.4n {window_high} 843.5n {window_low} 861.3n {window_low} 861.4n 0.35 877.1n 0.35
++ 877.2n 0.6 892.1n 0.6 892.2n 0.85 906.4n 0.85 906.5n {window_high})
 * band code, counting up one band every 5 segments
-vband0 band0 0 pwl(0 0 54.5n 0 54.6n {vdd} 90.3n {vdd} 90.4n 0 128.9n 0 129.0n {vdd}
-+ 170.3n {vdd} 170.4n 0 214.6n 0 214.7n {vdd} 261.7n {vdd} 261.8n 0 311.6n 0 311.7n {vdd}
-+ 364.4n {vdd} 364.5n 0 420.0n 0 420.1n {vdd} 478.4n {vdd} 478.5n 0 539.7n 0 539.8n {vdd}
-+ 603.8n {vdd} 603.9n 0 670.7n 0 670.8n {vdd} 740.5n {vdd} 740.6n 0 813.1n 0 813.2n {vdd})
-vband1 band1 0 pwl(0 0 90.3n 0 90.4n {vdd} 170.3n {vdd} 170.4n 0 261.7n 0 261.8n {vdd}
-+ 364.4n {vdd} 364.5n 0 478.4n 0 478.5n {vdd} 603.8n {vdd} 603.9n 0 740.5n 0 740.6n {vdd})
-vband2 band2 0 pwl(0 0 170.3n 0 170.4n {vdd} 364.4n {vdd} 364.5n 0 603.8n 0 603.9n {vdd})
-vband3 band3 0 pwl(0 0 364.4n 0 364.5n {vdd})
+vband0 band0 0 pwl(0 0 56.5n 0 56.6n {vdd} 94.3n {vdd} 94.4n 0 134.9n 0 135.0n {vdd}
++ 178.3n {vdd} 178.4n 0 224.6n 0 224.7n {vdd} 273.7n {vdd} 273.8n 0 325.6n 0 325.7n {vdd}
++ 380.4n {vdd} 380.5n 0 438.0n 0 438.1n {vdd} 498.4n {vdd} 498.5n 0 561.7n 0 561.8n {vdd}
++ 627.8n {vdd} 627.9n 0 696.7n 0 696.8n {vdd} 768.5n {vdd} 768.6n 0 843.1n 0 843.2n {vdd})
+vband1 band1 0 pwl(0 0 94.3n 0 94.4n {vdd} 178.3n {vdd} 178.4n 0 273.7n 0 273.8n {vdd}
++ 380.4n {vdd} 380.5n 0 498.4n 0 498.5n {vdd} 627.8n {vdd} 627.9n 0 768.5n 0 768.6n {vdd})
+vband2 band2 0 pwl(0 0 178.3n 0 178.4n {vdd} 380.4n {vdd} 380.5n 0 627.8n 0 627.9n {vdd})
+vband3 band3 0 pwl(0 0 380.4n 0 380.5n {vdd})
 * end of segment sources
 xsource control vctrl 0 rppd w=2u l=20u
 xwire_vctrl vctrl 0 cparasitic c=15f
@@ -88,23 +88,27 @@ xwire_load clk_load 0 cparasitic c=5f
 .control
 * 20 ps step gives 50 points a cycle at 1 ghz
 * segment windows, written by benches/ring_segments.py
-tran 20p 888.8n 0 20p
-let settle = 2e-09
+tran 20p 920.8n 0 20p
 set levels = ( low 350 600 850 high )
-compose start values 22.0n 28.9n 35.7n 42.3n 48.6n 54.9n 62.4n 69.8n 76.9n 83.8n 90.7n 98.8n
-+ 106.8n 114.5n 121.9n 129.3n 138.0n 146.6n 154.9n 162.8n 170.7n 180.0n 189.2n 198.0n 206.5n
-+ 215.0n 224.9n 234.7n 244.1n 253.1n 262.1n 272.6n 283.0n 293.0n 302.5n 312.0n 323.1n 334.1n
-+ 344.6n 354.7n 364.8n 376.5n 388.1n 399.2n 409.8n 420.4n 432.7n 444.9n 456.6n 467.7n 478.8n
-+ 491.7n 504.5n 516.7n 528.4n 540.1n 553.6n 567.0n 579.8n 592.0n 604.2n 618.3n 632.3n 645.7n
-+ 658.4n 671.1n 685.8n 700.4n 714.3n 727.6n 740.9n 756.2n 771.4n 785.9n 799.7n 813.5n 829.4n
-+ 845.2n 860.2n 874.5n
-compose finish values 28.9n 35.7n 42.3n 48.6n 54.9n 62.4n 69.8n 76.9n 83.8n 90.7n 98.8n 106.8n
-+ 114.5n 121.9n 129.3n 138.0n 146.6n 154.9n 162.8n 170.7n 180.0n 189.2n 198.0n 206.5n 215.0n
-+ 224.9n 234.7n 244.1n 253.1n 262.1n 272.6n 283.0n 293.0n 302.5n 312.0n 323.1n 334.1n 344.6n
-+ 354.7n 364.8n 376.5n 388.1n 399.2n 409.8n 420.4n 432.7n 444.9n 456.6n 467.7n 478.8n 491.7n
-+ 504.5n 516.7n 528.4n 540.1n 553.6n 567.0n 579.8n 592.0n 604.2n 618.3n 632.3n 645.7n 658.4n
-+ 671.1n 685.8n 700.4n 714.3n 727.6n 740.9n 756.2n 771.4n 785.9n 799.7n 813.5n 829.4n 845.2n
-+ 860.2n 874.5n 888.8n
+compose start values 22.0n 30.9n 37.7n 44.3n 50.6n 56.9n 66.4n 73.8n 80.9n 87.8n 94.7n 104.8n
++ 112.8n 120.5n 127.9n 135.3n 146.0n 154.6n 162.9n 170.8n 178.7n 190.0n 199.2n 208.0n 216.5n
++ 225.0n 236.9n 246.7n 256.1n 265.1n 274.1n 286.6n 297.0n 307.0n 316.5n 326.0n 339.1n 350.1n
++ 360.6n 370.7n 380.8n 394.5n 406.1n 417.2n 427.8n 438.4n 452.7n 464.9n 476.6n 487.7n 498.8n
++ 513.7n 526.5n 538.7n 550.4n 562.1n 577.6n 591.0n 603.8n 616.0n 628.2n 644.3n 658.3n 671.7n
++ 684.4n 697.1n 713.8n 728.4n 742.3n 755.6n 768.9n 786.2n 801.4n 815.9n 829.7n 843.5n 861.4n
++ 877.2n 892.2n 906.5n
+compose finish values 30.9n 37.7n 44.3n 50.6n 56.9n 66.4n 73.8n 80.9n 87.8n 94.7n 104.8n 112.8n
++ 120.5n 127.9n 135.3n 146.0n 154.6n 162.9n 170.8n 178.7n 190.0n 199.2n 208.0n 216.5n 225.0n
++ 236.9n 246.7n 256.1n 265.1n 274.1n 286.6n 297.0n 307.0n 316.5n 326.0n 339.1n 350.1n 360.6n
++ 370.7n 380.8n 394.5n 406.1n 417.2n 427.8n 438.4n 452.7n 464.9n 476.6n 487.7n 498.8n 513.7n
++ 526.5n 538.7n 550.4n 562.1n 577.6n 591.0n 603.8n 616.0n 628.2n 644.3n 658.3n 671.7n 684.4n
++ 697.1n 713.8n 728.4n 742.3n 755.6n 768.9n 786.2n 801.4n 815.9n 829.7n 843.5n 861.4n 877.2n
++ 892.2n 906.5n 920.8n
+compose settle values 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n
++ 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n
++ 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n
++ 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n 4.0n 2.0n
++ 2.0n 2.0n 2.0n 4.0n 2.0n 2.0n 2.0n 2.0n
 * end of segment windows
 
 * each window settles, then counts three periods
@@ -115,7 +119,7 @@ let valid = vector(count) * 0
 let level = vector(count) * 0
 let k = 0
 while k < count
-  let from = start[k] + settle
+  let from = start[k] + settle[k]
   let first = -1
   let fourth = -1
   meas tran first when ring=0 rise=1 td=$&from > /dev/null

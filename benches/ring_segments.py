@@ -34,6 +34,9 @@ PERIOD_MARGIN = 1.25
 
 START = 22e-9
 SETTLE = 2e-9
+# A reading right after a band switch kept up to 0.3 % of the previous band's
+# frequency at 2 ns, so the first segment of each band settles longer.
+BAND_SETTLE = 4e-9
 COUNTED = 3
 CONTROL_EDGE = 0.1e-9
 BAND_LEAD = 0.3e-9
@@ -46,9 +49,9 @@ def expected_period(band, volts):
     return low / (1 + LEAST_TUNING * (volts - LEVELS[0]) / (LEVELS[-1] - LEVELS[0]))
 
 
-def segment_length(band, volts):
+def segment_length(band, volts, settle=SETTLE):
     """Settling time plus one period to the first edge and the counted periods, with margin."""
-    length = SETTLE + (COUNTED + 1) * PERIOD_MARGIN * expected_period(band, volts)
+    length = settle + (COUNTED + 1) * PERIOD_MARGIN * expected_period(band, volts)
     return RESOLUTION * math.ceil(length / RESOLUTION - 1e-6)
 
 
@@ -67,12 +70,13 @@ def level_value(name):
 
 
 def segments():
-    """[(band, level name, start, finish)] in the order the bench runs them."""
+    """[(band, level name, start, finish, settling time)] in the order the bench runs them."""
     found, time = [], START
     for band in range(BANDS):
-        for name, volts in levels():
-            length = segment_length(band, volts)
-            found.append((band, name, time, time + length))
+        for index, (name, volts) in enumerate(levels()):
+            settle = BAND_SETTLE if index == 0 else SETTLE
+            length = segment_length(band, volts, settle)
+            found.append((band, name, time, time + length, settle))
             time += length
     return found
 
@@ -94,7 +98,7 @@ def wrapped(head, words, width=96):
 
 def control_source(table):
     pairs = [f"pwl(0 {level_value(table[0][1])}"]
-    for (_, name, _, finish), (_, following, _, _) in zip(table, table[1:]):
+    for (_, name, _, finish, _), (_, following, _, _, _) in zip(table, table[1:]):
         pairs += [f"{nanoseconds(finish - CONTROL_EDGE)} {level_value(name)}", f"{nanoseconds(finish)} {level_value(following)}"]
     pairs[-1] += ")"
     return wrapped("vcontrol control 0 dc 0.6 ac 1", pairs)
@@ -103,7 +107,7 @@ def control_source(table):
 def band_source(bit, table):
     """PWL of one band bit, switched a little ahead of the band's first segment."""
     pairs, level = ["pwl(0 0"], 0
-    for band, _, start, _ in table:
+    for band, _, start, _, _ in table:
         wanted = band >> bit & 1
         if wanted != level:
             low, high = ("0", "{vdd}") if wanted else ("{vdd}", "0")
@@ -126,10 +130,11 @@ def source_lines(table):
 
 def window_lines(table):
     stop = table[-1][3]
-    lines = [f"* segment windows, written by {GENERATOR}", f"tran 20p {nanoseconds(stop)} 0 20p", f"let settle = {SETTLE:g}",
+    lines = [f"* segment windows, written by {GENERATOR}", f"tran 20p {nanoseconds(stop)} 0 20p",
              f"set levels = ( {' '.join(name for name, _ in levels())} )"]
-    lines += wrapped("compose start values", [nanoseconds(start) for _, _, start, _ in table])
-    lines += wrapped("compose finish values", [nanoseconds(finish) for _, _, _, finish in table])
+    lines += wrapped("compose start values", [nanoseconds(start) for _, _, start, _, _ in table])
+    lines += wrapped("compose finish values", [nanoseconds(finish) for _, _, _, finish, _ in table])
+    lines += wrapped("compose settle values", [nanoseconds(settle) for _, _, _, _, settle in table])
     return lines + ["* end of segment windows"]
 
 
@@ -165,4 +170,4 @@ if __name__ == "__main__":
     else:
         DECK.write_text(new)
         table = segments()
-        print(f"{len(table)} segments, {nanoseconds(table[-1][3])}s, longest {nanoseconds(max(f - s for _, _, s, f in table))}s")
+        print(f"{len(table)} segments, {nanoseconds(table[-1][3])}s, longest {nanoseconds(max(f - s for _, _, s, f, _ in table))}s")

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from benches.ring_segments import COUNTED, DECK, SETTLE, expected_period, generated, levels, segments
+from benches.ring_segments import BAND_SETTLE, COUNTED, DECK, SETTLE, expected_period, generated, levels, segments
 from benches.spur import verified_window
 
 
@@ -14,26 +14,31 @@ def test_deck_is_what_the_generator_writes():
 def test_segments_follow_each_other():
     table = segments()
     assert len(table) == 80
-    for (_, _, _, finish), (_, _, start, _) in zip(table, table[1:]):
+    for (_, _, _, finish, _), (_, _, start, _, _) in zip(table, table[1:]):
         assert start == pytest.approx(finish)
 
 
 def test_every_segment_holds_its_periods_at_the_slowest_crossing():
     timing = dict(levels())
-    for band, name, start, finish in segments():
-        assert finish - start >= SETTLE + (COUNTED + 1) * expected_period(band, timing[name])
+    for band, name, start, finish, settle in segments():
+        assert finish - start >= settle + (COUNTED + 1) * expected_period(band, timing[name])
+
+
+def test_first_segment_of_each_band_settles_longer():
+    assert [settle for _, _, _, _, settle in segments()[:6]] == [BAND_SETTLE] + 4 * [SETTLE] + [BAND_SETTLE]
+    assert BAND_SETTLE >= 2 * SETTLE
 
 
 def test_slowest_point_fits_the_measured_frequency():
     # band 15 at 0.35 V read 362.7 MHz at ss, 1.14 V, -40 C
-    band, name, start, finish = segments()[76]
-    assert (band, name) == (15, "350")
+    band, name, start, finish, settle = segments()[76]
+    assert (band, name, settle) == (15, "350", SETTLE)
     assert finish - start >= SETTLE + (COUNTED + 1) / 362.7e6
 
 
 def test_each_band_runs_the_window_ends_around_the_row_levels():
     assert [name for name, _ in levels()] == ["low", "350", "600", "850", "high"]
-    assert [name for _, name, _, _ in segments()[5:10]] == ["low", "350", "600", "850", "high"]
+    assert [name for _, name, _, _, _ in segments()[5:10]] == ["low", "350", "600", "850", "high"]
     assert "set levels = ( low 350 600 850 high )" in DECK.read_text()
 
 
