@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""ngspice runs behind the noise budget: charge kicks into the running ring, and .noise of the ring, tail, pump and filter.
-
-The runs' numbers go to model/noise.py, which turns them into closed-loop phase noise."""
+"""ngspice runs behind the noise budget: charge kicks into the running ring, and .noise of the ring, tail, pump and filter."""
 
 import argparse
 import os

@@ -202,6 +202,13 @@ the 9 ps goal at tt and slow. The ring itself is now the largest source at
 every corner. Of the tail's current noise over 300 kHz to 3 MHz, the v2i's tail
 master ``xm9`` gives 57 % at tt, and the three ring tails about a fifth.
 
+The blocks bench was run once more at tt after the model was separated from
+the bench runs (``signoff sim signoff/pll.toml blocks --corner tt``, schematic,
+commit d0cc509). It printed the figures of the last CI run: 9.50 ps in all,
+7.19 ps from the ring, 6.15 ps from the bias, 0.53 ps from the pump and 0.71 ps
+from the filter, at band 4, pump code 7. Its noise runs took 528 CPU seconds on
+a machine shared with other runs, where CI had taken about 190.
+
 .. figure:: plots/phase_noise.png
 
    Closed-loop phase noise by source at slow, the worst corner (band

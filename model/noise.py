@@ -329,13 +329,13 @@ def noise_budget(params, band, icp_code, ratio, vctrl, kick, nodes, tail, pump, 
     """Rms jitter (ps) over BAND_HZ in lock by source and in all, the figures behind it, and the
     closed-loop phase noise by source on PLOT_HZ, from measured sensitivities and densities.
 
-    kick holds the kick runs (each with its rising crossings and its kick times by kind), the
-    kick charge (C), the ring's frequency f0 (Hz), the kicked node's swing (V), the bias phases
-    and the tails' mean level (V). nodes holds, at each bias phase, the short-circuit noise
-    into the kicked node and the pair device's part of it (A^2/Hz over freqs), and the node
-    capacitance (F). tail holds the summed tail current's density (A^2/Hz over freqs), its
-    current (A), its slope with vctrl (A/V) and each device's share. pump holds the pump's
-    and the filter's output current densities (A^2/Hz over freqs).
+    kick holds the kick runs (each with its rising crossings and its kick times by kind),
+    the kick charge (C), the ring's frequency f0 (Hz), the kicked node's swing (V) and the
+    bias phases. nodes holds, at each bias phase, the short-circuit noise into the kicked
+    node and the pair device's part of it (A^2/Hz over freqs), and the node capacitance (F).
+    tail holds the summed tail current's density (A^2/Hz over freqs), its current (A), its
+    slope with vctrl (A/V) and each device's share. pump holds the pump's and the filter's
+    output current densities (A^2/Hz over freqs).
     """
     if open_loop is None:
         open_loop = loopgain.open_loop
