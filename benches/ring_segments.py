@@ -34,8 +34,8 @@ PERIOD_MARGIN = 1.25
 
 START = 22e-9
 SETTLE = 2e-9
-# A reading right after a band switch kept up to 0.3 % of the previous band's
-# frequency at 2 ns, so the first segment of each band settles longer.
+# The first reading after a band switch was off by up to 0.17 % after 2 ns, half
+# of a 10 mV step, so the first segment of each band settles longer.
 BAND_SETTLE = 4e-9
 COUNTED = 3
 CONTROL_EDGE = 0.1e-9
