@@ -5,13 +5,16 @@ The random jitter of the locked loop is an estimate from simulated
 sensitivities and device noise. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the jitter of a noiseless transient is
 never taken as random jitter. ``benches/noise_runs.py`` makes the ngspice runs
-at one corner through the corner's header and the cells' netlist, and
-``model/noise.py`` turns them into closed-loop phase noise by source. The rms
-jitter is integrated from 10 kHz to 25 MHz as
+at one corner through the corner's header and the cells' netlist and hands
+their numbers to ``noise_budget`` in ``model/noise.py``. The model takes the
+crossings and kick times, the node, tail, pump and filter noise densities, the
+node capacitance and the loop parameters, and turns them into closed-loop phase
+noise by source. It imports nothing from ``benches/``, and its pytest cases run
+without a simulator. The rms jitter is integrated from 10 kHz to 25 MHz as
 σt = √(2 ∫ L(f) df) / (2π f0), with L the single-sideband phase noise and f0
 the ring's frequency measured in the kick run. The blocks bench calls
-``noise_budget`` at N = 20 with the band, pump code and control voltage of the
-model's cold start and prints ``model_rj_ps``. The ring then runs near N · fref
+``noise_budget`` of ``benches/noise_runs.py`` at N = 20 with the band, pump code
+and control voltage of the model's cold start and prints ``model_rj_ps``. The ring then runs near N · fref
 but not exactly at it, and every run is timed from the ring's own period.
 
 Sources
@@ -106,7 +109,7 @@ v2i pole included), ring and bias noise are shaped by \|1/(1+G)\|², and pump
 and filter noise by \|N G/(1+G)\|². A negative or nan density, or a negative
 or nan total of any device's noise part, stops the budget with an error.
 
-The budget writes two files into the run folder beside the decks and logs.
+The bench writes two files into the run folder beside the decks and logs.
 
 .. list-table::
    :header-rows: 1
@@ -198,6 +201,13 @@ fast). The estimate meets the specification's 12 ps at every corner and misses
 the 9 ps goal at tt and slow. The ring itself is now the largest source at
 every corner. Of the tail's current noise over 300 kHz to 3 MHz, the v2i's tail
 master ``xm9`` gives 57 % at tt, and the three ring tails about a fifth.
+
+The blocks bench was run once more at tt after the model was separated from
+the bench runs (``signoff sim signoff/pll.toml blocks --corner tt``, schematic,
+commit d0cc509). It printed the figures of the last CI run: 9.50 ps in all,
+7.19 ps from the ring, 6.15 ps from the bias, 0.53 ps from the pump and 0.71 ps
+from the filter, at band 4, pump code 7. Its noise runs took 528 CPU seconds on
+a machine shared with other runs, where CI had taken about 190.
 
 .. figure:: plots/phase_noise.png
 
