@@ -46,6 +46,9 @@ plots: $(LAYOUTS)
 	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/pll/spec/ring/tt build/signoff/pll/spec/ring/slow build/signoff/pll/spec/ring/fast doc/plots/tuning_curves.png
 
+# the blocks bench points this at the suites of its corner on its own fit
+LOGIC_SUITES ?= tests/cases/logic_suites.txt
+
 logic-bench:
 	@dir=$${SIGNOFF_DIR:-build/logic/bench}; mkdir -p $$dir; \
 	if ! iverilog -g2012 -s logic_tb -o $$dir/logic_tb.vvp benches/logic_tb.sv model/*.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
@@ -67,7 +70,7 @@ logic-bench:
 	  fi; \
 	  grep '^\(PASS\|FAIL\) ' $$dir/$$suite.log; \
 	  failures=$$((failures + $$(grep -c '^FAIL ' $$dir/$$suite.log))); \
-	done < tests/cases/logic_suites.txt; \
+	done < $(LOGIC_SUITES); \
 	echo "failures = $$failures"
 
 reset-test:

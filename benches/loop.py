@@ -365,6 +365,134 @@ def full_bench(folder, vdd):
     })
 
 
+# logic suites on the fit
+
+LOGIC_SUITES = ROOT / "tests" / "cases" / "logic_suites.txt"
+PROCESS_SUITES = {"tt": "tt", "ss": "slow", "ff": "fast"}
+
+
+def suite_corner(corner, process):
+    """Corner whose typed parameter file the logic suites name: the corner itself, or for a
+    corner without one (the crossings) the corner of its process."""
+    if (ROOT / "tests" / "cases" / f"model_{corner}.params").is_file():
+        return corner
+    if process in PROCESS_SUITES:
+        return PROCESS_SUITES[process]
+    raise BenchError(f"no logic suites for corner {corner!r} of process {process!r}")
+
+
+def fit_suites(text, corner, params_file):
+    """The suite lines built on the corner's typed file, with the fitted file in its place."""
+    typed = f"tests/cases/model_{corner}.params"
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and not words[0].startswith("#") and words[1] == typed:
+            lines.append(" ".join([words[0], str(params_file), *words[2:]]))
+    if not lines:
+        raise BenchError(f"no logic suite runs on {typed}")
+    return "\n".join(lines) + "\n"
+
+
+def suite_failures(text):
+    """Failed checks of a logic bench printout, which must end its PASS and FAIL lines with a
+    failures line that agrees with them."""
+    checks = [line.split()[1].rstrip(":") for line in text.splitlines() if line.startswith(("PASS ", "FAIL "))]
+    failed = [line.split()[1].rstrip(":") for line in text.splitlines() if line.startswith("FAIL ")]
+    totals = [line for line in text.splitlines() if line.startswith("failures = ")]
+    if len(totals) != 1:
+        raise BenchError(f"the logic bench printed {len(totals)} failures lines, not one")
+    try:
+        total = int(totals[0].split("=")[1])
+    except ValueError:
+        raise BenchError(f"unreadable {totals[0]!r} from the logic bench") from None
+    if not checks or total != len(failed):
+        raise BenchError(f"the logic bench printed {len(checks)} checks with {len(failed)} failed, and {totals[0]!r}")
+    return failed, len(checks)
+
+
+def logic_on_fit(folder, params_file):
+    """The logic bench's suites of this corner through make logic-bench, on the fitted file."""
+    import subprocess
+
+    corner = suite_corner(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_PROCESS", ""))
+    suites = folder / "logic_suites.txt"
+    suites.write_text(fit_suites(LOGIC_SUITES.read_text(), corner, Path(params_file).resolve()))
+    environment = os.environ | {"SIGNOFF_DIR": str((folder / "logic").resolve())}
+    done = subprocess.run(["make", "-s", "logic-bench", f"LOGIC_SUITES={suites.resolve()}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (folder / "logic_on_fit.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        reason = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
+        raise BenchError(f"the logic bench on the fit stopped: {reason}")
+    failed, checks = suite_failures(done.stdout)
+    return corner, failed, checks
+
+
+# accepted control window
+
+KVCO_WINDOW_CYCLES = 128
+# The tap counts are taken from a Gray sample 2.5 cycles old, so the 128-cycle window opens
+# 1.5 cycles after the tap is switched rather than after the 4 settling cycles.
+KVCO_OPENING_CYCLES = 1.5
+SETTLING_POINTS = 4001
+
+
+def curve_hz(volts, freqs, vctrl):
+    """The model's static curve: linear between the table's points, the end pieces extended,
+    clipped at zero."""
+    vctrl = np.asarray(vctrl, float)
+    piece = np.clip(np.searchsorted(volts, vctrl) - 1, 0, len(volts) - 2)
+    slope = (freqs[piece + 1] - freqs[piece]) / (volts[piece + 1] - volts[piece])
+    return np.maximum(freqs[piece] + slope * (vctrl - volts[piece]), 0.0)
+
+
+def curve_volts(volts, freqs, hz):
+    """Control voltage at which the static curve gives hz, on the extended end pieces if need be."""
+    piece = int(np.clip(np.searchsorted(freqs, hz) - 1, 0, len(freqs) - 2))
+    slope = (freqs[piece + 1] - freqs[piece]) / (volts[piece + 1] - volts[piece])
+    return float(volts[piece] + (hz - freqs[piece]) / slope)
+
+
+def tap_count(volts, freqs, tap, previous, tau):
+    """fcal count over the Kvco window after the preset moves from previous to tap with tau."""
+    start = KVCO_OPENING_CYCLES * REFERENCE_PERIOD
+    time = np.linspace(start, start + KVCO_WINDOW_CYCLES * REFERENCE_PERIOD, SETTLING_POINTS)
+    hz = curve_hz(volts, freqs, tap + (previous - tap) * np.exp(-time / tau))
+    return float(np.sum((hz[1:] + hz[:-1]) / 2 * np.diff(time))) / 8
+
+
+def accepted_window(params):
+    """Lowest and highest control voltage at which the check after the Kvco counts still accepts
+    some band: the target count at the low count less an eighth of the span and at the high
+    count plus an eighth, on each band's table, with the counts taken as the model takes them
+    (tap 1 to tap 0, then tap 0 to tap 2)."""
+    try:
+        low_tap, middle_tap, high_tap, tau = (float(params[name]) for name in ("preset_v0", "preset_v1", "preset_v2", "preset_tau_s"))
+    except KeyError as missing:
+        raise BenchError(f"the fit has no {missing}") from None
+    if not (0 < low_tap < middle_tap < high_tap and tau > 0):
+        raise BenchError(f"taps {low_tap}, {middle_tap}, {high_tap} V and settling {tau} s cannot give a window")
+    window_s = KVCO_WINDOW_CYCLES * REFERENCE_PERIOD
+    lows, highs = [], []
+    for band in range(16):
+        volts, freqs = tuning(params, band)
+        count_low = tap_count(volts, freqs, low_tap, middle_tap, tau)
+        count_high = tap_count(volts, freqs, high_tap, low_tap, tau)
+        extension = (count_high - count_low) / 8
+        lows.append(curve_volts(volts, freqs, 8 * (count_low - extension) / window_s))
+        highs.append(curve_volts(volts, freqs, 8 * (count_high + extension) / window_s))
+    return min(lows), max(highs)
+
+
+def window_margin_mv(accepted, verified):
+    """Least distance of the accepted window inside the verified one, negative where it reaches out."""
+    (accepted_low, accepted_high), (verified_low, verified_high) = accepted, verified
+    if not (accepted_low < accepted_high and verified_low < verified_high):
+        raise BenchError(f"window {accepted} or {verified} has its ends swapped")
+    return 1e3 * min(accepted_low - verified_low, verified_high - accepted_high)
+
+
 def blocks_bench(folder, vdd):
     """The block fit, the model's cold starts at ratios 16 to 20 and the loop equations, and the
     noise budget at N = 20 alone (to keep its CPU inside the bench's budget), which runs as soon
@@ -406,6 +534,20 @@ def blocks_bench(folder, vdd):
         "model_lock_us": max(figures[f"lock_{ratio}_us"] for ratio in RATIOS),
     }
     report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
+
+    from benches.spur import verified_window
+
+    corner, failed, checks = logic_on_fit(folder, params_file)
+    if failed:
+        print(f"logic checks that fail on the fit: {' '.join(failed)}")
+    report(f"logic bench suites of corner {corner} on this corner's block fit (model, Icarus)",
+           {"fit_logic_failures": len(failed), "fit_logic_checks": checks})
+    accepted, verified = accepted_window(params), verified_window(vdd)
+    report("control window that the band search accepts on this corner's block fit (model), inside the verified window", {
+        "window_accepted_low_v": accepted[0], "window_accepted_high_v": accepted[1],
+        "window_verified_low_v": verified[0], "window_verified_high_v": verified[1],
+        "window_margin_mv": window_margin_mv(accepted, verified),
+    })
     sources = {f"noise_{name}": value for name, value in budget.items() if name != "rj_ps"}
     report(f"noise budget at N = {RATIO} from simulated sensitivities and device noise, an estimate", {"model_rj_ps": budget["rj_ps"]} | sources)
     report("whole bench", {"cpu_s": cpu_now() - start})

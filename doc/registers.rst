@@ -112,7 +112,8 @@ error, and unused addresses read as zero.
      - COUNT_BAND
      - read-only
      - 0
-     - [11:0] last fcal count over 32 cycles of the band search
+     - [11:0] last fcal count of the band search, over 32 cycles, or 64
+       when that trial was extended
 
 Sequencer
 ---------
@@ -138,10 +139,11 @@ those of the default parameters.
    * - Band search
      - Tap 1, ``p = 0``. After 8 cycles of preset settling, four binary steps
        from the MSB, each with 4 cycles of settling and a 32-cycle count of
-       ``fcal``. A trial band is kept when its count reaches the threshold
+       ``fcal``, extended to 64 cycles when the count lies within one of its
+       threshold. A trial band is kept when its count reaches the threshold
        below.
-     - 152
-     - 3.04 µs
+     - 152 to 280
+     - 3.04 to 5.6 µs
    * - Kvco
      - Tap 0, then tap 2, each with 4 cycles of settling and a 128-cycle
        count (COUNT_LOW, COUNT_HIGH).
@@ -149,9 +151,9 @@ those of the default parameters.
      - 5.28 µs
    * - Check
      - The target 16N must lie between COUNT_LOW − span/8 and
-       COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW, which is
-       0.35 to 0.85 V at 1.2 V. Otherwise the band is stepped once toward the
-       target and the Kvco counts are repeated.
+       COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW. Otherwise the
+       band is stepped once toward the target and the Kvco counts are
+       repeated.
      - 1 (265 with a step)
      - 0 (5.3 µs)
    * - Trim
@@ -172,7 +174,8 @@ those of the default parameters.
 
 A cold start from enable to ``lock`` takes about 723 cycles (14.5 µs), one
 window more (15.1 µs) when the first window after the close is not exact, and
-about 990 cycles (19.8 µs) when the check steps a band.
+about 990 cycles (19.8 µs) when the check steps a band. Each extended trial of
+the band search adds 32 cycles (0.64 µs).
 
 Band search
 ~~~~~~~~~~~
@@ -184,6 +187,16 @@ c − 1 is s = Cu/(C0 + (c − 1)·Cu). The trial band c is kept (the search goe
 slower) when its count reaches 4N/(1 + s/2), so the search ends on the band
 nearest to the target. With ``BAND_C0_HALVES`` = 2·C0/Cu = 19,
 s/2 = 1/(17 + 2c), which is 5.3 % at band 1 and 2.2 % at band 15.
+
+A 32-cycle count is off by less than one count, which is 1.4 % of the target
+at N = 18. A trial whose count lies within one count of its threshold could
+therefore fall on the wrong side of it, and a search that took such a count at
+face value could end two counts (2.8 % at N = 18) further from the target than
+the nearest band. Such a trial is counted on for a second 32-cycle window
+without a new start sample, and the 64-cycle count is compared with twice the
+threshold. The search then ends on a band no further from the target than the
+nearest band plus one count in 4N, apart from the error of the step model
+below.
 
 Half a step is taken from the bank's capacitance ratio rather than as one
 fraction, because the steps in the model's parameter files (from the ring

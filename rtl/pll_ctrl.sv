@@ -141,6 +141,9 @@ module pll_ctrl #(
   logic [5:0]  search_halves;
   logic [17:0] search_scaled;
   logic [17:0] search_threshold;
+  logic [17:0] search_unit;
+  logic        search_extended;
+  logic        search_close;
   logic [COUNT_BITS-1:0] kvco_target;
   logic [COUNT_BITS-1:0] span;
   logic [COUNT_BITS-1:0] extension;
@@ -152,8 +155,15 @@ module pll_ctrl #(
   // the step from trial band c to the faster band c - 1 is cu / (c0 + (c - 1) cu), and a trial
   // band is kept when its count reaches the target 4N less half that step
   assign search_halves = 6'(BAND_C0_HALVES) + {1'b0, band_code, 1'b0} - 6'd2;
-  assign search_scaled = 18'(window_count) * 18'(search_halves + 6'd1);
-  assign search_threshold = 18'({ratio_active, 2'b00}) * 18'(search_halves);
+  assign search_unit = 18'(search_halves + 6'd1);
+  assign search_scaled = 18'(window_count) * search_unit;
+  assign search_threshold = (18'({ratio_active, 2'b00}) * 18'(search_halves)) << search_extended;
+
+  // a count within one of its threshold can fall on either side of it, so such a trial is
+  // counted for a second window and judged on the sum
+  assign search_close = search_scaled + search_unit > search_threshold
+                     && search_scaled < search_threshold + search_unit;
+
   assign kvco_target = COUNT_BITS'(ratio_active) << 4;
 
   // check window, the two tap counts extended by an eighth of their span
@@ -214,6 +224,7 @@ module pll_ctrl #(
       state <= OFF;
       timer <= '0;
       counting <= 1'b0;
+      search_extended <= 1'b0;
       window_start <= '0;
       search_bit <= 4'b0000;
       band_stepped <= 1'b0;
@@ -251,6 +262,7 @@ module pll_ctrl #(
       ratio_active <= ratio;
       timer <= TIMER_BITS'(PRESET_CYCLES + SEARCH_SETTLE_CYCLES - 1);
       counting <= 1'b0;
+      search_extended <= 1'b0;
       search_bit <= 4'b1000;
       band_code <= 4'b1000;
       band_stepped <= 1'b0;
@@ -281,8 +293,12 @@ module pll_ctrl #(
             counting <= 1'b1;
             window_start <= fcal_count;
             timer <= TIMER_BITS'(SEARCH_WINDOW_CYCLES - 1);
+          end else if (timer_done && !search_extended && search_close) begin
+            search_extended <= 1'b1;
+            timer <= TIMER_BITS'(SEARCH_WINDOW_CYCLES - 1);
           end else if (timer_done) begin
             counting <= 1'b0;
+            search_extended <= 1'b0;
             count_band <= window_count;
             search_bit <= search_bit >> 1;
             if (search_bit[0]) begin

@@ -1,0 +1,148 @@
+import math
+
+import pytest
+
+from benches.loop import (BenchError, KVCO_OPENING_CYCLES, KVCO_WINDOW_CYCLES, REFERENCE_PERIOD, TABLE_MV, accepted_window,
+                          fit_suites, suite_corner, suite_failures, window_margin_mv)
+
+
+def params(vdd, tau=1e-15, curve=lambda band, volts: 0.8e9 + 0.05e9 * band + 0.4e9 * volts, taps=None):
+    values = {f"preset_v{tap}": level for tap, level in enumerate(taps or (vdd / 3, vdd / 2, 2 * vdd / 3))}
+    values["preset_tau_s"] = tau
+    for band in range(16):
+        for mv in TABLE_MV:
+            values[f"f_{band}_{mv}"] = curve(band, mv / 1e3)
+    return values
+
+
+def settled_mean(tap, previous, tau):
+    """Mean control voltage over the Kvco window after an exponential move from previous to tap."""
+    start = KVCO_OPENING_CYCLES * REFERENCE_PERIOD
+    window = KVCO_WINDOW_CYCLES * REFERENCE_PERIOD
+    return tap + (previous - tap) * tau / window * (math.exp(-start / tau) - math.exp(-(start + window) / tau))
+
+
+# accepted window
+
+def test_linear_tables_give_an_eighth_of_the_span_beyond_the_taps():
+    low, high = accepted_window(params(1.2))
+    assert low == pytest.approx(7 * 1.2 / 24, abs=1e-6)
+    assert high == pytest.approx(17 * 1.2 / 24, abs=1e-6)
+
+
+def test_low_end_below_the_table_is_extended():
+    low, high = accepted_window(params(1.14))
+    assert low == pytest.approx(0.3325, abs=1e-6)
+    assert high == pytest.approx(0.8075, abs=1e-6)
+
+
+def test_preset_settling_moves_both_counts():
+    vdd, tau = 1.2, 40e-9
+    count_low = settled_mean(vdd / 3, vdd / 2, tau)
+    count_high = settled_mean(2 * vdd / 3, vdd / 3, tau)
+    span = count_high - count_low
+    low, high = accepted_window(params(vdd, tau))
+    assert low == pytest.approx(count_low - span / 8, abs=1e-5)
+    assert high == pytest.approx(count_high + span / 8, abs=1e-5)
+    assert high < 17 * vdd / 24 - 1e-3
+
+
+def test_ends_come_from_the_band_that_reaches_furthest():
+    def bent(odd_band, sign):
+        return lambda band, volts: (0.8e9 + 0.05e9 * band) * (1 + 0.4 * (volts - 0.6)
+                                                              + (sign * 0.6 if band == odd_band else 0.0) * (volts - 0.6) ** 2)
+
+    straight = accepted_window(params(1.2))
+    for odd_band in (0, 9, 15):
+        curved_up = accepted_window(params(1.2, curve=bent(odd_band, 1)))
+        curved_down = accepted_window(params(1.2, curve=bent(odd_band, -1)))
+        assert curved_up[0] < straight[0] - 1e-3 and curved_up[1] == pytest.approx(straight[1], abs=1e-6)
+        assert curved_down[0] == pytest.approx(straight[0], abs=1e-6) and curved_down[1] > straight[1] + 1e-3
+
+
+def test_swapped_taps_fail():
+    with pytest.raises(BenchError):
+        accepted_window(params(1.2, taps=(0.8, 0.6, 0.4)))
+
+
+@pytest.mark.parametrize("missing", ["f_7_600", "f_0_350", "f_15_850", "preset_v2", "preset_tau_s"])
+def test_missing_entries_fail(missing):
+    values = params(1.2)
+    del values[missing]
+    with pytest.raises(BenchError):
+        accepted_window(values)
+
+
+def test_table_that_falls_fails():
+    values = params(1.2)
+    values["f_4_725"] = values["f_4_475"]
+    with pytest.raises(BenchError):
+        accepted_window(values)
+
+
+# margin
+
+def test_margin_is_the_nearer_end_in_millivolts():
+    assert window_margin_mv((0.338, 0.792), (0.3225, 0.85)) == pytest.approx(15.5)
+    assert window_margin_mv((0.372, 0.883), (0.35, 0.9025)) == pytest.approx(19.5)
+
+
+def test_window_reaching_out_is_negative():
+    assert window_margin_mv((0.34, 0.80), (0.35, 0.85)) == pytest.approx(-10.0)
+    assert window_margin_mv((0.36, 0.86), (0.35, 0.85)) == pytest.approx(-10.0)
+
+
+def test_swapped_window_ends_fail():
+    with pytest.raises(BenchError):
+        window_margin_mv((0.79, 0.34), (0.35, 0.85))
+    with pytest.raises(BenchError):
+        window_margin_mv((0.34, 0.79), (0.85, 0.35))
+
+
+# logic suites on the fit
+
+SUITES = """# suite, file, options
+tt                tests/cases/model_tt.params
+slow              tests/cases/model_slow.params
+slow_low_gain     tests/cases/model_slow.params  +gain=0.85
+tt_short_bands    tests/cases/model_tt.params    +anchor_band=0 +anchor_mv=850 +anchor_hz=0.95e9
+"""
+
+
+def test_suites_of_the_corner_take_the_fit():
+    text = fit_suites(SUITES, "slow", "/run/model.params")
+    assert text.splitlines() == ["slow /run/model.params", "slow_low_gain /run/model.params +gain=0.85"]
+    text = fit_suites(SUITES, "tt", "/run/model.params")
+    assert text.splitlines() == ["tt /run/model.params",
+                                 "tt_short_bands /run/model.params +anchor_band=0 +anchor_mv=850 +anchor_hz=0.95e9"]
+
+
+def test_corner_without_suites_fails():
+    with pytest.raises(BenchError):
+        fit_suites(SUITES, "fast", "/run/model.params")
+
+
+def test_crossing_corner_takes_its_process():
+    assert suite_corner("fast", "ff") == "fast"
+    assert suite_corner("slow_cold", "ss") == "slow"
+    assert suite_corner("typical_wcs", "tt") == "tt"
+    with pytest.raises(BenchError):
+        suite_corner("skewed", "sf")
+
+
+def test_failures_are_read():
+    text = "PASS S3_tt: byp fell\nFAIL R1_fast_18_scale_0.940: band 10\nPASS cold_start_fast_16: ok\nfailures = 1\n"
+    assert suite_failures(text) == (["R1_fast_18_scale_0.940"], 3)
+    assert suite_failures("PASS a: x\nfailures = 0\n") == ([], 1)
+
+
+@pytest.mark.parametrize("text", [
+    "PASS a: x\n",
+    "PASS a: x\nfailures = 0\nfailures = 0\n",
+    "PASS a: x\nFAIL b: y\nfailures = 0\n",
+    "failures = 0\n",
+    "PASS a: x\nfailures = one\n",
+])
+def test_garbled_printout_fails(text):
+    with pytest.raises(BenchError):
+        suite_failures(text)
