@@ -155,10 +155,11 @@ naming the line.
      - s
      - Oscillator edge to ``fdiv`` and to ``fcal`` edge.
 
-``benches/fit.py`` writes this file from block simulations at a corner.
+``benches/fit.py`` writes this file from block simulations at a corner
+(``model.params`` in the blocks bench's run folder).
 ``tests/cases/model_tt.params``, ``model_slow.params`` and ``model_fast.params``
-hold typed estimates that stand in until then; the comment lines at the head
-of each name the source of every figure.
+are such fits, copied from blocks bench runs at the three corners. The first
+line of each names the command, the commit and the corner of its run.
 
 Assertions
 ----------

@@ -206,6 +206,26 @@ gives every step near 800 MHz to 1.0 GHz within 0.4 % at all three corners.
 Band 0 is never counted by the search. Whether it serves is decided, like any
 other band, by the Kvco counts and the check.
 
+Check window
+~~~~~~~~~~~~
+
+In control voltage, the check accepts a band whose lock voltage lies between
+the voltages at which that band runs at COUNT_LOW − span/8 and at
+COUNT_HIGH + span/8. For a straight tuning curve and settled taps at vdd/3 and
+2·vdd/3 this is 7·vdd/24 to 17·vdd/24 (0.35 to 0.85 V at 1.2 V), so the window
+follows the supply. The bend of each band and the settling of the preset move
+its ends by a few millivolts. Note that a Kvco window opens 1.5 reference
+cycles after its tap is switched rather than after the 4 settling cycles,
+because the Gray sample that starts it is 2.5 cycles old.
+
+The blocks bench computes this window from each corner's fit with the model's
+tap voltages and preset settling, takes the lowest and the highest end over
+the 16 bands, and compares it with the window that the pump, spur and ring
+benches verify at that supply. That window is 0.35 to 0.85 V, widened to
+7·vdd/24 − 10 mV and 17·vdd/24 + 10 mV where those reach further.
+
+WINDOW_TABLE
+
 Trim
 ~~~~
 
@@ -298,7 +318,17 @@ real-number model (``model/pll_analog.sv``), once for each line of
 variant of it, which the bench writes into its build folder (tuning gain
 scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
 with its figures, and the last line is ``failures = N``. The bench exits
-non-zero when it does not compile or when the model stops.
+non-zero when it does not compile or when the model stops. The suites file is
+``tests/cases/logic_suites.txt`` unless ``LOGIC_SUITES`` names another.
+
+The typed parameter files hold the fits of blocks bench runs, one at each
+corner, named in their first lines. The blocks bench also runs the suites of
+its own corner (the suite named as the corner and the variants written from
+its file) with the fitted parameter file of the run in place of the typed one.
+A corner without a typed file, such as a crossing corner, runs the suites of
+the corner that shares its process. The failed checks are printed as
+``fit_logic_failures``, and a suite that does not compile, stops or prints no
+DONE line fails the bench.
 
 .. list-table::
    :header-rows: 1
