@@ -418,8 +418,8 @@ def logic_on_fit(folder, params_file):
     corner = suite_corner(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_PROCESS", ""))
     suites = folder / "logic_suites.txt"
     suites.write_text(fit_suites(LOGIC_SUITES.read_text(), corner, Path(params_file).resolve()))
-    environment = os.environ | {"SIGNOFF_DIR": str((folder / "logic").resolve())}
-    done = subprocess.run(["make", "-s", "logic-bench", f"LOGIC_SUITES={suites.resolve()}"], cwd=ROOT, env=environment,
+    variables = os.environ | {"SIGNOFF_DIR": str((folder / "logic").resolve())}
+    done = subprocess.run(["make", "-s", "logic-bench", f"LOGIC_SUITES={suites.resolve()}"], cwd=ROOT, env=variables,
                           capture_output=True, text=True)
     (folder / "logic_on_fit.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

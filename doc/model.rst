@@ -217,20 +217,19 @@ value that is not a finite number or a missing figure raises ``ModelError``.
        edge minus reference edge) for ``cycles`` reference cycles.
 
 ``vctrl`` should be the lock voltage of ``band`` at the ratio, because the
-reference runs at exactly 50 MHz. With the typed tt file, a Verilator build
+reference runs at exactly 50 MHz. With the tt file, a Verilator build
 takes about 25 s of CPU for each top and an Icarus build well under 1 s. A
 cold start then runs in 0.13 s in Verilator and 2 to 2.7 s in Icarus, and a
 10-cycle step response in 5 ms and 60 ms.
 
-Cold start on the typed estimates
----------------------------------
+Cold start on the fitted corners
+--------------------------------
 
-The figures below come from the model (``cold_start`` in Verilator on the typed
-estimate files, with ``pll_ctrl`` at its trim gain of 30.21). The typed files
-still hold the first pump's unit of 6 µA, against 4.40 µA in the circuit, so
-the trim law puts the model's bandwidth at 2.61 to 2.68 MHz at these points
-(``model/loopgain.py``). With the parameters that the blocks bench fits at each
-corner, the bandwidth is 1.93 to 2.22 MHz (README).
+The figures below come from the model (``cold_start`` in Verilator, with
+``pll_ctrl`` at its trim gain of 30.21) in the blocks bench runs of commit
+e44841d that wrote the three parameter files. Over ratios 16 to 20 these runs
+gave a bandwidth of 1.90 to 2.22 MHz and a phase margin of at least 60.8°
+(``model/loopgain.py``), and cold starts of at most 15.86 µs.
 
 .. list-table::
    :header-rows: 1
@@ -245,45 +244,45 @@ corner, the bandwidth is 1.93 to 2.22 MHz (README).
      - cal_error
    * - tt
      - 16
-     - 15.16
+     - 15.18
      - 8
-     - 7
-     - 0.627
+     - 8
+     - 0.622
      - 0
    * - tt
      - 20
-     - 15.14
+     - 15.16
      - 4
-     - 6
-     - 0.478
+     - 7
+     - 0.474
      - 0
    * - slow
      - 16
-     - 15.24
-     - 4
-     - 11
-     - 0.688
+     - 15.22
+     - 3
+     - 10
+     - 0.452
      - 0
    * - slow
      - 20
-     - 14.58
+     - 14.60
      - 1
-     - 10
-     - 0.520
+     - 11
+     - 0.546
      - 0
    * - fast
      - 16
-     - 15.14
+     - 15.16
      - 15
-     - 6
-     - 0.662
+     - 7
+     - 0.668
      - 0
    * - fast
      - 20
-     - 15.14
+     - 14.50
      - 10
      - 6
-     - 0.691
+     - 0.653
      - 0
 
 Simulator traps

@@ -224,7 +224,37 @@ the 16 bands, and compares it with the window that the pump, spur and ring
 benches verify at that supply. That window is 0.35 to 0.85 V, widened to
 7·vdd/24 − 10 mV and 17·vdd/24 + 10 mV where those reach further.
 
-WINDOW_TABLE
+.. list-table:: Accepted and verified control window on each corner's fit (model, blocks bench runs of commit e44841d)
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - vdd (V)
+     - Accepted (V)
+     - Verified (V)
+     - Low margin (mV)
+     - High margin (mV)
+   * - tt
+     - 1.20
+     - 0.357 to 0.841
+     - 0.340 to 0.860
+     - 16.9
+     - 19.1
+   * - slow
+     - 1.14
+     - 0.343 to 0.797
+     - 0.3225 to 0.850
+     - 20.3
+     - 53.0
+   * - fast
+     - 1.26
+     - 0.374 to 0.888
+     - 0.350 to 0.9025
+     - 23.5
+     - 14.9
+
+The row ``accepted_window`` requires the lesser margin (``window_margin_mv``)
+to be at least 0 at every corner.
 
 Trim
 ~~~~

@@ -19,5 +19,4 @@ A trial whose count lies within one count of its threshold keeps counting for
 a second 32-cycle window on the same start sample and is judged on the
 64-cycle count against twice the threshold. The same point now ends on
 band 11 and the fast suite passes on the fit. An extension costs 32 reference
-cycles (0.64 µs), and a cold start with every trial extended stays under
-18 µs.
+cycles (0.64 µs), so four extended trials add 2.56 µs to a cold start.
