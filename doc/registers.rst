@@ -351,12 +351,13 @@ with its figures, and the last line is ``failures = N``. The bench exits
 non-zero when it does not compile or when the model stops. The suites file is
 ``tests/cases/logic_suites.txt`` unless ``LOGIC_SUITES`` names another.
 
-The typed parameter files hold the fits of blocks bench runs, one at each
-corner, named in their first lines. The blocks bench also runs the suites of
-its own corner (the suite named as the corner and the variants written from
-its file) with the fitted parameter file of the run in place of the typed one.
-A corner without a typed file, such as a crossing corner, runs the suites of
-the corner that shares its process. The failed checks are printed as
+The bench's parameter files (``tests/cases/model_tt.params``,
+``model_slow.params`` and ``model_fast.params``) hold the fits of blocks bench
+runs, one at each corner, named in their first lines. The blocks bench also
+runs the suites of its own corner (the suite named as the corner and the
+variants written from its file) with the parameter file that the run has just
+fitted in their place. A corner without a file of its own, such as a crossing
+corner, runs the suites of the corner that shares its process. The failed checks are printed as
 ``fit_logic_failures``, and a suite that does not compile, stops or prints no
 DONE line fails the bench.
 
