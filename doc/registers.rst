@@ -112,7 +112,8 @@ error, and unused addresses read as zero.
      - COUNT_BAND
      - read-only
      - 0
-     - [11:0] last fcal count over 32 cycles of the band search
+     - [11:0] last fcal count of the band search, over 32 cycles, or 64
+       when that trial was extended
 
 Sequencer
 ---------
@@ -138,10 +139,11 @@ those of the default parameters.
    * - Band search
      - Tap 1, ``p = 0``. After 8 cycles of preset settling, four binary steps
        from the MSB, each with 4 cycles of settling and a 32-cycle count of
-       ``fcal``. A trial band is kept when its count reaches the threshold
+       ``fcal``, extended to 64 cycles when the count lies within one of its
+       threshold. A trial band is kept when its count reaches the threshold
        below.
-     - 152
-     - 3.04 µs
+     - 152 to 280
+     - 3.04 to 5.6 µs
    * - Kvco
      - Tap 0, then tap 2, each with 4 cycles of settling and a 128-cycle
        count (COUNT_LOW, COUNT_HIGH).
@@ -149,9 +151,9 @@ those of the default parameters.
      - 5.28 µs
    * - Check
      - The target 16N must lie between COUNT_LOW − span/8 and
-       COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW, which is
-       0.35 to 0.85 V at 1.2 V. Otherwise the band is stepped once toward the
-       target and the Kvco counts are repeated.
+       COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW. Otherwise the
+       band is stepped once toward the target and the Kvco counts are
+       repeated.
      - 1 (265 with a step)
      - 0 (5.3 µs)
    * - Trim
@@ -172,7 +174,8 @@ those of the default parameters.
 
 A cold start from enable to ``lock`` takes about 723 cycles (14.5 µs), one
 window more (15.1 µs) when the first window after the close is not exact, and
-about 990 cycles (19.8 µs) when the check steps a band.
+about 990 cycles (19.8 µs) when the check steps a band. Each extended trial of
+the band search adds 32 cycles (0.64 µs).
 
 Band search
 ~~~~~~~~~~~
@@ -185,6 +188,16 @@ slower) when its count reaches 4N/(1 + s/2), so the search ends on the band
 nearest to the target. With ``BAND_C0_HALVES`` = 2·C0/Cu = 19,
 s/2 = 1/(17 + 2c), which is 5.3 % at band 1 and 2.2 % at band 15.
 
+A 32-cycle count is off by less than one count, which is 1.4 % of the target
+at N = 18. A trial whose count lies within one count of its threshold could
+therefore fall on the wrong side of it, and a search that took such a count at
+face value could end two counts (2.8 % at N = 18) further from the target than
+the nearest band. Such a trial is counted on for a second 32-cycle window
+without a new start sample, and the 64-cycle count is compared with twice the
+threshold. The search then ends on a band no further from the target than the
+nearest band plus one count in 4N, apart from the error of the step model
+below.
+
 Half a step is taken from the bank's capacitance ratio rather than as one
 fraction, because the steps in the model's parameter files (from the ring
 bench) fall from about 11 % at band 1 to 4 to 5 % at band 15, and C0/Cu = 9.5
@@ -192,6 +205,56 @@ gives every step near 800 MHz to 1.0 GHz within 0.4 % at all three corners.
 
 Band 0 is never counted by the search. Whether it serves is decided, like any
 other band, by the Kvco counts and the check.
+
+Check window
+~~~~~~~~~~~~
+
+In control voltage, the check accepts a band whose lock voltage lies between
+the voltages at which that band runs at COUNT_LOW − span/8 and at
+COUNT_HIGH + span/8. For a straight tuning curve and settled taps at vdd/3 and
+2·vdd/3 this is 7·vdd/24 to 17·vdd/24 (0.35 to 0.85 V at 1.2 V), so the window
+follows the supply. The bend of each band and the settling of the preset move
+its ends by a few millivolts. Note that a Kvco window opens 1.5 reference
+cycles after its tap is switched rather than after the 4 settling cycles,
+because the Gray sample that starts it is 2.5 cycles old.
+
+The blocks bench computes this window from each corner's fit with the model's
+tap voltages and preset settling, takes the lowest and the highest end over
+the 16 bands, and compares it with the window that the pump, spur and ring
+benches verify at that supply. That window is 0.35 to 0.85 V, widened to
+7·vdd/24 − 10 mV and 17·vdd/24 + 10 mV where those reach further.
+
+.. list-table:: Accepted and verified control window on each corner's fit (model, blocks bench runs of commit e44841d)
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - vdd (V)
+     - Accepted (V)
+     - Verified (V)
+     - Low margin (mV)
+     - High margin (mV)
+   * - tt
+     - 1.20
+     - 0.357 to 0.841
+     - 0.340 to 0.860
+     - 16.9
+     - 19.1
+   * - slow
+     - 1.14
+     - 0.343 to 0.797
+     - 0.3225 to 0.850
+     - 20.3
+     - 53.0
+   * - fast
+     - 1.26
+     - 0.374 to 0.888
+     - 0.350 to 0.9025
+     - 23.5
+     - 14.9
+
+The row ``accepted_window`` requires the lesser margin (``window_margin_mv``)
+to be at least 0 at every corner.
 
 Trim
 ~~~~
@@ -285,7 +348,18 @@ real-number model (``model/pll_analog.sv``), once for each line of
 variant of it, which the bench writes into its build folder (tuning gain
 scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
 with its figures, and the last line is ``failures = N``. The bench exits
-non-zero when it does not compile or when the model stops.
+non-zero when it does not compile or when the model stops. The suites file is
+``tests/cases/logic_suites.txt`` unless ``LOGIC_SUITES`` names another.
+
+The bench's parameter files (``tests/cases/model_tt.params``,
+``model_slow.params`` and ``model_fast.params``) hold the fits of blocks bench
+runs, one at each corner, named in their first lines. The blocks bench also
+runs the suites of its own corner (the suite named as the corner and the
+variants written from its file) with the parameter file that the run has just
+fitted in their place. A corner without a file of its own, such as a crossing
+corner, runs the suites of the corner that shares its process. The failed checks are printed as
+``fit_logic_failures``, and a suite that does not compile, stops or prints no
+DONE line fails the bench.
 
 .. list-table::
    :header-rows: 1
