@@ -147,7 +147,8 @@ prints one line, PASS or FAIL with its values.
      - RATIO reads the N written
    * - ``<step>_band``
      - The target 16N lies between COUNT_LOW − span/8 and COUNT_HIGH + span/8,
-       so that the lock voltage of the band is inside 0.35 to 0.85 V
+       so that the lock voltage of the band is inside the check window
+       (7·vdd/24 to 17·vdd/24 for a straight tuning curve)
    * - ``<step>_icp``
      - ICP equals the trim law of ``doc/registers.rst`` applied to COUNT_LOW
        and COUNT_HIGH, and lies in 1 to 14, away from both clamps
@@ -165,8 +166,10 @@ Results
 -------
 
 The figures come from the model. ``sw/run.sh tests/cases/model_tt.params`` ran
-``pll_ctrl`` with its default parameters around ``pll_analog`` on the typed tt
-estimates and printed ``failures = 0``. The wait is the driver's own count of
+``pll_ctrl`` with its default parameters around ``pll_analog`` on the tt file as
+it then stood, which held typed estimates, and printed ``failures = 0``. It has
+not been rerun since that file was replaced by the blocks bench's fit (band 8
+and code 8 at N = 16, band 4 and code 7 at N = 20). The wait is the driver's own count of
 waited cycles up to the poll that saw ``lock``, so it is a multiple of the poll
 interval and leaves out the APB accesses.
 

@@ -49,7 +49,7 @@ Operating conditions
    "Ratio N", "16 to 20"
    "Output frequency", "800 MHz to 1.0 GHz in 50 MHz steps"
    "Loop bandwidth", "2 MHz after trim"
-   "Control window", "0.35 to 0.85 V"
+   "Control window", "0.35 to 0.85 V; the band search accepts 7·vdd/24 to 17·vdd/24"
 
 The figures below are given at three corners of process, supply and
 temperature. Passives follow the process.
@@ -107,7 +107,7 @@ sequencer and the logic's parameters in full.
    "0x10", "ICP", "read-only", "0", "[3:0] chosen pump code"
    "0x14", "COUNT_LOW", "read-only", "0", "[11:0] fcal count over 128 cycles at tap 0"
    "0x18", "COUNT_HIGH", "read-only", "0", "[11:0] fcal count over 128 cycles at tap 2"
-   "0x1C", "COUNT_BAND", "read-only", "0", "[11:0] fcal count over 32 cycles of the band search"
+   "0x1C", "COUNT_BAND", "read-only", "0", "[11:0] last fcal count of the band search, over 32 cycles, or 64 when that trial was extended"
 
 Start-up and programming
 ------------------------
@@ -131,7 +131,8 @@ sequence below with the logic's default parameters.
 
 A cold start takes about 14.5 µs from enable to ``lock``, 15.1 µs when the
 first window after the close is not exact, and 19.8 µs when the check steps a
-band. ``cal_error`` is set and the loop stays open when a count is zero, the
+band. Each band-search trial whose count lies within one count of its threshold
+is counted over 64 cycles and adds 0.64 µs. ``cal_error`` is set and the loop stays open when a count is zero, the
 counts do not rise with the tap, the check fails after its band step, or
 that step would leave the band range.
 
@@ -279,8 +280,9 @@ The layout holds 3306 cells besides the filler, 43,834 µm² on a core of
 83,012 µm² (53 %).
 
 The bring-up code was run against the model by ``sw/run.sh
-tests/cases/model_tt.params`` in Verilator (``doc/bringup.rst``), on the typed
-tt estimates, and printed ``failures = 0``. The wait is the driver's count of
+tests/cases/model_tt.params`` in Verilator (``doc/bringup.rst``), on the tt file as it then stood, which held typed
+estimates, and printed ``failures = 0``. It has not been rerun since the file
+was replaced by the blocks bench's fit. The wait is the driver's count of
 waited cycles up to the poll that read ``lock``.
 
 .. csv-table::
