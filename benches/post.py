@@ -26,7 +26,7 @@ def clock_figures(runs):
 
 READERS = {
     "ring": (bands.read_table, bands.figures),
-    "pump": (pump.read_segments, pump.figures),
+    "pump": (pump.read_segments, pump.bench_figures),
     "pumpcell": (partial(pump.read_segments, kinds=pump.CHARGE_KINDS), partial(pump.figures, idle=False)),
     "clock": (clock_runs, clock_figures),
 }

@@ -11,7 +11,8 @@
 .include ../circuits/v2i.sp
 
 .param vdd=1.2
-.param skew=150p tblock=300n
+.param skew=150p tblock=380n
+.param window_low={min(0.35, 7*vdd/24-0.01)} window_high={max(0.85, 17*vdd/24+0.01)}
 
 * supplies, split to read each block's power
 vdd vdd 0 {vdd}
@@ -19,31 +20,36 @@ vddpfd vddpfd 0 {vdd}
 vddcp vddcp 0 {vdd}
 vss vss 0 0
 
-* reference, 50 mhz
-vref refsource vss pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* reference and divider stand-in, 50 mhz, edges in measured cycles only
+* Each code holds for 380 ns: 140 ns for the trim to settle, then one 80 ns segment
+* for each level. A segment's first cycle holds the filter and its other three have
+* the divider edge early, late and early. Both inputs stay low in the cycles that are
+* not measured, so the detector rests in reset there, as it does after each pulse.
+vref refsource vss pwl(0 0
++ 165n 0 165.1n {vdd} 175n {vdd} 175.1n 0
++ 185n 0 185.1n {vdd} 195n {vdd} 195.1n 0
++ 205n 0 205.1n {vdd} 215n {vdd} 215.1n 0
++ 245n 0 245.1n {vdd} 255n {vdd} 255.1n 0
++ 265n 0 265.1n {vdd} 275n {vdd} 275.1n 0
++ 285n 0 285.1n {vdd} 295n {vdd} 295.1n 0
++ 325n 0 325.1n {vdd} 335n {vdd} 335.1n 0
++ 345n 0 345.1n {vdd} 355n {vdd} 355.1n 0
++ 365n 0 365.1n {vdd} 375n {vdd} 375.1n 0
++ {tblock} 0) r=0
 rref refsource refin 1k
 xwire_ref refin vss cparasitic c=10f
 xrefbuf ref refin vdd vss sg13g2_buf_1
 
-* divider stand-in, 50 mhz with its edge moved by -skew or +skew
-* Each code holds for 300 ns: 60 ns for the trim to settle, then one 80 ns segment
-* for each level, whose four cycles have the edge early, early, late and early.
 vfdiv fdivsource vss pwl(0 0
-+ {5n-skew} 0 {5.1n-skew} {vdd} {15n-skew} {vdd} {15.1n-skew} 0
-+ {25n-skew} 0 {25.1n-skew} {vdd} {35n-skew} {vdd} {35.1n-skew} 0
-+ {45n-skew} 0 {45.1n-skew} {vdd} {55n-skew} {vdd} {55.1n-skew} 0
-+ {65n-skew} 0 {65.1n-skew} {vdd} {75n-skew} {vdd} {75.1n-skew} 0
-+ {85n-skew} 0 {85.1n-skew} {vdd} {95n-skew} {vdd} {95.1n-skew} 0
-+ {105n+skew} 0 {105.1n+skew} {vdd} {115n+skew} {vdd} {115.1n+skew} 0
-+ {125n-skew} 0 {125.1n-skew} {vdd} {135n-skew} {vdd} {135.1n-skew} 0
-+ {145n-skew} 0 {145.1n-skew} {vdd} {155n-skew} {vdd} {155.1n-skew} 0
 + {165n-skew} 0 {165.1n-skew} {vdd} {175n-skew} {vdd} {175.1n-skew} 0
 + {185n+skew} 0 {185.1n+skew} {vdd} {195n+skew} {vdd} {195.1n+skew} 0
 + {205n-skew} 0 {205.1n-skew} {vdd} {215n-skew} {vdd} {215.1n-skew} 0
-+ {225n-skew} 0 {225.1n-skew} {vdd} {235n-skew} {vdd} {235.1n-skew} 0
 + {245n-skew} 0 {245.1n-skew} {vdd} {255n-skew} {vdd} {255.1n-skew} 0
 + {265n+skew} 0 {265.1n+skew} {vdd} {275n+skew} {vdd} {275.1n+skew} 0
 + {285n-skew} 0 {285.1n-skew} {vdd} {295n-skew} {vdd} {295.1n-skew} 0
++ {325n-skew} 0 {325.1n-skew} {vdd} {335n-skew} {vdd} {335.1n-skew} 0
++ {345n+skew} 0 {345.1n+skew} {vdd} {355n+skew} {vdd} {355.1n+skew} 0
++ {365n-skew} 0 {365.1n-skew} {vdd} {375n-skew} {vdd} {375.1n-skew} 0
 + {tblock} 0) r=0
 rfdiv fdivsource fdivin 1k
 xwire_fdiv fdivin vss cparasitic c=10f
@@ -61,7 +67,7 @@ xhighbuf static1 high vdd vss sg13g2_buf_1
 venable enablesource vss pwl(0 0 1n 0 1.1n {vdd})
 xenablebuf enable enablesource vdd vss sg13g2_buf_1
 
-* pump code, one step every 300 ns
+* pump code, one step every 380 ns
 vcode0 code0 vss pulse(0 {vdd} {tblock} 100p 100p {tblock-100p} {2*tblock})
 vcode1 code1 vss pulse(0 {vdd} {2*tblock} 100p 100p {2*tblock-100p} {4*tblock})
 vcode2 code2 vss pulse(0 {vdd} {4*tblock} 100p 100p {4*tblock-100p} {8*tblock})
@@ -71,11 +77,14 @@ xcode1buf icp1 code1 vdd vss sg13g2_buf_1
 xcode2buf icp2 code2 vdd vss sg13g2_buf_1
 xcode3buf icp3 code3 vdd vss sg13g2_buf_1
 
-* operating point 0.35, 0.60 and 0.85 v in turn, held for the first 15 ns of each
-* segment and while the trim settles
-vset vset vss pwl(0 0.35 139.9n 0.35 140n 0.60 219.9n 0.60 220n 0.85 299.9n 0.85 {tblock} 0.35) r=0
-vhold hold vss pwl(0 {vdd} 75n {vdd} 75.1n 0 139.9n 0 140n {vdd} 155n {vdd} 155.1n 0
-+ 219.9n 0 220n {vdd} 235n {vdd} 235.1n 0 299.9n 0 {tblock} {vdd}) r=0
+* operating point at the window's low end, 0.60 v and its high end
+* The ends follow the supply, because the band search accepts a lock point in a
+* window that does. The filter is held while the trim settles and for the first
+* 15 ns of each segment.
+vset vset vss pwl(0 {window_low} 219.9n {window_low} 220n 0.60 299.9n 0.60
++ 300n {window_high} 379.9n {window_high} {tblock} {window_low}) r=0
+vhold hold vss pwl(0 {vdd} 155n {vdd} 155.1n 0 219.9n 0 220n {vdd} 235n {vdd} 235.1n 0
++ 299.9n 0 300n {vdd} 315n {vdd} 315.1n 0 379.9n 0 {tblock} {vdd}) r=0
 xholdbuf holdp hold vdd vss sg13g2_buf_4
 xholdinv holdn holdp vdd vss sg13g2_inv_4
 xmsetn vctrl holdp vset vss sg13_lv_nmos w=20u l=0.13u ng=4
@@ -103,7 +112,7 @@ xv2i vdd vss vctrl iofs static1 itail v2i
 .control
 set noaskquit
 run
-if time[length(time)-1] < 4.799e-6
+if time[length(time)-1] < 6.079e-6
   echo "transient stopped early"
   quit 1
 end
@@ -114,7 +123,7 @@ let half = v(vddpfd)[0]/2
 let idlediff = v(xcp.idle) - v(vctrl)
 let k = 0
 while k < 48
-  let segment = 300e-9*floor(k/3) + 60e-9 + 80e-9*(k - 3*floor(k/3))
+  let segment = 380e-9*floor(k/3) + 140e-9 + 80e-9*(k - 3*floor(k/3))
   let charge = vector(3)
   let skew = vector(3)
   let j = 1
@@ -138,8 +147,10 @@ while k < 48
   let from = segment + 20e-9
   let to = segment + 75e-9
   let offset = 1e99
+  let level = 1e99
   meas tran offset avg idlediff from=$&from to=$&to
-  if offset > 1e98
+  meas tran level avg v(vctrl) from=$&from to=$&to
+  if offset > 1e98 | level > 1e98
     echo "measurement failed in segment $&k"
     quit 1
   end
@@ -152,15 +163,16 @@ while k < 48
   echo fdiv_lag_early_{$&k} = $&skew_early
   echo fdiv_lag_late_{$&k} = $&skew_late
   echo idle_offset_{$&k} = $&offset
+  echo control_level_{$&k} = $&level
   let k = k + 1
 end
 
-* the 41st up pulse, with fdiv early, its fall searched from its own rise
-meas tran uprise when v(up)=$&half rise=41
+* code 2 at 0.60 v, last cycle, with fdiv early
+meas tran uprise when v(up)=$&half rise=1 td=1.04e-6
 meas tran upfall when v(up)=$&half fall=1 td=$&uprise
 let upwidth = upfall - uprise
-meas tran ipump avg i(vddcp) from=1.2e-6 to=1.24e-6
-meas tran ipfd avg i(vddpfd) from=1.2e-6 to=1.24e-6
+meas tran ipump avg i(vddcp) from=1.035e-6 to=1.055e-6
+meas tran ipfd avg i(vddpfd) from=1.035e-6 to=1.055e-6
 let reset_pulse_ps = 1e12*upwidth
 let pump_power_mw = -1e3*ipump*v(vddcp)[0]
 let pfd_power_mw = -1e3*ipfd*v(vddpfd)[0]

@@ -7,7 +7,9 @@ from .waves import WaveError
 
 CODES = 16
 LEVELS_MV = (350, 600, 850)
-KINDS = ("probe_charge_early", "probe_charge_late", "fdiv_lag_early", "fdiv_lag_late", "idle_offset")
+# the pump bench's window ends follow the supply, so its segments are named by position
+WINDOW_LEVELS = ("low", "middle", "high")
+KINDS = ("probe_charge_early", "probe_charge_late", "fdiv_lag_early", "fdiv_lag_late", "idle_offset", "control_level")
 # the drawn pump's own bench probes no inner node, so it prints no idle offset
 CHARGE_KINDS = KINDS[:4]
 
@@ -51,21 +53,39 @@ def crossing(segment):
     return lag_early + charge_early / current, current
 
 
-def figures(segments, idle=True):
+def figures(segments, idle=True, levels=LEVELS_MV):
     """Each segment's static phase error (ps, positive where fdiv lags ref), current (uA) and idle error (mV), and the worst."""
-    if len(segments) != CODES * len(LEVELS_MV):
-        raise WaveError(f"{len(segments)} segments, not {CODES * len(LEVELS_MV)}")
+    if len(segments) != CODES * len(levels):
+        raise WaveError(f"{len(segments)} segments, not {CODES * len(levels)}")
     found, phase, offsets = {}, [], []
     for index, segment in enumerate(segments):
-        code, millivolts = index // len(LEVELS_MV), LEVELS_MV[index % len(LEVELS_MV)]
+        code, level = index // len(levels), levels[index % len(levels)]
         lag, current = crossing(segment)
         phase.append(1e12 * lag)
-        found[f"spe_{code}_{millivolts}"] = phase[-1]
-        found[f"icp_{code}_{millivolts}"] = 1e6 * current
+        found[f"spe_{code}_{level}"] = phase[-1]
+        found[f"icp_{code}_{level}"] = 1e6 * current
         if idle:
             offsets.append(1e3 * segment["idle_offset"])
-            found[f"idle_{code}_{millivolts}"] = offsets[-1]
+            found[f"idle_{code}_{level}"] = offsets[-1]
     found["spe_max_ps"] = max(map(abs, phase))
     if idle:
         found["idle_error_mv"] = max(map(abs, offsets))
     return found
+
+
+def window(segments):
+    """The control window that every code reached (mV): the highest of the low segments and the lowest of the high ones."""
+    if len(segments) != CODES * len(WINDOW_LEVELS):
+        raise WaveError(f"{len(segments)} segments, not {CODES * len(WINDOW_LEVELS)}")
+    by_code = [[segment["control_level"] for segment in segments[start:start + len(WINDOW_LEVELS)]]
+               for start in range(0, len(segments), len(WINDOW_LEVELS))]
+    for code, reached in enumerate(by_code):
+        if reached != sorted(set(reached)):
+            raise WaveError(f"control levels of code {code} do not rise: {reached}")
+    return {"window_low_mv": 1e3 * max(reached[0] for reached in by_code),
+            "window_high_mv": 1e3 * min(reached[-1] for reached in by_code)}
+
+
+def bench_figures(segments):
+    """Figures of the pump bench, whose segments run at the low end, middle and high end of the window."""
+    return figures(segments, levels=WINDOW_LEVELS) | window(segments)
