@@ -20,3 +20,27 @@ same 979 time points and 64 s against 65 s with the defaults over those
 200 ns. A 0.2 ns step limit (77 s), trap (56 s) and ``reltol=1e-4`` (over
 100 s) also got past the reset edge. Trap is not taken, because it stopped at
 slow and fast before (``pump-bench-timestep.rst``).
+
+Tolerances in force
+-------------------
+Each option of the bench's transient cured one stop, all on "timestep too
+small":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Stop that it cured
+   * - ``method=gear``
+     - The first bench with trap, at a clock edge after 2 µs at the slow and
+       fast corners (``pump-bench-timestep.rst``).
+   * - 2 ns step limit
+     - The same stops, together with gear.
+   * - ``abstol=1e-13``, ``vntol=1e-7``
+     - Sample 5 at tt on the detector's reset edge at 26.3 ns, above.
+
+The bench without edges in its unmeasured cycles (``pump-bench-cpu.rst``) keeps
+all three. Its first detector edge comes at 165 ns, so the edge at 26.3 ns no
+longer exists, but the default abstol and vntol were not run on it. Over the
+first 200 ns of the old bench they took the same 979 time points and the same
+CPU time, so loosening them would save no CPU.
