@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Blocks and loop benches of the PLL, run by signoff (LOOP_RUN=full makes the loop bench the whole 2 us transistor loop)."""
+"""Blocks and loop benches of the PLL, run by signoff. LOOP_RUN=full makes the loop bench the whole 2 us
+transistor loop, and LOOP_RUN=reference compares its settling run with d_osc at a 5 ps step."""
 
 import argparse
 import math
@@ -24,7 +25,7 @@ REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIOS = range(16, 21)
 RATIO = 20
 PHASE_STEP = 1e-9
-SETTLING_TIME = 2e-6
+LOOP_TIME = 2e-6
 TRANSISTOR_CYCLES = 10
 COMPARED_CYCLES = 5
 HOLD_TOLERANCE = 20e-12
@@ -32,12 +33,23 @@ CORRECTION_THRESHOLD = 200e-12
 LOCK_WINDOW = (0.35, 0.85)
 TABLE_MV = (350, 475, 600, 725, 850)
 STEP = "20p"
+STATIC_PHASE_ERROR = 150e-12
 
-# behavioural oscillator and divider
+# settling run, oscillator and divider as a phase in divider cycles
+# Nothing marks the divider's tanh edge as a breakpoint, so a dummy source puts
+# a point every 25 ps around each reference edge and the step may grow to 500 ps
+# between them. A divider edge outside those windows is resolved by 500 ps steps.
+SETTLING_TIME = 1.6e-6
+EDGE_GAIN = 120
+MARK_STEP = 25e-12
+MARK_WINDOW = (-0.5e-9, 1.5e-9)
+SETTLING_STEP_LIMIT = "500p"
+PROBE_STEP_LIMIT = "25p"
+
+# d_osc and d_fdiv for the comparison run
 # d_osc sums its phase from the frequency at the end of each analog step, which
-# lags the pump's vctrl pulses. Against a 5 ps step, a 20 ps step moves the phase
-# step response by up to 6 ps and a 50 ps step by up to 17 ps, so 20 ps is kept.
-SETTLING_STEP = "20p"
+# lags the pump's vctrl pulses, so it needs a 5 ps step to stay within a few ps.
+DIGITAL_STEP = "5p"
 BRIDGE_EDGE = 60e-12
 
 
@@ -148,16 +160,18 @@ wrdata {name}.txt v(refin) v(ref) v(fdiv) v(xpll.clk) v(vctrl) v(clk_out) i(vdd)
 """
 
 
-def settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name):
+def settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name, oscillator="phase", probing=False):
     """Detector, pump, filter, bias and v2i on transistors; oscillator and divider behavioural."""
     tie_lines, nets = ties(vdd, preset["band"], preset["icp"], RATIO)
-    volts, freqs = tuning(params, preset["band"])
     vctrl = preset["vctrl"]
-    # the bridge's ramp reaches mid-supply half an edge after the divider's event
-    divider_delay = float(params["div_delay_s"]) - BRIDGE_EDGE / 2 - 1e-12
-    if divider_delay <= 0:
-        raise BenchError(f"fitted divider delay {params['div_delay_s']} s is shorter than the bridge's edge")
     codes = " ".join(nets[f"{bit}"] for bit in ("icp0", "icp1", "icp2", "icp3", "preset", "psel0", "psel1"))
+    if oscillator == "phase":
+        behaviour, step, limit = phase_divider(vdd, preset, params, reference_delay, stop, probing)
+        initial = f" v(phase)={start_phase(preset, params):.6f}"
+    elif oscillator == "digital":
+        behaviour, step, limit, initial = digital_divider(vdd, preset, params), DIGITAL_STEP, DIGITAL_STEP, ""
+    else:
+        raise BenchError(f"the settling deck's oscillator is phase or digital, not {oscillator!r}")
     return preamble(BENCH_CELLS) + stimuli(vdd, reference_delay, enable_time) + f"""
 {tie_lines}
 xbias vdd 0 {nets["pd"]} ipump iota iofs bias
@@ -184,24 +198,72 @@ xwire_iofs iofs 0 cparasitic c=10f
 xwire_itail itail 0 cparasitic c=10f
 
 * oscillator and divider fitted at this corner, band {preset["band"]}
-aoscillator vctrl clock oscillator
-.model oscillator d_osc(cntl_array=[{" ".join(f"{v:g}" for v in volts)}] freq_array=[{" ".join(f"{f:.6e}" for f in freqs)}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-adivider clock divided divider
-.model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay={divider_delay:.4e} fall_delay={divider_delay:.4e})
-abridge [divided] [fdiv] bridge
-.model bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})
+{behaviour}
 
-.ic v(vctrl)={vctrl:.4f} v(vc1)={vctrl:.4f}
+.ic v(vctrl)={vctrl:.4f} v(vc1)={vctrl:.4f}{initial}
 .option method=trap
 .save v(refin) v(ref) v(fdiv) v(vctrl) v(vc1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran {SETTLING_STEP} {stop:.6e} 0 {SETTLING_STEP}
+tran {step} {stop:.6e} 0 {limit}
 wrdata {name}.txt v(refin) v(ref) v(fdiv) v(vctrl) v(vc1)
 .endc
 """
+
+
+def divider_delay(params):
+    delay = float(params["div_delay_s"])
+    if not 0 < delay < REFERENCE_PERIOD / RATIO:
+        raise BenchError(f"fitted divider delay {params['div_delay_s']} s lies outside one oscillator period")
+    return delay
+
+
+def start_phase(preset, params):
+    """Phase in divider cycles at time 0, so that the first divider edge comes one fitted
+    divider delay after the start, as from d_fdiv."""
+    volts, freqs = tuning(params, preset["band"])
+    return -divider_delay(params) * float(np.interp(preset["vctrl"], volts, freqs)) / RATIO
+
+
+def edge_marks(reference_delay, stop):
+    """Breakpoints every MARK_STEP around each reference source edge."""
+    offsets = np.arange(MARK_WINDOW[0], MARK_WINDOW[1] + MARK_STEP / 2, MARK_STEP)
+    edges = np.arange(reference_delay, stop, REFERENCE_PERIOD)
+    times = (edges[:, None] + offsets[None, :]).ravel()
+    times = times[(times > 0) & (times < stop)]
+    lines = [" ".join(f"{time:.6e} 0" for time in times[k:k + 8]) for k in range(0, times.size, 8)]
+    return "pwl(0 0\n+ " + "\n+ ".join(lines) + ")"
+
+
+def phase_divider(vdd, preset, params, reference_delay, stop, probing):
+    """Divider phase as the charge of a 1 F capacitor, fed with the fitted frequency over the
+    ratio, and fdiv as a steep tanh of its sine behind 50 ohm."""
+    volts, freqs = tuning(params, preset["band"])
+    table = ", ".join(f"{volt:g}, {freq / RATIO:.6e}" for volt, freq in zip(volts, freqs))
+    text = f"""bphase 0 phase i=pwl(v(vctrl), {table})
+cphase phase 0 1
+bdivider fdivsource 0 v={vdd / 2:g}*(1+tanh({EDGE_GAIN}*sin(2*pi*v(phase))))
+rdivider fdivsource fdiv 50"""
+    if probing:
+        return text, PROBE_STEP_LIMIT, PROBE_STEP_LIMIT
+    return text + f"\nvmarks marks 0 {edge_marks(reference_delay, stop)}", f"{MARK_STEP * 1e12:g}p", SETTLING_STEP_LIMIT
+
+
+def digital_divider(vdd, preset, params):
+    volts, freqs = tuning(params, preset["band"])
+
+    # the bridge's ramp reaches mid-supply half an edge after the divider's event
+    delay = divider_delay(params) - BRIDGE_EDGE / 2 - 1e-12
+    if delay <= 0:
+        raise BenchError(f"fitted divider delay {params['div_delay_s']} s is shorter than the bridge's edge")
+    return f"""aoscillator vctrl clock oscillator
+.model oscillator d_osc(cntl_array=[{" ".join(f"{v:g}" for v in volts)}] freq_array=[{" ".join(f"{f:.6e}" for f in freqs)}]
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+adivider clock divided divider
+.model divider d_fdiv(div_factor={RATIO} high_cycles={RATIO // 2} i_count=0 rise_delay={delay:.4e} fall_delay={delay:.4e})
+abridge [divided] [fdiv] bridge
+.model bridge dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={BRIDGE_EDGE:.3e} t_fall={BRIDGE_EDGE:.3e})"""
 
 
 def probe(folder, vdd, deck, name, stop=50e-9):
@@ -235,26 +297,43 @@ def fit(folder, vdd, *harnesses):
     return params, params_file
 
 
-def settling_run(folder, vdd, params, preset):
-    def deck(reference_delay, enable_time, stop, name):
-        return settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name)
+def settling_run(folder, vdd, params, preset, oscillator="phase"):
+    name = "settling" if oscillator == "phase" else f"settling_{oscillator}"
 
-    _, first_reference, offset, probe_cpu = probe(folder, vdd, deck, "settling")
+    def deck(reference_delay, enable_time, stop, name, probing=False):
+        return settling_deck(vdd, preset, params, reference_delay, enable_time, stop, name, oscillator, probing)
+
+    _, first_reference, offset, probe_cpu = probe(folder, vdd, lambda *run: deck(*run, probing=True), name)
+    reference_delay = first_reference - offset
     stop = first_reference + SETTLING_TIME + 1e-9
-    _, run_cpu = simulate(folder, "settling", deck(first_reference - offset, first_reference - 3e-9, stop, "settling"))
-    table = read_table(folder / "settling.txt")
+    _, run_cpu = simulate(folder, name, deck(reference_delay, first_reference - 3e-9, stop, name))
+    table = read_table(folder / f"{name}.txt")
     errors = phase_errors(edges(table, "v(ref)", vdd), edges(table, "v(fdiv)", vdd))
-    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
-    settled = errors[-min(held, 20):, 0]
+    if oscillator == "phase":
+        check_marks(errors, reference_delay)
+    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE, STATIC_PHASE_ERROR)
+    settled = errors[-min(max(held, 1), 20):, 0]
     vctrl = float(np.mean(np.interp(settled, table["time"], table["v(vc1)"])))
-    np.savetxt(folder / "settling_phase_error.txt", errors, header="reference_edge_s phase_error_s (settling run)")
-    return {
+    np.savetxt(folder / f"{name}_phase_error.txt", errors, header=f"reference_edge_s phase_error_s ({name} run)")
+    return errors, {
         "hold_cycles": held,
         "settling_initial_error_ps": errors[0, 1] * 1e12,
         "settling_final_error_ps": errors[-1, 1] * 1e12,
         "settling_vctrl_v": vctrl,
         "settling_cpu_s": probe_cpu + run_cpu,
     }
+
+
+def check_marks(errors, reference_delay):
+    """Every divider edge must fall inside the fine-step window around its reference edge."""
+    divider = errors[:, 0] + errors[:, 1]
+    cycle = np.round((divider - reference_delay) / REFERENCE_PERIOD)
+    lag = divider - reference_delay - cycle * REFERENCE_PERIOD
+    outside = (lag < MARK_WINDOW[0]) | (lag > MARK_WINDOW[1])
+    if np.any(outside):
+        first = int(np.argmax(outside))
+        raise BenchError(f"settling run: the divider edge at {divider[first]:.6e} s lies {lag[first] * 1e9:.2f} ns from its reference edge, "
+                         f"outside the fine-step window of {MARK_WINDOW[0] * 1e9:g} to {MARK_WINDOW[1] * 1e9:g} ns")
 
 
 def transistor_run(folder, vdd, preset, kvco):
@@ -324,14 +403,32 @@ def loop_bench(folder, vdd):
         "band": preset["band"], "icp": preset["icp"], "vctrl_preset_v": preset["vctrl"], "kvco_mhz_v": kvco / 1e6, "fit_cpu_s": fit_cpu,
     })
 
-    settling, (errors, transistors) = together(lambda: settling_run(folder, vdd, params, preset),
-                                               lambda: transistor_run(folder, vdd, preset, kvco))
-    report("settling run, behavioural oscillator and divider fitted at this corner, other blocks on transistors", settling)
+    (_, settling), (errors, transistors) = together(lambda: settling_run(folder, vdd, params, preset),
+                                                    lambda: transistor_run(folder, vdd, preset, kvco))
+    report("settling run, oscillator and divider as a phase fitted at this corner, other blocks on transistors", settling)
     report("transistor run, every block on transistors, ten reference cycles from lock after a phase step", transistors)
 
     compared = model_run(folder, params_file, preset, errors)
     report("model run on the transistor run's phase step, against the transistor run", compared)
     report("whole bench", {"cpu_s": cpu_now() - start})
+
+
+def reference_bench(folder, vdd):
+    """The settling deck with the divider as a phase, and with d_osc and d_fdiv at a 5 ps step,
+    from the same preset; the largest difference of their phase errors per reference cycle."""
+    start = cpu_now()
+    params, params_file = fit(folder, vdd, "cold_tb")
+    preset, _ = preset_codes(folder, params, params_file)
+    (phase, phase_figures), (digital, digital_figures) = together(lambda: settling_run(folder, vdd, params, preset, "phase"),
+                                                                  lambda: settling_run(folder, vdd, params, preset, "digital"))
+    cycles = min(len(phase), len(digital))
+    difference = np.abs(phase[:cycles, 1] - digital[:cycles, 1])
+    report("settling run, oscillator and divider as a phase", {f"phase_{name}": value for name, value in phase_figures.items()})
+    report(f"settling run, d_osc and d_fdiv at a {DIGITAL_STEP}s step", {f"digital_{name}": value for name, value in digital_figures.items()})
+    report("phase against d_osc, per reference cycle", {
+        "largest_difference_ps": difference.max() * 1e12, "largest_difference_cycle": int(np.argmax(difference)), "compared_cycles": cycles,
+        "cpu_s": cpu_now() - start,
+    })
 
 
 def full_bench(folder, vdd):
@@ -344,12 +441,12 @@ def full_bench(folder, vdd):
         return transistor_deck(vdd, preset, reference_delay, enable_time, stop, name)
 
     _, first_reference, offset, _ = probe(folder, vdd, deck, "loop")
-    stop = first_reference + SETTLING_TIME + 1e-9
+    stop = first_reference + LOOP_TIME + 1e-9
     simulate(folder, "loop", deck(first_reference - offset, first_reference - 3e-9, stop, "loop"))
     table = read_table(folder / "loop.txt")
     reference, divider, oscillator = (edges(table, name, vdd) for name in ("v(ref)", "v(fdiv)", "v(xpll.clk)"))
     errors = phase_errors(reference, divider)
-    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE)
+    held = hold_cycles(errors[:, 1], HOLD_TOLERANCE, STATIC_PHASE_ERROR)
     window = min(max(held, 20), len(errors) - 1)
     counted = count_error(errors[:, 0], oscillator, RATIO, window)
     begin, end = errors[-1 - window, 0], errors[-1, 0]
@@ -416,14 +513,17 @@ def main():
     parser.add_argument("bench", choices=["blocks", "loop"])
     bench = parser.parse_args().bench
     folder, vdd = environment()
+    run = os.environ.get("LOOP_RUN", "split")
     if bench == "blocks":
         blocks_bench(folder, vdd)
-    elif os.environ.get("LOOP_RUN", "split") == "full":
-        full_bench(folder, vdd)
-    elif os.environ.get("LOOP_RUN", "split") == "split":
+    elif run == "split":
         loop_bench(folder, vdd)
+    elif run == "full":
+        full_bench(folder, vdd)
+    elif run == "reference":
+        reference_bench(folder, vdd)
     else:
-        raise BenchError(f"LOOP_RUN is full or split, not {os.environ['LOOP_RUN']!r}")
+        raise BenchError(f"LOOP_RUN is split, full or reference, not {run!r}")
 
 
 if __name__ == "__main__":

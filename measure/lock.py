@@ -25,18 +25,22 @@ def phase_errors(ref_edges, div_edges):
     return np.array(pairs)
 
 
-def hold_cycles(errors, tolerance):
-    """Reference cycles at the end whose phase error stays within tolerance of the last one."""
+def hold_cycles(errors, tolerance, limit):
+    """Reference cycles at the end whose phase error stays within tolerance of the last one,
+    counted only when the last one lies within limit. A loop whose pump never acts holds
+    its starting error exactly, so a held error beyond the static phase error reads 0."""
     errors = np.asarray(errors, float)
-    if errors.size == 0:
+    if errors.ndim != 1 or errors.size == 0:
         raise WaveError("no phase errors")
+    if not np.all(np.isfinite(errors)):
+        raise WaveError("a phase error is not a finite number")
+    if not (tolerance > 0 and limit > 0):
+        raise WaveError(f"tolerance {tolerance} and limit {limit} must be positive")
     final = errors[-1]
-    held = 0
-    for error in errors[::-1]:
-        if abs(error - final) > tolerance:
-            break
-        held += 1
-    return held
+    if abs(final) > limit:
+        return 0
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    return int(errors.size - (outside[-1] + 1 if outside.size else 0))
 
 
 def count_error(ref_edges, vco_edges, ratio, cycles):

@@ -22,26 +22,68 @@ def test_divider_edges_far_away_are_not_paired():
         phase_errors(REF, [REF[-1] + 50e-9])
 
 
+TOLERANCE = 20e-12
+LIMIT = 150e-12
+
+
+def settling(final, cycles=80):
+    """A 1 ns step that decays onto final with a time constant of six cycles; it enters
+    the 20 ps band around final at cycle 24 (960 exp(-k/6) <= 20 from k = 23.2)."""
+    return final + (1e-9 - final) * np.exp(-np.arange(cycles) / 6.0)
+
+
 def test_decaying_error_holds_from_where_it_settles():
     errors = 1e-9 * np.exp(-np.arange(100) / 8.0)
-    held = hold_cycles(errors, 20e-12)
-    settled = int(np.argmax(errors - errors[-1] <= 20e-12))
+    held = hold_cycles(errors, TOLERANCE, LIMIT)
+    settled = int(np.argmax(errors - errors[-1] <= TOLERANCE))
     assert held == 100 - settled
+
+
+def test_a_constant_step_is_not_held():
+    assert hold_cycles(np.full(100, 1e-9), TOLERANCE, LIMIT) == 0
+    assert hold_cycles(np.full(100, -1e-9), TOLERANCE, LIMIT) == 0
+
+
+def test_a_loop_settling_within_the_static_error_holds():
+    assert hold_cycles(settling(40e-12), TOLERANCE, LIMIT) == 56
+    assert hold_cycles(-settling(40e-12), TOLERANCE, LIMIT) == 56
+    assert hold_cycles(settling(-40e-12), TOLERANCE, LIMIT) == 56
+
+
+def test_a_loop_settling_beyond_the_static_error_is_not_held():
+    assert hold_cycles(settling(200e-12), TOLERANCE, LIMIT) == 0
+    assert hold_cycles(settling(-200e-12), TOLERANCE, LIMIT) == 0
+    assert hold_cycles(-settling(200e-12), TOLERANCE, LIMIT) == 0
+
+
+def test_the_static_error_bounds_the_final_value_alone():
+    assert hold_cycles(np.full(30, 140e-12), TOLERANCE, LIMIT) == 30
+    assert hold_cycles(np.full(30, -140e-12), TOLERANCE, LIMIT) == 30
+    assert hold_cycles(np.full(30, 160e-12), TOLERANCE, LIMIT) == 0
+    assert hold_cycles(np.full(30, -160e-12), TOLERANCE, LIMIT) == 0
 
 
 def test_hold_picks_the_last_excursion_in_either_direction():
     errors = np.zeros(50)
     errors[30] = 25e-12
-    assert hold_cycles(errors, 20e-12) == 19
+    assert hold_cycles(errors, TOLERANCE, LIMIT) == 19
     errors[30] = -25e-12
-    assert hold_cycles(errors, 20e-12) == 19
+    assert hold_cycles(errors, TOLERANCE, LIMIT) == 19
     errors[30], errors[40] = -25e-12, 25e-12
-    assert hold_cycles(errors, 20e-12) == 9
+    assert hold_cycles(errors, TOLERANCE, LIMIT) == 9
+    errors[40] = 15e-12
+    assert hold_cycles(errors, TOLERANCE, LIMIT) == 19
 
 
 def test_hold_of_no_errors_fails():
     with pytest.raises(WaveError):
-        hold_cycles([], 20e-12)
+        hold_cycles([], TOLERANCE, LIMIT)
+    with pytest.raises(WaveError):
+        hold_cycles(np.append(settling(40e-12), np.nan), TOLERANCE, LIMIT)
+    with pytest.raises(WaveError):
+        hold_cycles(np.column_stack([REF, REF]), TOLERANCE, LIMIT)
+    with pytest.raises(WaveError):
+        hold_cycles(settling(40e-12), TOLERANCE, 0)
 
 
 def test_count_of_an_exact_ratio_is_zero():
