@@ -130,3 +130,168 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
        output edge is traced back through the rising edges of the cells to
        the clock edge that started it. The larger fdiv delay is kept, and the
        fcal delay with p = 0, the only setting in which it is counted.
+
+Loop bench
+----------
+
+The loop bench fits the blocks at its corner, lets ``pll_ctrl`` choose the
+band and pump code in the model's cold start on that fit, and takes the control
+voltage at which the chosen band's table gives 1.0 GHz at N = 20. From that
+preset three runs follow the same phase step, with the reference edge placed
+1 ns ahead of a divider edge so that fdiv lags. The settling and transistor
+runs start together once the fit is done, and the model run follows the
+transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 16 24
+
+   * - Run
+     - Circuit
+     - Length
+     - Rows
+   * - settling
+     - Detector, pump, filter, bias and v2i on transistors, with the
+       oscillator and divider as a phase accumulator fitted at the corner
+     - 80 reference cycles (1.6 µs)
+     - lock_typical, lock
+   * - transistor
+     - Every block on transistors, with the clock tree's buffer as load
+     - 10 reference cycles
+     - lock_count, lock_correction, power
+   * - model
+     - ``pll_analog`` on the corner's fit, from the transistor run's step
+     - 10 reference cycles
+     - model_agreement
+
+Held cycles
+~~~~~~~~~~~
+
+A held cycle is a reference cycle at the end of a run whose detector phase
+error stays within 20 ps of the run's final error. The count is 0 when the
+final error lies beyond the 150 ps static phase error, because a loop whose
+pump never acts holds its starting error for the whole run. ``hold_cycles`` in
+``measure/lock.py`` applies this rule to the settling run and to the whole
+transistor loop (``LOOP_RUN=full``). The settling run prints its final error
+as ``settling_final_error_ps`` beside ``hold_cycles``.
+
+Oscillator and divider of the settling run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider's phase is the voltage of a 1 F capacitor, counted in divider
+cycles. A B-source charges it with the current pwl(v(vctrl), v0, f0/N, ...)
+built from the chosen band's fitted table at 350 to 850 mV, so the node rises
+by 1 V in each divider period. Beyond the table the end segments carry on.
+The divider output is vdd/2·(1 + tanh(120·sin(2π·v(phase)))), which rises
+through mid-supply at each whole cycle with a 10 to 90 % time of 58 ps at
+1.0 GHz. It reaches the detector's kit-cell input through 50 Ω and the 5 fF of
+fdiv wiring, so the detector is driven by a real edge from a real source
+impedance. The start phase is set by ``.ic`` to the fitted divider delay times
+f/N at the preset voltage, taken negative, which places the first divider edge
+one divider delay after the start.
+
+Nothing marks the tanh edge as a breakpoint, so the time step must be held
+short wherever a divider edge can fall. A dummy PWL source holds a point every
+25 ps from 0.5 ns before to 1.5 ns after each reference source edge, and the
+step may grow to 500 ps between these windows. The bench stops with an error
+when a divider edge of the run lies outside its window. The probe run, which
+finds the divider's phase with the detector held off, places its edges
+anywhere in the cycle and therefore runs at a 25 ps step limit throughout.
+
+The run ends 80 reference cycles after the step. At tt the error falls from
+1 ns to −105 ps in 14 cycles and then decays slowly onto its final value,
+entering the 20 ps band around it at cycle 46 (44 at slow and fast). That
+leaves 35 to 37 held cycles where 20 are required.
+
+Comparison with ``d_osc``
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``LOOP_RUN=reference`` runs the settling deck twice from the same fit and
+preset, once with the phase accumulator and once with XSPICE ``d_osc`` and
+``d_fdiv`` behind a ``dac_bridge`` at a fixed 5 ps step, and prints the
+largest difference of the two phase-error sequences, cycle by cycle from the
+step. It is not part of the signed-off runs.
+
+The comparison at tt has not finished on this commit.
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim`` of the loop bench at each corner on
+commit 73ee5dd, with the extracted pump and every other block from its
+schematic. Benches of other branches shared the machine's eight cores
+during these runs, which inflated every CPU time by about 2.5 against the CI
+run of commit 7e1a4bd (the transistor run, whose deck did not change, took 843
+to 1001 s against about 350 s there). The settling run's CPU is
+therefore also given as a share of the transistor run of the same bench run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band, pump code
+     - 4, 7
+     - 1, 11
+     - 10, 6
+   * - Held cycles (``hold_cycles``)
+     - 35
+     - 37
+     - 37
+   * - Final error (ps)
+     - −8.3
+     - −14.2
+     - −22.4
+   * - ``count_error``
+     - 0
+     - 0
+     - 0
+   * - ``wrong_corrections``
+     - 0
+     - 0
+     - 0
+   * - ``power_mw``
+     - 4.03
+     - 3.40
+     - 5.26
+   * - ``step_error_pct``
+     - 0.64
+     - 1.79
+     - 2.22
+   * - Block fit (CPU s)
+     - 1125
+     - 1117
+     - 905
+   * - Settling run with its probe (CPU s)
+     - 950
+     - 908
+     - 835
+   * - Transistor run with its probe (CPU s)
+     - 900
+     - 843
+     - 1001
+   * - Model run (CPU s)
+     - 0.014
+     - 0.016
+     - 0.016
+   * - Whole bench (CPU s)
+     - 2976
+     - 2869
+     - 2742
+   * - Settling over transistor run CPU
+     - 1.06
+     - 1.08
+     - 0.83
+
+In the CI run of commit 7e1a4bd, with ``d_osc`` at a 20 ps step over 100
+cycles, the settling run held 56, 52 and 57 cycles under the earlier count and
+took 11.7 CPU minutes at tt, twice its transistor run's 5.8. The whole bench
+took about 23 CPU minutes a corner, and the model agreed within 0.64, 1.79 and
+2.22 %. The transistor and model runs did not change, and the model agreement
+repeats that run's figures. At the shares measured here, the settling run would take 4.8
+to 6.3 CPU minutes in that run and the whole bench 16.4 to 17.9, or 71 to 78 %
+of its earlier CPU. The settling run no longer outlasts the transistor run
+that starts beside it.

@@ -17,3 +17,8 @@ Fix
 ---
 The settling run is held to a 20 ps step. The 2 µs run then takes about 7 CPU
 minutes at tt. A 5 ps step would take about 30, scaled from the 340 ns run.
+
+The signed-off settling run has since replaced ``d_osc`` and ``d_fdiv`` with a
+phase accumulator whose time step is bounded around each reference edge
+(Loop gain and model parameters, section "Oscillator and divider of the
+settling run"). ``d_osc`` stays in the comparison run, at a 5 ps step.
