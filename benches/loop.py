@@ -38,7 +38,8 @@ STATIC_PHASE_ERROR = 150e-12
 # settling run, oscillator and divider as a phase in divider cycles
 # Nothing marks the divider's tanh edge as a breakpoint, so a dummy source puts
 # a point every 25 ps around each reference edge and the step may grow to 500 ps
-# between them. A divider edge outside those windows is resolved by 500 ps steps.
+# between them. The run fails when a divider edge falls outside the windows.
+# The loop settles by cycle 46 at every corner, so 80 cycles leave 35 held.
 SETTLING_TIME = 1.6e-6
 EDGE_GAIN = 120
 MARK_STEP = 25e-12
@@ -424,7 +425,7 @@ def reference_bench(folder, vdd):
     cycles = min(len(phase), len(digital))
     difference = np.abs(phase[:cycles, 1] - digital[:cycles, 1])
     report("settling run, oscillator and divider as a phase", {f"phase_{name}": value for name, value in phase_figures.items()})
-    report(f"settling run, d_osc and d_fdiv at a {DIGITAL_STEP}s step", {f"digital_{name}": value for name, value in digital_figures.items()})
+    report(f"settling run, d_osc and d_fdiv at a fixed {DIGITAL_STEP} step", {f"digital_{name}": value for name, value in digital_figures.items()})
     report("phase against d_osc, per reference cycle", {
         "largest_difference_ps": difference.max() * 1e12, "largest_difference_cycle": int(np.argmax(difference)), "compared_cycles": cycles,
         "cpu_s": cpu_now() - start,
