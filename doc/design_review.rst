@@ -6,7 +6,10 @@ alone. Each fault below was shown with a failing case worked by hand. A second
 reading of the plan added S1 to S3, which were also found by hand and not by
 simulation. The first closed loop was then reviewed by reading its netlists,
 benches, logs and lock transient and by running the ring bench at two
-crossings and two supplies, which gave F1 to F7. A fix marked as built is in
+crossings and two supplies, which gave F1 to F7. The loop with the extracted
+pump was reviewed by reading its netlists, benches and logic, by a CI run, by
+DC sweeps of the extracted pump and by the logic bench on each corner's fit,
+which gave F8 to F13. A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
 
@@ -194,3 +197,75 @@ is carried as a row in ``signoff/pending`` until it is built.
        needs codes 2 to 10 over the corners and ratios.
      - Rows ``bandwidth_low`` and ``bandwidth_high`` at every corner and ratio.
        The blocks bench prints the chosen code of each ratio (``icp_N``).
+   * - F8
+     - The lock rows could pass with a loop that never corrects. Held cycles
+       counted the cycles within 20 ps of the final error without asking that
+       the error had gone, so with the pump's switches stuck off the settling
+       run's oscillator stays on its fitted table and a 1 ns error holds for
+       every cycle. The transistor run's count was also described per
+       reference period, which moves by the step's own correction whatever
+       the loop does.
+     - serious
+     - A held cycle counts only when the final error lies within the 150 ps
+       static phase error. ``count_error`` counts oscillator cycles in each
+       divider period after the step, less the ratio.
+     - ``tests/test_lock.py``: a constant 1 ns error holds 0 cycles, a loop
+       that settles to 40 ps holds its cycles and one that settles to 200 ps
+       holds 0. Rows ``lock_typical`` and ``lock``; the settling run prints
+       its final error beside them.
+   * - F9
+     - The logic bench ran on typed parameter files that predate the fit
+       (pump currents 34 to 39 % high, preset settling 1.5 ns against 21 to
+       45 ns). On the fit of the fast corner the search at N = 18 with the
+       tuning scaled by 0.94 ended on band 10, 3.5 % from the target, where
+       band 11 lies 1.6 % away, because a 32-cycle count can miss by two.
+     - serious
+     - The blocks bench runs its corner's logic suites on its own fit. A
+       trial whose count lies within one count of its threshold is counted
+       again over 64 cycles.
+     - Project row ``logic_on_fit`` at every corner. Row ``logic_bench`` on
+       the parameter files, which now hold a fit of the blocks bench.
+   * - F10
+     - CI took about 100 of its 120 minutes on eight cores, so the flow,
+       bring-up and clock benches could not enter it.
+     - blocking
+     - The settling run's oscillator and divider are an analog phase
+       accumulator stepped finely only around the reference edges, and the
+       run ends once its held cycles are well past the row. The pump bench
+       pulses only in the cycles that it measures.
+     - CPU of each bench and the CI wall time in each closing note and in
+       the README.
+   * - F11
+     - The band search's check window follows the supply (ladder taps at 2/6
+       and 4/6 of vdd, extended by an eighth of their span), so it accepts
+       0.338 to 0.792 V at the slow corner and 0.372 to 0.883 V at the fast
+       corner, while the benches verified 0.35 to 0.85 V. No window that is a
+       fraction of the supply lies inside 0.35 to 0.85 V at both 1.14 and
+       1.26 V and still covers the band steps at the slow corner.
+     - moderate
+     - The pump, spur and ring benches verify 0.35 to 0.85 V widened, with
+       10 mV to spare, to the window that the search accepts at their
+       supply (``verified_window`` in ``benches/spur.py``).
+     - Project row ``accepted_window`` (blocks bench: the accepted window of
+       every band on the corner's fit lies inside the verified one). Rows
+       ``static_phase_error``, ``idle_tracking`` and ``reference_spur`` at the
+       verified ends. Project row ``ring_tunes_over_accepted_window`` (ring
+       bench, least frequency step between adjacent levels across the
+       verified window).
+   * - F12
+     - The pump bench measured its first level 75 to 135 ns after each code
+       change while the trim still settled, so the 0.35 V figure jumped where
+       bit 0 turns on.
+     - minor
+     - The trim settles for 140 ns after each code change. Runs with bit 0
+       turned on 160 ns earlier showed that the rise at code 1 is not
+       settling, while that at code 7 was.
+     - Row ``static_phase_error``. Per-segment figures before and after are
+       in ``doc/failures/pump-bench-trim-settling.rst``.
+   * - F13
+     - The noise budget in ``model/`` imported the bench runs, and the benches
+       imported it back.
+     - minor
+     - ``model/noise.py`` takes numbers, and ``benches/noise_runs.py`` runs
+       the simulations and hands them over.
+     - ``tests/test_noise.py`` runs the model with no simulator.

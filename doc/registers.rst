@@ -175,7 +175,10 @@ those of the default parameters.
 A cold start from enable to ``lock`` takes about 723 cycles (14.5 µs), one
 window more (15.1 µs) when the first window after the close is not exact, and
 about 990 cycles (19.8 µs) when the check steps a band. Each extended trial of
-the band search adds 32 cycles (0.64 µs).
+the band search adds 32 cycles (0.64 µs). A start in which all four trials are
+extended and the check steps a band would take about 22.4 µs, over the 20 µs
+that a cold start may take. No model run at any corner or ratio has met that
+case, and no row covers it.
 
 Band search
 ~~~~~~~~~~~
