@@ -212,7 +212,15 @@ preset, once with the phase accumulator and once with XSPICE ``d_osc`` and
 largest difference of the two phase-error sequences, cycle by cycle from the
 step. It is not part of the signed-off runs.
 
-The comparison at tt has not finished on this commit.
+The comparison was run once at tt, through the bench's ``settling_run`` in
+both forms on the block fit and preset of the tt loop bench run (band 4, code 7,
+0.4739 V), not through ``signoff sim``. The phase accumulator's sequence
+equals that of the signed-off run. The largest difference was 5.2 ps, at the
+first cycle after the step, and 5.1 ps of it was already in the starting error
+(994.9 ps against 1000.0 ps), which comes from the probe. Later cycles differ
+by 2.1 to 4.9 ps. The ``d_osc`` run held 36 cycles with a final error of
+−5.4 ps, against 35 cycles and −8.3 ps. It took 5135 CPU s against 1028 s for
+the phase accumulator, both on the shared machine of the results below.
 
 Results
 ~~~~~~~
