@@ -10,7 +10,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
 
-.PHONY: all gds loop loop-full ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
+.PHONY: all gds loop loop-full loop-reference ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
 
 all: loop
 
@@ -34,6 +34,10 @@ build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pce
 # the whole 2 us loop on transistors, about an hour a corner; recorded, not run in CI
 loop-full: $(LAYOUTS) $(VENV)/ready
 	LOOP_RUN=full $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-full
+
+# the settling run against d_osc at a 5 ps step; recorded, not run in CI
+loop-reference: $(LAYOUTS) $(VENV)/ready
+	LOOP_RUN=reference $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-reference
 
 test: pytest signoff
 

@@ -210,7 +210,8 @@ Comparison with ``d_osc``
 preset, once with the phase accumulator and once with XSPICE ``d_osc`` and
 ``d_fdiv`` behind a ``dac_bridge`` at a fixed 5 ps step, and prints the
 largest difference of the two phase-error sequences, cycle by cycle from the
-step. It is not part of the signed-off runs.
+step. ``make loop-reference CORNER=tt`` runs it. It is not part of the
+signed-off runs.
 
 The comparison was run once at tt, through the bench's ``settling_run`` in
 both forms on the block fit and preset of the tt loop bench run (band 4, code 7,
