@@ -124,6 +124,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 | `make` | Runs the loop bench at the typical corner and prints its figures (55 CPU minutes and 38 of wall time in the CI run of 7e1a4bd, beside the other benches). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
+| `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
@@ -132,12 +133,13 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 
 The tools needed are ngspice 45 with the OSDI device models of the PDK, the IHP
 SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Icarus Verilog 13, Verilator 5, Yosys, GNU make,
-Python 3 with NumPy and pytest (matplotlib for the plots), and `signoff`, the
-project's sign-off command. The last line of `signoff run` is its verdict, and
+Python 3 with its venv module, and `signoff`, the project's sign-off command.
+`make` and `make test` first make a virtual environment in `build/venv` with
+NumPy and pytest from PyPI (`make plots` adds matplotlib), and the benches that
+signoff starts run in it. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands in `signoff/pending` with its reason. `.ci/run` checks that the tools are
-installed, installs the Python packages in a virtual environment and runs
-`make test`.
+stands in `signoff/pending` with its reason. `.ci/run` installs make, rsync and
+patch, checks that the other tools are installed and runs `make test`.
 
 ## Files
 
