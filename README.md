@@ -41,54 +41,65 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-7e1a4bd on a clean clone, the first with the buffer drawn in wide fingers
-(`doc/layout.rst`). In that run every bench that holds the charge pump (pump,
-spur, blocks and loop) simulated its extracted layout (Magic, capacitance
-only), and every other block its schematic. The ring, temperature and bypass
-benches hold no pump, so their figures are from the schematic. Where a figure
-of a bench that holds the pump differs by more than 10 % from the schematic's,
-which carried estimated wire loads in the pump (CI run of commit 05812bd), the
-schematic figure stands beside it. The model figures come from `pll_analog`
-and `pll_ctrl` with the parameters that the blocks bench fits at that corner
-from its own block runs. The random jitter is an estimate from simulated
-sensitivities and device noise, not from a noisy transient.
+7fcb82f on a clean clone. In that run every bench that holds the charge pump
+(pump, spur, blocks and loop) simulated its extracted layout (Magic,
+capacitance only), and every other block its schematic. The ring, temperature
+and bypass benches hold no pump, so their figures are from the schematic.
+Where a figure of a bench that holds the pump differs by more than 10 % from
+the schematic's, which carried estimated wire loads in the pump (CI run of
+commit 05812bd), the schematic figure stands beside it. The model figures come
+from `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits
+at that corner from its own block runs. The random jitter is an estimate from
+simulated sensitivities and device noise, not from a noisy transient.
+
+The band search accepts a lock point between 7·vdd/24 and 17·vdd/24 for a
+straight tuning curve, so its window follows the supply (`doc/registers.rst`).
+The pump and spur benches therefore run their end levels at 0.35 and 0.85 V
+widened, with 10 mV to spare, to that window at the corner's supply: 0.34 and
+0.86 V at tt, 0.3225 and 0.85 V at slow, 0.35 and 0.9025 V at fast. The ring
+bench adds those ends to its own levels, while its range and overlap rows keep
+0.35 to 0.85 V.
 
 | Row | Limit | tt | slow | fast | Bench and run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the band set | at most 800 MHz | 512 MHz | 366 MHz | 719 MHz | ring | schematic |
-| Highest frequency of the band set | at least 1000 MHz | 1598 MHz | 1203 MHz | 2098 MHz | ring | schematic |
-| Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.6 % | 35.1 % | ring | schematic |
+| Lowest frequency of the band set | at most 800 MHz | 511 MHz | 366 MHz | 719 MHz | ring | schematic |
+| Highest frequency of the band set | at least 1000 MHz | 1599 MHz | 1203 MHz | 2098 MHz | ring | schematic |
+| Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.7 % | 34.8 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
-| v2i pole (plan at least 150 MHz) | none | 443 MHz | 353 MHz | 549 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.19 MHz | 1.93 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
+| Least frequency step between adjacent levels across the verified window (project row) | at least 0.5 MHz | 1.54 MHz | 3.39 MHz | 12.1 MHz | ring | schematic |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.19 MHz | 1.90 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
 | Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.8° | 62.4° | blocks, model after the fit | model, fitted with the extracted pump |
-| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.24 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
+| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.86 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
-| Reference spur, worst band and code | at most −35 dBc | -54.5 dBc (schematic -60.7) | -50.9 dBc (schematic -61.2) | -61.5 dBc (schematic -57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
-| Static phase error, 6 mismatch samples | at most 150 ps | 62.3 ps (see below) | 74.1 ps (schematic 65.7) | 67.2 ps (schematic 35.4) | pump | schematic, extracted pump |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 3.10 mV (see below, schematic 2.59) | 5.05 mV (schematic 4.47) | 2.49 mV | pump | schematic, extracted pump |
+| Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Icarus | model |
+| Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
+| Reference spur, worst band and code | at most −35 dBc | −54.6 dBc (schematic −60.7) | −51.3 dBc (schematic −61.2) | −61.5 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
+| Static phase error, 6 mismatch samples | at most 150 ps | 63.9 ps | 65.9 ps | 67.7 ps (schematic 35.4) | pump | schematic, extracted pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 3.18 mV (schematic 2.59) | 5.06 mV (schematic 4.47) | 2.80 mV (schematic 2.38) | pump | schematic, extracted pump |
 | Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 93.4 ps | 70.1 ps (signoff sim) | 71.4 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
-| Hold after a 1 ns step, N = 20 | at least 20 cycles | 56 cycles | 52 cycles | 57 cycles | loop, settling run (oscillator and divider behavioural, fitted) | schematic, extracted pump |
-| Count error over ten cycles | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −8.3 ps) | 37 cycles (−14.2 ps) | 37 cycles (−22.4 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
+| Count error over ten divider periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
 | Model against transistors, first five cycles after the step | at most 20 % | 0.64 % (schematic 0.57) | 1.79 % (schematic 1.59) | 2.22 % (schematic 2.53) | loop, model on the transistor run's step | model and schematic, extracted pump |
-| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model | model |
+| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 
-In that CI run the pump bench's fifth sample at tt stopped at 26 ns on
-"timestep too small" on the detector's reset edge, so pll ended SIGNOFF FAIL
-with the two pump rows unmeasured at tt (`doc/failures/pump-bench-gear-reset.rst`).
-The tt figures of those rows are from the other five samples. The pump bench
-now runs with tighter absolute tolerances. With them, `signoff sim
-signoff/pll.toml pump --corner tt,fast --samples 6` ran every sample: the fifth
-at tt gave 39.2 ps and 1.89 mV, and the other five at tt stayed within 1 ps and
-0.01 mV of CI. CI has not yet run the bench in this form. The pumpcell figures
-at slow and fast come from `signoff sim signoff/chargepump.toml pumpcell
---corner slow,fast --samples 6` on the same drawing (22.3 to 70.1 ps and 30.2
-to 71.4 ps).
+The hold counts only cycles whose final error lies within the 150 ps static
+phase error, and the settling run now ends 80 reference cycles after the step,
+so it holds 35 to 37 cycles where the 2 µs run of the CI run of 7e1a4bd held
+52 to 57 (`doc/loop.rst`). Against XSPICE `d_osc` at a 5 ps step, the phase
+accumulator stayed within 5.2 ps at tt (`make loop-reference`, a run outside
+CI). Against the CI run of 7e1a4bd, the pump bench's worst static phase error
+moved from 62.3 (five samples), 74.1 and 67.2 ps to 63.9, 65.9 and 67.7 ps at
+tt, slow and fast, and its idle error at fast from 2.49 to 2.80 mV, with the
+end levels moved to the verified window and the trim settling for 140 ns
+(`doc/failures/pump-bench-window.rst`, `doc/failures/pump-bench-trim-settling.rst`).
+The pumpcell figures at slow and fast come from `signoff sim
+signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the same
+drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps).
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
 and the worst static phase error at fast nearly doubled, while every row stays
@@ -98,12 +109,22 @@ cause. No run has yet separated it from the other extracted loads.
 
 By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump).
 The loop bench took the band and code of the model's cold start at N = 20
-(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast). With
-the buffer in wide fingers the extracted pump holds 388 devices against 485
-before, and the loop bench took 55, 54 and 54 CPU minutes at tt, slow and fast
-(the settling run alone 25, 27 and 26), against 72 minutes with the first
-drawing. The blocks bench took 21, 21 and 20 minutes and the spur bench 18, 16
-and 18. CI took 99.9 minutes of wall time (`doc/failures/ci-time-extracted-devices.rst`).
+(band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast).
+
+In the CI run of 7fcb82f the loop bench took 36.0, 35.5 and 35.7 CPU minutes at
+tt, slow and fast (block fit 12.5, 12.5 and 11.9, settling run 11.7, 12.5 and
+10.9, transistor run 11.8, 10.6 and 13.0), the blocks bench 23.5, 22.7 and
+20.7 and the spur bench 18.3, 16.5 and 19.7. The whole CI run took 86.0
+minutes of wall time and 582 CPU minutes (`/usr/bin/time` around `.ci/run`);
+pll's spec phase took 65.7 minutes of wall time and its faults 18.3. CPU
+seconds differ by about two between hosts and with the machine's load (the
+transistor run, whose deck did not change, took 5.8 CPU minutes in the CI run
+of 78afe9e on another host), so each bench's CPU is also given against that
+run: the settling run now costs 0.8 to 1.2 times the transistor run beside it,
+against 2.0 before, and a pump bench sample about 0.6 of its earlier CPU in
+runs on one machine (`doc/failures/pump-bench-cpu.rst`). The blocks and spur
+benches cost more than before, because the blocks bench now runs its corner's
+logic suites and the spur bench takes lock points over the wider window.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -116,12 +137,11 @@ version of the circuits. Its last recorded runs, on the first loop's pump, v2i
 and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 (CI run of commit d531dd9, 59, 52 and 66 CPU minutes).
 
-
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Runs the loop bench at the typical corner and prints its figures (55 CPU minutes and 38 of wall time in the CI run of 7e1a4bd, beside the other benches). |
+| `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (36 CPU minutes in the CI run of 7fcb82f). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
