@@ -128,9 +128,11 @@ logic suites and the spur bench takes lock points over the wider window.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot shows the loop bench at tt (schematic): the settling run's detector
-phase error and vctrl after the 1 ns step, and the ten transistor cycles against
-the model on the same step.
+The plot shows the loop bench at tt in the CI run of 7fcb82f (extracted pump,
+every other block from its schematic): the settling run's detector phase error
+and vctrl after the 1 ns step, and the ten transistor cycles against the model
+on the same step. It was drawn by `doc/plots/lock_transient.py` from that run's
+folder.
 
 The whole 2 µs transistor loop (`make loop-full`) was not rerun with this
 version of the circuits. Its last recorded runs, on the first loop's pump, v2i
