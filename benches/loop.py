@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.ngspice import BenchError, environment, preamble, ring_kick, simulate, together  # noqa: E402
+from benches.spur import verified_window  # noqa: E402
 from measure.lock import count_error, hold_cycles, phase_errors, slip_count, step_error, supply_power, wrong_corrections  # noqa: E402
 from measure.waves import crossings, mean_period, read_table  # noqa: E402
 
@@ -511,8 +513,6 @@ def suite_failures(text):
 
 def logic_on_fit(folder, params_file):
     """The logic bench's suites of this corner through make logic-bench, on the fitted file."""
-    import subprocess
-
     corner = suite_corner(os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_PROCESS", ""))
     suites = folder / "logic_suites.txt"
     suites.write_text(fit_suites(LOGIC_SUITES.read_text(), corner, Path(params_file).resolve()))
@@ -633,8 +633,6 @@ def blocks_bench(folder, vdd):
         "model_lock_us": max(figures[f"lock_{ratio}_us"] for ratio in RATIOS),
     }
     report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
-
-    from benches.spur import verified_window
 
     corner, failed, checks = logic_on_fit(folder, params_file)
     if failed:
