@@ -23,3 +23,74 @@ Not yet made. The levers left are the extracted pump in fewer, wider fingers
 in the same finger width), the logic suites started beside the noise runs
 rather than after them, and the pump reference fault aimed at a shorter bench
 than the blocks bench. The item stays in ``signoff/pending`` as ``ci_cpu``.
+
+Profile of the pump bench and the block fit
+-------------------------------------------
+Runs made outside CI on the run folders that the CI run of commit 7fcb82f
+left (tt, pump sample 1 and the blocks bench), each deck run alone in ngspice
+with six to eight others on the eight cores. CPU seconds are from
+``/usr/bin/time``; timepoint counts from ``rusage all``.
+
+The pump bench's first two codes (760 ns of its 6.08 µs), measurements left
+out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - CPU s
+     - Accepted / rejected timepoints
+   * - as in the bench: gear, abstol 1e-13, vntol 1e-7, step limit 2 ns
+     - 77.9
+     - 2187 / 324
+   * - gear with the default tolerances
+     - 73.5
+     - 2187 / 324
+   * - abstol 1e-12
+     - 76.6
+     - 2187 / 324
+   * - vntol 1e-6
+     - 85.5
+     - 2187 / 324
+   * - trapezoidal, tight tolerances
+     - 74.4
+     - 1795 / 112
+   * - step limit 10 ns
+     - 84.0
+     - 2020 / 324
+   * - schematic pump in place of the extraction
+     - 37.6
+     - 2294 / 391
+   * - reference and divider held low (no measured cycle)
+     - 28.3
+     - 730 / 69
+
+What these runs show:
+
+- The tolerances are not where the time goes: every variant lies within the
+  spread of CPU readings on a loaded machine, and the timepoint counts are
+  the same. Loosening them would give back the stops that they cured and
+  save nothing.
+- The extracted pump (379 transistors against 99 schematic instances, and
+  about 800 parasitic capacitors) doubles the bench's CPU. The cost grows
+  with the transistor count, so fewer fingers cut the bench only in
+  proportion: the groups that may take wider fingers without breaking a
+  mirror's finger width (input pairs, cascodes, the NMOS mirror pair and
+  the trim sources' cascodes) hold about 110 of the 379 transistors; in
+  half as many fingers or fewer they would save about 70, about 12 % of the
+  transistors in the bench.
+- Each measured cycle costs about 2.8 CPU s, two thirds of the bench. The
+  third measured cycle of a segment is not waste: the first and third
+  cycles with the divider early drew charges that differ by up to 1.1 fC,
+  about 30 ps of phase at the pump current, so their mean is what keeps
+  the static phase error within a few picoseconds.
+
+The block fit at tt, its decks run four at a time: oscillator sweeps 247 CPU s
+(four parts and the probe), pump currents 134, preset 83, detector 57,
+divider 44, startup 11, filter 4, v2i 1; in all about 580 CPU s against the
+749 that the fit printed in CI with eight runs at once. The noise runs of the
+blocks bench take another 287 CPU s, of which the two kick runs take 244.
+
+None of these runs changed the project. The fault lever (the pump reference
+fault aimed at a shorter bench) and the fewer fingers are still to be made
+and measured in a CI run.
