@@ -91,6 +91,11 @@ divider 44, startup 11, filter 4, v2i 1; in all about 580 CPU s against the
 749 that the fit printed in CI with eight runs at once. The noise runs of the
 blocks bench take another 287 CPU s, of which the two kick runs take 244.
 
+The whole pump deck of commit 78afe9e and today's, on the same tt sample 1
+netlist and run side by side, took 784 and 551 CPU s: today's deck takes 70 %
+of the older one's CPU on this host, where the ``pump-bench-cpu.rst`` table
+gave 60 % from runs under different loads.
+
 None of these runs changed the project. The fault lever (the pump reference
 fault aimed at a shorter bench) and the fewer fingers are still to be made
 and measured in a CI run.
