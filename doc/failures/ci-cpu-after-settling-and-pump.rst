@@ -7,7 +7,8 @@ The settling run's oscillator became a phase accumulator stepped finely only
 around the reference edges, and the pump bench now pulses only in the cycles
 that it measures. The settling run fell from 2.0 to 0.8 to 1.2 times the CPU of
 the transistor run beside it, and a pump bench sample to about 0.6 of its
-earlier CPU. In the same change the blocks bench began to run its corner's
+earlier CPU (70 % when both decks later ran side by side on one netlist,
+below). In the same change the blocks bench began to run its corner's
 logic suites on its own fit, and the spur bench takes lock points over the
 wider verified window, so both cost more than before. The CI run of commit
 7fcb82f took 86.0 minutes of wall time and 582 CPU minutes in all (pll spec
@@ -27,8 +28,8 @@ than the blocks bench. The item stays in ``signoff/pending`` as ``ci_cpu``.
 Profile of the pump bench and the block fit
 -------------------------------------------
 Runs made outside CI on the run folders that the CI run of commit 7fcb82f
-left (tt, pump sample 1 and the blocks bench), each deck run alone in ngspice
-with six to eight others on the eight cores. CPU seconds are from
+left (tt, pump sample 1 and the blocks bench), each deck in its own ngspice
+run, with six to eight other runs on the eight cores. CPU seconds are from
 ``/usr/bin/time``; timepoint counts from ``rusage all``.
 
 The pump bench's first two codes (760 ns of its 6.08 µs), measurements left
@@ -68,12 +69,12 @@ out:
 What these runs show:
 
 - The tolerances are not where the time goes: every variant lies within the
-  spread of CPU readings on a loaded machine, and the timepoint counts are
-  the same. Loosening them would give back the stops that they cured and
-  save nothing.
+  spread of CPU readings on a loaded machine, and the gear variants take
+  the same timepoints. Loosening them would save nothing measurable and
+  risk the stops that they cured.
 - The extracted pump (379 transistors against 99 schematic instances, and
   about 800 parasitic capacitors) doubles the bench's CPU. The cost grows
-  with the transistor count, so fewer fingers cut the bench only in
+  roughly with the transistor count, so fewer fingers cut the bench only in
   proportion: the groups that may take wider fingers without breaking a
   mirror's finger width (input pairs, cascodes, the NMOS mirror pair and
   the trim sources' cascodes) hold about 110 of the 379 transistors; in
@@ -82,8 +83,8 @@ What these runs show:
 - Each measured cycle costs about 2.8 CPU s, two thirds of the bench. The
   third measured cycle of a segment is not waste: the first and third
   cycles with the divider early drew charges that differ by up to 1.1 fC,
-  about 30 ps of phase at the pump current, so their mean is what keeps
-  the static phase error within a few picoseconds.
+  about 30 ps of phase at the pump current, so a bench that measured only
+  one of them could move a segment's static phase error by about 15 ps.
 
 The block fit at tt, its decks run four at a time: oscillator sweeps 247 CPU s
 (four parts and the probe), pump currents 134, preset 83, detector 57,
@@ -91,8 +92,8 @@ divider 44, startup 11, filter 4, v2i 1; in all about 580 CPU s against the
 749 that the fit printed in CI with eight runs at once. The noise runs of the
 blocks bench take another 287 CPU s, of which the two kick runs take 244.
 
-The whole pump deck of commit 78afe9e and today's, on the same tt sample 1
-netlist and run side by side, took 784 and 551 CPU s: today's deck takes 70 %
+The whole pump decks of commits 78afe9e and 7fcb82f, on the same tt sample 1
+netlist and run side by side, took 784 and 551 CPU s: the newer deck takes 70 %
 of the older one's CPU on this host, where the ``pump-bench-cpu.rst`` table
 gave 60 % from runs under different loads.
 
