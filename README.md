@@ -121,8 +121,9 @@ seconds differ by about two between hosts and with the machine's load (the
 transistor run, whose deck did not change, took 5.8 CPU minutes in the CI run
 of 78afe9e on another host), so each bench's CPU is also given against that
 run: the settling run now costs 0.8 to 1.2 times the transistor run beside it,
-against 2.0 before, and a pump bench sample about 0.6 of its earlier CPU in
-runs on one machine (`doc/failures/pump-bench-cpu.rst`). The blocks and spur
+against 2.0 before, and a pump bench sample 0.7 of its earlier CPU (551 against 784 CPU s,
+both decks side by side on the tt sample 1 netlist of the CI run of 7fcb82f;
+`doc/failures/ci-cpu-after-settling-and-pump.rst`). The blocks and spur
 benches cost more than before, because the blocks bench now runs its corner's
 logic suites and the spur bench takes lock points over the wider window.
 
