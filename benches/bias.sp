@@ -26,6 +26,12 @@ xlota lota lota vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 vsofs iofs lofs 0
 xlofs lofs lofs vss vss sg13_lv_nmos w=2u l=0.5u ng=1
 
+* replica of the loop filter resistor (rppd 2 um x 95 um), 20 mV across it
+* near the middle of the control window, as the filter resistor sits
+vrfa rfa 0 0.61
+vrfb rfb 0 0.59
+xrf rfa rfb vss rppd w=2u l=95u
+
 .option method=trap reltol=1e-4
 
 .control
@@ -39,7 +45,11 @@ let op_iota = i(vsota)
 let op_iofs = i(vsofs)
 let op_power = -i(vdd)*v(vdd)
 let amp_offset = v(xbias.vx) - v(xbias.vref)
-print op_ipump op_iota op_iofs op_power amp_offset
+* Icp*R/vdd of one pump unit, the trim law's beta (0.0455 in doc/registers.rst):
+* ipump feeds the pump's reference of two units
+let r_filter = (v(rfa) - v(rfb))/(-i(vrfa))
+let unit_icp_r = op_ipump/2*r_filter/v(vdd)
+print op_ipump op_iota op_iofs op_power amp_offset r_filter unit_icp_r
 
 * powered down
 alterparam pdstart = 1

@@ -36,8 +36,9 @@ Ring
    first stage's tail into ``op1``, across the pair device whose drain
    ``op1`` is. Until commit 909bc81 all three kinds ran in one transient,
    node and pair kicks alternating; they were split so that the blocks bench,
-   which the pump-reference fault reruns at every corner, takes about a
-   minute less. The kicks are five cycles apart. Within each
+   which the pump-reference fault then reran at every corner, takes about a
+   minute less. That fault is now aimed at the bias bench's row
+   ``pump_unit_icp_r``. The kicks are five cycles apart. Within each
    kind they step 1.5/30 of a cycle (1.5/12 for the doubles), so each kind
    walks one and a half times around the cycle. The extra half keeps the walk
    closed while the ring in a kick transient runs some tenths of a percent

@@ -171,7 +171,7 @@ patch, checks that the other tools are installed and runs `make test`.
 | `circuits/` | One hand-written SPICE subcircuit per block. `vco`, `divider` and `pll` are parents of the leaf cells. |
 | `rtl/` | `pll_ctrl.sv`, the control logic. |
 | `model/` | The real-number SystemVerilog models of the analog blocks around the logic, their runner `run.py`, the loop equations `loopgain.py` and the noise budget `noise.py`. |
-| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the deck `bypass.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block decks `bias.sp` and `divider.sp`, which are run by hand. |
+| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block deck `divider.sp`, which is run by hand. |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
 | `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, its bench `pumpcell` and its layout fault; every bench of both configurations simulates the extracted pump), the specification's locked limits and `pending`. |
