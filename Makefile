@@ -50,11 +50,12 @@ signoff: $(LAYOUTS) $(VENV)/ready
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & \
+	  /usr/bin/time -f "$$name: %U s user and %S s system CPU, %e s wall" -o build/signoff-$$name.time \
+	    $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & \
 	done; wait; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  cat build/signoff-$$name.log; \
+	  cat build/signoff-$$name.log build/signoff-$$name.time; \
 	  tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; exit $$status
 
