@@ -21,11 +21,11 @@ xbitinv3 bitb3 icp3 vdd vss sg13g2_inv_1
 
 * pump reference, two units
 * cascode at unit density, sets the reference drain to the output drain voltage
-xmnrefcas ipump vcasn nref vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmnrefcas ipump vcasn nref vss sg13_lv_nmos w=8u l=0.5u ng=1
 * two units of 8 um / 2 um, long for output resistance and matching
 xmnref nref ipump vss vss sg13_lv_nmos w=16u l=2u ng=2
 * copy of the down reference that feeds the up diode
-xmnprefcas pbias vcasn npref vss sg13_lv_nmos w=8u l=0.5u ng=2
+xmnprefcas pbias vcasn npref vss sg13_lv_nmos w=8u l=0.5u ng=1
 xmnpref npref ipump vss vss sg13_lv_nmos w=16u l=2u ng=2
 * twice the unit cascode width for headroom at 1.14 v
 xmpprefcas pbias vcasp ppref vdd sg13_lv_pmos w=24u l=0.5u ng=2
@@ -50,11 +50,12 @@ xmnbit1 dnbit1 ngate1 vss vss sg13_lv_nmos w=16u l=2u ng=2
 xmnbit2 dnbit2 ngate2 vss vss sg13_lv_nmos w=32u l=2u ng=4
 xmnbit3 dnbit3 ngate3 vss vss sg13_lv_nmos w=64u l=2u ng=8
 * 4 um / 0.5 um per unit, one cascode per group keeps every source at the same drain voltage
-xmnfixcas dnsrc vcasn dnfix vss sg13_lv_nmos w=32u l=0.5u ng=8
+* 8 um fingers as in the reference cascodes, since the model's vgs moves with finger width
+xmnfixcas dnsrc vcasn dnfix vss sg13_lv_nmos w=32u l=0.5u ng=4
 xmnbitcas0 dnsrc vcasn dnbit0 vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmnbitcas1 dnsrc vcasn dnbit1 vss sg13_lv_nmos w=8u l=0.5u ng=2
-xmnbitcas2 dnsrc vcasn dnbit2 vss sg13_lv_nmos w=16u l=0.5u ng=4
-xmnbitcas3 dnsrc vcasn dnbit3 vss sg13_lv_nmos w=32u l=0.5u ng=8
+xmnbitcas1 dnsrc vcasn dnbit1 vss sg13_lv_nmos w=8u l=0.5u ng=1
+xmnbitcas2 dnsrc vcasn dnbit2 vss sg13_lv_nmos w=16u l=0.5u ng=2
+xmnbitcas3 dnsrc vcasn dnbit3 vss sg13_lv_nmos w=32u l=0.5u ng=4
 
 * up sources, 8 fixed units plus binary trim
 * 6 um / 1 um per unit

@@ -24,7 +24,7 @@ Floorplan
      - Size
      - Contents
    * - sources
-     - 90.6 × 62.6 µm
+     - 90.6 × 66.6 µm
      - Up and down current-source rows with their cascode rows, the pump
        reference, the cascode gate bias and the trim gate switches. Lower left
        of the block.
@@ -66,11 +66,41 @@ The down row holds 28 unit fingers of 8 µm / 2 µm and the up row 26 of
 6 µm / 1 µm, in two-finger pairs. The fixed sources, the four trim bits, the
 references and the cascode bias diodes are placed mirror-symmetric about the
 row centre, so that every device has its centroid there (bit 0 and the single
-bias finger sit half a finger off it, on either side). The cascode rows follow
-in the same order, with one dummy finger at each end, and the unit rows end in
-a dummy pair. Every dummy has gate, source and drain on its rail, so LVS drops
+bias finger sit half a finger off it, on either side). The unit rows end in a
+dummy pair. Every dummy has gate, source and drain on its rail, so LVS drops
 it. A substrate tie ring surrounds the down rows and an n-well tie ring the up
 rows.
+
+The cascodes match nothing but their drain voltages. The up cascode row has one
+12 µm finger over each unit finger, in the unit order, with a shared drain
+strip where both fingers of a pair feed ``upsrc``. In the down cascode row each
+group's cascode is one device over the centre of a unit pair, with its sources
+on the group's join track. Every down cascode, the two reference cascodes
+included, has 8 µm fingers, and only bit 0 keeps its single 4 µm finger, over
+its own unit. The kit's PSP model gives a drain current per width that rises
+with finger width for the NMOS and collapses above about 14 µm for the PMOS at
+these biases, so the down cascodes all share one finger width and the up ones
+stay at 12 µm (``failures/ci-cpu-cascode-fingers.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Down cascode
+     - Fingers
+     - Finger width
+   * - ``xmnfixcas``, ``xmnbitcas3``
+     - 4 each
+     - 8 µm
+   * - ``xmnbitcas2``
+     - 2
+     - 8 µm
+   * - ``xmnbitcas1``, ``xmnrefcas``, ``xmnprefcas``
+     - 1 each
+     - 8 µm
+   * - ``xmnbitcas0``
+     - 1
+     - 4 µm
 
 In the buffer the input pairs, ``ptop`` and ``nbot`` are each one diffusion of
 two-finger units in ABBA order between two dummies; ``pcas`` and ``ncas`` have
@@ -152,6 +182,11 @@ on the same drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps). In the same CI run ev
 extraction (README). The layout keys are set in both configurations, and
 ``circuits/chargepump.sp`` carries no estimated wire loads.
 
+The down cascodes have since been redrawn in fewer fingers. On that drawing
+``signoff run signoff/chargepump.toml --only drc,lvs`` passed. The pumpcell
+bench was run at tt without mismatch, and the pump bench at tt without
+mismatch and with two samples (``failures/ci-cpu-cascode-fingers.rst``). No CI run has been made on it.
+
 Checks
 ------
 
@@ -167,8 +202,11 @@ Extracted capacitance
 
 Magic's extraction (capacitance only) gives the following wiring capacitance
 on the pump's sensitive nets, read from the extracted netlist of a
-``signoff sim signoff/pll.toml pump --corner tt --samples 0`` run on the
-present drawing (commit 7e1a4bd). The
+``signoff sim signoff/chargepump.toml pumpcell --corner tt --samples 0`` run on
+the present drawing. The first three nets read the same in the extraction of a
+``signoff sim signoff/pll.toml pump --corner tt --samples 0`` run of commit
+7e1a4bd, where ``dnsrc``, with one cascode finger per unit finger, had 9.4 fF to
+``vss`` and 18.5 fF of coupling (``vcasn`` 6.6 fF, ``ipump`` 3.5 fF). The
 schematic carried the estimated loads in the last column until the block was
 drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
 ``circuits/pll.sp`` and in the benches.
@@ -198,28 +236,30 @@ drawn; the PLL's own 15 fF estimate on ``vctrl`` outside the pump stays in
      - ``vcasp`` 9.3 fF, ``vdd`` 5.0 fF
      - 5 fF
    * - ``dnsrc``
-     - 9.4 fF
-     - 18.5 fF
-     - ``vcasn`` 6.6 fF, ``ipump`` 3.5 fF
+     - 6.6 fF
+     - 13.5 fF
+     - ``vcasn`` 4.4 fF, ``dnbit3`` 1.6 fF
      - 5 fF
 
-The source nodes carry five to eight times the estimate, mostly from the
-cascode drains and the bias lines that run beside them, and their drain
-junction is 20.5 µm² (``dnsrc``) and 57.8 µm² (``upsrc``) against 15.8 µm² and
-29.2 µm² in the schematic. The same run, without mismatch, gave a static phase
-error of 49.3 ps and an idle error of 1.22 mV. The first drawing of the buffer,
-in 6 µm fingers with the decap under the buffer, had 1.0 fF more on ``idle`` to
-``vss`` and 5.8 fF more coupling, and the other three nets are unchanged.
+The source nodes carry four to eight times the estimate, mostly from the
+cascode drains and the bias lines that run beside them. The drain junction of
+their cascodes is 19.3 µm² (``dnsrc``) and 57.8 µm² (``upsrc``) in the
+extraction, where ``dnsrc`` had 20.5 µm² with one cascode finger per unit
+finger. The pump bench run of commit 7e1a4bd, without mismatch, gave a static
+phase error of 49.3 ps and an idle error of 1.22 mV. The first drawing of the
+buffer, in 6 µm fingers with the decap under the buffer, had 1.0 fF more on
+``idle`` to ``vss`` and 5.8 fF more coupling, and the other three nets are
+unchanged.
 
 Simulation cost
 ---------------
 
 Magic extracts each gate finger as a device of its own, so the extracted pump
-has 388 transistors where the schematic has 99 transistor instances, most of
-them multi-finger, and 16 kit cells. The buffer holds 143 of them, dummies
-included. The simulation
-time of a run that holds the pump grows almost in proportion to that count,
-which is why the buffer's large devices are drawn in wide fingers. With the
-first drawing of the buffer, 485 devices in all, the loop bench took 72 CPU
-minutes a corner in CI, and 54 to 55 with the present one
-(``failures/ci-time-extracted-devices.rst``).
+has 371 devices (362 transistors, the eight ladder bars and the decap) where
+the schematic has 99 transistor instances, most of them multi-finger, and 16
+kit cells. The buffer holds 143 of them, dummies included. The simulation time
+of a run that holds the pump grows almost in proportion to that count, which is
+why the buffer's large devices and the down cascodes are drawn in wide fingers.
+With the first drawing of the buffer, 485 devices in all, the loop bench took
+72 CPU minutes a corner in CI, and 54 to 55 with the second one
+(``failures/ci-time-extracted-devices.rst``), which had 388 devices.

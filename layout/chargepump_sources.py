@@ -39,16 +39,31 @@ for bit in range(4):
 DOWN_JOINS = ["dnfix", "dnbit3", "dnbit2", "dnbit1", "nref", "npref"]
 UP_JOINS = ["upfix", "upbit3", "upbit2", "upbit1", "ppref"]
 
+# down cascode of each group: (fingers, finger width), at the unit cascode's width per
+# unit current. All but bit0 use 8 um fingers, because the kit's model gives an nmos
+# at this bias a current per width that rises with finger width, and the reference
+# cascodes must sit at the same vgs as the output ones. The up cascodes stay at one
+# 12 um finger per unit, because the pmos model's current per width collapses above
+# about 14 um per finger.
+DOWN_CASCODES = {"fix": (4, 8.0), "bit3": (4, 8.0), "bit2": (2, 8.0), "bit1": (1, 8.0), "bit0": (1, 4.0),
+                 "ref": (1, 8.0), "pref": (1, 8.0)}
+DOWN_TALL = max(width for _, width in DOWN_CASCODES.values())
+UP_TALL = 12.0
+
+# pair of the down row over which each group's cascode is placed, counted from the
+# end dummy; bit0 stays over its own unit because it has no join track
+DOWN_SLOTS = {"ref": 3, "fix": 5, "bit2": 6, "bit1": 9, "bit3": 10, "pref": 12}
+
 # heights, from the vss rail up
 DOWN_MAIN = 5.4
 DOWN_JOIN = DOWN_MAIN + 8.0 + TRACK
 DOWN_CASCODE = DOWN_JOIN + len(DOWN_JOINS) * TRACK
-DOWN_STACK = DOWN_CASCODE + 4.0 + 1.8
+DOWN_STACK = DOWN_CASCODE + DOWN_TALL + 1.8
 MIDDLE = DOWN_STACK + 2.2
 UP_RING = MIDDLE + 5.4 + 0.8
 UP_STACK = UP_RING + 1.6
 UP_CASCODE = UP_STACK + 1.8
-UP_JOIN = UP_CASCODE + 12.0 + TRACK
+UP_JOIN = UP_CASCODE + UP_TALL + TRACK
 UP_MAIN = UP_JOIN + len(UP_JOINS) * TRACK
 TOP = UP_MAIN + 6.0 + 1.2
 RAIL = TOP + 5 * TRACK
@@ -63,9 +78,10 @@ MIDDLE_LINES = {net: MIDDLE + offset for net, offset in
 TOP_LINES = {net: TOP + index * TRACK for index, net in enumerate(["pbias", "pgate0", "pgate1", "pgate2", "pgate3"])}
 
 # source rows, each a unit row and a cascode row
-DOWN = dict(kind="nmos", x0=2.6, width=8.0, length=2.0, cascode_width=4.0, cascode_length=0.5,
+DOWN = dict(kind="nmos", x0=2.6, width=8.0, length=2.0, cascode_width=DOWN_TALL, cascode_length=0.5,
+            cascodes=DOWN_CASCODES, slots=DOWN_SLOTS,
             main=DOWN_MAIN, cascode=DOWN_CASCODE, sign=1, rail_edge=1.2, stack=DOWN_STACK,
-            gate_line=DOWN_CASCODE + 4.0 + 1.1, gate_net="vcasn", nets=DOWN_NETS, order=DOWN_ORDER,
+            gate_line=DOWN_CASCODE + DOWN_TALL + 1.1, gate_net="vcasn", nets=DOWN_NETS, order=DOWN_ORDER,
             lines=BOTTOM_LINES, joins={net: DOWN_JOIN + index * TRACK for index, net in enumerate(DOWN_JOINS)})
 DOWN_PAIR = 2 * pitch(DOWN["length"]) + 0.30 + GAP
 DOWN_END = DOWN["x0"] + (len(DOWN_ORDER) // 2 + 2) * DOWN_PAIR - GAP
@@ -73,7 +89,8 @@ DOWN_END = DOWN["x0"] + (len(DOWN_ORDER) // 2 + 2) * DOWN_PAIR - GAP
 # the up rows end flush with the down rows, on the side of the steering switches
 UP_PAIR = 2 * pitch(1.0) + 0.30 + GAP
 UP = dict(kind="pmos", x0=DOWN_END + GAP - (len(UP_ORDER) // 2 + 2) * UP_PAIR, width=6.0, length=1.0,
-          cascode_width=12.0, cascode_length=0.5, main=UP_MAIN + 6.0, cascode=UP_CASCODE + 12.0, sign=-1,
+          cascode_width=UP_TALL, cascode_length=0.5, cascodes=None, slots=None,
+          main=UP_MAIN + 6.0, cascode=UP_CASCODE + UP_TALL, sign=-1,
           rail_edge=RAIL, stack=UP_STACK, gate_line=UP_CASCODE - 1.1, gate_net="vcasp", nets=UP_NETS,
           order=UP_ORDER, lines=TOP_LINES, joins={net: UP_JOIN + index * TRACK for index, net in enumerate(UP_JOINS)})
 
@@ -143,15 +160,13 @@ class Sources:
 
 
 def matched_rows(group, row):
-    """A mirrored row of unit pairs and its cascode row, the cascodes in the same order as their units."""
+    """A mirrored row of unit pairs and its cascode row."""
     kind, sign = row["kind"], row["sign"]
     length, cascode_length = row["length"], row["cascode_length"]
     step, cascode_step = pitch(length), pitch(cascode_length)
     span = 2 * step + 0.30
     main_low = row["main"] if sign > 0 else row["main"] - row["width"]
-    cascode_low = row["cascode"] if sign > 0 else row["cascode"] - row["cascode_width"]
     outer, inner = (main_low, main_low + row["width"])[::sign]
-    near, far = (cascode_low, cascode_low + row["cascode_width"])[::sign]
     order = row["order"]
     pairs = [("dummy", "dummy")] + [tuple(order[k:k + 2]) for k in range(0, len(order), 2)] + [("dummy", "dummy")]
 
@@ -172,31 +187,15 @@ def matched_rows(group, row):
             group.vertical("Metal1", gate_x, contact, line)
             group.via(gate_x, line, "Metal1", "Metal2")
 
-        # drains and cascodes
-        above = [None if finger == "dummy" else row["nets"][finger][2] for finger in pair]
-        if above[0] is not None and above[0] == above[1]:
-            # both cascodes of the pair share one drain strip to halve their junction on
-            # the source node, and the unit drains jog in to meet them
-            centre = strips[1]
-            group.device(kind, row["cascode_width"], cascode_length, 2, centre - STRIP - cascode_step, cascode_low)
-            jog = near - sign * 0.15
-            for side, finger in enumerate(pair):
-                drain_x = strips[2 * side]
-                source_x = centre + (2 * side - 1) * cascode_step
-                group.vertical("Metal1", drain_x, inner, jog, 0.16)
-                group.horizontal("Metal1", jog, drain_x - (1 - 2 * side) * 0.08, source_x + (1 - 2 * side) * 0.08, 0.2)
-                group.vertical("Metal1", source_x, jog, near, 0.16)
-                join(group, row, row["nets"][finger][0], drain_x)
-                cascode_gate(group, row, centre + (2 * side - 1) * cascode_step / 2, far)
-            cascode_drain(group, row, above[0], centre, far)
+        if row["cascodes"] is None:
+            finger_cascodes(group, row, pair, strips, outer, inner)
             continue
+
+        # unit drains onto their join tracks
         for side, finger in enumerate(pair):
             drain_x = strips[2 * side]
-            facing = 1 if side == 0 else -1
             if finger == "dummy":
                 group.vertical("Metal1", drain_x, outer, row["rail_edge"], 0.16)
-                if (index == 0 and side == 1) or (index == len(pairs) - 1 and side == 0):
-                    dummy_cascode(group, row, drain_x, facing, inner, near, far)
                 continue
             drain, _, drain_above = row["nets"][finger]
             if drain_above is None:
@@ -204,12 +203,22 @@ def matched_rows(group, row):
                 group.drop(drain_x, row["stack"], MIDDLE_LINES[drain], "Metal1")
                 group.touch("middle", drain, drain_x)
                 continue
+            if drain in row["joins"]:
+                group.vertical("Metal1", drain_x, inner, row["joins"][drain], 0.16)
+                join(group, row, drain, drain_x)
+                continue
+            # a group of one unit has no join track, so its cascode sits over the unit drain
+            if side == 0:
+                near = cascode(group, row, finger, drain_x, flip=False)
+            else:
+                near = cascode(group, row, finger, drain_x - cascode_step, flip=True)
             group.vertical("Metal1", drain_x, inner, near, 0.16)
-            join(group, row, drain, drain_x)
-            cascode_x = drain_x - STRIP if facing > 0 else drain_x - STRIP - cascode_step
-            group.device(kind, row["cascode_width"], cascode_length, 1, cascode_x, cascode_low)
-            cascode_gate(group, row, drain_x + facing * cascode_step / 2, far)
-            cascode_drain(group, row, drain_above, drain_x + facing * cascode_step, far)
+
+        # group cascodes over the pair centre
+        for finger, slot in row["slots"].items():
+            if slot == index:
+                fingers = row["cascodes"][finger][0]
+                cascode(group, row, finger, strips[1] - fingers * cascode_step / 2)
 
     for net, y in row["joins"].items():
         low, high = group.spans[("joins", net)]
@@ -226,6 +235,74 @@ def join(group, row, net, x):
         group.touch("joins", net, x)
 
 
+def finger_cascodes(group, row, pair, strips, outer, inner):
+    """A cascode finger over each unit finger of a pair, the unit drain strip running on into its source."""
+    kind, sign = row["kind"], row["sign"]
+    cascode_length, cascode_step = row["cascode_length"], pitch(row["cascode_length"])
+    cascode_low = row["cascode"] if sign > 0 else row["cascode"] - row["cascode_width"]
+    near, far = (cascode_low, cascode_low + row["cascode_width"])[::sign]
+    above = [None if finger == "dummy" else row["nets"][finger][2] for finger in pair]
+    if above[0] is not None and above[0] == above[1]:
+        # both cascodes of the pair share one drain strip to halve their junction on
+        # the source node, and the unit drains jog in to meet them
+        centre = strips[1]
+        group.device(kind, row["cascode_width"], cascode_length, 2, centre - STRIP - cascode_step, cascode_low)
+        jog = near - sign * 0.15
+        for side, finger in enumerate(pair):
+            drain_x = strips[2 * side]
+            source_x = centre + (2 * side - 1) * cascode_step
+            group.vertical("Metal1", drain_x, inner, jog, 0.16)
+            group.horizontal("Metal1", jog, drain_x - (1 - 2 * side) * 0.08, source_x + (1 - 2 * side) * 0.08, 0.2)
+            group.vertical("Metal1", source_x, jog, near, 0.16)
+            join(group, row, row["nets"][finger][0], drain_x)
+            cascode_gate(group, row, centre + (2 * side - 1) * cascode_step / 2, far)
+        cascode_drain(group, row, above[0], centre, far)
+        return
+    for side, finger in enumerate(pair):
+        drain_x = strips[2 * side]
+        facing = 1 if side == 0 else -1
+        if finger == "dummy":
+            group.vertical("Metal1", drain_x, outer, row["rail_edge"], 0.16)
+            continue
+        drain, _, drain_above = row["nets"][finger]
+        if drain_above is None:
+            group.vertical("Metal1", drain_x, inner, row["stack"], 0.16)
+            group.drop(drain_x, row["stack"], MIDDLE_LINES[drain], "Metal1")
+            group.touch("middle", drain, drain_x)
+            continue
+        group.vertical("Metal1", drain_x, inner, near, 0.16)
+        join(group, row, drain, drain_x)
+        cascode_x = drain_x - STRIP if facing > 0 else drain_x - STRIP - cascode_step
+        group.device(kind, row["cascode_width"], cascode_length, 1, cascode_x, cascode_low)
+        cascode_gate(group, row, drain_x + facing * cascode_step / 2, far)
+        cascode_drain(group, row, drain_above, drain_x + facing * cascode_step, far)
+
+
+def cascode(group, row, finger, first, flip=False):
+    """A group's cascode with its first strip at first and its far edge on the row's; returns its near edge.
+    Odd strips are drains, or even ones with flip."""
+    fingers, width = row["cascodes"][finger]
+    step = pitch(row["cascode_length"])
+    if row["sign"] > 0:
+        low = row["cascode"] + row["cascode_width"] - width
+        near, far = low, low + width
+    else:
+        low = row["cascode"] - row["cascode_width"]
+        near, far = low + width, low
+    group.device(row["kind"], width, row["cascode_length"], fingers, first - STRIP, low)
+    source, _, drain = row["nets"][finger]
+    for strip in range(fingers + 1):
+        x = first + strip * step
+        if (strip + flip) % 2:
+            cascode_drain(group, row, drain, x, far)
+        elif source in row["joins"]:
+            group.vertical("Metal1", x, near, row["joins"][source], 0.16)
+            join(group, row, source, x)
+    for gate in range(fingers):
+        cascode_gate(group, row, first + (gate + 0.5) * step, far)
+    return near
+
+
 def cascode_gate(group, row, x, far):
     contact = group.gate(x, row["cascode_length"], far, row["sign"])
     group.vertical("Metal1", x, contact, row["gate_line"])
@@ -237,23 +314,6 @@ def cascode_drain(group, row, net, x, far):
     group.vertical("Metal1", x, far, row["stack"], 0.16)
     group.drop(x, row["stack"], MIDDLE_LINES[net], "Metal1")
     group.touch("middle", net, x)
-
-
-def dummy_cascode(group, row, drain_x, facing, inner, near, far):
-    """A cascode finger over a dummy unit, every terminal on the rail through that unit's strip."""
-    step = pitch(row["cascode_length"])
-    x = drain_x - STRIP if facing > 0 else drain_x - STRIP - step
-    low = row["cascode"] if row["sign"] > 0 else row["cascode"] - row["cascode_width"]
-    group.device(row["kind"], row["cascode_width"], row["cascode_length"], 1, x, low)
-    other = drain_x + facing * step
-    gate_x = drain_x + facing * step / 2
-    bar = near - row["sign"] * 0.3
-    group.vertical("Metal1", drain_x, inner, near, 0.16)
-    group.vertical("Metal1", other, bar, near, 0.16)
-    group.horizontal("Metal1", bar, drain_x - 0.08 * facing, other + 0.08 * facing, 0.2)
-    contact = group.gate(gate_x, row["cascode_length"], far, row["sign"])
-    group.vertical("Metal1", other, far, contact, 0.16)
-    group.horizontal("Metal1", contact, gate_x, other + 0.08 * facing, 0.16)
 
 
 def switches(group):
