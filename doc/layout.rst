@@ -185,7 +185,7 @@ extraction (README). The layout keys are set in both configurations, and
 The down cascodes have since been redrawn in fewer fingers. On that drawing
 ``signoff run signoff/chargepump.toml --only drc,lvs`` passed. The pumpcell
 bench was run at tt without mismatch, and the pump bench at tt without
-mismatch and with two samples (``failures/ci-cpu-cascode-fingers.rst``). No CI run has been made on it.
+mismatch and with six samples (``failures/ci-cpu-cascode-fingers.rst``). No CI run has been made on it.
 
 Checks
 ------
@@ -262,4 +262,8 @@ of a run that holds the pump grows almost in proportion to that count, which is
 why the buffer's large devices and the down cascodes are drawn in wide fingers.
 With the first drawing of the buffer, 485 devices in all, the loop bench took
 72 CPU minutes a corner in CI, and 54 to 55 with the second one
-(``failures/ci-time-extracted-devices.rst``), which had 388 devices.
+(``failures/ci-time-extracted-devices.rst``), which had 388 devices. The down
+cascodes in 8 µm fingers then took the count from 379 to 362 transistors. At
+tt, on one host, pumpcell without mismatch took 217.0 CPU s against 224.6 s,
+and the pump bench's six samples 2987 s against 3037 s
+(``failures/ci-cpu-cascode-fingers.rst``).

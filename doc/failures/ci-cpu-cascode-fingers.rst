@@ -12,17 +12,17 @@ extraction. Each group's cascode only has to hold the drains of its units at
 the reference's drain voltage, so it can be one device in fewer, wider fingers
 of the same total width and length.
 
-The first redrawing took this as far as the rows allowed. Fix and bit3 had two
-fingers of 16 µm (down) and 48 µm (up), bit2 two fingers of 8 µm and 24 µm,
-and bit1, bit0 and the reference cascodes one finger each. The up cascodes had
-to move to within four unit pairs of the well ring's columns to pass LU.a.
-After that DRC and LVS passed, and the extraction held 342 transistors. The
-pump currents fell by 29 % to 40 %, however. The static phase error of the
-pump alone rose from 59.6 ps to 480.7 ps (pumpcell, tt, no mismatch), and the
-pump bench gave 513.8 ps with an idle error of 19.4 mV (tt, no mismatch). The
-pumpcell deck, run outside signoff to 85 ns on both extractions, showed the cause. ``upfix`` sat at
-1.187 V against 1.067 V before, which left 13 mV across the fixed up units,
-and ``vcasn`` had risen by 50 mV.
+The first redrawing took this as far as the rows allowed. The fix and bit3
+cascodes had two fingers of 16 µm (down) and 48 µm (up), bit2 two fingers of
+8 µm and 24 µm, and bit1, bit0 and the reference cascodes one finger each. The
+up cascodes had to move to within four unit pairs of the well ring's columns to
+pass LU.a. After that DRC and LVS passed, and the extraction held 342
+transistors. The pump currents fell by 20 % to 44 %, however. The static phase
+error of the pump alone rose from 59.6 ps to 480.7 ps (pumpcell, tt, no
+mismatch), and the pump bench gave 513.8 ps with an idle error of 19.4 mV (tt,
+no mismatch). The pumpcell deck, run outside signoff to 85 ns on both
+extractions, showed the cause. ``upfix`` sat at 1.187 V against 1.067 V before,
+which left 13 mV across the fixed up units, and ``vcasn`` had risen by 50 mV.
 
 The kit's PSP model makes the current per width depend on the finger width
 at these low overdrives. A DC run of single 0.5 µm devices at tt (ngspice 45,
@@ -54,32 +54,32 @@ following:
      - 5.91 µA/µm
      - 0.0035 µA/µm
 
-From 4 µm to 12 µm the PMOS current per width stays within 5 %, and above
-that it collapses, so the up cascodes cannot take wider fingers. The NMOS current per
-width rises with finger width. An NMOS cascode in wider fingers than the
-reference cascodes therefore runs at a lower Vgs, and its units see a
-different drain voltage from the reference.
+From 4 µm to 12 µm the PMOS current per width stays within 5 %, and above that
+it collapses, so the up cascodes cannot take wider fingers. The NMOS current
+per width rises with finger width. An NMOS cascode in wider fingers than the
+reference cascodes therefore runs at a lower Vgs, and its units see a different
+drain voltage from the reference.
 
 Fix
 ---
-All down cascodes, both reference cascodes included, are drawn in 8 µm
-fingers. Fix and bit3 have four fingers each, bit2 has two, and bit1,
-``xmnrefcas`` and ``xmnprefcas`` have one. Bit0 keeps its single 4 µm finger
-over its unit, because it has no join track. Each group's cascode is placed
-over the centre of one unit pair with its sources on the group's join track,
-and the down cascode row is 8 µm tall. Every finger count of more than one is
-even, so the drain strips on ``dnsrc`` are shared. The up cascodes keep one
-12 µm finger per unit finger. The four dummy cascodes are dropped, because
-the unit rows keep their own dummy pairs. The unit rows and their order are
-unchanged, and the block stays 175.8 µm × 116.2 µm.
+All down cascodes, both reference cascodes included, are drawn in 8 µm fingers.
+The fix and bit3 cascodes have four fingers each, bit2 has two, and bit1,
+``xmnrefcas`` and ``xmnprefcas`` have one. The bit0 cascode keeps its single
+4 µm finger over its unit, because bit0 has no join track. Each group's cascode
+is placed over the centre of one unit pair with its sources on the group's join
+track, and the down cascode row is 8 µm tall. Every finger count of more than
+one is even, so the drain strips on ``dnsrc`` are shared. The up cascodes keep
+one 12 µm finger per unit finger. The four dummy cascodes at the row ends are
+dropped, because no cascode is matched to another. The unit rows and their
+order are unchanged, and the block stays 175.8 µm × 116.2 µm.
 
 ``signoff run signoff/chargepump.toml --only drc,lvs`` passed. The same
 command with ``--only faults`` also passed, so LVS still catches the layout
 fault. The remaining figures come from the extracted layout, in runs made on
 one host with at most three runs at a time. The before runs used commit
-2864929, the head of main, and the after runs used this drawing. CPU seconds
-are user plus system time from ``/usr/bin/time -v`` around each ``signoff
-sim`` command, so they include the extraction.
+2864929, where this branch leaves main, and the after runs used this drawing.
+CPU seconds are user plus system time from ``/usr/bin/time -v`` around each
+``signoff sim`` command, so they include the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +111,19 @@ sim`` command, so they include the extraction.
    * - pump, tt, no mismatch: CPU
      - 156.2 s up to the stop
      - 449.4 s
-   * - pump, tt, samples 1 and 2: ``spe_max_ps``
-     - 26.5 ps, 63.9 ps
-     - 42.0 ps, 63.7 ps
-   * - pump, tt, samples 1 and 2: ``idle_error_mv``
-     - 1.28 mV, 3.18 mV
-     - 1.84 mV, 1.71 mV
-   * - pump, tt, samples 1 and 2: CPU for both
+   * - pump, tt, 6 samples: ``spe_max_ps``, worst and least
+     - 63.9 ps, 15.5 ps
+     - 63.7 ps, 30.4 ps
+   * - pump, tt, 6 samples: ``spe_max_ps``, mean
+     - 38.6 ps
+     - 48.7 ps
+   * - pump, tt, 6 samples: ``idle_error_mv``, worst and least
+     - 3.18 mV, 1.28 mV
+     - 2.70 mV, 1.34 mV
+   * - pump, tt, 6 samples: CPU, pinned to three cores
+     - 3036.6 s
+     - 2987.2 s
+   * - pump, tt, samples 1 and 2 alone: CPU
      - 953.9 s
      - 904.4 s
 
@@ -125,14 +131,20 @@ In pumpcell, no code and level moved by more than 2.9 ps, and no pump
 current moved by more than 1.3 %. On main, the pump bench without mismatch
 stopped on "timestep too small" at 1.8281 µs (node ``xlowbuf.net1``), with
 the same 2.5e-21 s step as the stop in ``pump-bench-timestep.rst``. Its cause
-was not investigated. CI runs that bench only with mismatch samples, so it was
-also compared on samples 1 and 2. The worst of the two samples moved by 0.2 ps,
-but sample 1 moved from 26.5 ps to 42.0 ps. The kit's mismatch model draws
-``agauss`` values for each instance (``sg13g2_moslv_mod_mismatch.lib``). A
-netlist with 17 fewer devices therefore need not give any other device the
-same draws for the same seed, and a sample of a given number need not carry
-the same mismatch before and after.
+was not investigated. CI runs that bench only with mismatch samples, six at
+tt, so it was also compared on those six samples. The worst sample, which is
+the figure of the locked row, moved by 0.2 ps. The mean rose by 10.1 ps,
+however, and single samples moved by up to 34.6 ps (sample 6, from 15.5 ps to
+50.1 ps). The kit's mismatch model draws ``agauss`` values for each instance
+(``sg13g2_moslv_mod_mismatch.lib``). A netlist with 17 fewer devices therefore
+need not give any other device the same draws for the same seed, and a sample
+of a given number need not carry the same mismatch before and after. Six
+samples cannot tell such changed draws from a shift of the pump's mean error
+by several ps. The pumpcell run without mismatch, where no draw is involved,
+moved by 2.9 ps at most.
 
 The saving is small. It is 17 devices, or 4.5 % of the count. Pumpcell used
-3.4 % less CPU, and the pump bench used 5.2 % less over its two samples. The up row, which holds 25 of the remaining cascodes,
-cannot shed any fingers while the kit's PMOS model behaves as above.
+3.4 % less CPU, and the pump bench used 1.6 % less over six samples and 5.2 %
+less over two, which is within the spread of CPU readings on a shared host.
+The up row, which holds 25 of the remaining cascodes, cannot shed any fingers
+while the kit's PMOS model behaves as above.
