@@ -19,11 +19,35 @@ three corners.
 
 Fix
 ---
-Not yet made. The levers left are the extracted pump in fewer, wider fingers
-(the tails, the folding sources and the source block, each with its reference
-in the same finger width), the logic suites started beside the noise runs
-rather than after them, and the pump reference fault aimed at a shorter bench
-than the blocks bench. The item stays in ``signoff/pending`` as ``ci_cpu``.
+Three changes were made after the profile below. The pump reference fault is
+aimed at the bias bench's row ``pump_unit_icp_r``, which runs the bias deck at
+three corners in seconds, in place of the whole blocks bench. The down
+cascodes of the pump's source rows are drawn in 8 µm fingers, one device a
+group, which takes the extraction from 379 to 362 transistors
+(``ci-cpu-cascode-fingers.rst``). Each configuration's ``signoff run`` is timed
+by ``/usr/bin/time`` in the Makefile, so that CI prints the CPU of the pll
+configuration, spec phase and faults together, beside that of the pump's own
+configuration.
+
+The target stays out of reach. The attempts, each with what it gained:
+
+#. Settling run on a phase accumulator and pump pulses only in measured
+   cycles (commit 7fcb82f): settling run 0.5 of its CPU, a pump sample 0.7,
+   CI 582 CPU minutes in all.
+#. Tolerances, integration method and step limit of the pump bench (the
+   profile below): no variant saved CPU beyond the spread of the readings.
+#. Source cascodes in fewer fingers (commit 8bfbe9a): six pump samples at tt
+   took 2987 against 3037 CPU s, 1.6 %. The up cascodes cannot take wider
+   fingers, because the kit's PMOS model loses most of its current per width
+   above 12 µm fingers.
+
+The pump bench's CPU is its measured cycles times the cost of a cycle. The
+cycles are set by its row (every code, both window ends, three measured cycles
+a segment, six samples at three corners), and the cost of a cycle by the
+extracted device count, which the finger-width rules of the mirrors and now
+the PMOS model hold where it is. The blocks and spur benches grew with review
+repairs that their rows need. The item stays in ``signoff/pending`` as
+``ci_cpu``, with the figure of the latest CI run.
 
 Profile of the pump bench and the block fit
 -------------------------------------------
@@ -97,6 +121,4 @@ netlist and run side by side, took 784 and 551 CPU s: the newer deck takes 70 %
 of the older one's CPU on this host, where the ``pump-bench-cpu.rst`` table
 gave 60 % from runs under different loads.
 
-None of these runs changed the project. The fault lever (the pump reference
-fault aimed at a shorter bench) and the fewer fingers are still to be made
-and measured in a CI run.
+None of these runs changed the project.
