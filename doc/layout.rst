@@ -185,7 +185,10 @@ extraction (README). The layout keys are set in both configurations, and
 The down cascodes have since been redrawn in fewer fingers. On that drawing
 ``signoff run signoff/chargepump.toml --only drc,lvs`` passed. The pumpcell
 bench was run at tt without mismatch, and the pump bench at tt without
-mismatch and with six samples (``failures/ci-cpu-cascode-fingers.rst``). No CI run has been made on it.
+mismatch and with six samples (``failures/ci-cpu-cascode-fingers.rst``). The
+CI run of commit 69c43c8 signed the chargepump configuration off on this
+drawing (pumpcell worst 75.7 ps over its six samples at tt), and its pll
+figures are those of the README.
 
 Checks
 ------

@@ -13,8 +13,8 @@ logic suites on its own fit, and the spur bench takes lock points over the
 wider verified window, so both cost more than before. The CI run of commit
 7fcb82f took 86.0 minutes of wall time and 582 CPU minutes in all (pll spec
 65.7 minutes, faults 18.3), against 99.9 minutes for the CI run of 7e1a4bd on a
-host of the same kind. The faults phase is long because the pump reference
-fault reruns the whole blocks bench, logic suites and noise runs included, at
+host of the same kind. The faults phase was long because the pump reference
+fault reran the whole blocks bench, logic suites and noise runs included, at
 three corners.
 
 Fix
@@ -28,6 +28,17 @@ group, which takes the extraction from 379 to 362 transistors
 by ``/usr/bin/time`` in the Makefile, so that CI prints the CPU of the pll
 configuration, spec phase and faults together, beside that of the pump's own
 configuration.
+
+The CI run of commit 69c43c8 took 62.1 minutes of wall time and 427 CPU
+minutes in all. The pll configuration took 60.4 minutes of wall time and 399
+CPU minutes, its spec phase 55.1 minutes and its faults 5.3, and the
+chargepump configuration 26.5 CPU minutes beside it. Against the CI run of
+7fcb82f the loop bench's CPU stayed within 3 % at each corner, while the
+blocks bench fell from 20.7 to 23.5 to 15.4 to 17.0 CPU minutes and the spur
+bench from 16.5 to 19.7 to 12.5 to 14.4. Both hold the extracted pump, which
+has 4.5 % fewer devices since commit 8bfbe9a, and their decks did not change
+otherwise. CPU readings also vary with the load beside a run, so these runs
+do not show how much of the fall is the pump's.
 
 The target stays out of reach. The attempts, each with what it gained:
 

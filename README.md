@@ -41,7 +41,7 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-7fcb82f on a clean clone. In that run every bench that holds the charge pump
+69c43c8 on a clean clone. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
 capacitance only), and every other block its schematic. The ring, temperature
 and bypass benches hold no pump, so their figures are from the schematic.
@@ -73,19 +73,20 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
 | Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Icarus | model |
 | Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
-| Reference spur, worst band and code | at most −35 dBc | −54.6 dBc (schematic −60.7) | −51.3 dBc (schematic −61.2) | −61.5 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
-| Static phase error, 6 mismatch samples | at most 150 ps | 63.9 ps | 65.9 ps | 67.7 ps (schematic 35.4) | pump | schematic, extracted pump |
-| Idle branch error, 6 mismatch samples | at most 15 mV | 3.18 mV (schematic 2.59) | 5.06 mV (schematic 4.47) | 2.80 mV (schematic 2.38) | pump | schematic, extracted pump |
-| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 93.4 ps | 70.1 ps (signoff sim) | 71.4 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
-| Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −8.3 ps) | 37 cycles (−14.2 ps) | 37 cycles (−22.4 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
+| Reference spur, worst band and code | at most −35 dBc | −54.0 dBc (schematic −60.7) | −51.2 dBc (schematic −61.2) | −60.4 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
+| Static phase error, 6 mismatch samples | at most 150 ps | 63.7 ps | 64.0 ps | 57.4 ps (schematic 35.4) | pump | schematic, extracted pump |
+| Idle branch error, 6 mismatch samples | at most 15 mV | 2.70 mV | 4.45 mV | 2.36 mV | pump | schematic, extracted pump |
+| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 75.7 ps | 70.1 ps (signoff sim, drawing before 8bfbe9a) | 71.4 ps (signoff sim, drawing before 8bfbe9a) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −6.7 ps) | 37 cycles (−13.7 ps) | 37 cycles (−20.6 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
 | Count error over ten divider periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
-| Model against transistors, first five cycles after the step | at most 20 % | 0.64 % (schematic 0.57) | 1.79 % (schematic 1.59) | 2.22 % (schematic 2.53) | loop, model on the transistor run's step | model and schematic, extracted pump |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
+| Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
 
 The hold counts only cycles whose final error lies within the 150 ps static
 phase error, and the settling run now ends 80 reference cycles after the step,
@@ -97,13 +98,17 @@ moved from 62.3 (five samples), 74.1 and 67.2 ps to 63.9, 65.9 and 67.7 ps at
 tt, slow and fast, and its idle error at fast from 2.49 to 2.80 mV, with the
 end levels moved to the verified window and the trim settling for 140 ns
 (`doc/failures/pump-bench-window.rst`, `doc/failures/pump-bench-trim-settling.rst`).
+With the down cascodes redrawn in fewer fingers (commit 8bfbe9a) the figures
+are those of the table; the kit draws mismatch for each device instance, so a
+sample of a given number does not carry the same mismatch before and after
+(`doc/failures/ci-cpu-cascode-fingers.rst`).
 The pumpcell figures at slow and fast come from `signoff sim
 signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the same
 drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps).
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
-and the worst static phase error at fast nearly doubled, while every row stays
-within its limit. The extraction puts five to eight times the estimated
+and the worst static phase error at fast rose by more than half (35.4 to
+57.4 ps), while every row stays within its limit. The extraction puts five to eight times the estimated
 capacitance on the pump's source nodes (`doc/layout.rst`), which is the likely
 cause. No run has yet separated it from the other extracted loads.
 
@@ -111,21 +116,27 @@ By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 
 The loop bench took the band and code of the model's cold start at N = 20
 (band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast).
 
-In the CI run of 7fcb82f the loop bench took 36.0, 35.5 and 35.7 CPU minutes at
-tt, slow and fast (block fit 12.5, 12.5 and 11.9, settling run 11.7, 12.5 and
-10.9, transistor run 11.8, 10.6 and 13.0), the blocks bench 23.5, 22.7 and
-20.7 and the spur bench 18.3, 16.5 and 19.7. The whole CI run took 86.0
-minutes of wall time and 582 CPU minutes (`/usr/bin/time` around `.ci/run`);
-pll's spec phase took 65.7 minutes of wall time and its faults 18.3. CPU
-seconds differ by about two between hosts and with the machine's load (the
-transistor run, whose deck did not change, took 5.8 CPU minutes in the CI run
-of 78afe9e on another host), so each bench's CPU is also given against that
-run: the settling run now costs 0.8 to 1.2 times the transistor run beside it,
-against 2.0 before, and a pump bench sample 0.7 of its earlier CPU (551 against 784 CPU s,
-both decks side by side on the tt sample 1 netlist of the CI run of 7fcb82f;
-`doc/failures/ci-cpu-after-settling-and-pump.rst`). The blocks and spur
-benches cost more than before, because the blocks bench now runs its corner's
-logic suites and the spur bench takes lock points over the wider window.
+In the CI run of 69c43c8 the loop bench took 35.8, 34.7 and 35.5 CPU minutes
+at tt, slow and fast (block fit 11.7, 12.1 and 10.7, settling run 11.8, 12.1
+and 11.3, transistor run 12.2, 10.5 and 13.5), the blocks bench 17.0, 16.9 and
+15.4 and the spur bench 13.7, 12.5 and 14.4, as the benches print them. The
+whole CI run took 62.1 minutes of wall time and 427 CPU minutes
+(`/usr/bin/time` around `.ci/run`). The Makefile times each configuration's
+`signoff run`: pll took 60.4 minutes of wall time and 399 CPU minutes (its spec
+phase 55.1 minutes of wall time, its faults 5.3), and chargepump 12.7 minutes
+and 26.5 CPU minutes beside it. The CI run of 7fcb82f took 86.0 minutes of
+wall time and 582 CPU minutes, with faults at 18.3 minutes of wall time while
+the pump reference fault reran the blocks bench at three corners; that fault
+is now aimed at the bias bench. CPU seconds differ by about two between hosts
+and with the machine's load (the transistor run, whose deck did not change,
+took 5.8 CPU minutes in the CI run of 78afe9e on another host), so each
+bench's CPU is also given against that run: the settling run now costs 0.8 to
+1.2 times the transistor run beside it, against 2.0 before, and a pump bench
+sample 0.7 of its earlier CPU (551 against 784 CPU s, both decks side by side
+on the tt sample 1 netlist of the CI run of 7fcb82f;
+`doc/failures/ci-cpu-after-settling-and-pump.rst`). The spec phase's CPU did
+not reach the 60 % of the 78afe9e run that was set for it, and `ci_cpu` stays
+in `signoff/pending` with its three attempts.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -144,7 +155,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (36 CPU minutes in the CI run of 7fcb82f). |
+| `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (35.8 CPU minutes in the CI run of 69c43c8). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
