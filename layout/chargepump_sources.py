@@ -194,15 +194,9 @@ def matched_rows(group, row):
         # unit drains onto their join tracks
         for side, finger in enumerate(pair):
             drain_x = strips[2 * side]
-            if finger == "dummy":
-                group.vertical("Metal1", drain_x, outer, row["rail_edge"], 0.16)
+            if unit_drain_off_row(group, row, finger, drain_x, outer, inner):
                 continue
-            drain, _, drain_above = row["nets"][finger]
-            if drain_above is None:
-                group.vertical("Metal1", drain_x, inner, row["stack"], 0.16)
-                group.drop(drain_x, row["stack"], MIDDLE_LINES[drain], "Metal1")
-                group.touch("middle", drain, drain_x)
-                continue
+            drain = row["nets"][finger][0]
             if drain in row["joins"]:
                 group.vertical("Metal1", drain_x, inner, row["joins"][drain], 0.16)
                 join(group, row, drain, drain_x)
@@ -227,6 +221,20 @@ def matched_rows(group, row):
     centre = (row["x0"] + end) / 2
     feeds = [centre] if len(pairs) % 2 else [centre - span - GAP, centre + span + GAP]
     return row["x0"], end, feeds
+
+
+def unit_drain_off_row(group, row, finger, drain_x, outer, inner):
+    """Ties a dummy's drain to the rail, or drops a unit drain with no cascode to its middle line; False for any other unit."""
+    if finger == "dummy":
+        group.vertical("Metal1", drain_x, outer, row["rail_edge"], 0.16)
+        return True
+    drain, _, drain_above = row["nets"][finger]
+    if drain_above is None:
+        group.vertical("Metal1", drain_x, inner, row["stack"], 0.16)
+        group.drop(drain_x, row["stack"], MIDDLE_LINES[drain], "Metal1")
+        group.touch("middle", drain, drain_x)
+        return True
+    return False
 
 
 def join(group, row, net, x):
@@ -261,15 +269,9 @@ def finger_cascodes(group, row, pair, strips, outer, inner):
     for side, finger in enumerate(pair):
         drain_x = strips[2 * side]
         facing = 1 if side == 0 else -1
-        if finger == "dummy":
-            group.vertical("Metal1", drain_x, outer, row["rail_edge"], 0.16)
+        if unit_drain_off_row(group, row, finger, drain_x, outer, inner):
             continue
         drain, _, drain_above = row["nets"][finger]
-        if drain_above is None:
-            group.vertical("Metal1", drain_x, inner, row["stack"], 0.16)
-            group.drop(drain_x, row["stack"], MIDDLE_LINES[drain], "Metal1")
-            group.touch("middle", drain, drain_x)
-            continue
         group.vertical("Metal1", drain_x, inner, near, 0.16)
         join(group, row, drain, drain_x)
         cascode_x = drain_x - STRIP if facing > 0 else drain_x - STRIP - cascode_step

@@ -132,7 +132,7 @@ current moved by more than 1.3 %. On main, the pump bench without mismatch
 stopped on "timestep too small" at 1.8281 µs (node ``xlowbuf.net1``), with
 the same 2.5e-21 s step as the stop in ``pump-bench-timestep.rst``. Its cause
 was not investigated. CI runs that bench only with mismatch samples, six at
-tt, so it was also compared on those six samples. The worst sample, which is
+each corner, so it was also compared on the six samples at tt. The worst sample, which is
 the figure of the locked row, moved by 0.2 ps. The mean rose by 10.1 ps,
 however, and single samples moved by up to 34.6 ps (sample 6, from 15.5 ps to
 50.1 ps). The kit's mismatch model draws ``agauss`` values for each instance
