@@ -165,13 +165,12 @@ prints one line, PASS or FAIL with its values.
 Results
 -------
 
-The figures come from the model. ``sw/run.sh tests/cases/model_tt.params`` ran
-``pll_ctrl`` with its default parameters around ``pll_analog`` on the tt file as
-it then stood, which held typed estimates, and printed ``failures = 0``. It has
-not been rerun since that file was replaced by the blocks bench's fit (band 8
-and code 8 at N = 16, band 4 and code 7 at N = 20). The wait is the driver's own count of
-waited cycles up to the poll that saw ``lock``, so it is a multiple of the poll
-interval and leaves out the APB accesses.
+The figures come from the model. ``signoff sim signoff/pll.toml bringup`` on the
+working tree of commit fc90b49 ran ``sw/run.sh tests/cases/model_tt.params``,
+``pll_ctrl`` with its default parameters around ``pll_analog`` on the blocks
+bench's fit at tt, and printed ``failures = 0`` with 18 checks. The wait is the
+driver's own count of waited cycles up to the poll that saw ``lock``, so it is a
+multiple of the poll interval and leaves out the APB accesses.
 
 .. list-table::
    :header-rows: 1
@@ -187,28 +186,28 @@ interval and leaves out the APB accesses.
    * - ``cold_16``
      - 14.76
      - 8
-     - 7
-     - 237
-     - 270
+     - 8
+     - 238
+     - 268
      - ok
    * - ``ratio_20``
-     - 13.44
+     - 14.08
      - 4
-     - 6
-     - 311
+     - 7
+     - 313
      - 353
      - ok
    * - ``ratio_16``
-     - 13.44
+     - 14.08
      - 8
-     - 7
-     - 237
+     - 8
+     - 238
      - 269
      - ok
 
 The band and pump code agree with the model's cold starts at tt in
-``doc/model.rst``. A fresh build and run took 60 s of CPU, of which the run
-alone took 0.6 s.
+``doc/model.rst``. The bench took 1.3 minutes of wall time with a fresh
+Verilator build and 32 s of CPU time in its own process, most of it the build.
 
 On ``tests/cases/bringup_short_bands.params``, the logic bench's
 ``tt_short_bands`` variant in which band 0 reaches only 0.95 GHz at 0.85 V, the

@@ -167,8 +167,9 @@ late derate and shrinks by the early one.
 Results
 -------
 
-The figures below come from one run of ``flow/run.sh build/flow`` on the working
-tree of commit 8e7d0a4, timed on the routed layout with extracted parasitics.
+The figures below come from ``signoff sim signoff/pll.toml flow`` on the working
+tree of commit fc90b49 (run folder ``build/signoff/pll.sim.flow``), timed on the
+routed layout with extracted parasitics.
 
 .. list-table::
    :header-rows: 1
@@ -180,28 +181,26 @@ tree of commit 8e7d0a4, timed on the routed layout with extracted parasitics.
      - fast
    * - Worst setup slack
      - at least 0 ns
-     - 1.170 ns
-     - 2.583 ns
+     - 1.267 ns
+     - 2.622 ns
    * - Worst hold slack
      - at least 0 ns
-     - 0.160 ns
-     - 0.038 ns
+     - 0.152 ns
+     - 0.037 ns
    * - Violations after detailed routing
      - 0
      - 0
      -
    * - Derate, early and late
      - at least 5 %
-     - 5.00 %
-     - 5.00 %
+     - 5 %
+     - 5 %
 
 At both corners the worst setup path runs from ``fcal_counter.binary[0]`` to
 ``fcal_counter.gray[10]`` in the 3.8 ns ``fcal`` domain, and the worst hold path
-from the input ``pwdata[2]`` to ``ratio[2]``. ``check_setup`` reported nothing
-at either corner. The layout holds 3306 cells besides the filler, 43,834 µm² on
-a core of 83,012 µm² (53 %). The run took 17.6 minutes of wall time and 28.7
-minutes of CPU time on two cores of a machine shared with other jobs, of which
-detailed routing took 13.4 minutes. That is over the 15 minutes aimed at. The
-router started from 1342 violations and reached none after its fifth iteration.
-A second run of the same files (``flow/run.sh build/flow_check``) repeated every
-figure and took 20.5 minutes of wall time and 29.0 minutes of CPU time.
+from the input ``pwdata[2]`` to ``cal_start``. Synthesis gave 3897 cells of
+48,803 µm². The flow's stages took 9.2 minutes of wall time and 13.8 minutes of
+CPU time, as their logs give them, on a machine that ran three loop simulations
+beside it. The earlier run of ``flow/run.sh build/flow`` on the working tree of
+commit 8e7d0a4 gave 1.170 and 2.583 ns of setup slack and 0.160 and 0.038 ns of
+hold slack.
