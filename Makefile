@@ -9,8 +9,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
+ALL_CORNERS := tt,slow,fast
 
-.PHONY: all gds loop loop-full loop-reference ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
+.PHONY: all gds loop loop-full cold-start loop-reference crossings ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
 
 all: loop
 
@@ -31,13 +32,24 @@ gds: $(LAYOUTS)
 build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pcells.py
 	$(PYTHON_EXE) layout/chargepump.py $@
 
-# the whole 2 us loop on transistors, about an hour a corner; recorded, not run in CI
+# the whole 2 us loop on transistors, about two hours of CPU a corner; recorded, not run in CI
 loop-full: $(LAYOUTS) $(VENV)/ready
-	LOOP_RUN=full $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-full
+	$(SIGNOFF) sim benches/long.toml full --corner $(or $(CORNER),$(ALL_CORNERS)) --out build/signoff/long.sim.full
+
+# the model's cold starts over ratios, corner fits, ring speeds and fcal phases, about 11 CPU minutes; recorded, not run in CI
+cold-start: $(VENV)/ready
+	$(PYTHON) benches/cold_sweep.py $(if $(CORNER),--corners $(CORNER))
+
+# each block's shortest bench at the crossings of the specification's ranges, without mismatch; recorded, not run in CI
+CROSSINGS := slow_cold,fast_hot_low,typical_wcs,typical_bcs,slow_fast,fast_slow
+CROSSING_BENCHES := pump ring clock bypass bias divider
+
+crossings: $(LAYOUTS) $(VENV)/ready
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(or $(CORNER),$(CROSSINGS)) $(if $(JOBS),-j $(JOBS)) --samples 0 --out build/signoff/crossings
 
 # the settling run against d_osc at a 5 ps step; recorded, not run in CI
 loop-reference: $(LAYOUTS) $(VENV)/ready
-	LOOP_RUN=reference $(SIGNOFF) sim signoff/pll.toml loop --corner $(or $(CORNER),tt) --out build/signoff/pll.sim.loop-reference
+	$(SIGNOFF) sim benches/long.toml reference --corner $(or $(CORNER),tt) --out build/signoff/long.sim.reference
 
 test: pytest signoff
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Blocks and loop benches of the PLL, run by signoff. LOOP_RUN=full makes the loop bench the whole 2 us
-transistor loop, and LOOP_RUN=reference compares its settling run with d_osc at a 5 ps step."""
+"""Blocks and loop benches of the PLL, run by signoff. The bench full is the whole 2 us transistor loop,
+and reference compares the settling run with d_osc at a 5 ps step; both run outside CI (benches/long.toml)."""
 
 import argparse
 import math
@@ -652,20 +652,11 @@ def blocks_bench(folder, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "full", "reference"])
     bench = parser.parse_args().bench
     folder, vdd = environment()
-    run = os.environ.get("LOOP_RUN", "split")
-    if bench == "blocks":
-        blocks_bench(folder, vdd)
-    elif run == "split":
-        loop_bench(folder, vdd)
-    elif run == "full":
-        full_bench(folder, vdd)
-    elif run == "reference":
-        reference_bench(folder, vdd)
-    else:
-        raise BenchError(f"LOOP_RUN is split, full or reference, not {run!r}")
+    runs = {"blocks": blocks_bench, "loop": loop_bench, "full": full_bench, "reference": reference_bench}
+    runs[bench](folder, vdd)
 
 
 if __name__ == "__main__":

@@ -172,7 +172,7 @@ error stays within 20 ps of the run's final error. The count is 0 when the
 final error lies beyond the 150 ps static phase error, because a loop whose
 pump never acts holds its starting error for the whole run. ``hold_cycles`` in
 ``measure/lock.py`` applies this rule to the settling run and to the whole
-transistor loop (``LOOP_RUN=full``). The settling run prints its final error
+transistor loop (the bench ``full`` of ``benches/long.toml``). The settling run prints its final error
 as ``settling_final_error_ps`` beside ``hold_cycles``.
 
 Oscillator and divider of the settling run
@@ -206,7 +206,7 @@ leaves 35 to 37 held cycles where 20 are required.
 Comparison with ``d_osc``
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``LOOP_RUN=reference`` runs the settling deck twice from the same fit and
+The bench ``reference`` of ``benches/long.toml`` runs the settling deck twice from the same fit and
 preset, once with the phase accumulator and once with XSPICE ``d_osc`` and
 ``d_fdiv`` behind a ``dac_bridge`` at a fixed 5 ps step, and prints the
 largest difference of the two phase-error sequences, cycle by cycle from the

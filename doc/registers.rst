@@ -177,8 +177,10 @@ window more (15.1 µs) when the first window after the close is not exact, and
 about 990 cycles (19.8 µs) when the check steps a band. Each extended trial of
 the band search adds 32 cycles (0.64 µs). A start in which all four trials are
 extended and the check steps a band would take about 22.4 µs, over the 20 µs
-that a cold start may take. No model run at any corner or ratio has met that
-case, and no row covers it.
+that a cold start may take. A band step after one extended trial already takes
+about 1027 cycles (20.5 µs), which the cold-start sweep below meets on the slow
+fit. No row of the CI run covers these paths: the ``cold_start`` row runs one
+start phase on the nominal ring for each ratio.
 
 Band search
 ~~~~~~~~~~~
@@ -406,3 +408,102 @@ DONE line fails the bench.
 ``make -s reset-test`` asserts ``rst_n`` in Icarus with every input at a legal
 level, reads every register through APB, and prints the number of output bits
 that were unknown at any point as ``unknown_outputs``.
+
+Cold-start sweep
+~~~~~~~~~~~~~~~~
+
+``make cold-start`` runs ``benches/cold_sweep.py``, which repeats the model's
+cold start (``model/cold_tb.sv``, ``pll_ctrl`` with ``pll_analog`` in
+Verilator) at every ratio from 16 to 20 on the three committed fits, with the
+ring's speed and the phase of ``fcal`` varied. Every band's table is scaled by
+0.940 to 1.060 in steps of 0.005, in files written by the variant writer of
+``benches/logic_tb.sv`` (``+gain=1.0``, anchored at band 0 and 0.60 V). The
+``fcal`` edges reach the logic 0 to 9.5 ns late in steps of 0.5 ns
+(``+fcal_delay_ns`` of ``model/cold_tb.sv``, 0 by default). That gives 7,500
+cases. At scale 1.000 the committed file itself is used, so the case without
+delay is the cold start that the blocks bench runs in CI. ``CORNER`` limits
+the run to a comma-separated list of corners.
+
+Each case is one line of ``build/cold-start/cases.tsv`` (corner, ratio, scale,
+delay, lock time, band, pump code, vctrl at lock, cal_error, lock still high
+2 µs later, result), and the summary goes to ``build/cold-start/summary.txt``.
+A case fails when the model stops with an error, when it does not lock within
+40 µs, locks later than 20 µs, ends with ``cal_error`` or loses lock within
+2 µs. Every failure is printed and recorded. The script exits non-zero only
+when it cannot run (a missing tool or file, a failed build or variant).
+
+The figures below come from the model. They were recorded with
+``make cold-start`` at commit be3dad5 with the ``+fcal_delay_ns`` plusarg
+added to ``model/cold_tb.sv``, on the fits of the blocks bench runs of commit
+e44841d. The run took 628 s of CPU on one core.
+
+.. list-table:: Longest cold start over ring scale and fcal delay (µs, model)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - N
+     - tt
+     - slow
+     - fast
+   * - 16
+     - 15.82
+     - 15.88
+     - 16.42
+   * - 17
+     - 15.82
+     - 15.90
+     - 15.80
+   * - 18
+     - 15.82
+     - 15.90
+     - 15.80
+   * - 19
+     - 15.82
+     - 15.88
+     - 15.78
+   * - 20
+     - 15.82
+     - 20.54
+     - 15.80
+
+Every case locked and held lock, with no ``cal_error``. Two cases took longer
+than 20 µs:
+
+.. list-table:: Cold starts over 20 µs (model)
+   :header-rows: 1
+   :widths: 12 8 12 18 14 10 10 16
+
+   * - Corner
+     - N
+     - Scale
+     - fcal delay (ns)
+     - Lock (µs)
+     - Band
+     - icp
+     - vctrl (V)
+   * - slow
+     - 20
+     - 0.940
+     - 5.0
+     - 20.54
+     - 0
+     - 11
+     - 0.374
+   * - slow
+     - 20
+     - 0.940
+     - 5.5
+     - 20.54
+     - 0
+     - 11
+     - 0.374
+
+In both, the trial of band 1 was extended (a 64-cycle count of 152), band 1
+was kept, and the check then stepped to band 0 and repeated the Kvco counts.
+At a delay of 4.5 ns the same ring ends on band 1 with vctrl at 0.788 V and
+locks after 15.26 µs. A band step with one extended trial therefore passes
+20 µs even when the first lock window is exact. Apart from these two, the
+longest start took 16.42 µs (fast, N = 16, scale 0.970, 7.5 ns). The failing
+region is narrow, so a coarser grid can miss it. A side run on the slow fit
+at N = 20 over scales 0.930 to 0.950 in steps of 0.002, with the same 20
+delays, found no other case over 20 µs.

@@ -24,9 +24,20 @@ module cold_tb;
   real fvco_scale = 1.0;
   logic bias_dead = 1'b0;
 
+  // +fcal_delay_ns moves fcal against the reference on its way to the logic; without it fcal goes straight
+  real fcal_delay_ns = 0.0;
+  logic fcal_delayed = 1'b0;
+  logic fcal_logic;
+
+  initial if ($value$plusargs("fcal_delay_ns=%f", fcal_delay_ns) && fcal_delay_ns < 0.0)
+    $fatal(1, "cold_tb: fcal_delay_ns %g is negative", fcal_delay_ns);
+  always @(posedge fcal) fork #(fcal_delay_ns) fcal_delayed = 1'b1; join_none
+  always @(negedge fcal) fork #(fcal_delay_ns) fcal_delayed = 1'b0; join_none
+  assign fcal_logic = fcal_delay_ns > 0.0 ? fcal_delayed : fcal;
+
   pll_ctrl ctrl (
     .clk(clk), .rst_n(rst_n), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
-    .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .fcal(fcal), .fdiv(fdiv),
+    .pwdata(pwdata), .prdata(prdata), .pready(pready), .pslverr(pslverr), .fcal(fcal_logic), .fdiv(fdiv),
     .pd(pd), .byp(byp), .pfd_en(pfd_en), .preset(preset), .preset_sel(preset_sel), .band(band),
     .icp(icp), .p(p), .lock(lock), .cal_error(cal_error)
   );

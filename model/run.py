@@ -148,14 +148,15 @@ def series(figures, prefix):
     return np.array([found[index] for index in range(len(found))])
 
 
-def cold_start(folder, params_file, ratio, simulator="verilator"):
+def cold_start(folder, params_file, ratio, simulator="verilator", plusargs=None):
     """pll_ctrl and pll_analog from reset: ratio and enable written, run to lock or 40 us.
 
     lock_s runs from the enable write to lock, bias start-up included, and is inf
     when lock is not reached. vctrl is taken at lock, or at the end without it.
+    plusargs adds to the ratio, for example fcal_delay_ns.
     """
     before = cpu_seconds()
-    text = run(folder, "cold_tb", params_file, {"ratio": int(ratio)}, simulator)
+    text = run(folder, "cold_tb", params_file, {"ratio": int(ratio)} | (plusargs or {}), simulator)
     figures = parse_figures(text, ["locked", "lock_s", "band", "icp", "vctrl", "cal_error"])
     locked = figures["locked"] == 1
     if locked and "held" not in figures:

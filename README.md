@@ -157,7 +157,7 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 |---|---|
 | `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (35.8 CPU minutes in the CI run of 69c43c8). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
-| `make loop-full CORNER=...` | The whole 2 µs loop on transistors, about an hour of CPU a corner. It is recorded, not run in CI. |
+| `make loop-full` | The whole 2 µs loop on transistors at the three corners (`CORNER=` picks one), about two hours of CPU a corner. It is recorded, not run in CI. |
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
