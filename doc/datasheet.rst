@@ -49,7 +49,7 @@ Operating conditions
    "Ratio N", "16 to 20"
    "Output frequency", "800 MHz to 1.0 GHz in 50 MHz steps"
    "Loop bandwidth", "2 MHz after trim"
-   "Control window", "0.35 to 0.85 V; the band search accepts 7·vdd/24 to 17·vdd/24"
+   "Control window", "0.35 to 0.85 V, and 7·vdd/24 to 17·vdd/24 as the band search accepts it"
 
 The figures below are given at three corners of process, supply and
 temperature. Passives follow the process.
@@ -122,7 +122,7 @@ sequence below with the logic's default parameters.
    :widths: 16 64 20
 
    "Bias", "``pd`` falls, and ``byp`` falls 64 cycles later.", "1.28 µs"
-   "Band search", "Four binary steps at tap 1, each a 32-cycle count of ``fcal``, ending on the band nearest the target.", "3.04 µs"
+   "Band search", "Four binary steps at tap 1, each a 32-cycle count of ``fcal``, ending on the band nearest the target.", "3.04 to 5.6 µs"
    "Kvco", "128-cycle counts at tap 0 and tap 2 (COUNT_LOW, COUNT_HIGH).", "5.28 µs"
    "Check", "The target 16N must lie within the counts' span, widened by an eighth on each side. Otherwise the band is stepped once and the counts are repeated.", "0 or 5.3 µs"
    "Trim", "ICP from N over the count difference.", "up to 0.5 µs"
@@ -132,9 +132,13 @@ sequence below with the logic's default parameters.
 A cold start takes about 14.5 µs from enable to ``lock``, 15.1 µs when the
 first window after the close is not exact, and 19.8 µs when the check steps a
 band. Each band-search trial whose count lies within one count of its threshold
-is counted over 64 cycles and adds 0.64 µs. ``cal_error`` is set and the loop stays open when a count is zero, the
-counts do not rise with the tap, the check fails after its band step, or
-that step would leave the band range.
+is counted over 64 cycles and adds 0.64 µs. A band step after one extended
+trial takes about 20.5 µs, and one after four extended trials about 22.4 µs,
+both over the 20 µs that the specification allows. The model's cold-start
+sweep meets the first path on the slow fit (see Runs outside CI), and no row
+of the CI run covers either. ``cal_error`` is set and the loop stays
+open when a count is zero, the counts do not rise with the tap, the check fails
+after its band step, or that step would leave the band range.
 
 Software starts the PLL as ``pll_cold_start()`` of ``sw/pll_driver.c`` does
 (``doc/bringup.rst``):
@@ -155,63 +159,133 @@ PLL down.
 Results
 -------
 
-Every figure in the table comes from ``signoff run signoff/pll.toml`` in the CI
-run of commit 05812bd, and the CI run of commit 8b6511b repeated each within
-10 %. The transistor figures are from the schematic with estimated wire loads
-in the pump. The model figures come from ``pll_analog`` and ``pll_ctrl`` with
-the parameters that the blocks bench fitted at that corner.
+The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
+commit 69c43c8 on a clean clone. The circuits have not changed since. In that
+run the pump, spur, blocks and loop benches simulated the extracted pump and
+buffer (Magic, capacitance only) with every other block from its schematic,
+which the Source column gives as "extracted pump". The ring, temperature,
+bypass and bias benches hold no pump and simulate schematics only. The model
+figures come from ``pll_analog`` and ``pll_ctrl`` with the parameters that the
+blocks bench fitted at that corner from its own block runs, which hold the
+extracted pump.
 
 .. csv-table::
-   :header: "Row", "Limit", "tt", "slow", "fast", "Bench", "Source"
-   :widths: 22 12 10 10 10 20 16
+   :header: "Row", "Limit", "tt", "slow", "fast", "Bench and run", "Source"
+   :widths: 22 12 11 11 11 19 14
 
-   "Lowest frequency of the band set", "at most 800 MHz", "512 MHz", "366 MHz", "719 MHz", "ring", "schematic"
-   "Highest frequency of the band set", "at least 1000 MHz", "1598 MHz", "1203 MHz", "2098 MHz", "ring", "schematic"
-   "Least overlap of adjacent bands", "at least 10 %", "27.8 %", "15.6 %", "35.1 %", "ring", "schematic"
-   "Tuning over 0.35 to 0.85 V", "none (plan 12 to 16 %)", "13.9 to 15.9 %", "12.8 to 14.4 %", "13.9 to 16.4 %", "ring", "schematic"
-   "v2i pole", "none (plan at least 150 MHz)", "443 MHz", "353 MHz", "549 MHz", "ring", "schematic"
-   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "2.05 to 2.18 MHz", "1.93 to 2.22 MHz", "2.03 to 2.18 MHz", "blocks, model after the fit", "model"
-   "Phase margin, N = 16 to 20", "at least 55°", "62.3°", "61.1°", "62.5°", "blocks, model after the fit", "model"
-   "Cold start to lock, N = 16 to 20", "at most 20 µs", "15.18 µs", "15.24 µs", "15.16 µs", "blocks, cold start with ``pll_ctrl``", "model"
+   "Lowest frequency of the band set", "at most 800 MHz", "511 MHz", "366 MHz", "719 MHz", "ring", "schematic"
+   "Highest frequency of the band set", "at least 1000 MHz", "1599 MHz", "1203 MHz", "2098 MHz", "ring", "schematic"
+   "Least overlap of adjacent bands", "at least 10 %", "27.8 %", "15.7 %", "34.8 %", "ring", "schematic"
+   "Tuning over 0.35 to 0.85 V", "none (aim 12 to 16 %)", "13.9 to 15.9 %", "12.8 to 14.4 %", "13.9 to 16.4 %", "ring", "schematic"
+   "Least frequency step between adjacent levels of the verified window", "at least 0.5 MHz (project)", "1.54 MHz", "3.39 MHz", "12.1 MHz", "ring", "schematic"
+   "v2i pole", "none (aim at least 150 MHz)", "443 MHz", "353 MHz", "549 MHz", "ring, ``signoff sim`` of the tree of commit bd92cee (see below)", "schematic"
+   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "2.05 to 2.19 MHz", "1.90 to 2.22 MHz", "2.03 to 2.18 MHz", "blocks, model after the fit", "model"
+   "Phase margin, N = 16 to 20", "at least 55°", "62.1°", "60.8°", "62.4°", "blocks, model after the fit", "model"
+   "Cold start to lock, N = 16 to 20", "at most 20 µs", "15.18 µs", "15.86 µs", "15.16 µs", "blocks, cold start with ``pll_ctrl``", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
-   "Reference spur, worst band and code", "at most −35 dBc", "−60.7 dBc", "−61.2 dBc", "−57.3 dBc", "spur", "schematic"
-   "Static phase error, 6 mismatch samples", "at most 150 ps", "67.3 ps", "65.7 ps", "35.4 ps", "pump", "schematic"
-   "Idle branch error, 6 mismatch samples", "at most 15 mV", "2.59 mV", "4.47 mV", "2.38 mV", "pump", "schematic"
-   "Hold after a 1 ns step, N = 20", "at least 20 cycles", "54 cycles", "53 cycles", "57 cycles", "loop, settling run", "schematic"
-   "Count error over ten cycles", "0", "0", "0", "0", "loop, ten cycles on transistors", "schematic"
-   "Corrections of the wrong sign", "0", "0", "0", "0", "loop, ten cycles on transistors", "schematic"
-   "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "schematic"
-   "Model against transistors, five cycles after the step", "at most 20 %", "0.57 %", "1.59 %", "2.53 %", "loop, model on the transistor step", "model and schematic"
+   "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
+   "Accepted control window inside the verified one", "at least 0 mV (project)", "16.9 mV", "20.3 mV", "14.9 mV", "blocks, the check's rule on the fitted tables", "model"
+   "Reference spur, worst band and code", "at most −35 dBc", "−54.0 dBc", "−51.2 dBc", "−60.4 dBc", "spur", "extracted pump"
+   "Static phase error, 6 mismatch samples", "at most 150 ps", "63.7 ps", "64.0 ps", "57.4 ps", "pump", "extracted pump"
+   "Idle branch error, 6 mismatch samples", "at most 15 mV", "2.70 mV", "4.45 mV", "2.36 mV", "pump", "extracted pump"
+   "Static phase error of the drawn pump alone, 6 mismatch samples", "at most 150 ps", "75.7 ps", "70.1 ps", "71.4 ps", "pumpcell of ``signoff/chargepump.toml`` at tt, ``signoff sim`` at slow and fast", "extracted pump, at slow and fast the drawing before commit 8bfbe9a"
+   "Hold after a 1 ns step, N = 20", "at least 20 cycles", "35 cycles", "37 cycles", "37 cycles", "loop, settling run", "extracted pump"
+   "Count error over ten divider periods", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
+   "Corrections of the wrong sign", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
+   "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "extracted pump"
+   "Model against transistors, first five cycles after the step", "at most 20 %", "0.59 %", "1.74 %", "2.46 %", "loop, model on the transistor run's step", "model and extracted pump"
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
    "Unknown outputs after reset", "0", "0", "no corner", "no corner", "reset, RTL in Icarus", "RTL"
-   "Band held from −40 to 125 °C and back, margin", "at least 0 mV", "no row", "95.5 mV", "128.2 mV", "temperature", "schematic"
+   "Band held from −40 to 125 °C and back, margin to the window", "at least 0 mV", "no row", "95.5 mV", "128.2 mV", "temperature", "schematic"
    "Tail current from 1.3 µs after ``pd`` falls, deviation", "at most 1 %", "0.02 %", "0.01 %", "0.04 %", "bypass", "schematic"
+   "Icp·R/vdd of one pump unit", "0.04095 to 0.05005 (project)", "0.0443", "0.0441", "0.0452", "bias", "schematic"
 
-Figures of benches that hold the pump are from the schematic run named above; the extracted pump's figures replace them once its CI run is recorded.
+Every row of the specification is met in that run. The cold-start row runs
+one start on the nominal ring for each ratio, and a sweep outside CI finds
+starts over 20 µs (see Runs outside CI). The v2i pole is not printed as a row.
+It comes from ``signoff sim signoff/pll.toml ring --corner tt,slow,fast -j 1``
+on the tree of commit bd92cee, whose other ring figures equal those of the CI
+run to the digits above (372 CPU s for the three corners).
 
-The settling run of the loop bench has a behavioural oscillator and divider
-fitted at its corner, and the ten cycles run every block on transistors from
-lock. The random jitter is an estimate from simulated sensitivities and device
-noise, not from a noisy transient. The pump code chosen by the logic lies
-between 6 and 11 over the corners and ratios. The whole 2 µs loop on
-transistors (``make loop-full``) has not been run on this version of the
-circuits.
+The settling run of the loop bench has the oscillator and divider as a phase
+accumulator fitted at its corner, and lasts 80 reference cycles after the step
+(final errors −6.7, −13.7 and −20.6 ps). The ten cycles run every block on
+transistors from lock, with the band and code that the model's cold start chose
+at N = 20 (band 4 with code 7, band 1 with code 11 and band 10 with code 6 at
+tt, slow and fast). The random jitter is an estimate from simulated
+sensitivities and device noise, not from a noisy transient.
+
+Against the schematic with estimated wire loads in the pump (CI run of commit
+05812bd), the extracted pump moved the reference spur from −60.7, −61.2 and
+−57.3 dBc to the figures above, and the worst static phase error at fast from
+35.4 to 57.4 ps. The other figures of those benches lie within 10 % of the
+schematic's, apart from the held cycles (35 to 37 against 53 to 57), because
+the settling run now ends 80 cycles after the step (``doc/loop.rst``). The
+extraction puts five to eight times the estimated capacitance on the pump's
+source nodes (``doc/layout.rst``), but no run has yet separated that from the
+other differences of the extracted netlist.
 
 .. figure:: plots/tuning_curves.png
 
-   Ring frequency against ``vctrl`` for the 16 bands at 0.35, 0.60 and 0.85 V,
-   from the ring bench at tt, slow and fast in the CI run of commit 8e7d0a4 on
-   the schematic. The run's ring figures equal those of the table. Drawn by
-   ``doc/plots/tuning_curves.py`` from the runs' ``run.log``. The grey band is
-   the output range of 800 MHz to 1.0 GHz.
+   Ring frequency against ``vctrl`` for the 16 bands at 0.35, 0.60 and 0.85 V
+   at tt, slow and fast, on the schematic. Drawn by
+   ``doc/plots/tuning_curves.py`` from the ``run.log`` of each corner of the
+   ``signoff sim`` ring run named above, whose figures equal those of the
+   table. The grey band is the output range of 800 MHz to 1.0 GHz.
 
 .. figure:: plots/lock_transient.png
 
-   Loop bench at tt on the schematic: the settling run's control voltage and
-   detector phase error after a 1 ns step at N = 20, and the ten transistor
-   cycles against the model on the same step. Drawn by
-   ``doc/plots/lock_transient.py`` from the loop bench's run folder. The plot
-   dates from commit 9f7e45b and was not redrawn from the CI run of the table.
+   Loop bench at tt in the CI run of commit 7fcb82f: the settling run's
+   control voltage and detector phase error after a 1 ns step at N = 20, and
+   the ten transistor cycles against the model on the same step. That run
+   simulated the extracted pump of the drawing before the down cascodes were
+   redrawn (commit 8bfbe9a), with every other block from its schematic,
+   although the panel titles say schematic. It held 35 cycles at tt, as the
+   run of the table does. Drawn by ``doc/plots/lock_transient.py`` from that
+   run's folder, and not redrawn since.
+
+Supply pushing
+--------------
+
+Nothing in this version regulates the oscillator's supply. The ring bench was
+run at tt at two supplies with
+``signoff sim signoff/pll.toml ring --corner tt --at vdd=1.14,1.26 -j 1``
+on the tree of commit bd92cee (schematic). The 1.20 V column comes from the tt
+run of the ring bench named under Results. Pushing is the change of frequency
+at 0.60 V over the 0.12 V between the two supplies, and the control gain is
+the slope over 0.35 to 0.85 V at 1.20 V. Bands 4 and 8 are those that the logic
+picks at tt for 1.0 GHz and 800 MHz.
+
+.. csv-table::
+   :header: "Band", "1.14 V", "1.20 V", "1.26 V", "Pushing", "Control gain", "Ratio"
+   :widths: 10 14 14 14 16 16 16
+
+   "0", "1385.0 MHz", "1499.8 MHz", "1610.5 MHz", "1879 MHz/V", "416 MHz/V", "4.5"
+   "4", "967.0 MHz", "1044.7 MHz", "1119.3 MHz", "1269 MHz/V", "319 MHz/V", "4.0"
+   "8", "737.5 MHz", "796.3 MHz", "852.1 MHz", "955 MHz/V", "249 MHz/V", "3.8"
+   "15", "517.2 MHz", "558.0 MHz", "596.6 MHz", "661 MHz/V", "178 MHz/V", "3.7"
+
+Over all 16 bands the pushing is 661 to 1879 MHz/V, 3.7 to 4.5 times the
+control gain, or 1.4 to 1.5 % of frequency for each 1 % of supply. It is
+nearly linear, because the slopes from 1.14 to 1.20 V and from 1.20 to 1.26 V
+lie within 3 % of it in every band (1296 and 1243 MHz/V in band 4). Supply
+noise above the 2 MHz loop bandwidth therefore reaches the clock without loop
+attenuation, and 1 mV on ``vdd`` moves band 4 by 1.27 MHz, which the loop must
+correct with 4 mV at ``vctrl``. No row of the specification covers supply
+pushing, and a regulator for the oscillator is the first step beyond the
+specification.
+
+The bench held the control levels 0.35, 0.60 and 0.85 V fixed against ``vss``,
+from a source through its rppd source resistor, as the loop filter holds
+``vctrl`` against ``vss`` above the loop bandwidth. Process, temperature
+(27 °C) and passives stayed at tt. Everything else followed the supply: every
+block's supply, the bias block with the v2i's offset current (whose devices
+are referenced to ``vdd``), the band code levels through kit buffers on
+``vdd``, and the v2i bypass drive. The figure is therefore the open-loop
+pushing of the ring, v2i and bias together at a fixed control voltage. Only
+the window-end levels of the bench followed the supply (0.3225 and 0.9025 V),
+and they enter no figure here. Each supply took about 123 CPU s, 246 CPU s in
+all (4.1 minutes of wall time on one core).
 
 Stretch goals
 -------------
@@ -219,103 +293,161 @@ Stretch goals
 The two stretch rows are printed and gate nothing.
 
 Random jitter at most 9 ps is met at fast (7.9 ps) and missed at tt (9.5 ps)
-and slow (10.7 ps), by the model estimate in the CI run of commit 05812bd. The
+and slow (10.7 ps), by the model estimate in the CI run of commit 69c43c8. The
 ring is the largest source at every corner.
 
 .. csv-table::
    :header: "Jitter at N = 20 by source", "tt", "slow", "fast"
    :widths: 40 20 20 20
 
-   "Ring", "7.2 ps", "9.1 ps", "5.7 ps"
-   "Bias through the tail", "6.1 ps", "5.7 ps", "5.4 ps"
-   "Pump", "0.53 ps", "0.57 ps", "0.44 ps"
+   "Ring", "7.2 ps", "9.1 ps", "5.8 ps"
+   "Bias through the tail", "6.2 ps", "5.7 ps", "5.4 ps"
+   "Pump", "0.53 ps", "0.57 ps", "0.43 ps"
    "Filter", "0.71 ps", "0.73 ps", "0.58 ps"
    "Total", "9.5 ps", "10.7 ps", "7.9 ps"
 
 .. figure:: plots/phase_noise.png
 
    Closed-loop phase noise by source at slow, the worst corner (band 1, pump
-   code 11, N = 20), from the blocks bench in the CI run of commit c6d8704. An
-   estimate from schematic sensitivities and device noise (model), drawn by
-   ``doc/plots/phase_noise.py`` from the run's ``phase_noise.txt``. The grey
-   band is the integration range.
+   code 11, N = 20), from the blocks bench in the CI run of commit c6d8704,
+   before the pump was drawn. An estimate from schematic sensitivities and
+   device noise (model), drawn by ``doc/plots/phase_noise.py`` from the run's
+   ``phase_noise.txt``. That run gave ring 9.0, bias 5.7, pump 0.57 and filter
+   0.73 ps at slow, within 0.1 ps of the table. The grey band is the
+   integration range.
 
 The duty cycle at the clock-tree input meets 50 ±3 % at every corner with
-mismatch. ``signoff sim -j 1 signoff/pll.toml clock --corner C --samples 6``
-on the schematic gave the largest distances from 50 % below
-(``doc/clock.rst``). These figures come from those runs, not from a CI run.
+mismatch, by runs outside CI (below).
+
+Runs outside CI
+---------------
+
+The figures in this section come from runs made on their own, outside CI,
+each named in its row. The flow, bring-up and clock benches are now in
+``signoff/pll.toml``, and their rows will take the figures of a CI run.
+
+Clock duty cycle
+~~~~~~~~~~~~~~~~
+
+The clock bench is described in ``doc/clock.rst``.
 
 .. csv-table::
-   :header: "Figure, 6 samples", "Goal", "tt", "slow", "fast", "Source"
-   :widths: 30 14 14 14 14 14
+   :header: "Figure", "Goal", "tt", "slow", "fast", "Run", "Source"
+   :widths: 24 10 12 12 12 18 12
 
-   "Duty error at ``clk_out``", "at most 3 %", "1.01 to 1.97 %", "0.82 to 2.08 %", "0.71 to 1.68 %", "schematic"
+   "Duty error at ``clk_out``, 6 samples", "at most 3 %", "1.01 to 1.97 %", "0.82 to 2.08 %", "0.71 to 1.68 %", "``signoff sim -j 1 signoff/pll.toml clock --corner C --samples 6``", "schematic"
+   "Duty error at ``clk_out``, no mismatch", "at most 3 %", "1.04 %", "0.90 %", "0.76 %", "``signoff sim signoff/pll.toml clock --corner C --samples 0``", "schematic"
 
-Supply pushing
---------------
+Logic layout
+~~~~~~~~~~~~
 
-The plan review estimates the ring's supply pushing at about 1.3 GHz/V at tt,
-four times its control gain, and the ring bench has not yet been run at two
-supplies to measure it. No row of the specification covers it, and a regulator
-for the oscillator is the first step beyond the specification.
-
-Logic
------
-
-The logic went through the PDK's stock OpenROAD flow in one run of
-``flow/run.sh build/flow`` on the working tree of commit 8e7d0a4
-(``doc/flow.rst``). The figures are from the routed layout with extracted
-parasitics, at the flow's two Liberty corners with a 5 % derate.
+``pll_ctrl`` goes through the PDK's stock OpenROAD flow (``doc/flow.rst``). The
+figures are from the routed layout with extracted parasitics, at the flow's two
+Liberty corners with a 5 % derate.
 
 .. csv-table::
-   :header: "Figure", "Limit", "slow_1p08V_125C", "fast_1p32V_m40C"
-   :widths: 40 20 20 20
+   :header: "Figure", "Limit", "slow_1p08V_125C", "fast_1p32V_m40C", "Run"
+   :widths: 26 14 16 16 28
 
-   "Worst setup slack", "at least 0 ns", "1.170 ns", "2.583 ns"
-   "Worst hold slack", "at least 0 ns", "0.160 ns", "0.038 ns"
-   "Violations after detailed routing", "0", "0", ""
-   "Derate, early and late", "at least 5 %", "5.00 %", "5.00 %"
+   "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
+   "Worst hold slack", "at least 0 ns", "0.152 ns", "0.037 ns", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
+   "Violations after detailed routing", "0", "0", "", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
+   "Derate, early and late", "at least 5 %", "5 %", "5 %", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
+   "Cells after synthesis", "none", "3897 cells, 48,803 µm²", "", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
 
-The layout holds 3306 cells besides the filler, 43,834 µm² on a core of
-83,012 µm² (53 %).
+Bring-up code
+~~~~~~~~~~~~~
 
-The bring-up code was run against the model by ``sw/run.sh
-tests/cases/model_tt.params`` in Verilator (``doc/bringup.rst``), on the tt file as it then stood, which held typed
-estimates, and printed ``failures = 0``. It has not been rerun since the file
-was replaced by the blocks bench's fit. The wait is the driver's count of
-waited cycles up to the poll that read ``lock``.
+The C driver and its bring-up program run against the model in Verilator
+(``doc/bringup.rst``), with ``pll_ctrl`` at its default parameters around
+``pll_analog`` on the blocks bench's fit at tt. The wait is the driver's count
+of waited cycles up to the poll that read ``lock``.
 
 .. csv-table::
-   :header: "Step", "Wait", "Band", "ICP", "COUNT_LOW", "COUNT_HIGH"
-   :widths: 20 16 12 12 20 20
+   :header: "Figure", "Limit", "Value", "Run", "Source"
+   :widths: 30 10 30 18 12
 
-   "Cold start at N = 16", "14.76 µs", "8", "7", "237", "270"
-   "Ratio to 20", "13.44 µs", "4", "6", "311", "353"
-   "Ratio back to 16", "13.44 µs", "8", "7", "237", "269"
+   "Failed checks (18 in all), ``tests/cases/model_tt.params``", "0", "0", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
+   "Cold start at N = 16", "", "14.76 µs, band 8, ICP 8, counts 238 and 268", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
+   "Ratio to 20", "", "14.08 µs, band 4, ICP 7, counts 313 and 353", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
+   "Ratio back to 16", "", "14.08 µs, band 8, ICP 8, counts 238 and 269", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
+   "Failed checks, ``tests/cases/bringup_short_bands.params``", "4 expected", "4, all at N = 20, which ends in ``PLL_CAL_ERROR`` with the loop open", "``sw/run.sh tests/cases/bringup_short_bands.params``", "model"
 
-On ``tests/cases/bringup_short_bands.params``, in which band 0 reaches only
-0.95 GHz at 0.85 V, the same program printed ``failures = 4``. N = 20 ended in
-``PLL_CAL_ERROR`` with the loop open, which accounts for the four failed
-checks, and the cold start and the return to N = 16 locked on band 1 with
-ICP 8.
+On the short-band file band 0 reaches only 0.95 GHz at 0.85 V, and the cold
+start and the return to N = 16 locked on band 1 with ICP 8.
+
+Cold-start sweep
+~~~~~~~~~~~~~~~~
+
+``make cold-start`` repeats the model's cold start at N = 16 to 20 on the
+three corner fits of the blocks bench runs of commit e44841d, with every band
+scaled by 0.940 to 1.060 and ``fcal`` delayed by 0 to 9.5 ns, 7,500 cases in
+all (``doc/registers.rst``). Every case locked and held lock without
+``cal_error``. Two cases at slow missed the 20 µs, with the band-1 trial
+extended and kept and the check then stepping to band 0.
+
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "slow", "fast", "Run", "Source"
+   :widths: 22 12 10 10 10 24 12
+
+   "Longest cold start, N = 16 to 20", "at most 20 µs", "15.82 µs", "20.54 µs", "16.42 µs", "``make cold-start``, commit be3dad5 with the ``fcal`` delay of ``model/cold_tb.sv``", "model"
+   "Cases over 20 µs", "0", "0", "2 (N = 20, scale 0.940, fcal 5.0 and 5.5 ns late)", "0", "``make cold-start``, commit be3dad5 with the ``fcal`` delay of ``model/cold_tb.sv``", "model"
+
+Crossings
+~~~~~~~~~
+
+``benches/crossings.toml`` holds the six crossings of the specification's
+ranges that the three corners leave out: ss at 1.14 V and −40 °C (slow_cold),
+ff at 1.14 V and 125 °C (fast_hot_low), tt with wcs and with bcs passives, and
+sf and fs at 1.2 V and 27 °C. ``make crossings`` runs each block's shortest
+bench there without mismatch
+(``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``).
+None has been run on this version of the circuits.
+
+.. csv-table::
+   :header: "Bench", "Crossings", "Result", "Run"
+   :widths: 14 30 30 26
+
+   "pump", "all six", "not run", ""
+   "ring", "all six", "not run on this version (the first loop's ring measured every point at ss, 1.14 V, −40 °C)", ""
+   "clock", "all six", "not run", ""
+   "bypass", "all six", "not run", ""
+   "bias", "all six", "not run", ""
+   "divider", "all six", "not run", ""
+
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full`` runs the whole 2 µs loop on transistors from preset codes
+and voltages with a 1 ns phase step at N = 20. It has not been run on this
+version of the circuits. Its last recorded run held the first loop's pump, v2i
+and bias, all from their schematics.
+
+.. csv-table::
+   :header: "Figure", "Limit", "tt", "slow", "fast", "Run", "Source"
+   :widths: 22 12 10 10 10 24 12
+
+   "Held cycles after a 1 ns step, N = 20", "at least 20 cycles", "55", "45", "67", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
+   "Count error", "0", "0", "0", "0", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
+   "CPU", "none", "59 min", "52 min", "66 min", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
 
 Charge pump layout
 ------------------
 
-The pump and its unity-gain buffer are the one drawn block
-(``doc/layout.rst``). They are drawn by ``layout/chargepump.py`` with the PDK's
-PCells and standard cells into ``build/gds/chargepump.gds``, which is never
-committed. The block is 175.8 µm × 116.2 µm (20,428 µm², as signoff reports
-it) and uses Metal1 to Metal5, with TopMetal1 to the top plate of the 2 pF
-decap on ``idle``.
+The pump and its buffer are the one drawn block (``doc/layout.rst``). They are
+drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
+``build/gds/chargepump.gds``, which is never committed. The block is
+175.8 µm × 116.2 µm (20,428 µm², as signoff reports it) and uses Metal1 to
+Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
+extraction holds 371 devices, 362 of them transistors.
 
-In the CI run of commit 7e1a4bd, ``signoff run signoff/chargepump.toml`` ended
-SIGNOFF PASS on this layout with DRC, LVS and extraction passed, and
-``pump_phase_error`` met with 6 samples at tt (44.4 to 93.4 ps on the
-extraction).
+In the CI run of commit 69c43c8, ``signoff run signoff/chargepump.toml`` ended
+SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
+was 75.7 ps over six samples at tt on the extraction.
 
 .. figure:: plots/chargepump_layout.png
 
-   The drawn pump and buffer with the PDK's layer colours, the layout of the CI
-   run of commit 7e1a4bd. Drawn by ``doc/plots/chargepump_layout.py`` from
-   ``build/gds/chargepump.gds``.
+   The drawn pump and buffer with the PDK's layer colours. Drawn by
+   ``doc/plots/chargepump_layout.py`` from the GDS that ``layout/chargepump.py``
+   writes at commit bd92cee, which is the drawing of the CI run of commit
+   69c43c8.

@@ -178,8 +178,9 @@ is carried as a row in ``signoff/pending`` until it is built.
      - noted
      - No row of the specification covers it. A regulator for the oscillator
        is the first step beyond it.
-     - Open until the datasheet states it (``datasheet`` in
-       ``signoff/pending``).
+     - Measured by the ring bench at 1.14 and 1.26 V at tt (schematic, 0.60 V):
+       661 to 1879 MHz/V over the bands, 3.7 to 4.5 times the control gain
+       (``doc/datasheet.rst``, supply pushing).
    * - F6
      - The static phase error was mostly systematic, 40 to 127 ps in every
        sample.
