@@ -32,7 +32,7 @@ gds: $(LAYOUTS)
 build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pcells.py
 	$(PYTHON_EXE) layout/chargepump.py $@
 
-# the whole 2 us loop on transistors, about two hours of CPU a corner; recorded, not run in CI
+# the whole 2 us loop on transistors, about 45 CPU minutes a corner; recorded, not run in CI
 loop-full: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim benches/long.toml full --corner $(or $(CORNER),$(ALL_CORNERS)) --out build/signoff/long.sim.full
 
@@ -76,6 +76,8 @@ plots: $(LAYOUTS) $(VENV)/ready
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/pll/spec/ring/tt build/signoff/pll/spec/ring/slow build/signoff/pll/spec/ring/fast doc/plots/tuning_curves.png
+	$(PYTHON) doc/plots/phase_noise.py build/signoff/pll/spec/blocks/slow/phase_noise.txt doc/plots/phase_noise.png \
+	  --title "phase noise by source at N = 20, blocks bench at slow, extracted pump (estimate), commit $$(git rev-parse --short HEAD)"
 
 # the blocks bench points this at the suites of its corner on its own fit
 LOGIC_SUITES ?= tests/cases/logic_suites.txt

@@ -419,17 +419,18 @@ Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``make loop-full`` runs the whole 2 µs loop on transistors from preset codes
-and voltages with a 1 ns phase step at N = 20. It has not been run on this
-version of the circuits. Its last recorded run held the first loop's pump, v2i
-and bias, all from their schematics.
+and voltages with a 1 ns phase step at N = 20 (``doc/loop.rst``). It is not
+part of CI.
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "slow", "fast", "Run", "Source"
    :widths: 22 12 10 10 10 24 12
 
-   "Held cycles after a 1 ns step, N = 20", "at least 20 cycles", "55", "45", "67", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
-   "Count error", "0", "0", "0", "0", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
-   "CPU", "none", "59 min", "52 min", "66 min", "CI run of commit d531dd9, first loop's pump, v2i and bias", "schematic"
+   "Held cycles after a 1 ns step, N = 20", "at least 20 cycles", "47", "29", "55", "make loop-full, commit 26ecafd", "extracted pump"
+   "Final phase error", "at most 150 ps", "−4.4 ps", "−23.1 ps", "−9.2 ps", "make loop-full, commit 26ecafd", "extracted pump"
+   "Count error", "0", "0", "0", "0", "make loop-full, commit 26ecafd", "extracted pump"
+   "Supply power in lock at 1.0 GHz", "at most 14 mW", "4.02 mW", "3.40 mW", "5.24 mW", "make loop-full, commit 26ecafd", "extracted pump"
+   "CPU", "none", "44.1 min", "37.2 min", "45.3 min", "make loop-full, commit 26ecafd", "extracted pump"
 
 Charge pump layout
 ------------------

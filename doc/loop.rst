@@ -304,3 +304,62 @@ repeats that run's figures. At the shares measured here, the settling run would 
 to 6.3 CPU minutes in that run and the whole bench 16.4 to 17.9, or 71 to 78 %
 of its earlier CPU. The settling run no longer outlasts the transistor run
 that starts beside it.
+
+Whole transistor loop
+~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-full`` runs the bench ``full`` of ``benches/long.toml`` at the three
+corners. It fits the blocks as the loop bench does, takes the band and pump
+code of the model's cold start at N = 20, and runs the whole loop on
+transistors for 2 µs from the preset codes and voltages with a 1 ns phase
+step, the oscillator and divider included. Its figures follow the rules of the
+settling and transistor runs: held cycles as ``hold_cycles``, the count error
+over the held window as ``count_error`` and the supply power over the same
+window.
+
+The figures below come from ``make loop-full`` on the circuits and benches of
+commit 26ecafd (extracted pump, every other block from its schematic). It is
+not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band and pump code
+     - 4, 7
+     - 1, 11
+     - 10, 6
+   * - Held cycles (at least 20)
+     - 47
+     - 29
+     - 55
+   * - Final phase error (ps)
+     - −4.4
+     - −23.1
+     - −9.2
+   * - Count error
+     - 0
+     - 0
+     - 0
+   * - Supply power (mW)
+     - 4.02
+     - 3.40
+     - 5.24
+   * - Frequency over the held window (MHz)
+     - 999.98
+     - 999.97
+     - 999.98
+   * - CPU (minutes)
+     - 44.1
+     - 37.2
+     - 45.3
+
+The three corners ran side by side in 42.9 minutes of wall time. The last
+earlier run, in the CI run of commit d531dd9 on the first loop's pump, v2i and
+bias, held 55, 45 and 67 cycles under the hold rule of that time, which did not
+ask that the final error lie within the static phase error.
+

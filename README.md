@@ -43,8 +43,8 @@ N over that count difference. The register map and the sequencer are in
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
 69c43c8 on a clean clone. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
-capacitance only), and every other block its schematic. The ring, temperature
-and bypass benches hold no pump, so their figures are from the schematic.
+capacitance only), and every other block its schematic. The ring, temperature,
+bypass and bias benches hold no pump, so their figures are from the schematic.
 Where a figure of a bench that holds the pump differs by more than 10 % from
 the schematic's, which carried estimated wire loads in the pump (CI run of
 commit 05812bd), the schematic figure stands beside it. The model figures come
@@ -103,14 +103,16 @@ are those of the table; the kit draws mismatch for each device instance, so a
 sample of a given number does not carry the same mismatch before and after
 (`doc/failures/ci-cpu-cascode-fingers.rst`).
 The pumpcell figures at slow and fast come from `signoff sim
-signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the same
-drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps).
+signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the drawing
+before 8bfbe9a (22.3 to 70.1 ps and 30.2 to 71.4 ps).
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
 and the worst static phase error at fast rose by more than half (35.4 to
-57.4 ps), while every row stays within its limit. The extraction puts five to eight times the estimated
-capacitance on the pump's source nodes (`doc/layout.rst`), which is the likely
-cause. No run has yet separated it from the other extracted loads.
+57.4 ps), while every row stays within its limit. The extraction puts five to
+eight times the estimated capacitance on the pump's source nodes
+(`doc/layout.rst`), and it also writes each gate finger as a device of its own,
+which moves the charge figures by itself (the tool notes on extraction). No
+run has yet separated the two.
 
 By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump).
 The loop bench took the band and code of the model's cold start at N = 20
@@ -146,10 +148,10 @@ and vctrl after the 1 ns step, and the ten transistor cycles against the model
 on the same step. It was drawn by `doc/plots/lock_transient.py` from that run's
 folder.
 
-The whole 2 µs transistor loop (`make loop-full`) was not rerun with this
-version of the circuits. Its last recorded runs, on the first loop's pump, v2i
-and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
-(CI run of commit d531dd9, 59, 52 and 66 CPU minutes).
+The whole 2 µs transistor loop (`make loop-full`, outside CI, on the circuits
+of commit 26ecafd with the extracted pump) held 47, 29 and 55 cycles at tt,
+slow and fast with final errors of −4.4, −23.1 and −9.2 ps and no count error,
+in 44.1, 37.2 and 45.3 CPU minutes (`doc/loop.rst`).
 
 ## Use
 
@@ -157,13 +159,13 @@ and bias, held 55, 45 and 67 cycles at tt, slow and fast with no count error
 |---|---|
 | `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (35.8 CPU minutes in the CI run of 69c43c8). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
-| `make loop-full` | The whole 2 µs loop on transistors at the three corners (`CORNER=` picks one), about two hours of CPU a corner. It is recorded, not run in CI. |
+| `make loop-full` | The whole 2 µs loop on transistors at the three corners (`CORNER=` picks one), about 45 CPU minutes a corner. It is recorded, not run in CI. |
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
 | `make ring`, `make pump` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
-| `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run and `doc/plots/chargepump_layout.png` from the GDS. |
+| `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run, `doc/plots/chargepump_layout.png` from the GDS and `doc/plots/tuning_curves.png` and `doc/plots/phase_noise.png` from the ring and blocks benches of the last `make test`. |
 
 The tools needed are ngspice 45 with the OSDI device models of the PDK, the IHP
 SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Icarus Verilog 13, Verilator 5, Yosys, GNU make,
