@@ -188,7 +188,7 @@ extracted pump.
    "Reference spur, worst band and code", "at most −35 dBc", "−54.0 dBc", "−51.2 dBc", "−60.4 dBc", "spur", "extracted pump"
    "Static phase error, 6 mismatch samples", "at most 150 ps", "63.7 ps", "64.0 ps", "57.4 ps", "pump", "extracted pump"
    "Idle branch error, 6 mismatch samples", "at most 15 mV", "2.70 mV", "4.45 mV", "2.36 mV", "pump", "extracted pump"
-   "Static phase error of the drawn pump alone, 6 mismatch samples", "at most 150 ps", "75.7 ps", "70.1 ps", "71.4 ps", "pumpcell of ``signoff/chargepump.toml`` at tt, ``signoff sim`` at slow and fast", "extracted pump, at slow and fast the drawing before commit 8bfbe9a"
+   "Static phase error of the drawn pump alone, 6 mismatch samples", "at most 150 ps", "75.7 ps", "48.7 ps", "56.1 ps", "pumpcell of ``signoff/chargepump.toml`` at tt, ``signoff sim`` at slow and fast at commit ce6c7e5", "extracted pump"
    "Hold after a 1 ns step, N = 20", "at least 20 cycles", "35 cycles", "37 cycles", "37 cycles", "loop, settling run", "extracted pump"
    "Count error over ten divider periods", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
    "Corrections of the wrong sign", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"

@@ -178,7 +178,7 @@ SIGNOFF PASS on the present drawing: DRC, LVS and extraction passed,
 93.4 ps), and the layout fault was caught. The locked row names no corners,
 so CI runs its samples at tt, and the samples at slow and fast come from
 ``signoff sim signoff/chargepump.toml pumpcell --corner slow,fast --samples 6``
-on the same drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps). In the same CI run every PLL bench simulated the
+on that drawing (22.3 to 70.1 ps and 30.2 to 71.4 ps). In the same CI run every PLL bench simulated the
 extraction (README). The layout keys are set in both configurations, and
 ``circuits/chargepump.sp`` carries no estimated wire loads.
 
@@ -188,7 +188,9 @@ bench was run at tt without mismatch, and the pump bench at tt without
 mismatch and with six samples (``failures/ci-cpu-cascode-fingers.rst``). The
 CI run of commit 69c43c8 signed the chargepump configuration off on this
 drawing (pumpcell worst 75.7 ps over its six samples at tt), and its pll
-figures are those of the README.
+figures are those of the README. On this drawing ``signoff sim
+signoff/chargepump.toml pumpcell --corner slow,fast --samples 6`` at commit
+ce6c7e5 gave 18.0 to 48.7 ps at slow and 24.9 to 56.1 ps at fast.
 
 Checks
 ------

@@ -76,7 +76,7 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Reference spur, worst band and code | at most −35 dBc | −54.0 dBc (schematic −60.7) | −51.2 dBc (schematic −61.2) | −60.4 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
 | Static phase error, 6 mismatch samples | at most 150 ps | 63.7 ps | 64.0 ps | 57.4 ps (schematic 35.4) | pump | schematic, extracted pump |
 | Idle branch error, 6 mismatch samples | at most 15 mV | 2.70 mV | 4.45 mV | 2.36 mV | pump | schematic, extracted pump |
-| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 75.7 ps | 70.1 ps (signoff sim, drawing before 8bfbe9a) | 71.4 ps (signoff sim, drawing before 8bfbe9a) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
+| Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 75.7 ps | 48.7 ps (signoff sim) | 56.1 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
 | Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −6.7 ps) | 37 cycles (−13.7 ps) | 37 cycles (−20.6 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
 | Count error over ten divider periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
@@ -104,7 +104,9 @@ sample of a given number does not carry the same mismatch before and after
 (`doc/failures/ci-cpu-cascode-fingers.rst`).
 The pumpcell figures at slow and fast come from `signoff sim
 signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the drawing
-before 8bfbe9a (22.3 to 70.1 ps and 30.2 to 71.4 ps).
+of 8bfbe9a, run at commit ce6c7e5 (18.0 to 48.7 ps and 24.9 to 56.1 ps, 21.7 CPU
+minutes for the twelve samples). On the drawing before 8bfbe9a they were 22.3 to
+70.1 ps and 30.2 to 71.4 ps.
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
 and the worst static phase error at fast rose by more than half (35.4 to
