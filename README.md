@@ -84,6 +84,12 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
+| Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`signoff sim` at commit fc90b49, `doc/flow.rst`) | routed layout, OpenRCX |
+| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.152 ns, fast 0.037 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
+| Violations after detailed routing | 0 | 0 | no corner | no corner | flow, as above | routed layout |
+| Derate, early and late | at least 5 % | 5 % | no corner | no corner | flow, as above | flow setting, read from the timing reports |
+| Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`signoff sim` at commit fc90b49, `doc/bringup.rst`) | model |
+| Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`signoff sim`, `doc/clock.rst`) | schematic |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 | Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
@@ -166,18 +172,23 @@ in 44.1, 37.2 and 45.3 CPU minutes (`doc/loop.rst`).
 | `make ring`, `make pump` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
+| `make flow` | The logic through the stock OpenROAD flow for ihp-sg13g2, timed at its slow and fast corners (`doc/flow.rst`), about 10 minutes on two cores. |
+| `make bringup` | The C bring-up code against the model in Verilator (`doc/bringup.rst`). |
+| `make cold-start` | The model's cold start over ratios, corner fits, ring speeds and fcal phases, 7,500 cases in about 11 CPU minutes (`doc/registers.rst`). It is recorded, not run in CI. |
+| `make crossings` | Each block's shortest bench at the six crossings of the specification's ranges (`doc/crossings.rst`). It is recorded, not run in CI. |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run, `doc/plots/chargepump_layout.png` from the GDS and `doc/plots/tuning_curves.png` and `doc/plots/phase_noise.png` from the ring and blocks benches of the last `make test`. |
 
 The tools needed are ngspice 45 with the OSDI device models of the PDK, the IHP
-SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Icarus Verilog 13, Verilator 5, Yosys, GNU make,
-Python 3 with its venv module, and `signoff`, the project's sign-off command.
+SG13G2 PDK under `$PDK_ROOT`, a Python with the klayout module (`$PYTHON_EXE`), Icarus Verilog 13, Verilator 5, Yosys, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, gcc, GNU make, Python 3 with its venv module, and `signoff`, the
+project's sign-off command.
 `make` and `make test` first make a virtual environment in `build/venv` with
 NumPy and pytest from PyPI (`make plots` adds matplotlib), and the benches that
 signoff starts run in it. The last line of `signoff run` is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands in `signoff/pending` with its reason. `.ci/run` installs make, rsync and
-patch, checks that the other tools are installed and runs `make test`.
+stands in `signoff/pending` with its reason. `.ci/run` installs make, rsync, patch and
+time, checks that the other tools and the flow are installed and runs `make test`.
 
 ## Files
 
@@ -185,8 +196,10 @@ patch, checks that the other tools are installed and runs `make test`.
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit per block. `vco`, `divider` and `pll` are parents of the leaf cells. |
 | `rtl/` | `pll_ctrl.sv`, the control logic. |
+| `flow/` | `run.sh`, the logic's run through the stock OpenROAD flow, with its design configuration, constraints and the timing script of each corner. |
+| `sw/` | The C bring-up code (driver, hardware access layer, bring-up program) and its Verilator harness with `run.sh`. |
 | `model/` | The real-number SystemVerilog models of the analog blocks around the logic, their runner `run.py`, the loop equations `loopgain.py` and the noise budget `noise.py`. |
-| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, and the block deck `divider.sp`, which is run by hand. |
+| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the clock path deck `clock.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, the cold-start sweep `cold_sweep.py`, the block deck `divider.sp`, and the configurations of the runs outside CI, `long.toml` (the whole loop and the settling run's reference) and `crossings.toml` (the six crossing corners). |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
 | `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, its bench `pumpcell` and its layout fault; every bench of both configurations simulates the extracted pump), the specification's locked limits and `pending`. |
