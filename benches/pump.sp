@@ -102,7 +102,9 @@ xcp vddcp vss up upb dn dnb pumpout icp0 icp1 icp2 icp3 static0 static0 static0 
 xlf vctrl vc1 vss loopfilter
 xv2i vdd vss vctrl iofs static1 itail v2i
 
-.option method=gear abstol=1e-13 vntol=1e-7
+.option method=gear abstol=1e-13 vntol=1e-7 rshunt=1e12
+* The kit cells' stack nodes and the off trim sources are held by leakage alone, too little
+* for the operating point's homotopies at ss, 1.14 V, -40 C. rshunt gives them a path.
 * Gear and a 2 ns step limit, because the first bench stopped on "timestep too
 * small" at a clock edge after 2 us with trap at the slow and fast corners.
 * Tighter abstol and vntol, because gear stopped the same way on the detector's

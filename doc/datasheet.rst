@@ -400,20 +400,21 @@ Crossings
 ranges that the three corners leave out: ss at 1.14 V and −40 °C (slow_cold),
 ff at 1.14 V and 125 °C (fast_hot_low), tt with wcs and with bcs passives, and
 sf and fs at 1.2 V and 27 °C. ``make crossings`` runs each block's shortest
-bench there without mismatch
-(``signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0``).
-None has been run on this version of the circuits.
+bench there without mismatch (``doc/crossings.rst``). Every block works and
+meets its rows at every crossing. The pump bench found no operating point at
+slow_cold until it was given ``rshunt=1e12``, and that case is now the pair of
+rows ``static_phase_error_slow_cold`` and ``idle_tracking_slow_cold``.
 
 .. csv-table::
-   :header: "Bench", "Crossings", "Result", "Run"
-   :widths: 14 30 30 26
+   :header: "Bench", "Worst over the six crossings", "Limit", "Run", "Source"
+   :widths: 14 34 14 26 12
 
-   "pump", "all six", "not run", ""
-   "ring", "all six", "not run on this version (the first loop's ring measured every point at ss, 1.14 V, −40 °C)", ""
-   "clock", "all six", "not run", ""
-   "bypass", "all six", "not run", ""
-   "bias", "all six", "not run", ""
-   "divider", "all six", "not run", ""
+   "bias", "Icp·R/vdd 0.04364 to 0.04713", "0.04095 to 0.05005", "make crossings, commit 2633409", "schematic"
+   "bypass", "tail deviation 0.053 %", "at most 1 %", "make crossings, commit 2633409", "schematic"
+   "ring", "lowest 639.2 MHz, highest 1224.6 MHz, overlap 20.7 %", "800 MHz, 1000 MHz, 10 %", "make crossings, commit 2633409", "schematic"
+   "pump", "static phase error 71.1 ps, idle error 6.39 mV, no mismatch", "150 ps, 15 mV", "make crossings, commit 2633409 (slow_cold rerun with rshunt)", "extracted pump"
+   "clock", "duty error 1.10 %, no mismatch", "3 % (stretch)", "make crossings, commit 2633409", "schematic"
+   "divider", "every period equal to N = 16 and 20", "the ratio", "make crossings, commit 2633409", "schematic"
 
 Whole transistor loop
 ~~~~~~~~~~~~~~~~~~~~~
