@@ -91,6 +91,7 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`signoff sim` at commit fc90b49, `doc/bringup.rst`) | model |
 | Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`signoff sim`, `doc/clock.rst`) | schematic |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
+| Static phase error and idle branch error at ss, 1.14 V, −40 °C, no mismatch (project rows) | at most 150 ps and 15 mV | not a row | 71.1 ps, 4.67 mV | not a row | pump at the slow corner at −40 °C (`signoff sim` with the bench's `rshunt`, `doc/crossings.rst`) | schematic, extracted pump |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 | Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
 
@@ -160,6 +161,13 @@ The whole 2 µs transistor loop (`make loop-full`, outside CI, on the circuits
 of commit 26ecafd with the extracted pump) held 47, 29 and 55 cycles at tt,
 slow and fast with final errors of −4.4, −23.1 and −9.2 ps and no count error,
 in 44.1, 37.2 and 45.3 CPU minutes (`doc/loop.rst`).
+
+At the six crossings that the specification's ranges allow (ss at 1.14 V and
+−40 °C, ff at 1.14 V and 125 °C, tt with wcs and with bcs passives, sf and fs),
+each block's shortest bench ran once without mismatch (`make crossings` at
+commit 2633409, `doc/crossings.rst`), and every block works and meets its
+rows there. The pump bench found no operating point at ss, −40 °C until it was
+given `rshunt`, and that case is now a pair of project rows in CI.
 
 ## Use
 
