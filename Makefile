@@ -77,7 +77,7 @@ plots: $(LAYOUTS) $(VENV)/ready
 	$(PYTHON_EXE) doc/plots/chargepump_layout.py build/gds/chargepump.gds doc/plots/chargepump_layout.png
 	$(PYTHON) doc/plots/tuning_curves.py build/signoff/pll/spec/ring/tt build/signoff/pll/spec/ring/slow build/signoff/pll/spec/ring/fast doc/plots/tuning_curves.png
 	$(PYTHON) doc/plots/phase_noise.py build/signoff/pll/spec/blocks/slow/phase_noise.txt doc/plots/phase_noise.png \
-	  --title "phase noise by source at N = 20, blocks bench at slow, extracted pump (estimate), commit $$(git rev-parse --short HEAD)"
+	  --title "blocks bench at slow, N = 20, extracted pump, estimate (commit $$(git rev-parse --short HEAD))"
 
 # the blocks bench points this at the suites of its corner on its own fit
 LOGIC_SUITES ?= tests/cases/logic_suites.txt

@@ -168,7 +168,8 @@ Results
 The figures come from the model. ``signoff sim signoff/pll.toml bringup`` on the
 working tree of commit fc90b49 ran ``sw/run.sh tests/cases/model_tt.params``,
 ``pll_ctrl`` with its default parameters around ``pll_analog`` on the blocks
-bench's fit at tt, and printed ``failures = 0`` with 18 checks. The wait is the
+bench's fit at tt, and printed ``failures = 0`` with 18 checks. The CI run of
+commit 08ba406 gave the same figures. The wait is the
 driver's own count of waited cycles up to the poll that saw ``lock``, so it is a
 multiple of the poll interval and leaves out the APB accesses.
 

@@ -127,7 +127,9 @@ driver brings it closer.
 With mismatch, ``signoff sim -j 1 signoff/pll.toml clock --corner C
 --samples 6`` on the schematic gave the ranges below over the 6 samples of
 each corner. Every sample found its two operating points within 0.6 % of the
-targets, and the worst was sample 3 at every corner.
+targets, and the worst was sample 3 at every corner. The CI run of commit
+08ba406, in which the ``clock`` bench runs the same 6 samples at each corner,
+gave the same ranges.
 
 .. list-table::
    :header-rows: 1

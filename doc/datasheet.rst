@@ -160,8 +160,8 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
-commit 69c43c8 on a clean clone. The circuits have not changed since. In that
-run the pump, spur, blocks and loop benches simulated the extracted pump and
+commit 08ba406 on a clean clone, which repeated those of the CI run of commit
+69c43c8 on the same circuits. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
 buffer (Magic, capacitance only) with every other block from its schematic,
 which the Source column gives as "extracted pump". The ring, temperature,
 bypass and bias benches hold no pump and simulate schematics only. The model
@@ -179,8 +179,8 @@ extracted pump.
    "Tuning over 0.35 to 0.85 V", "none (aim 12 to 16 %)", "13.9 to 15.9 %", "12.8 to 14.4 %", "13.9 to 16.4 %", "ring", "schematic"
    "Least frequency step between adjacent levels of the verified window", "at least 0.5 MHz (project)", "1.54 MHz", "3.39 MHz", "12.1 MHz", "ring", "schematic"
    "v2i pole", "none (aim at least 150 MHz)", "443 MHz", "353 MHz", "549 MHz", "ring, ``signoff sim`` of the tree of commit bd92cee (see below)", "schematic"
-   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "2.05 to 2.19 MHz", "1.90 to 2.22 MHz", "2.03 to 2.18 MHz", "blocks, model after the fit", "model"
-   "Phase margin, N = 16 to 20", "at least 55°", "62.1°", "60.8°", "62.4°", "blocks, model after the fit", "model"
+   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "2.05 to 2.18 MHz", "1.90 to 2.23 MHz", "2.03 to 2.18 MHz", "blocks, model after the fit", "model"
+   "Phase margin, N = 16 to 20", "at least 55°", "62.1°", "60.7°", "62.4°", "blocks, model after the fit", "model"
    "Cold start to lock, N = 16 to 20", "at most 20 µs", "15.18 µs", "15.86 µs", "15.16 µs", "blocks, cold start with ``pll_ctrl``", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
    "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
@@ -193,6 +193,10 @@ extracted pump.
    "Count error over ten divider periods", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
    "Corrections of the wrong sign", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
    "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "extracted pump"
+   "Static phase error and idle error at ss, 1.14 V, −40 °C, no mismatch", "150 ps, 15 mV (project)", "no row", "71.1 ps, 4.67 mV", "no row", "pump at the slow corner at −40 °C", "extracted pump"
+   "Duty error at the clock-tree input, 6 mismatch samples", "at most 3 % (stretch)", "1.97 %", "2.08 %", "1.68 %", "clock", "schematic"
+   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.152 and 0.037 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
+   "Bring-up checks failed", "0", "0", "no corner", "no corner", "bringup, C driver against the model in Verilator", "model"
    "Model against transistors, first five cycles after the step", "at most 20 %", "0.59 %", "1.74 %", "2.46 %", "loop, model on the transistor run's step", "model and extracted pump"
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
    "Unknown outputs after reset", "0", "0", "no corner", "no corner", "reset, RTL in Icarus", "RTL"
@@ -235,14 +239,11 @@ other differences of the extracted netlist.
 
 .. figure:: plots/lock_transient.png
 
-   Loop bench at tt in the CI run of commit 7fcb82f: the settling run's
+   Loop bench at tt in the CI run of commit 08ba406: the settling run's
    control voltage and detector phase error after a 1 ns step at N = 20, and
-   the ten transistor cycles against the model on the same step. That run
-   simulated the extracted pump of the drawing before the down cascodes were
-   redrawn (commit 8bfbe9a), with every other block from its schematic,
-   although the panel titles say schematic. It held 35 cycles at tt, as the
-   run of the table does. Drawn by ``doc/plots/lock_transient.py`` from that
-   run's folder, and not redrawn since.
+   the ten transistor cycles against the model on the same step (extracted
+   pump, every other block from its schematic). Drawn by
+   ``doc/plots/lock_transient.py`` from that run's folder.
 
 Supply pushing
 --------------
@@ -309,22 +310,23 @@ ring is the largest source at every corner.
 .. figure:: plots/phase_noise.png
 
    Closed-loop phase noise by source at slow, the worst corner (band 1, pump
-   code 11, N = 20), from the blocks bench in the CI run of commit c6d8704,
-   before the pump was drawn. An estimate from schematic sensitivities and
+   code 11, N = 20), from the blocks bench in the CI run of commit 08ba406
+   with the extracted pump. An estimate from simulated sensitivities and
    device noise (model), drawn by ``doc/plots/phase_noise.py`` from the run's
-   ``phase_noise.txt``. That run gave ring 9.0, bias 5.7, pump 0.57 and filter
-   0.73 ps at slow, within 0.1 ps of the table. The grey band is the
+   ``phase_noise.txt``. That run gave ring 9.1, bias 5.7, pump 0.57 and filter
+   0.73 ps at slow. The grey band is the
    integration range.
 
 The duty cycle at the clock-tree input meets 50 ±3 % at every corner with
-mismatch, by runs outside CI (below).
+mismatch.
 
-Runs outside CI
+Further results
 ---------------
 
-The figures in this section come from runs made on their own, outside CI,
-each named in its row. The flow, bring-up and clock benches are now in
-``signoff/pll.toml``, and their rows will take the figures of a CI run.
+The duty cycle, logic layout and bring-up figures come from the CI run of
+commit 08ba406 where a row says CI, and from the run that a row names
+otherwise. The cold-start sweep, the crossings and the whole transistor loop
+are runs outside CI.
 
 Clock duty cycle
 ~~~~~~~~~~~~~~~~
@@ -335,7 +337,7 @@ The clock bench is described in ``doc/clock.rst``.
    :header: "Figure", "Goal", "tt", "slow", "fast", "Run", "Source"
    :widths: 24 10 12 12 12 18 12
 
-   "Duty error at ``clk_out``, 6 samples", "at most 3 %", "1.01 to 1.97 %", "0.82 to 2.08 %", "0.71 to 1.68 %", "``signoff sim -j 1 signoff/pll.toml clock --corner C --samples 6``", "schematic"
+   "Duty error at ``clk_out``, 6 samples", "at most 3 %", "1.01 to 1.97 %", "0.82 to 2.08 %", "0.71 to 1.68 %", "CI", "schematic"
    "Duty error at ``clk_out``, no mismatch", "at most 3 %", "1.04 %", "0.90 %", "0.76 %", "``signoff sim signoff/pll.toml clock --corner C --samples 0``", "schematic"
 
 Logic layout
@@ -349,11 +351,11 @@ Liberty corners with a 5 % derate.
    :header: "Figure", "Limit", "slow_1p08V_125C", "fast_1p32V_m40C", "Run"
    :widths: 26 14 16 16 28
 
-   "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
-   "Worst hold slack", "at least 0 ns", "0.152 ns", "0.037 ns", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
-   "Violations after detailed routing", "0", "0", "", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
-   "Derate, early and late", "at least 5 %", "5 %", "5 %", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
-   "Cells after synthesis", "none", "3897 cells, 48,803 µm²", "", "``signoff sim signoff/pll.toml flow``, working tree of commit fc90b49"
+   "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "CI"
+   "Worst hold slack", "at least 0 ns", "0.152 ns", "0.037 ns", "CI"
+   "Violations after detailed routing", "0", "0", "", "CI"
+   "Derate, early and late", "at least 5 %", "5 %", "5 %", "CI"
+   "Cells after synthesis", "none", "3897 cells, 48,803 µm²", "", "CI"
 
 Bring-up code
 ~~~~~~~~~~~~~
@@ -367,10 +369,10 @@ of waited cycles up to the poll that read ``lock``.
    :header: "Figure", "Limit", "Value", "Run", "Source"
    :widths: 30 10 30 18 12
 
-   "Failed checks (18 in all), ``tests/cases/model_tt.params``", "0", "0", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
-   "Cold start at N = 16", "", "14.76 µs, band 8, ICP 8, counts 238 and 268", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
-   "Ratio to 20", "", "14.08 µs, band 4, ICP 7, counts 313 and 353", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
-   "Ratio back to 16", "", "14.08 µs, band 8, ICP 8, counts 238 and 269", "``signoff sim signoff/pll.toml bringup``, working tree of commit fc90b49", "model"
+   "Failed checks (18 in all), ``tests/cases/model_tt.params``", "0", "0", "CI", "model"
+   "Cold start at N = 16", "", "14.76 µs, band 8, ICP 8, counts 238 and 268", "CI", "model"
+   "Ratio to 20", "", "14.08 µs, band 4, ICP 7, counts 313 and 353", "CI", "model"
+   "Ratio back to 16", "", "14.08 µs, band 8, ICP 8, counts 238 and 269", "CI", "model"
    "Failed checks, ``tests/cases/bringup_short_bands.params``", "4 expected", "4, all at N = 20, which ends in ``PLL_CAL_ERROR`` with the loop open", "``sw/run.sh tests/cases/bringup_short_bands.params``", "model"
 
 On the short-band file band 0 reaches only 0.95 GHz at 0.85 V, and the cold

@@ -169,7 +169,8 @@ Results
 
 The figures below come from ``signoff sim signoff/pll.toml flow`` on the working
 tree of commit fc90b49 (run folder ``build/signoff/pll.sim.flow``), timed on the
-routed layout with extracted parasitics.
+routed layout with extracted parasitics. The CI run of commit 08ba406 gave the
+same figures.
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ def main(folder, output):
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.6), dpi=100)
     top.plot((table["time"] - start) * 1e6, table["v(vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"settling run at {folder.name} (extracted pump, other blocks from the schematic, behavioural oscillator and divider), 1 ns step at N = 20", fontsize=9)
+    top.set_title(f"settling run at {folder.name}, 1 ns step at N = 20\n(extracted pump, other blocks from the schematic, behavioural oscillator and divider)", fontsize=9)
     middle.plot((settling[:, 0] - start) * 1e6, settling[:, 1] * 1e12, ".-", markersize=3, linewidth=0.6)
     middle.axhline(settling[-1, 1] * 1e12, color="grey", linewidth=0.5)
     middle.set_ylabel("fdiv - ref (ps)")
@@ -41,7 +41,7 @@ def main(folder, output):
         bottom.plot(np.arange(len(model)), model[:, 1] * 1e12, "s--", markersize=3, linewidth=0.8, label="model")
     bottom.set_ylabel("fdiv - ref (ps)")
     bottom.set_xlabel("reference cycle after the step")
-    bottom.set_title(f"ten cycles on transistors from lock (extracted pump) and the model on the same step, {folder.name}", fontsize=9)
+    bottom.set_title(f"ten cycles on transistors from lock (extracted pump) and the model, {folder.name}", fontsize=9)
     bottom.legend(fontsize=8)
     for axis in (top, middle, bottom):
         axis.grid(linewidth=0.3)

@@ -41,7 +41,8 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-69c43c8 on a clean clone. In that run every bench that holds the charge pump
+08ba406 on a clean clone, which repeated those of the CI run of 69c43c8 on the
+same circuits. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
 capacitance only), and every other block its schematic. The ring, temperature,
 bypass and bias benches hold no pump, so their figures are from the schematic.
@@ -67,8 +68,8 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.7 % | 34.8 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | Least frequency step between adjacent levels across the verified window (project row) | at least 0.5 MHz | 1.54 MHz | 3.39 MHz | 12.1 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.19 MHz | 1.90 to 2.22 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
-| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.8° | 62.4° | blocks, model after the fit | model, fitted with the extracted pump |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.90 to 2.23 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
+| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.7° | 62.4° | blocks, model after the fit | model, fitted with the extracted pump |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.86 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
 | Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Icarus | model |
@@ -84,14 +85,14 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
-| Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`signoff sim` at commit fc90b49, `doc/flow.rst`) | routed layout, OpenRCX |
+| Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
 | Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.152 ns, fast 0.037 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
 | Violations after detailed routing | 0 | 0 | no corner | no corner | flow, as above | routed layout |
 | Derate, early and late | at least 5 % | 5 % | no corner | no corner | flow, as above | flow setting, read from the timing reports |
-| Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`signoff sim` at commit fc90b49, `doc/bringup.rst`) | model |
-| Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`signoff sim`, `doc/clock.rst`) | schematic |
+| Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`doc/bringup.rst`) | model |
+| Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`doc/clock.rst`) | schematic |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
-| Static phase error and idle branch error at ss, 1.14 V, −40 °C, no mismatch (project rows) | at most 150 ps and 15 mV | not a row | 71.1 ps, 4.67 mV | not a row | pump at the slow corner at −40 °C (`signoff sim` with the bench's `rshunt`, `doc/crossings.rst`) | schematic, extracted pump |
+| Static phase error and idle branch error at ss, 1.14 V, −40 °C, no mismatch (project rows) | at most 150 ps and 15 mV | not a row | 71.1 ps, 4.67 mV | not a row | pump at the slow corner at −40 °C (`doc/crossings.rst`) | schematic, extracted pump |
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 | Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
 
@@ -127,6 +128,18 @@ By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 
 The loop bench took the band and code of the model's cold start at N = 20
 (band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast).
 
+In the CI run of 08ba406 the loop bench took 19.2, 18.7 and 18.9 CPU minutes
+at tt, slow and fast (block fit 6.3, 6.6 and 5.7, settling run 6.2, 6.3 and
+6.0, transistor run 6.6, 5.9 and 7.2), the blocks bench 8.5, 8.8 and 8.6 and
+the spur bench 7.4, 6.7 and 8.7, as the benches print them. The whole CI run
+took 39.1 minutes of wall time and 258 CPU minutes (`/usr/bin/time` around
+`.ci/run`). pll took 38.0 minutes of wall time and 242 CPU minutes (spec phase
+33.8 minutes of wall time, faults 4.2), and chargepump 6.9 minutes and 14.8 CPU
+minutes beside it. That run held the flow, bring-up and clock benches and the
+band-bank fault, which the runs below did not. Its benches took about half the
+CPU of the same benches in the run of 69c43c8, as runs on different hosts do,
+so the CPU of the two runs is not compared.
+
 In the CI run of 69c43c8 the loop bench took 35.8, 34.7 and 35.5 CPU minutes
 at tt, slow and fast (block fit 11.7, 12.1 and 10.7, settling run 11.8, 12.1
 and 11.3, transistor run 12.2, 10.5 and 13.5), the blocks bench 17.0, 16.9 and
@@ -151,7 +164,7 @@ in `signoff/pending` with its three attempts.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot shows the loop bench at tt in the CI run of 7fcb82f (extracted pump,
+The plot shows the loop bench at tt in the CI run of 08ba406 (extracted pump,
 every other block from its schematic): the settling run's detector phase error
 and vctrl after the 1 ns step, and the ten transistor cycles against the model
 on the same step. It was drawn by `doc/plots/lock_transient.py` from that run's
