@@ -294,7 +294,7 @@ Stretch goals
 The two stretch rows are printed and gate nothing.
 
 Random jitter at most 9 ps is met at fast (7.9 ps) and missed at tt (9.5 ps)
-and slow (10.7 ps), by the model estimate in the CI run of commit 69c43c8. The
+and slow (10.7 ps), by the model estimate in the CI run of commit 08ba406. The
 ring is the largest source at every corner.
 
 .. csv-table::
@@ -445,8 +445,8 @@ drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
 Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
 extraction holds 371 devices, 362 of them transistors.
 
-In the CI run of commit 69c43c8, ``signoff run signoff/chargepump.toml`` ended
-SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
+In the CI runs of commits 69c43c8 and 08ba406, ``signoff run
+signoff/chargepump.toml`` ended SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
 was 75.7 ps over six samples at tt on the extraction.
 
 .. figure:: plots/chargepump_layout.png
