@@ -11,11 +11,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
 ALL_CORNERS := tt,slow,fast
 
-.PHONY: all gds loop loop-full cold-start loop-reference crossings ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
+.PHONY: all gds loop gain loop-full cold-start loop-reference crossings ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
 
 all: loop
 
-loop ring pump: $(LAYOUTS) $(VENV)/ready
+loop ring pump gain: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim signoff/pll.toml $@ --corner $(or $(CORNER),tt)
 
 # Python environment for the benches, measurements and tests
@@ -82,33 +82,13 @@ plots: $(LAYOUTS) $(VENV)/ready
 # the blocks bench points this at the suites of its corner on its own fit
 LOGIC_SUITES ?= tests/cases/logic_suites.txt
 
+# one simulation a suite, LOGIC_JOBS at once (default: every core)
 logic-bench:
-	@dir=$${SIGNOFF_DIR:-build/logic/bench}; mkdir -p $$dir; \
-	if ! iverilog -g2012 -s logic_tb -o $$dir/logic_tb.vvp benches/logic_tb.sv model/*.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
-	  cat $$dir/compile.log >&2; echo "logic-bench: the bench does not compile" >&2; exit 1; \
-	fi; \
-	failures=0; \
-	while read -r suite params options; do \
-	  case "$$suite" in ""|"#"*) continue;; esac; \
-	  file=$$params; \
-	  if [ -n "$$options" ]; then \
-	    file=$$dir/$$suite.params; \
-	    if ! vvp -n $$dir/logic_tb.vvp +params=$$params +variant_out=$$file $$options > $$dir/$$suite.variant.log 2>&1; then \
-	      tail -n 5 $$dir/$$suite.variant.log >&2; echo "logic-bench: variant $$suite was not written" >&2; exit 1; \
-	    fi; \
-	  fi; \
-	  if ! vvp -n $$dir/logic_tb.vvp +suite=$$suite +params=$$file > $$dir/$$suite.log 2>&1 \
-	     || ! grep -q '^DONE suite' $$dir/$$suite.log; then \
-	    tail -n 5 $$dir/$$suite.log >&2; echo "logic-bench: suite $$suite stopped" >&2; exit 1; \
-	  fi; \
-	  grep '^\(PASS\|FAIL\) ' $$dir/$$suite.log; \
-	  failures=$$((failures + $$(grep -c '^FAIL ' $$dir/$$suite.log))); \
-	done < $(LOGIC_SUITES); \
-	echo "failures = $$failures"
+	@benches/logic_bench.sh $(LOGIC_SUITES)
 
 reset-test:
 	@dir=$${SIGNOFF_DIR:-build/logic/reset}; mkdir -p $$dir; \
-	if ! iverilog -g2012 -s reset_tb -o $$dir/reset_tb.vvp benches/reset_tb.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
+	if ! iverilog -g2012 -gassertions -s reset_tb -o $$dir/reset_tb.vvp benches/reset_tb.sv rtl/pll_ctrl.sv > $$dir/compile.log 2>&1; then \
 	  cat $$dir/compile.log >&2; echo "reset-test: the test does not compile" >&2; exit 1; \
 	fi; \
 	if ! vvp -n $$dir/reset_tb.vvp > $$dir/reset.log 2>&1 || ! grep -q '^unknown_outputs = ' $$dir/reset.log; then \

@@ -13,7 +13,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import counted_run  # noqa: E402
 from model import run as model  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -126,7 +125,7 @@ def build_variants(folder, corners):
 def run_tool(command, where, log, failure):
     with open(log, "w") as out:
         try:
-            code, seconds = counted_run(command, where, out)
+            code, seconds = model.counted_run(command, where, out)
         except FileNotFoundError:
             raise SweepError(f"{command[0]} is not installed") from None
     if code != 0:

@@ -9,6 +9,12 @@ module logic_tb;
   localparam real COLD_START_LIMIT_NS = 20000.0;
   localparam real LOCK_WINDOW_NS = 32 * PERIOD_NS;
 
+  // fine sweep of the ring's speed, 1.00 % in 0.04 % steps, at fcal delays 0, 3 and 6 ns
+  localparam real FINE_SWEEP_HALF_SPAN = 0.0050;
+  localparam real FINE_SWEEP_STEP = 0.0004;
+  localparam int  FINE_SWEEP_PHASES = 3;
+  localparam real FINE_SWEEP_PHASE_NS = 3.0;
+
   localparam logic [7:0] ADDR_RATIO = 8'h00;
   localparam logic [7:0] ADDR_CONTROL = 8'h04;
   localparam logic [7:0] ADDR_STATUS = 8'h08;
@@ -280,19 +286,33 @@ module logic_tb;
     enabled = $realtime;
   endtask
 
+  real   longest_lock_ns = -1.0;
+  string longest_lock_case = "";
+
   task automatic cold_start(input int ratio, input real timeout_ns,
                             output real lock_ns, output real volts, output real hz);
+    start_to_lock(ratio, timeout_ns, 2000.0, 1000.0, lock_ns, volts, hz);
+  endtask
+
+  // vctrl and then fvco are each taken over a span that begins some time after lock
+  task automatic start_to_lock(input int ratio, input real timeout_ns, input real after_ns, input real span_ns,
+                               output real lock_ns, output real volts, output real hz);
     real enabled, seen;
     search_band = -1;
     restart(ratio, 1'b0, enabled);
     wait_for_lock(timeout_ns, seen);
     lock_ns = seen < 0.0 ? -1.0 : seen - enabled;
+    if (lock_ns > longest_lock_ns) begin
+      longest_lock_ns = lock_ns;
+      longest_lock_case = $sformatf("N %0d scale %.4f fcal delay %.1f ns band %0d", ratio, fvco_scale,
+                                    fcal_delay_ns, band);
+    end
     volts = 0.0;
     hz = 0.0;
     if (seen >= 0.0) begin
-      #2000;
-      mean_vctrl(1000.0, volts);
-      measure_fvco(1000.0, hz);
+      #(after_ns);
+      mean_vctrl(span_ns, volts);
+      measure_fvco(span_ns, hz);
     end
   endtask
 
@@ -331,6 +351,57 @@ module logic_tb;
     fvco_scale = 1.0;
   endtask
 
+  // ring speeds in fine steps across the band threshold nearest the nominal ring, where a
+  // trial's count sits within one of its threshold and the check may step a band
+
+  function automatic real threshold_scale(input int ratio);
+    real best, scale;
+    best = 0.0;
+    for (int index = 0; index < 15; index++) begin
+      scale = ratio * REFERENCE_HZ / $sqrt(band_hz(index, middle_tap) * band_hz(index + 1, middle_tap));
+      if (best == 0.0 || (scale > 1.0 ? scale : 1.0 / scale) < (best > 1.0 ? best : 1.0 / best)) best = scale;
+    end
+    return best;
+  endfunction
+
+  task automatic case_fine_sweep(input string corner, input int ratio, input real delay_ns);
+    real centre, lock_ns, volts, hz, longest, longest_scale;
+    int missed, steps;
+    string misses;
+    centre = threshold_scale(ratio);
+    steps = int'(2.0 * FINE_SWEEP_HALF_SPAN / FINE_SWEEP_STEP) + 1;
+    fcal_delay_ns = delay_ns;
+    longest = -1.0;
+    longest_scale = 0.0;
+    missed = 0;
+    misses = "";
+    for (int index = 0; index < steps; index++) begin
+      fvco_scale = centre * (1.0 - FINE_SWEEP_HALF_SPAN + index * FINE_SWEEP_STEP);
+      start_to_lock(ratio, 2 * COLD_START_LIMIT_NS, 1000.0, 500.0, lock_ns, volts, hz);
+      if (lock_ns > longest) begin
+        longest = lock_ns;
+        longest_scale = fvco_scale;
+      end
+      if (!(lock_ns > 0.0 && lock_ns <= COLD_START_LIMIT_NS && !cal_error && search_right(ratio)
+            && volts >= WINDOW_LOW && volts <= WINDOW_HIGH && frequency_right(hz, ratio))) begin
+        missed++;
+        misses = {misses, $sformatf(" [scale %.4f search band %0d band %0d lock %.2f us vctrl %.3f V cal_error %0d]",
+                                    fvco_scale, search_band, band, lock_ns / 1000.0, volts, cal_error)};
+      end
+    end
+    check($sformatf("F14_%s_%0d_phase_%.1fns", corner, ratio, delay_ns), missed == 0 && longest > 0.0,
+          $sformatf("%s N %0d fcal delay %.1f ns, %0d ring scales %.4f to %.4f, longest lock %.2f us at scale %.4f, %0d missed%s",
+                    corner, ratio, delay_ns, steps, centre * (1.0 - FINE_SWEEP_HALF_SPAN),
+                    centre * (1.0 + FINE_SWEEP_HALF_SPAN), longest / 1000.0, longest_scale, missed, misses));
+    fvco_scale = 1.0;
+    fcal_delay_ns = 0.0;
+  endtask
+
+  task automatic fine_sweeps(input string corner, input int ratio);
+    for (int phase = 0; phase < FINE_SWEEP_PHASES; phase++)
+      case_fine_sweep(corner, ratio, phase * FINE_SWEEP_PHASE_NS);
+  endtask
+
   // trim against the ideal code from the measured fvco/8 at the two taps
 
   task automatic tap_frequency(input logic [1:0] tap, output real hz, output real volts);
@@ -354,16 +425,19 @@ module logic_tb;
 
   task automatic case_trim(input string corner, input int ratio, input real delay_ns);
     real enabled, seen, low_hz, high_hz, low_volts, high_volts, counts, ideal_n;
-    int ideal_code;
+    int ideal_code, tap_band;
     fcal_delay_ns = delay_ns;
     restart(ratio, 1'b0, enabled);
     tap_frequency(2'd0, low_hz, low_volts);
+    tap_band = int'(band);
     tap_frequency(2'd2, high_hz, high_volts);
-    if (preset && preset_sel == 2'd0) begin
-      tap_frequency(2'd0, low_hz, low_volts);
-      tap_frequency(2'd2, high_hz, high_volts);
-    end
     wait_for_lock(2 * COLD_START_LIMIT_NS, seen);
+
+    // after a band step the ideal code is that of the final band at the same tap voltages
+    if (int'(band) != tap_band) begin
+      low_hz = fvco_scale * band_hz(int'(band), low_volts) / 8.0;
+      high_hz = fvco_scale * band_hz(int'(band), high_volts) / 8.0;
+    end
     counts = (high_hz - low_hz) * 128 * PERIOD_NS * 1.0e-9;
     ideal_n = real'(dut.TRIM_GAIN) / real'(2 ** dut.TRIM_FRACTION_BITS) * ratio / counts;
     ideal_code = int'(ideal_n) - 8;
@@ -371,8 +445,8 @@ module logic_tb;
     if (ideal_code > 15) ideal_code = 15;
     check($sformatf("R3_%s_%0d_phase_%.1fns", corner, ratio, delay_ns),
           seen > 0.0 && !cal_error && (int'(icp) - ideal_code) <= 1 && (ideal_code - int'(icp)) <= 1,
-          $sformatf("%s N %0d fcal delay %.1f ns band %0d counts %0d %0d (exact %.2f) Kvco %.0f MHz/V icp %0d ideal %0d (n %.2f) lock %0d",
-                    corner, ratio, delay_ns, band, dut.count_low, dut.count_high, counts,
+          $sformatf("%s N %0d fcal delay %.1f ns band %0d (counted on %0d) counts %0d %0d (exact %.2f) Kvco %.0f MHz/V icp %0d ideal %0d (n %.2f) lock %0d",
+                    corner, ratio, delay_ns, band, tap_band, dut.count_low, dut.count_high, counts,
                     8.0 * (high_hz - low_hz) / (high_volts - low_volts) / 1.0e6,
                     icp, ideal_code, ideal_n, lock));
     fcal_delay_ns = 0.0;
@@ -403,6 +477,33 @@ module logic_tb;
           seen > 0.0 && pfd_en && !cal_error && presets == presets_before,
           $sformatf("%s N %0d offset %.1f %% lock again %.2f us after the loop was closed, pfd_en %0d",
                     corner, ratio, 100.0 * offset, seen < 0.0 ? -1.0 : (seen - changed) / 1000.0, pfd_en));
+    fvco_scale = 1.0;
+  endtask
+
+  // a band that misses the target once the loop closes: no lock, cal_error after the windows run out
+
+  task automatic case_lock_timeout(input string corner, input int ratio, input real offset);
+    real enabled, closed, failed;
+    bit locked;
+    logic [31:0] status;
+    restart(ratio, 1'b0, enabled);
+    while (!pfd_en && !cal_error && $realtime - enabled < 2 * COLD_START_LIMIT_NS) @(posedge clk);
+    closed = pfd_en ? $realtime : -1.0;
+    fvco_scale = 1.0 + offset;
+    locked = 1'b0;
+    failed = -1.0;
+    while (closed > 0.0 && !cal_error && $realtime - closed < 40 * LOCK_WINDOW_NS) begin
+      @(posedge clk);
+      locked |= lock;
+    end
+    if (cal_error) failed = $realtime;
+    apb_read(ADDR_STATUS, status);
+    check($sformatf("lock_timeout_%s_%0d", corner, ratio),
+          closed > 0.0 && failed > 0.0 && !locked && !pfd_en && status[2:0] == 3'b010
+          && (failed - closed) / LOCK_WINDOW_NS > 15.0 && (failed - closed) / LOCK_WINDOW_NS < 17.0,
+          $sformatf("%s N %0d oscillator %.0f %% off at closing, cal_error %.2f windows later, lock seen %0d, pfd_en %0d, status 0x%0h",
+                    corner, ratio, 100.0 * offset, failed < 0.0 ? -1.0 : (failed - closed) / LOCK_WINDOW_NS,
+                    locked, pfd_en, status));
     fvco_scale = 1.0;
   endtask
 
@@ -638,6 +739,7 @@ module logic_tb;
       case_band_sweep("tt", 18, 7, 0.015);
       case_offset("tt", 20, 0.005);
       case_offset("tt", 20, 0.03);
+      case_lock_timeout("tt", 20, -0.5);
       case_relock("tt", 18, 0.03);
       case_ratio_change("tt", 16, 20);
       case_cal_start("tt", 18);
@@ -651,6 +753,18 @@ module logic_tb;
       case_cold_start("fast", 16);
       case_cold_start("fast", 20);
       case_band_sweep("fast", 18, 7, 0.015);
+    end else if (suite == "tt_fine_16") begin
+      fine_sweeps("tt", 16);
+    end else if (suite == "tt_fine_20") begin
+      fine_sweeps("tt", 20);
+    end else if (suite == "slow_fine_16") begin
+      fine_sweeps("slow", 16);
+    end else if (suite == "slow_fine_20") begin
+      fine_sweeps("slow", 20);
+    end else if (suite == "fast_fine_16") begin
+      fine_sweeps("fast", 16);
+    end else if (suite == "fast_fine_20") begin
+      fine_sweeps("fast", 20);
     end else if (suite == "slow_band0_edge") begin
       case_cold_start("slow_band0_edge", 20);
     end else if (suite == "slow_low_gain") begin
@@ -666,6 +780,8 @@ module logic_tb;
       $fatal(1);
     end
 
+    if (longest_lock_ns > 0.0)
+      $display("longest_lock_us = %.3f (%s %s)", longest_lock_ns / 1000.0, suite, longest_lock_case);
     $display("DONE suite %s checks %0d failed %0d", suite, checks, failures);
     $finish;
   end

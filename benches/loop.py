@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Blocks and loop benches of the PLL, run by signoff. The bench full is the whole 2 us transistor loop,
+"""Blocks, gain and loop benches of the PLL, run by signoff. The bench full is the whole 2 us transistor loop,
 and reference compares the settling run with d_osc at a 5 ps step; both run outside CI (benches/long.toml)."""
 
 import argparse
@@ -524,7 +524,21 @@ def logic_on_fit(folder, params_file):
         reason = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
         raise BenchError(f"the logic bench on the fit stopped: {reason}")
     failed, checks = suite_failures(done.stdout)
-    return corner, failed, checks
+    return corner, failed, checks, longest_lock_us(done.stdout)
+
+
+def longest_lock_us(text):
+    """The longest lock time that the logic bench met over its suites, from its one line."""
+    lines = [line for line in text.splitlines() if line.startswith("longest_lock_us = ")]
+    if len(lines) != 1:
+        raise BenchError(f"the logic bench printed {len(lines)} longest_lock_us lines, not one")
+    try:
+        value = float(lines[0].split("=")[1])
+    except ValueError:
+        raise BenchError(f"unreadable {lines[0]!r} from the logic bench") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"the logic bench's longest lock reads {lines[0]!r}")
+    return value
 
 
 # accepted control window
@@ -534,6 +548,12 @@ KVCO_WINDOW_CYCLES = 128
 # 1.5 cycles after the tap is switched rather than after the 4 settling cycles.
 KVCO_OPENING_CYCLES = 1.5
 SETTLING_POINTS = 4001
+# the logic's BAND_C0_HALVES, the ring's fixed capacitance in halves of the bank's unit
+BAND_C0_HALVES = 19
+
+
+def band_halves(band):
+    return BAND_C0_HALVES + 2 * band
 
 
 def curve_hz(volts, freqs, vctrl):
@@ -562,24 +582,37 @@ def tap_count(volts, freqs, tap, previous, tau):
 
 def accepted_window(params):
     """Lowest and highest control voltage at which the check after the Kvco counts still accepts
-    some band: the target count at the low count less an eighth of the span and at the high
-    count plus an eighth, on each band's table, with the counts taken as the model takes them
-    (tap 1 to tap 0, then tap 0 to tap 2)."""
+    some band, with the counts taken as the model takes them (tap 1 to tap 0, then tap 0 to tap 2).
+    A band is kept for a target between its low count less an eighth of the span and its high
+    count plus an eighth. Outside that the logic steps one band toward the target and keeps the
+    step while the counts scaled by the bank's ratio hold the target, so the new band's table
+    decides the voltage there."""
     try:
         low_tap, middle_tap, high_tap, tau = (float(params[name]) for name in ("preset_v0", "preset_v1", "preset_v2", "preset_tau_s"))
     except KeyError as missing:
         raise BenchError(f"the fit has no {missing}") from None
     if not (0 < low_tap < middle_tap < high_tap and tau > 0):
         raise BenchError(f"taps {low_tap}, {middle_tap}, {high_tap} V and settling {tau} s cannot give a window")
-    window_s = KVCO_WINDOW_CYCLES * REFERENCE_PERIOD
+    hz_per_count = 8 / (KVCO_WINDOW_CYCLES * REFERENCE_PERIOD)
+    tables = [tuning(params, band) for band in range(16)]
     lows, highs = [], []
-    for band in range(16):
-        volts, freqs = tuning(params, band)
+    for band, (volts, freqs) in enumerate(tables):
         count_low = tap_count(volts, freqs, low_tap, middle_tap, tau)
         count_high = tap_count(volts, freqs, high_tap, low_tap, tau)
         extension = (count_high - count_low) / 8
-        lows.append(curve_volts(volts, freqs, 8 * (count_low - extension) / window_s))
-        highs.append(curve_volts(volts, freqs, 8 * (count_high + extension) / window_s))
+        lows.append(curve_volts(volts, freqs, hz_per_count * (count_low - extension)))
+        highs.append(curve_volts(volts, freqs, hz_per_count * (count_high + extension)))
+
+        # a step to a slower band, taken below the low count less an eighth
+        if band < 15:
+            ratio = band_halves(band) / band_halves(band + 1)
+            if count_low * ratio < count_low - extension:
+                lows.append(curve_volts(*tables[band + 1], hz_per_count * count_low * ratio))
+        # a step to a faster band, taken above the high count plus an eighth
+        if band > 0:
+            ratio = band_halves(band) / band_halves(band - 1)
+            if count_high * ratio > count_high + extension:
+                highs.append(curve_volts(*tables[band - 1], hz_per_count * count_high * ratio))
     return min(lows), max(highs)
 
 
@@ -591,11 +624,24 @@ def window_margin_mv(accepted, verified):
     return 1e3 * min(accepted_low - verified_low, verified_high - accepted_high)
 
 
-def blocks_bench(folder, vdd):
-    """The block fit, the model's cold starts at ratios 16 to 20 and the loop equations, and the
-    noise budget at N = 20 alone (to keep its CPU inside the bench's budget), which runs as soon
-    as that ratio's cold start has given its codes, beside the other ratios' cold starts."""
-    from benches import noise_runs
+def loop_summary(figures):
+    """Least and greatest bandwidth and least phase margin over ratios 16 to 20."""
+    try:
+        bandwidths = [float(figures[f"bw_{ratio}_mhz"]) for ratio in RATIOS]
+        margins = [float(figures[f"pm_{ratio}_deg"]) for ratio in RATIOS]
+    except KeyError as missing:
+        raise BenchError(f"the loop equations gave no figure {missing}") from None
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"a figure of the loop equations is not a number: {error}") from None
+    if not all(math.isfinite(number) for number in bandwidths + margins):
+        raise BenchError(f"the loop equations gave bandwidths {bandwidths} MHz and phase margins {margins} deg")
+    return {"bw_min_mhz": min(bandwidths), "bw_max_mhz": max(bandwidths), "pm_min_deg": min(margins)}
+
+
+def trimmed_loop(folder, vdd, beside=None):
+    """The block fit, the model's cold starts at ratios 16 to 20 and the loop equations at the
+    codes that each cold start chose. beside(params, cold) runs as soon as the cold start at
+    N = 20 has given its codes, beside the other ratios' cold starts, and its result is returned."""
     from model import loopgain
     from model import run as model
 
@@ -608,12 +654,12 @@ def blocks_bench(folder, vdd):
     def other_ratios():
         return {ratio: cold_start(ratio) for ratio in RATIOS if ratio != RATIO}
 
-    start = cpu_now()
     params, params_file = fit(folder, vdd, "cold_tb")
     starts = {RATIO: cold_start(RATIO)}
-    cold = starts[RATIO]
-    (budget, _), others = together(lambda: noise_runs.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"]),
-                                   other_ratios)
+    if beside is None:
+        aside, others = None, other_ratios()
+    else:
+        aside, others = together(lambda: beside(params, starts[RATIO]), other_ratios)
     starts |= others
 
     figures = {}
@@ -625,20 +671,40 @@ def blocks_bench(folder, vdd):
             f"bw_{ratio}_mhz": loop["fc_hz"] / 1e6, f"pm_{ratio}_deg": loop["pm_deg"],
             f"lock_{ratio}_us": cold["lock_s"] * 1e6, f"vctrl_{ratio}_v": cold["vctrl"],
         }
-    bandwidths = [figures[f"bw_{ratio}_mhz"] for ratio in RATIOS]
-    summary = {
-        "model_bw_min_mhz": min(bandwidths),
-        "model_bw_max_mhz": max(bandwidths),
-        "model_pm_min_deg": min(figures[f"pm_{ratio}_deg"] for ratio in RATIOS),
-        "model_lock_us": max(figures[f"lock_{ratio}_us"] for ratio in RATIOS),
-    }
+    return params, params_file, figures, aside
+
+
+def gain_bench(folder, vdd):
+    """The trimmed loop of the blocks bench without its noise budget, logic suites and window,
+    so that a fault on the bandwidth reruns only this much at every corner."""
+    start = cpu_now()
+    _, _, figures, _ = trimmed_loop(folder, vdd)
+    ratios = {name: value for name, value in figures.items() if not name.startswith("lock_")}
+    report("loop equations over ratios 16 to 20 at the codes of the model's cold starts, on this corner's block fit",
+           loop_summary(figures) | ratios)
+    report("whole bench", {"cpu_s": cpu_now() - start})
+
+
+def blocks_bench(folder, vdd):
+    """The trimmed loop, and the noise budget at N = 20 alone (to keep its CPU inside the bench's
+    budget), which runs as soon as that ratio's cold start has given its codes, beside the other
+    ratios' cold starts."""
+    from benches import noise_runs
+
+    def noise_budget(params, cold):
+        return noise_runs.noise_budget(folder, vdd, params, cold["band"], cold["icp"], RATIO, cold["vctrl"])
+
+    start = cpu_now()
+    params, params_file, figures, (budget, _) = trimmed_loop(folder, vdd, noise_budget)
+    summary = {f"model_{name}": value for name, value in loop_summary(figures).items()}
+    summary["model_lock_us"] = max(figures[f"lock_{ratio}_us"] for ratio in RATIOS)
     report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
 
-    corner, failed, checks = logic_on_fit(folder, params_file)
+    corner, failed, checks, longest = logic_on_fit(folder, params_file)
     if failed:
         print(f"logic checks that fail on the fit: {' '.join(failed)}")
     report(f"logic bench suites of corner {corner} on this corner's block fit (model, Icarus)",
-           {"fit_logic_failures": len(failed), "fit_logic_checks": checks})
+           {"fit_logic_failures": len(failed), "fit_logic_checks": checks, "fit_longest_lock_us": longest})
     accepted, verified = accepted_window(params), verified_window(vdd)
     report("control window that the band search accepts on this corner's block fit (model), inside the verified window", {
         "window_accepted_low_v": accepted[0], "window_accepted_high_v": accepted[1],
@@ -652,10 +718,10 @@ def blocks_bench(folder, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=["blocks", "loop", "full", "reference"])
+    parser.add_argument("bench", choices=["blocks", "gain", "loop", "full", "reference"])
     bench = parser.parse_args().bench
     folder, vdd = environment()
-    runs = {"blocks": blocks_bench, "loop": loop_bench, "full": full_bench, "reference": reference_bench}
+    runs = {"blocks": blocks_bench, "gain": gain_bench, "loop": loop_bench, "full": full_bench, "reference": reference_bench}
     runs[bench](folder, vdd)
 
 

@@ -2,9 +2,10 @@
 
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from model.run import counted_run
 
 ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -45,16 +46,6 @@ def preamble(cells, parents=PARENTS):
     lines += [f'.include "{ROOT / "circuits" / name}.sp"' for name in parents]
     used = [word for name in parents for word in re.findall(r"(?im)\s(sg13g2_\w+)\s*$", (ROOT / "circuits" / f"{name}.sp").read_text())]
     return "\n".join(lines) + "\n" + kit_cells(list(dict.fromkeys(list(cells) + used)), netlist) + "\n"
-
-
-def counted_run(command, cwd, out, err=subprocess.STDOUT):
-    """Runs one program with its output into the open file out (its errors too, unless err is
-    another file); returns its exit code and its own CPU seconds, read from its own rusage,
-    so that runs made at once are told apart."""
-    child = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
-    _, status, usage = os.wait4(child.pid, 0)
-    child.returncode = os.waitstatus_to_exitcode(status)
-    return child.returncode, usage.ru_utime + usage.ru_stime
 
 
 def simulate(folder, name, deck, failures=r"^\s*(Error|ERROR|Fatal)\b|aborted|Timestep too small|doAnalyses: TRAN"):

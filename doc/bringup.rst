@@ -148,10 +148,13 @@ prints one line, PASS or FAIL with its values.
    * - ``<step>_band``
      - The target 16N lies between COUNT_LOW − span/8 and COUNT_HIGH + span/8,
        so that the lock voltage of the band is inside the check window
-       (7·vdd/24 to 17·vdd/24 for a straight tuning curve)
+       (7·vdd/24 to 17·vdd/24 for a straight tuning curve). When STATUS
+       shows ``stepped``, the counts belong to the neighbouring band, and
+       scaled by the bank's ratio they must hold 16N without the extension
    * - ``<step>_icp``
      - ICP equals the trim law of ``doc/registers.rst`` applied to COUNT_LOW
-       and COUNT_HIGH, and lies in 1 to 14, away from both clamps
+       and COUNT_HIGH (scaled to the kept band after a step), and lies in 1
+       to 14, away from both clamps
    * - ``<step>_cal_error``
      - ``cal_error`` is low
    * - ``ratio_20_band_order``
@@ -165,13 +168,14 @@ prints one line, PASS or FAIL with its values.
 Results
 -------
 
-The figures come from the model. ``signoff sim signoff/pll.toml bringup`` on the
-working tree of commit fc90b49 ran ``sw/run.sh tests/cases/model_tt.params``,
-``pll_ctrl`` with its default parameters around ``pll_analog`` on the blocks
-bench's fit at tt, and printed ``failures = 0`` with 18 checks. The CI run of
-commit 08ba406 gave the same figures. The wait is the
-driver's own count of waited cycles up to the poll that saw ``lock``, so it is a
-multiple of the poll interval and leaves out the APB accesses.
+The figures come from the model. ``sw/run.sh tests/cases/model_tt.params``
+(the command of ``make bringup``) on uncommitted work on commit b3852b8, the
+sequence with the band step judged on scaled counts and ``TRIM_GAIN`` = 7390,
+ran ``pll_ctrl`` with its default parameters and assertions on around
+``pll_analog`` on the blocks bench's fit at tt, and printed ``failures = 0``
+with 18 checks. The wait is the driver's own count of waited cycles up to the
+poll that saw ``lock``, so it is a multiple of the poll interval and leaves
+out the APB accesses.
 
 .. list-table::
    :header-rows: 1
@@ -185,38 +189,38 @@ multiple of the poll interval and leaves out the APB accesses.
      - COUNT_HIGH
      - Result
    * - ``cold_16``
-     - 14.76
+     - 14.12
      - 8
-     - 8
+     - 7
      - 238
      - 268
      - ok
    * - ``ratio_20``
-     - 14.08
+     - 13.44
      - 4
-     - 7
+     - 6
      - 313
      - 353
      - ok
    * - ``ratio_16``
-     - 14.08
+     - 13.44
      - 8
-     - 8
+     - 7
      - 238
      - 269
      - ok
 
-The band and pump code agree with the model's cold starts at tt in
-``doc/model.rst``. The bench took 1.3 minutes of wall time with a fresh
-Verilator build and 32 s of CPU time in its own process, most of it the build.
+No band was stepped. The run took 25 s of CPU time with a fresh Verilator
+build, most of it the build.
 
 On ``tests/cases/bringup_short_bands.params``, the logic bench's
 ``tt_short_bands`` variant in which band 0 reaches only 0.95 GHz at 0.85 V, the
-same program printed ``failures = 4``. At N = 20 the driver returned
-``PLL_CAL_ERROR`` after 8.32 µs of waits with band 0 and counts of 268 and 301
-against a target of 320, so ``ratio_20_lock``, ``ratio_20_band``,
-``ratio_20_icp`` and ``ratio_20_cal_error`` failed. The cold start and the
-return to N = 16 locked on band 1 with ICP 8.
+same program printed ``failures = 4``. At N = 20 the search ended on band 0,
+whose counts of 268 and 301 lie below the target of 320, and no faster band
+exists, so the driver returned ``PLL_CAL_ERROR`` after 8.32 µs of waits and
+``ratio_20_lock``, ``ratio_20_band``, ``ratio_20_icp`` and
+``ratio_20_cal_error`` failed. The cold start and the return to N = 16 locked
+on band 1 with ICP 7.
 
 ``tests/test_bringup.py`` runs ``sw/run.sh`` on both files and checks these
 outcomes, and checks that a missing or garbled parameter file ends the run

@@ -124,21 +124,19 @@ sequence below with the logic's default parameters.
    "Bias", "``pd`` falls, and ``byp`` falls 64 cycles later.", "1.28 µs"
    "Band search", "Four binary steps at tap 1, each a 32-cycle count of ``fcal``, ending on the band nearest the target.", "3.04 to 5.6 µs"
    "Kvco", "128-cycle counts at tap 0 and tap 2 (COUNT_LOW, COUNT_HIGH).", "5.28 µs"
-   "Check", "The target 16N must lie within the counts' span, widened by an eighth on each side. Otherwise the band is stepped once and the counts are repeated.", "0 or 5.3 µs"
-   "Trim", "ICP from N over the count difference.", "up to 0.5 µs"
-   "Close", "Tap 1 for 100 cycles. Then ``preset`` falls, ``p`` is set to N − 16 and the detector is enabled.", "2.0 µs"
+   "Check", "The target 16N must lie within the counts' span, widened by an eighth on each side. Otherwise the band is stepped once, and the step is kept when the counts scaled by the bank's ratio hold the target.", "0.02 or 0.04 µs"
+   "Close", "Tap 1 for 100 cycles, with ICP trimmed from N over the count difference in the first 24. Then ``preset`` falls, ``p`` is set to N − 16 and the detector is enabled.", "2.0 µs"
    "Lock", "``lock`` rises after four 32-cycle windows of exactly 32 ``fdiv`` edges.", "2.56 µs"
 
-A cold start takes about 14.5 µs from enable to ``lock``, 15.1 µs when the
-first window after the close is not exact, and 19.8 µs when the check steps a
-band. Each band-search trial whose count lies within one count of its threshold
-is counted over 64 cycles and adds 0.64 µs. A band step after one extended
-trial takes about 20.5 µs, and one after four extended trials about 22.4 µs,
-both over the 20 µs that the specification allows. The model's cold-start
-sweep meets the first path on the slow fit (see Runs outside CI), and no row
-of the CI run covers either. ``cal_error`` is set and the loop stays
-open when a count is zero, the counts do not rise with the tap, the check fails
-after its band step, or that step would leave the band range.
+A cold start takes 14.2 µs from enable to ``lock`` when no trial is extended,
+no band is stepped and the first lock window is exact. Each band-search trial
+whose count lies within one count of its threshold is counted over 64 cycles
+and adds 0.64 µs, a band step adds 0.02 µs and an inexact first lock window
+0.64 µs, so the longest path takes 871 cycles, 17.42 µs (``doc/registers.rst``,
+Cycle budget). ``cal_error`` is set and the loop stays open when a count is
+zero, the counts do not rise with the tap, the check fails after its band step,
+that step would leave the band range, or ``lock`` does not rise within 16
+windows of the loop closing.
 
 Software starts the PLL as ``pll_cold_start()`` of ``sw/pll_driver.c`` does
 (``doc/bringup.rst``):
@@ -224,10 +222,19 @@ Against the schematic with estimated wire loads in the pump (CI run of commit
 −57.3 dBc to the figures above, and the worst static phase error at fast from
 35.4 to 57.4 ps. The other figures of those benches lie within 10 % of the
 schematic's, apart from the held cycles (35 to 37 against 53 to 57), because
-the settling run now ends 80 cycles after the step (``doc/loop.rst``). The
-extraction puts five to eight times the estimated capacitance on the pump's
-source nodes (``doc/layout.rst``), but no run has yet separated that from the
-other differences of the extracted netlist.
+the settling run now ends 80 cycles after the step (``doc/loop.rst``).
+
+Run without mismatch on the pump bench (``doc/layout.rst``, Schematic against
+extraction), the extraction's wiring capacitance and its device form move the
+static phase error by similar amounts in opposite directions. The capacitance
+moves it by +17.5 and +9.7 ps on average over the segments at tt and fast, and
+the device form by −24.5 and −14.1 ps, most of that from the kit's
+``pre_layout`` flag, which the extraction sets to 0 and which changes only the
+charge model. The full extraction therefore lies within 7 ps of the schematic
+on average. The 35.4 to 57.4 ps above compares the worst of six mismatch
+samples with a schematic that carried estimated wire loads, and the kit draws
+mismatch for each device instance, so that shift also holds different
+mismatch draws and does not measure the source-node capacitance.
 
 .. figure:: plots/tuning_curves.png
 
@@ -370,13 +377,13 @@ of waited cycles up to the poll that read ``lock``.
    :widths: 30 10 30 18 12
 
    "Failed checks (18 in all), ``tests/cases/model_tt.params``", "0", "0", "CI", "model"
-   "Cold start at N = 16", "", "14.76 µs, band 8, ICP 8, counts 238 and 268", "CI", "model"
-   "Ratio to 20", "", "14.08 µs, band 4, ICP 7, counts 313 and 353", "CI", "model"
-   "Ratio back to 16", "", "14.08 µs, band 8, ICP 8, counts 238 and 269", "CI", "model"
+   "Cold start at N = 16", "", "14.12 µs, band 8, ICP 7, counts 238 and 268", "CI", "model"
+   "Ratio to 20", "", "13.44 µs, band 4, ICP 6, counts 313 and 353", "CI", "model"
+   "Ratio back to 16", "", "13.44 µs, band 8, ICP 7, counts 238 and 269", "CI", "model"
    "Failed checks, ``tests/cases/bringup_short_bands.params``", "4 expected", "4, all at N = 20, which ends in ``PLL_CAL_ERROR`` with the loop open", "``sw/run.sh tests/cases/bringup_short_bands.params``", "model"
 
 On the short-band file band 0 reaches only 0.95 GHz at 0.85 V, and the cold
-start and the return to N = 16 locked on band 1 with ICP 8.
+start and the return to N = 16 locked on band 1 with ICP 7.
 
 Cold-start sweep
 ~~~~~~~~~~~~~~~~
@@ -384,16 +391,17 @@ Cold-start sweep
 ``make cold-start`` repeats the model's cold start at N = 16 to 20 on the
 three corner fits of the blocks bench runs of commit e44841d, with every band
 scaled by 0.940 to 1.060 and ``fcal`` delayed by 0 to 9.5 ns, 7,500 cases in
-all (``doc/registers.rst``). Every case locked and held lock without
-``cal_error``. Two cases at slow missed the 20 µs, with the band-1 trial
-extended and kept and the check then stepping to band 0.
+all (``doc/registers.rst``). Every case locked within 20 µs and held lock
+without ``cal_error``. The two cases at slow that missed 20 µs with the
+former sequence (the band-1 trial extended and kept, then a step to band 0)
+now lock after 14.86 µs.
 
 .. csv-table::
    :header: "Figure", "Limit", "tt", "slow", "fast", "Run", "Source"
    :widths: 22 12 10 10 10 24 12
 
-   "Longest cold start, N = 16 to 20", "at most 20 µs", "15.82 µs", "20.54 µs", "16.42 µs", "``make cold-start``, commit be3dad5 with the ``fcal`` delay of ``model/cold_tb.sv``", "model"
-   "Cases over 20 µs", "0", "0", "2 (N = 20, scale 0.940, fcal 5.0 and 5.5 ns late)", "0", "``make cold-start``, commit be3dad5 with the ``fcal`` delay of ``model/cold_tb.sv``", "model"
+   "Longest cold start, N = 16 to 20", "at most 20 µs", "15.48 µs", "15.48 µs", "16.12 µs", "``make cold-start`` on the work of issue 18 before its commit", "model"
+   "Cases over 20 µs", "0", "0", "0", "0", "``make cold-start`` on the work of issue 18 before its commit", "model"
 
 Crossings
 ~~~~~~~~~

@@ -9,7 +9,10 @@ benches, logs and lock transient and by running the ring bench at two
 crossings and two supplies, which gave F1 to F7. The loop with the extracted
 pump was reviewed by reading its netlists, benches and logic, by a CI run, by
 DC sweeps of the extracted pump and by the logic bench on each corner's fit,
-which gave F8 to F13. A fix marked as built is in
+which gave F8 to F13. The loop after the CI-time repairs was reviewed by a
+clean-clone CI run, by reading the changes since the drawn pump entered the
+loop and by running the logic bench around the model, which gave F14 to F18.
+A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
 
@@ -235,7 +238,7 @@ is carried as a row in ``signoff/pending`` until it is built.
        run ends once its held cycles are well past the row. The pump bench
        pulses only in the cycles that it measures.
      - CPU of each bench and the CI wall time in each closing note and in
-       the README.
+       ``doc/cpu.rst``.
    * - F11
      - The band search's check window follows the supply (ladder taps at 2/6
        and 4/6 of vdd, extended by an eighth of their span), so it accepts
@@ -270,3 +273,68 @@ is carried as a row in ``signoff/pending`` until it is built.
      - ``model/noise.py`` takes numbers, and ``benches/noise_runs.py`` runs
        the simulations and hands them over.
      - ``tests/test_noise.py`` runs the model with no simulator.
+   * - F14
+     - A cold start with a band step took about 990 cycles, and each
+       extended search trial added 32. On the slow fit at N = 20 with the
+       ring scaled by 0.940 and fcal 4 ns late, the extended band-1 trial was
+       kept and the check then stepped to band 0, so lock came at 20.55 µs
+       (21.17 µs with a 2 ns delay and an inexact first lock window).
+     - blocking
+     - A step no longer takes the Kvco counts again. It is judged on the
+       measured counts scaled by the bank's ratio, without the span/8
+       extension, and the trim runs during the close. The longest path is
+       871 cycles (17.42 µs) by the cycle budget in ``doc/registers.rst``.
+       A calibration whose loop does not lock within 16 windows of closing
+       ends in ``cal_error``, so a stepped band that misses the bank's ratio
+       is not left unlocked without an error.
+     - Fine sweeps of the ring's speed across a band threshold in the logic
+       bench (0.04 % steps over 1.00 %, three fcal phases, N = 16 and 20, at
+       each corner), printed as ``longest_lock_us``, and
+       ``lock_timeout_tt_20``. Project rows
+       ``logic_bench``, ``logic_on_fit`` and ``cold_start_sweep`` at every
+       corner. ``make cold-start`` outside CI.
+   * - F15
+     - The specification asks for two circuit faults, one of which moves a
+       row of the model, and neither planted circuit fault did.
+     - serious
+     - The gain bench fits only what the loop equations need and gives the
+       trimmed bandwidth and phase margin over ratios 16 to 20. The pump
+       reference resistor drawn at half its width halves Icp, which the
+       trim does not measure.
+     - Fault ``tests/faults/pump-reference-narrow.patch`` fails row
+       ``trimmed_bandwidth_low``. Rows ``trimmed_bandwidth_low``,
+       ``trimmed_bandwidth_high`` and ``trimmed_phase_margin``.
+   * - F16
+     - The trimmed bandwidth over corners and ratios lay at 1.90 to
+       2.23 MHz, centred at 2.07 MHz, with 0.27 MHz to the upper limit and
+       0.40 MHz to the lower.
+     - minor
+     - ``TRIM_GAIN`` from 7735 (30.21) to 7390 (28.87), which centres the
+       span of the model's cold starts on the three corner fits within 1 %
+       of 2.0 MHz (``doc/registers.rst``, Trim).
+     - Rows ``bandwidth_low`` and ``bandwidth_high`` and the gain bench's
+       rows at every corner.
+   * - F17
+     - The pending ``ci_cpu`` row compared CPU from two hosts about twice
+       apart. The pump's figures also depend on how its fingers are
+       netlisted, so the README's schematic-against-extraction shifts could
+       come from more than the source-node capacitance that it named.
+     - moderate
+     - CPU is compared only between runs on one host (``doc/cpu.rst``). The
+       pump bench ran at tt and fast on the schematic, the extraction and the
+       extraction without its capacitors. The capacitance and the device form
+       move the static phase error by similar amounts in opposite
+       directions, the device form mostly through the kit's ``pre_layout``
+       flag, a kit matter that the project cannot settle.
+     - The three runs side by side in ``doc/layout.rst`` (Schematic against
+       extraction). CI CPU in the closing note from one host.
+   * - F18
+     - The model and the logic had input guards and one lock check, but no
+       assertions that Verilator's ``--assert`` or a formal tool would read.
+     - minor
+     - Immediate assertions in ``rtl/pll_ctrl.sv`` for the invariants that
+       the benches rely on, which stop a run with ``$fatal``
+       (``doc/registers.rst``, Verification).
+     - Logic bench and reset test with ``-gassertions``, bring-up run and the
+       model's Verilator runs with ``--assert``, and
+       ``tests/test_assertions.py``.

@@ -256,6 +256,172 @@ buffer, in 6 µm fingers with the decap under the buffer, had 1.0 fF more on
 ``idle`` to ``vss`` and 5.8 fF more coupling, and the other three nets are
 unchanged.
 
+Schematic against extraction
+----------------------------
+
+The extraction differs from the schematic in two ways. It adds Magic's wiring
+capacitance, and it writes the transistors in another form: every gate finger
+is a device of its own with the junction areas that Magic measures, where the
+schematic gives most devices as one instance in ``ng`` form and lets the kit's
+model compute the areas. The extracted netlist also marks every transistor
+``pre_layout=0``, while the schematic keeps the kit's default of 1. In the
+kit's PSP parameters this flag shortens the overlap length ``lov`` by 9 nm
+(8.85 nm for the PMOS) and moves the charge-model length offset ``dlq`` by
+20 nm (30 nm for the PMOS), so the schematic carries an estimate of the
+layout's overlap charge that the extraction leaves to the extracted
+capacitance. Both parameters belong to the
+charge model.
+
+To separate the two, the pump bench was run on three netlists of the pump, with
+every other block from its schematic. The third is a copy of the extracted
+netlist with its 801 wiring capacitors deleted and nothing else changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Netlist
+     - Transistors
+     - Other devices
+     - Wiring capacitors
+   * - Schematic
+     - 149 (99 instances with 274 fingers, 50 in the 16 kit cells)
+     - 6 rppd, 1 ``cap_cmim``
+     - none
+   * - Extraction
+     - 362 (340 fingers and 22 dummies)
+     - 8 rppd (two of them dummies), 1 ``cap_cmim``
+     - 801, 1123 fF
+   * - Extraction without C
+     - 362
+     - 8 rppd, 1 ``cap_cmim``
+     - none
+
+All runs are of the nominal sample, without mismatch, on uncommitted work on
+b3852b8 with ``build/gds/chargepump.gds`` from ``make gds``. A mismatch sample
+would not compare, because the kit draws mismatch for each device instance and
+the netlists hold different instances. The schematic and extraction runs were
+``signoff sim signoff/pll.toml pump --corner tt --samples 0 --at temp=27 -j 1``
+(with ``--schematic`` for the schematic) and the same with ``--corner fast --at
+temp=-40.001``. The ``--at`` option is needed because ``--samples 0`` leaves
+only the pump bench's rows at −40 °C. A netlist without capacitance is
+refused by signoff as an extraction, so the third deck is the extraction run's
+``run.sp`` and ``cells.spice`` with the capacitor lines removed, run by
+``ngspice -b`` with that run's ``.spiceinit`` and read by ``python3
+benches/post.py pump``, as signoff does. At fast the extraction at −40 °C
+stopped on "timestep too small" at 4.108 µs (node ``xlowbuf.net1``), the
+breakpoint rounding of ``failures/pump-bench-timestep.rst``, so every fast run
+of the table was made at −40.001 °C. The schematic and the extraction without
+C gave the same figures at −40 °C to 0.02 ps and 0.01 %. CPU is user and
+system time from ``/usr/bin/time -v`` around each command, the extraction
+included, with at most two runs at a time on one host.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Pump bench figure
+     - tt, schematic
+     - tt, extraction
+     - tt, without C
+     - fast, schematic
+     - fast, extraction
+     - fast, without C
+   * - ``spe_max_ps``
+     - 47.6 ps
+     - 32.0 ps
+     - 44.9 ps
+     - 33.3 ps
+     - 31.7 ps
+     - 24.8 ps
+   * - Static phase error, mean of the 48 segments
+     - 10.6 ps
+     - 3.6 ps
+     - −13.9 ps
+     - 6.0 ps
+     - 1.6 ps
+     - −8.1 ps
+   * - ``idle_error_mv``
+     - 1.31 mV
+     - 1.29 mV
+     - 1.34 mV
+     - 1.08 mV
+     - 1.04 mV
+     - 1.06 mV
+   * - Charge current, code 0, middle level
+     - 30.5 µA
+     - 34.0 µA
+     - 33.5 µA
+     - 42.3 µA
+     - 41.4 µA
+     - 41.2 µA
+   * - Charge current, code 15, middle level
+     - 88.3 µA
+     - 89.9 µA
+     - 83.6 µA
+     - 115.3 µA
+     - 103.5 µA
+     - 113.3 µA
+   * - Charge current, mean of the 48 segments
+     - 57.6 µA
+     - 58.7 µA
+     - 54.9 µA
+     - 73.8 µA
+     - 67.3 µA
+     - 71.7 µA
+   * - CPU, user and system
+     - 157 s
+     - 274 s
+     - 304 s
+     - 183 s
+     - 351 s
+     - 286 s
+
+The static phase error is positive where ``fdiv`` lags ``ref``, and the charge
+current is the slope of the delivered charge against the lag. The worst
+figure hides how far the segments move, so the shifts are also given segment
+by segment, as the mean shift, the mean of its magnitude and the largest
+magnitude over the 48 segments. The fourth row is a diagnostic run of the
+extraction without C with every transistor set back to ``pre_layout=1``, made
+in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Static phase error shift
+     - tt
+     - fast
+   * - Schematic to extraction
+     - −7.0, 12.3, 30.1 ps
+     - −4.4, 6.6, 11.5 ps
+   * - Wiring capacitance (without C to extraction)
+     - +17.5, 18.3, 36.1 ps
+     - +9.7, 9.7, 20.4 ps
+   * - Device form (schematic to without C)
+     - −24.5, 24.5, 40.2 ps
+     - −14.1, 14.1, 22.0 ps
+   * - Device form with ``pre_layout=1`` (schematic to diagnostic)
+     - −3.6, 6.4, 17.4 ps
+     - +3.1, 5.8, 13.1 ps
+
+The wiring capacitance moves the segments' static phase error by 10 to 18 ps on
+average, towards ``fdiv`` lagging, and it moves the charge current by 6 % on
+average in opposite directions at the two corners (up at tt, most at the high
+level, and down at fast, most at the low level and at high codes). The device
+form moves the static phase error by about the same amount the other way, 14 to
+25 ps on average, and it lowers the mean charge current by 3 % to 4 %. Setting
+``pre_layout`` back to 1 leaves −3.6 and +3.1 ps of that mean shift (about 6 ps
+in magnitude, 17 ps at most), so most of the device form's shift comes from the
+kit's charge model under the ``pre_layout`` flag. The rest is the fingers as
+separate devices with Magic's junction areas, which these runs do not separate
+further. The two large shifts nearly cancel in the full extraction, as they
+should if the pre-layout charge estimates the layout's parasitics. Whether the
+post-layout overlap and Magic's capacitance together match silicon is a matter
+of the kit's models and its extraction rules, and the project cannot settle it.
+The pump bench prints no spur or ripple figure, and the spur bench was not run
+on these netlists.
+
 Simulation cost
 ---------------
 
@@ -263,12 +429,15 @@ Magic extracts each gate finger as a device of its own, so the extracted pump
 has 371 devices (362 transistors, the eight ladder bars and the decap) where
 the schematic has 99 transistor instances, most of them multi-finger, and 16
 kit cells. The buffer holds 143 of them, dummies included. The simulation time
-of a run that holds the pump grows almost in proportion to that count, which is
-why the buffer's large devices and the down cascodes are drawn in wide fingers.
-With the first drawing of the buffer, 485 devices in all, the loop bench took
-72 CPU minutes a corner in CI, and 54 to 55 with the second one
-(``failures/ci-time-extracted-devices.rst``), which had 388 devices. The down
-cascodes in 8 µm fingers then took the count from 379 to 362 transistors. At
-tt, on one host, pumpcell without mismatch took 217.0 CPU s against 224.6 s,
-and the pump bench's six samples 2987 s against 3037 s
-(``failures/ci-cpu-cascode-fingers.rst``).
+of a run that holds the pump grows with that count, which is why the buffer's
+large devices and the down cascodes are drawn in wide fingers. The first
+drawing of the buffer gave 485 devices and the second 388
+(``failures/ci-time-extracted-devices.rst``). The CI runs that timed the loop
+bench on those two drawings were not recorded on one host, so their CPU is not
+compared here. The down cascodes in 8 µm fingers then took the count from 379
+to 362 transistors. At tt, on one host, pumpcell without mismatch took 217.0
+CPU s against 224.6 s, and the pump bench's six samples 2987 s against 3037 s
+(``failures/ci-cpu-cascode-fingers.rst``). On the host of the runs in
+Schematic against extraction, the nominal pump bench at tt took 157 CPU s on
+the schematic, 274 s on the extraction and 304 s without the wiring
+capacitors. Two runs of one deck on that host differed by up to 12 %.

@@ -226,14 +226,15 @@ Cold start on the fitted corners
 --------------------------------
 
 The figures below come from the model (``cold_start`` in Verilator, with
-``pll_ctrl`` at its trim gain of 30.21) in the blocks bench runs of commit
-e44841d that wrote the three parameter files. Over ratios 16 to 20 these runs
-gave a bandwidth of 1.90 to 2.22 MHz and a phase margin of at least 60.8°
-(``model/loopgain.py``), and cold starts of at most 15.86 µs.
+``pll_ctrl`` at its default trim gain of 28.87) on the three committed
+parameter files, the fits of the blocks bench runs of commit e44841d, run on
+uncommitted work on commit b3852b8. Over ratios 16 to 20 they gave a bandwidth
+of 1.899 to 2.124 MHz and a phase margin of at least 61.4°
+(``model/loopgain.py``), and cold starts of at most 14.84 µs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 16 10 10 14 12
+   :widths: 12 8 12 8 8 12 14 12
 
    * - Corner
      - N
@@ -241,49 +242,128 @@ gave a bandwidth of 1.90 to 2.22 MHz and a phase margin of at least 60.8°
      - Band
      - icp
      - vctrl (V)
-     - cal_error
+     - Bandwidth (MHz)
+     - PM (°)
    * - tt
      - 16
-     - 15.18
+     - 14.84
      - 8
-     - 8
+     - 7
      - 0.622
-     - 0
+     - 1.929
+     - 63.3
+   * - tt
+     - 17
+     - 14.20
+     - 7
+     - 7
+     - 0.630
+     - 1.927
+     - 63.4
+   * - tt
+     - 18
+     - 14.20
+     - 6
+     - 7
+     - 0.597
+     - 2.056
+     - 62.8
+   * - tt
+     - 19
+     - 14.84
+     - 5
+     - 7
+     - 0.552
+     - 2.028
+     - 62.9
    * - tt
      - 20
-     - 15.16
+     - 14.84
      - 4
      - 7
      - 0.474
-     - 0
+     - 2.105
+     - 62.5
    * - slow
      - 16
-     - 15.22
+     - 14.84
+     - 3
+     - 9
+     - 0.452
+     - 2.108
+     - 61.6
+   * - slow
+     - 17
+     - 14.84
      - 3
      - 10
-     - 0.452
-     - 0
+     - 0.659
+     - 1.899
+     - 62.9
+   * - slow
+     - 18
+     - 14.20
+     - 2
+     - 9
+     - 0.522
+     - 1.970
+     - 62.5
+   * - slow
+     - 19
+     - 14.84
+     - 2
+     - 11
+     - 0.718
+     - 1.931
+     - 62.7
    * - slow
      - 20
-     - 14.60
+     - 14.20
      - 1
      - 11
      - 0.546
-     - 0
+     - 2.124
+     - 61.5
    * - fast
      - 16
-     - 15.16
+     - 14.84
      - 15
-     - 7
+     - 6
      - 0.668
-     - 0
+     - 2.040
+     - 62.8
+   * - fast
+     - 17
+     - 14.84
+     - 13
+     - 5
+     - 0.591
+     - 1.998
+     - 62.9
+   * - fast
+     - 18
+     - 14.84
+     - 12
+     - 6
+     - 0.623
+     - 2.054
+     - 62.7
+   * - fast
+     - 19
+     - 14.84
+     - 11
+     - 6
+     - 0.652
+     - 2.028
+     - 62.8
    * - fast
      - 20
-     - 14.50
+     - 14.20
      - 10
      - 6
      - 0.653
-     - 0
+     - 2.028
+     - 62.8
 
 Simulator traps
 ---------------

@@ -87,7 +87,9 @@ error, and unused addresses read as zero.
      - STATUS
      - read-only
      - 0
-     - [0] lock, [1] cal_error, [2] cal_done
+     - [0] lock, [1] cal_error, [2] cal_done, [3] stepped (the check
+       stepped one band, so COUNT_LOW and COUNT_HIGH belong to the
+       neighbouring band on the far side of the target)
    * - 0x0C
      - BAND
      - read-only
@@ -152,18 +154,15 @@ those of the default parameters.
    * - Check
      - The target 16N must lie between COUNT_LOW − span/8 and
        COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW. Otherwise the
-       band is stepped once toward the target and the Kvco counts are
-       repeated.
-     - 1 (265 with a step)
-     - 0 (5.3 µs)
-   * - Trim
-     - ICP from the trim law below.
-     - up to 24
-     - 0.5 µs
+       band is stepped once toward the target, and the step is judged on the
+       counts scaled to the new band (below) in one more cycle.
+     - 1 (2 with a step)
+     - 0.04 µs
    * - Close
      - Tap 1 for 100 cycles, so that C1 settles through R (0.5 µs time
-       constant). Then ``preset`` falls, ``p = N − 16`` and ``pfd_en`` rises
-       together, and the lock windows start.
+       constant). The trim runs in the first 24 cycles of the close. Then
+       ``preset`` falls, ``p = N − 16`` and ``pfd_en`` rises together, and
+       the lock windows start.
      - 100
      - 2.0 µs
    * - Lock
@@ -172,15 +171,46 @@ those of the default parameters.
      - 128
      - 2.56 µs
 
-A cold start from enable to ``lock`` takes about 723 cycles (14.5 µs), one
-window more (15.1 µs) when the first window after the close is not exact, and
-about 990 cycles (19.8 µs) when the check steps a band. Each extended trial of
-the band search adds 32 cycles (0.64 µs). A start in which all four trials are
-extended and the check steps a band would take about 22.4 µs, over the 20 µs
-that a cold start may take. A band step after one extended trial already takes
-about 1027 cycles (20.5 µs), which the cold-start sweep below meets on the slow
-fit. No row of the CI run covers these paths: the ``cold_start`` row runs one
-start phase on the nominal ring for each ratio.
+``pd`` falls one cycle after the write that sets enable. A cold start from that
+write to ``lock`` therefore takes 710 cycles (14.2 µs) when no trial of the
+search is extended, no band is stepped and the first lock window is exact.
+The sequence has no loop, so its longest path is the sum of the longest steps:
+
+.. list-table:: Cycle budget of a cold start, longest path
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Step
+     - Cycles
+     - Longest case
+   * - Enable to ``pd`` and bias wait
+     - 65
+     - fixed
+   * - Band search
+     - 280
+     - all four trials extended
+   * - Kvco counts
+     - 264
+     - fixed
+   * - Check and band step
+     - 2
+     - a step
+   * - Close with the trim
+     - 100
+     - fixed
+   * - Lock
+     - 160
+     - the first window not exact
+   * - Total
+     - 871
+     - 17.42 µs
+
+That leaves 1.58 µs to the 19 µs that the design allows itself and 2.58 µs to
+the 20 µs of a cold start. The counts are not taken again after a band step,
+so a step adds one cycle rather than a second pair of Kvco counts (265 cycles
+before). A start that needs more than four exact windows after the first
+inexact one is the loop's own settling, which the ``cold_start`` rows and the
+fine sweep of the logic bench measure.
 
 Band search
 ~~~~~~~~~~~
@@ -261,29 +291,74 @@ benches verify at that supply. That window is 0.35 to 0.85 V, widened to
 The row ``accepted_window`` requires the lesser margin (``window_margin_mv``)
 to be at least 0 at every corner.
 
+Band step
+~~~~~~~~~
+
+When the check steps from the counted band c to c' = c ± 1, the counts of the
+new band are scaled from those of band c by the bank's capacitance ratio,
+(C0 + c·Cu)/(C0 + c'·Cu), which is (19 + 2c)/(19 + 2c') with
+``BAND_C0_HALVES`` = 19. The step is kept when the scaled counts hold the
+target without the extension of span/8:
+
+.. math::
+
+   \mathrm{COUNT\_LOW} \cdot (19 + 2c) \le 16N \cdot (19 + 2c') \le \mathrm{COUNT\_HIGH} \cdot (19 + 2c)
+
+and ``cal_error`` is set otherwise. The ratio is the same one that the band
+search uses for its half steps, which gives every step near 800 MHz to
+1.0 GHz within 0.4 % in the model's parameter files. In control voltage 0.4 %
+is about 13 mV, well inside the 50 mV that span/8 stands for, so a band that a
+step accepts locks near vdd/3 to 2·vdd/3. The accepted window of the blocks
+bench includes these steps: beyond a band's extended counts it takes the
+scaled count on the neighbouring band's curve. The trim of a stepped band
+uses the span scaled in the same way.
+
+The counts were taken again on the new band before, which cost 265 cycles and
+let a start with one extended trial and a step reach 20.5 µs.
+
 Trim
 ~~~~
 
 .. math::
 
-   n = \mathrm{round}\left(\frac{G \cdot N}{\mathrm{COUNT\_HIGH} - \mathrm{COUNT\_LOW}}\right),
+   n = \mathrm{round}\left(\frac{G \cdot N \cdot (19 + 2c')}{(\mathrm{COUNT\_HIGH} - \mathrm{COUNT\_LOW}) \cdot (19 + 2c)}\right),
    \qquad \mathrm{ICP} = \min(\max(n - 8,\, 0),\, 15)
 
-G is the parameter ``TRIM_GAIN`` in units of 2^−8 (``TRIM_FRACTION_BITS`` = 8),
-so the default 7735 stands for 30.21. The counts span a third of vdd over
-128 reference cycles of fvco/8, so Kvco·vdd = 3·ΔCOUNT/(16·Tref), and the pump
-unit is V/R on a resistor of the filter resistor's width, so Icp·R = n·β·vdd.
-With fc = Icp·R·Kvco·(C1/Ct)/(2π·N), a 2.0 MHz crossover needs
-G = 32π·Tref·fc/(3·β·C1/Ct), which is 30.21 for β = 0.0455 (the unit's Icp·R/vdd
-at the three corners, schematic) and C1/Ct = 0.975. The quotient is found by repeated
-subtraction in at most 24 cycles, and n is limited to 23, the largest value
-that the clamp can use.
+Here c is the band that was counted and c' the band that is kept, which are
+the same unless the check stepped. G is the parameter ``TRIM_GAIN`` in units
+of 2^−8 (``TRIM_FRACTION_BITS`` = 8), so the default 7390 stands for 28.87.
+The counts span a third of vdd over 128 reference cycles of fvco/8, so
+Kvco·vdd = 3·ΔCOUNT/(16·Tref), and the pump unit is V/R on a resistor of the
+filter resistor's width, so Icp·R = n·β·vdd. With
+fc = Icp·R·Kvco·(C1/Ct)/(2π·N), a crossover fc needs
+G = 32π·Tref·fc/(3·β·C1/Ct), which is 30.21 for fc = 2.0 MHz, β = 0.0455 (the
+unit's Icp·R/vdd at the three corners, schematic) and C1/Ct = 0.975.
+
+At G = 30.21 the model's cold starts at the three committed corner fits and
+ratios 16 to 20 chose codes at which the loop equations gave 1.899 to
+2.223 MHz, centred at 2.061 MHz, so the loop runs 3.8 % above the equation
+for a plain crossover. Gains from 7379 to 7521 (28.82 to 29.38) centre the
+span on the same fits within 1 % of 2.0 MHz, at 1.899 to 2.124 MHz with a
+phase margin of at least 61.4° (centre 2.012 MHz). The default of 7390 lies
+near the low end of that range, because the quotient at tt and N = 16 then
+stays off a rounding edge. At 7450 it was 15.5, so the bring-up run's cold
+start and its return from N = 20 counted spans of 30 and 31 and chose codes
+8 and 7. Any gain leaves some corner and ratio whose quotient lies within one
+count of such an edge, and there two calibrations can differ by one code.
+
+The trim runs in the first 24 cycles of the close, by
+repeated subtraction, and n is limited to 23, the largest value that the clamp
+can use.
 
 Lock detector
 ~~~~~~~~~~~~~
 
 The windows start when the loop is closed. ``lock`` rises after four exact
-windows in a row. While locked, the signed error of each window (count − 32) is
+windows in a row, and it must first do so within 16 windows
+(``LOCK_TIMEOUT_WINDOWS``, 10.24 µs) of closing, or the calibration fails.
+Without that limit, a band that a step accepted on scaled counts but that
+misses the bank's ratio by more than the check allows would leave the loop
+unlocked without an error. While locked, the signed error of each window (count − 32) is
 added to a running sum, which starts at zero when ``lock`` rises, and ``lock``
 falls when the sum reaches +2 or −2. A steady frequency error of 0.5 % is
 therefore seen within 13 windows.
@@ -299,7 +374,8 @@ lock, and ``lock`` rises again after four exact windows.
 
 ``cal_error`` is set when a Kvco count is zero (a dead bias or oscillator), when
 COUNT_HIGH is not above COUNT_LOW, when the check fails after its one band step,
-or when the step would leave the band range. The loop then stays open, with the
+when the step would leave the band range, or when ``lock`` does not rise
+within 16 windows of closing. The loop then stays open, with the
 filter preset from tap 1, and ``lock`` stays low. ``cal_error`` clears when a
 new calibration starts. It is kept while enable is low and through the bias
 wait that follows enable, so a driver that restarts after a failed calibration
@@ -317,8 +393,8 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_GAIN``
-     - 7735
-     - Trim gain G in units of 2^−``TRIM_FRACTION_BITS`` (30.21)
+     - 7390
+     - Trim gain G in units of 2^−``TRIM_FRACTION_BITS`` (28.87)
    * - ``TRIM_FRACTION_BITS``
      - 8
      - Fraction bits of ``TRIM_GAIN``
@@ -343,13 +419,17 @@ Parameters
    * - ``LOCK_WINDOW_CYCLES``, ``LOCK_WINDOWS``
      - 32, 4
      - Lock window and exact windows for lock
+   * - ``LOCK_TIMEOUT_WINDOWS``
+     - 16
+     - Windows after closing within which ``lock`` must first rise
 
 Verification
 ------------
 
 ``make -s logic-bench`` runs ``benches/logic_tb.sv`` in Icarus around the
 real-number model (``model/pll_analog.sv``), once for each line of
-``tests/cases/logic_suites.txt``. A line names a corner's parameter file or a
+``tests/cases/logic_suites.txt``, through ``benches/logic_bench.sh``, which
+runs the suites side by side (``LOGIC_JOBS`` at once, every core by default). A line names a corner's parameter file or a
 variant of it, which the bench writes into its build folder (tuning gain
 scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
 with its figures, and the last line is ``failures = N``. The bench exits
@@ -380,6 +460,14 @@ DONE line fails the bench.
      - With ``fvco_scale`` stepped from 1.000 to 0.910 at N = 18, the search
        ends on the band nearest the target (within one count in 4N plus
        0.5 %) and the loop locks with vctrl inside 0.35 to 0.85 V
+   * - ``F14_*``
+     - At N = 16 and 20 and ``fcal`` delays of 0, 3 and 6 ns, with every band
+       scaled in 26 steps of 0.04 % over 1.00 % about the scale at which the
+       search's threshold between two bands meets the target, every start
+       locks within 20 µs without ``cal_error``, on the nearest band, with
+       vctrl inside 0.35 to 0.85 V and fvco right within 0.1 %. The suite
+       prints the longest lock that it met as ``longest_lock_us``, and the
+       bench prints the longest over its suites.
    * - ``R3_*``
      - At the lowest and highest gain variants, with ``fcal`` delayed by 0,
        2, 4 and 6 ns, ICP is within one of the code that the trim law gives
@@ -392,6 +480,10 @@ DONE line fails the bench.
    * - ``R7_*``
      - With the loop held open at the model's detector enable and the
        oscillator 0.5 % and 3 % off, ``lock`` falls within 13 windows
+   * - ``lock_timeout_tt_20``
+     - With the oscillator made 50 % slow as the loop closes, ``lock`` never
+       rises, and ``cal_error`` is set 16 windows after closing with the
+       loop open
    * - ``hold_*``
      - After that loss of lock, without auto_relock and with the loop closed
        again, ``lock`` returns within 20 windows with no new calibration
@@ -408,6 +500,65 @@ DONE line fails the bench.
 ``make -s reset-test`` asserts ``rst_n`` in Icarus with every input at a legal
 level, reads every register through APB, and prints the number of output bits
 that were unknown at any point as ``unknown_outputs``.
+
+``rtl/pll_ctrl.sv`` carries immediate assertions, sampled at every rising edge
+of ``clk`` from the second edge after reset is released. They sit inside
+```ifndef SYNTHESIS``, and the flow defines ``SYNTHESIS``, so synthesis never
+sees them. A failed assertion calls ``$fatal`` with its name, because
+``$error`` would leave the simulator's exit code at zero, so the logic bench,
+the reset test, the bring-up run and the model's runs stop with a non-zero
+exit. The Icarus builds of ``make logic-bench`` and ``make reset-test`` use
+``-gassertions``, and the Verilator builds in ``sw/run.sh`` and
+``model/run.py`` use ``--assert``. Verilator is two-state, so
+``outputs_known`` acts in Icarus only. ``tests/test_assertions.py`` runs
+``tests/cases/assertions_tb.sv`` and requires a legal run to pass and three
+broken cases to stop with the named assertion.
+
+.. list-table:: Assertions
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Assertion
+     - Holds
+   * - ``waits_fit_timer``, ``lock_timeout_fits``
+     - Every wait fits the 10-bit timer, and ``LOCK_TIMEOUT_WINDOWS`` lies
+       above ``LOCK_WINDOWS`` and below 32 (at time 0)
+   * - ``outputs_known``
+     - The state and every output to the analog blocks are known
+   * - ``lock_closed_loop``
+     - ``lock`` only in RUN with ``pfd_en`` high and ``preset`` low
+   * - ``closed_only_in_run``
+     - ``pfd_en`` and ``cal_done`` high and ``preset`` low exactly in RUN,
+       ``p`` = N − 16 in RUN and 0 otherwise
+   * - ``power_follows_state``
+     - ``pd`` high exactly in OFF, ``byp`` high exactly in OFF and BIAS
+   * - ``cal_error_loop_open``
+     - ``cal_error`` only in FAULT, OFF or BIAS
+   * - ``preset_tap``
+     - Tap 0 in the low Kvco count, tap 2 from the high count to the band
+       step, tap 1 otherwise, never tap 3
+   * - ``search_trial``
+     - One search bit, set in the trial band, with no lower bit set
+   * - ``counts_ordered``
+     - COUNT_HIGH above a non-zero COUNT_LOW in STEP, CLOSE and RUN
+   * - ``ratio_range``
+     - RATIO and the ratio in use within 16 to 20
+   * - ``trim_quotient_range``
+     - Trim quotient at most 23
+   * - ``timer_range``
+     - Timer at most its longest wait
+   * - ``lock_detector_range``
+     - Exact windows below ``LOCK_WINDOWS``, running error within −1 to 1,
+       and fewer than ``LOCK_TIMEOUT_WINDOWS`` windows without a first lock
+   * - ``pslverr_bad_ratio``
+     - PSLVERR exactly on a write to RATIO outside 16 to 20
+   * - ``ratio_kept_on_error``
+     - A refused write leaves RATIO unchanged
+   * - ``codes_held_closed``
+     - Band, pump code and ``p`` unchanged from edge to edge in RUN, so also
+       while locked
+   * - ``band_held_kvco``
+     - Band unchanged through the two Kvco counts up to the check
 
 Cold-start sweep
 ~~~~~~~~~~~~~~~~
@@ -433,9 +584,10 @@ A case fails when the model stops with an error, when it does not lock within
 when it cannot run (a missing tool or file, a failed build or variant).
 
 The figures below come from the model. They were recorded with
-``make cold-start`` at commit be3dad5 with the ``+fcal_delay_ns`` plusarg
-added to ``model/cold_tb.sv``, on the fits of the blocks bench runs of commit
-e44841d. The run took 628 s of CPU on one core.
+``make cold-start`` on uncommitted work on commit b3852b8 (the sequence with
+the band step judged on scaled counts, ``TRIM_GAIN`` = 7390), on the fits of
+the blocks bench runs of commit e44841d. The run took 545 s of CPU on one
+core.
 
 .. list-table:: Longest cold start over ring scale and fcal delay (µs, model)
    :header-rows: 1
@@ -446,64 +598,30 @@ e44841d. The run took 628 s of CPU on one core.
      - slow
      - fast
    * - 16
-     - 15.82
-     - 15.88
-     - 16.42
+     - 15.48
+     - 15.48
+     - 16.12
    * - 17
-     - 15.82
-     - 15.90
-     - 15.80
+     - 15.48
+     - 15.48
+     - 15.48
    * - 18
-     - 15.82
-     - 15.90
-     - 15.80
+     - 15.48
+     - 15.48
+     - 15.48
    * - 19
-     - 15.82
-     - 15.88
-     - 15.78
+     - 14.84
+     - 15.48
+     - 15.48
    * - 20
-     - 15.82
-     - 20.54
-     - 15.80
+     - 14.84
+     - 15.48
+     - 15.48
 
-Every case locked and held lock, with no ``cal_error``. Two cases took longer
-than 20 µs:
-
-.. list-table:: Cold starts over 20 µs (model)
-   :header-rows: 1
-   :widths: 12 8 12 18 14 10 10 16
-
-   * - Corner
-     - N
-     - Scale
-     - fcal delay (ns)
-     - Lock (µs)
-     - Band
-     - icp
-     - vctrl (V)
-   * - slow
-     - 20
-     - 0.940
-     - 5.0
-     - 20.54
-     - 0
-     - 11
-     - 0.374
-   * - slow
-     - 20
-     - 0.940
-     - 5.5
-     - 20.54
-     - 0
-     - 11
-     - 0.374
-
-In both, the trial of band 1 was extended (a 64-cycle count of 152), band 1
-was kept, and the check then stepped to band 0 and repeated the Kvco counts.
-At a delay of 4.5 ns the same ring ends on band 1 with vctrl at 0.788 V and
-locks after 15.26 µs. A band step with one extended trial therefore passes
-20 µs even when the first lock window is exact. Apart from these two, the
-longest start took 16.42 µs (fast, N = 16, scale 0.970, 7.5 ns). The failing
-region is narrow, so a coarser grid can miss it. A side run on the slow fit
-at N = 20 over scales 0.930 to 0.950 in steps of 0.002, with the same 20
-delays, found no other case over 20 µs.
+Every case locked within 20 µs and held lock, with no ``cal_error``. The
+longest start took 16.12 µs (fast, N = 16, scale 0.970, fcal 7.5 ns late),
+within the 17.42 µs of the cycle budget. The two cases that passed 20 µs
+before, slow at N = 20 with scale 0.940 and fcal 5.0 and 5.5 ns late, keep
+the extended trial of band 1 and step to band 0 as before, and now lock after
+14.86 µs on band 0 with vctrl at 0.373 V. The former sequence counted again
+after the step and locked there after 20.54 µs.

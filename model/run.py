@@ -2,6 +2,7 @@
 
 import hashlib
 import math
+import os
 import re
 import subprocess
 import sys
@@ -15,7 +16,6 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.ngspice import counted_run  # noqa: E402
 from measure.lock import phase_errors  # noqa: E402
 from measure.waves import WaveError  # noqa: E402
 
@@ -34,6 +34,16 @@ _spending = threading.Lock()
 
 class ModelError(RuntimeError):
     pass
+
+
+def counted_run(command, cwd, out, err=subprocess.STDOUT):
+    """Runs one program with its output into the open file out (its errors too, unless err is
+    another file); returns its exit code and its own CPU seconds, read from its own rusage,
+    so that runs made at once are told apart."""
+    child = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err)
+    _, status, usage = os.wait4(child.pid, 0)
+    child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime
 
 
 def cpu_seconds():
@@ -71,8 +81,8 @@ def build(folder, top, simulator="verilator"):
     where.mkdir(parents=True, exist_ok=True)
     if simulator == "verilator":
         program = where / f"V{top}"
-        command = ["verilator", "--binary", "--timing", "--sched-zero-delay", "-Wno-fatal", "--build-jobs", "1",
-                   "--top-module", top, "-Mdir", str(where), *map(str, files)]
+        command = ["verilator", "--binary", "--timing", "--sched-zero-delay", "--assert", "-Wno-fatal",
+                   "--build-jobs", "1", "--top-module", top, "-Mdir", str(where), *map(str, files)]
         runner = [str(program), "+verilator+quiet"]
     else:
         program = where / f"{top}.vvp"

@@ -1,6 +1,6 @@
 module pll_ctrl #(
-  // trim gain in units of 2^-TRIM_FRACTION_BITS (7735 is 30.21)
-  parameter int unsigned TRIM_GAIN = 7735,
+  // trim gain in units of 2^-TRIM_FRACTION_BITS (7390 is 28.87)
+  parameter int unsigned TRIM_GAIN = 7390,
   parameter int unsigned TRIM_FRACTION_BITS = 8,
   // fixed capacitance of a ring stage in halves of the bank's unit capacitor (c0 / cu = 9.5)
   parameter int unsigned BAND_C0_HALVES = 19,
@@ -12,7 +12,9 @@ module pll_ctrl #(
   parameter int unsigned KVCO_WINDOW_CYCLES = 128,
   parameter int unsigned CLOSE_CYCLES = 100,
   parameter int unsigned LOCK_WINDOW_CYCLES = 32,
-  parameter int unsigned LOCK_WINDOWS = 4
+  parameter int unsigned LOCK_WINDOWS = 4,
+  // windows after the loop closes within which lock must first rise
+  parameter int unsigned LOCK_TIMEOUT_WINDOWS = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -58,7 +60,7 @@ module pll_ctrl #(
   localparam logic [1:0] TAP_HIGH = 2'd2;
 
   typedef enum logic [3:0] {
-    OFF, BIAS, SEARCH, KVCO_LOW, KVCO_HIGH, CHECK, TRIM, CLOSE, RUN, FAULT
+    OFF, BIAS, SEARCH, KVCO_LOW, KVCO_HIGH, CHECK, STEP, CLOSE, RUN, FAULT
   } state_t;
 
   // register block
@@ -68,6 +70,7 @@ module pll_ctrl #(
   logic       auto_relock;
   logic       cal_start;
   logic       cal_done;
+  logic       band_stepped;
   logic [3:0] band_code;
   logic [3:0] icp_code;
   logic [COUNT_BITS-1:0] count_low;
@@ -110,7 +113,7 @@ module pll_ctrl #(
     case (paddr)
       ADDR_RATIO:      prdata[4:0] = ratio;
       ADDR_CONTROL:    prdata[1:0] = {auto_relock, enable};
-      ADDR_STATUS:     prdata[2:0] = {cal_done, cal_error, lock};
+      ADDR_STATUS:     prdata[3:0] = {band_stepped, cal_done, cal_error, lock};
       ADDR_BAND:       prdata[3:0] = band_code;
       ADDR_ICP:        prdata[3:0] = icp_code;
       ADDR_COUNT_LOW:  prdata[COUNT_BITS-1:0] = count_low;
@@ -174,16 +177,35 @@ module pll_ctrl #(
   assign band_too_fast = target_raised < {1'b0, count_low};
   assign band_too_slow = {1'b0, kvco_target} > high_edge;
 
-  // trim division by repeated subtraction
-  localparam int TRIM_BITS = COUNT_BITS + TRIM_FRACTION_BITS + 8;
+  // After a band step the counts of the new band are not taken again but scaled from the
+  // measured band by the bank's ratio, (c0 + c cu) / (c0 + c' cu). The scaled counts must
+  // then hold the target without the span/8 extension, which leaves room for the ratio's
+  // error.
+  localparam int SCALED_BITS = COUNT_BITS + 7;
+  logic [6:0]             measured_halves;
+  logic [6:0]             band_halves;
+  logic [SCALED_BITS-1:0] low_scaled;
+  logic [SCALED_BITS-1:0] high_scaled;
+  logic [SCALED_BITS-1:0] target_scaled;
+  logic                   step_holds_target;
+
+  assign band_halves = 7'(BAND_C0_HALVES) + {2'b00, band_code, 1'b0};
+  assign low_scaled = SCALED_BITS'(count_low) * SCALED_BITS'(measured_halves);
+  assign high_scaled = SCALED_BITS'(count_high) * SCALED_BITS'(measured_halves);
+  assign target_scaled = SCALED_BITS'(kvco_target) * SCALED_BITS'(band_halves);
+  assign step_holds_target = low_scaled <= target_scaled && target_scaled <= high_scaled;
+
+  // trim division by repeated subtraction, on the span scaled to the final band
+  localparam int TRIM_BITS = COUNT_BITS + 7 + TRIM_FRACTION_BITS + 5;
   logic [TRIM_BITS-1:0] trim_numerator;
   logic [TRIM_BITS-1:0] trim_divisor;
   logic [TRIM_BITS-1:0] trim_sum;
   logic [4:0]           trim_quotient;
+  logic                 trimming;
 
-  assign trim_numerator = TRIM_BITS'(TRIM_GAIN) * TRIM_BITS'(ratio_active)
-                        + (TRIM_BITS'(span) << (TRIM_FRACTION_BITS - 1));
-  assign trim_divisor = TRIM_BITS'(span) << TRIM_FRACTION_BITS;
+  assign trim_divisor = (TRIM_BITS'(span) * TRIM_BITS'(measured_halves)) << TRIM_FRACTION_BITS;
+  assign trim_numerator = TRIM_BITS'(TRIM_GAIN) * TRIM_BITS'(ratio_active) * TRIM_BITS'(band_halves)
+                        + (trim_divisor >> 1);
 
   // sequencer
 
@@ -191,8 +213,9 @@ module pll_ctrl #(
   logic [TIMER_BITS-1:0] timer;
   logic                  counting;
   logic [3:0]            search_bit;
-  logic                  band_stepped;
   logic [2:0]            exact_windows;
+  logic [4:0]            waited_windows;
+  logic                  locked_once;
   logic signed [2:0]     error_sum;
 
   logic                  timer_done;
@@ -227,12 +250,16 @@ module pll_ctrl #(
       search_extended <= 1'b0;
       window_start <= '0;
       search_bit <= 4'b0000;
-      band_stepped <= 1'b0;
       exact_windows <= '0;
+      waited_windows <= '0;
+      locked_once <= 1'b0;
       error_sum <= '0;
       ratio_active <= 5'd20;
       trim_sum <= '0;
       trim_quotient <= '0;
+      trimming <= 1'b0;
+      band_stepped <= 1'b0;
+      measured_halves <= 7'(BAND_C0_HALVES);
       band_code <= 4'd0;
       icp_code <= 4'd0;
       count_low <= '0;
@@ -265,6 +292,7 @@ module pll_ctrl #(
       search_extended <= 1'b0;
       search_bit <= 4'b1000;
       band_code <= 4'b1000;
+      trimming <= 1'b0;
       band_stepped <= 1'b0;
       byp <= 1'b0;
       preset <= 1'b1;
@@ -341,41 +369,52 @@ module pll_ctrl #(
             else state <= CHECK;
           end
 
-        // one step of band toward the target is allowed, a second failure is final
+        // one step of band toward the target is allowed, judged on scaled counts
         CHECK:
           if (count_high <= count_low) begin
             state <= FAULT;
           end else if (band_too_fast || band_too_slow) begin
-            if (band_stepped || (band_too_fast && band_code == 4'd15)
-                || (band_too_slow && band_code == 4'd0)) begin
+            if ((band_too_fast && band_code == 4'd15) || (band_too_slow && band_code == 4'd0)) begin
               state <= FAULT;
             end else begin
-              state <= KVCO_LOW;
+              state <= STEP;
               band_stepped <= 1'b1;
+              measured_halves <= band_halves;
               band_code <= band_too_fast ? band_code + 1'b1 : band_code - 1'b1;
-              preset_sel <= TAP_LOW;
-              timer <= TIMER_BITS'(KVCO_SETTLE_CYCLES - 1);
             end
           end else begin
-            state <= TRIM;
-            trim_sum <= trim_divisor;
-            trim_quotient <= '0;
-          end
-
-        // n = round(gain * N / span), code = clamp(n - 8, 0, 15)
-        TRIM:
-          if (trim_sum <= trim_numerator && trim_quotient != 5'd23) begin
-            trim_sum <= trim_sum + trim_divisor;
-            trim_quotient <= trim_quotient + 1'b1;
-          end else begin
             state <= CLOSE;
-            icp_code <= trim_quotient < 5'd8 ? 4'd0 : 4'(trim_quotient - 5'd8);
+            measured_halves <= band_halves;
+            trimming <= 1'b1;
+            trim_sum <= '0;
+            trim_quotient <= '0;
             preset_sel <= TAP_MID;
             timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
           end
 
+        STEP:
+          if (!step_holds_target) begin
+            state <= FAULT;
+          end else begin
+            state <= CLOSE;
+            trimming <= 1'b1;
+            trim_sum <= '0;
+            trim_quotient <= '0;
+            preset_sel <= TAP_MID;
+            timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
+          end
+
+        // the trim runs during the close, n = round(gain N / span), code = clamp(n - 8, 0, 15)
         CLOSE:
-          if (timer_done) begin
+          if (trimming) begin
+            if (trim_sum + trim_divisor <= trim_numerator && trim_quotient != 5'd23) begin
+              trim_sum <= trim_sum + trim_divisor;
+              trim_quotient <= trim_quotient + 1'b1;
+            end else begin
+              trimming <= 1'b0;
+              icp_code <= trim_quotient < 5'd8 ? 4'd0 : 4'(trim_quotient - 5'd8);
+            end
+          end else if (timer_done) begin
             state <= RUN;
             preset <= 1'b0;
             p <= 4'(ratio_active - 5'd16);
@@ -383,6 +422,8 @@ module pll_ctrl #(
             cal_done <= 1'b1;
             window_start <= fdiv_count;
             exact_windows <= '0;
+            waited_windows <= '0;
+            locked_once <= 1'b0;
             error_sum <= '0;
             timer <= TIMER_BITS'(LOCK_WINDOW_CYCLES - 1);
           end
@@ -393,13 +434,28 @@ module pll_ctrl #(
             window_start <= fdiv_count;
             timer <= TIMER_BITS'(LOCK_WINDOW_CYCLES - 1);
             if (!lock) begin
+              if (!locked_once) waited_windows <= waited_windows + 1'b1;
               if (window_error != 0) begin
                 exact_windows <= '0;
               end else if (exact_windows == 3'(LOCK_WINDOWS - 1)) begin
                 lock <= 1'b1;
+                locked_once <= 1'b1;
                 error_sum <= '0;
               end else begin
                 exact_windows <= exact_windows + 1'b1;
+              end
+
+              // A band that a step accepted on scaled counts may still miss the target. The
+              // loop then never locks, so the calibration fails once the windows run out.
+              if (!locked_once && waited_windows == 5'(LOCK_TIMEOUT_WINDOWS - 1)
+                  && !(window_error == 0 && exact_windows == 3'(LOCK_WINDOWS - 1))) begin
+                state <= FAULT;
+                cal_error <= 1'b1;
+                cal_done <= 1'b0;
+                pfd_en <= 1'b0;
+                preset <= 1'b1;
+                preset_sel <= TAP_MID;
+                p <= 4'd0;
               end
             end else if (lock_lost) begin
               lock <= 1'b0;
@@ -426,6 +482,152 @@ module pll_ctrl #(
 
   assign band = band_code;
   assign icp = icp_code;
+
+`ifndef SYNTHESIS
+
+  // invariants
+
+  function automatic int larger(input int first, input int second);
+    return first > second ? first : second;
+  endfunction
+
+  localparam int TIMER_LIMIT =
+      larger(larger(larger(BIAS_CYCLES, PRESET_CYCLES + SEARCH_SETTLE_CYCLES),
+                    larger(SEARCH_WINDOW_CYCLES, KVCO_SETTLE_CYCLES)),
+             larger(larger(KVCO_WINDOW_CYCLES, CLOSE_CYCLES), LOCK_WINDOW_CYCLES)) - 1;
+
+  // begin and end kept, because iverilog -gno-assertions crashes on an initial that holds
+  // nothing but an assertion
+  initial begin
+    waits_fit_timer: assert (TIMER_LIMIT < 2 ** TIMER_BITS)
+      else $fatal(1, "waits_fit_timer: a wait of %0d cycles does not fit the %0d-bit timer",
+                  TIMER_LIMIT + 1, TIMER_BITS);
+    lock_timeout_fits: assert (LOCK_TIMEOUT_WINDOWS > LOCK_WINDOWS && LOCK_TIMEOUT_WINDOWS < 32)
+      else $fatal(1, "lock_timeout_fits: %0d windows do not lie between %0d and 32",
+                  LOCK_TIMEOUT_WINDOWS, LOCK_WINDOWS);
+  end
+
+  // values of the previous edge
+  logic       previous_valid;
+  state_t     state_before;
+  logic [3:0] band_before;
+  logic [3:0] icp_before;
+  logic [3:0] p_before;
+  logic [4:0] ratio_before;
+  logic       pslverr_before;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      previous_valid <= 1'b0;
+    end else begin
+      previous_valid <= 1'b1;
+      state_before <= state;
+      band_before <= band_code;
+      icp_before <= icp_code;
+      p_before <= p;
+      ratio_before <= ratio;
+      pslverr_before <= pslverr;
+    end
+  end
+
+  // $isunknown is given a named vector, because Icarus 13 reports any concatenation as unknown
+  logic [23:0] controls;
+
+  assign controls = {state, pd, byp, pfd_en, preset, preset_sel, band, icp, p, lock, cal_error};
+
+  // filter tap of each state, any of the three in FAULT
+  logic [1:0] tap_expected;
+
+  always_comb
+    case (state)
+      KVCO_LOW: tap_expected = TAP_LOW;
+      KVCO_HIGH, CHECK, STEP: tap_expected = TAP_HIGH;
+      default: tap_expected = TAP_MID;
+    endcase
+
+  // A failed check stops the simulation with $fatal, because $error leaves the exit code of
+  // vvp at zero and a bench would then pass.
+  always @(posedge clk) begin
+    if (previous_valid) begin
+      outputs_known:
+        assert (!$isunknown(controls))
+        else $fatal(1, "outputs_known: the state or an output to the analog blocks is unknown");
+
+      // sequencer
+      lock_closed_loop:
+        assert (!lock || (state == RUN && pfd_en && !preset))
+        else $fatal(1, "lock_closed_loop: lock is high in state %s, pfd_en %b, preset %b",
+                    state.name(), pfd_en, preset);
+      closed_only_in_run:
+        assert (pfd_en == (state == RUN) && preset == (state != RUN) && cal_done == (state == RUN)
+                && p == (state == RUN ? 4'(ratio_active - 5'd16) : 4'd0))
+        else $fatal(1, "closed_only_in_run: state %s, pfd_en %b, preset %b, cal_done %b, p %0d",
+                    state.name(), pfd_en, preset, cal_done, p);
+      power_follows_state:
+        assert (pd == (state == OFF) && byp == (state == OFF || state == BIAS))
+        else $fatal(1, "power_follows_state: state %s, pd %b, byp %b", state.name(), pd, byp);
+      cal_error_loop_open:
+        assert (!cal_error || state == FAULT || state == OFF || state == BIAS)
+        else $fatal(1, "cal_error_loop_open: cal_error is high in state %s", state.name());
+      preset_tap:
+        assert (preset_sel != 2'd3 && (state == FAULT || preset_sel == tap_expected))
+        else $fatal(1, "preset_tap: tap %0d in state %s", preset_sel, state.name());
+      search_trial:
+        assert (state != SEARCH
+                || (search_bit != 4'd0 && (search_bit & (search_bit - 4'd1)) == 4'd0
+                    && (band_code & search_bit) != 4'd0
+                    && (band_code & (search_bit - 4'd1)) == 4'd0))
+        else $fatal(1, "search_trial: band %b with search bit %b", band_code, search_bit);
+
+      // counts and ranges
+      counts_ordered:
+        assert (!(state == STEP || state == CLOSE || state == RUN)
+                || (count_low != '0 && count_high > count_low))
+        else $fatal(1, "counts_ordered: counts %0d and %0d in state %s", count_low, count_high,
+                    state.name());
+      ratio_range:
+        assert (ratio >= 5'd16 && ratio <= 5'd20 && ratio_active >= 5'd16 && ratio_active <= 5'd20)
+        else $fatal(1, "ratio_range: ratio %0d, ratio in use %0d", ratio, ratio_active);
+      trim_quotient_range:
+        assert (trim_quotient <= 5'd23)
+        else $fatal(1, "trim_quotient_range: trim quotient %0d", trim_quotient);
+      timer_range:
+        assert (int'(timer) <= TIMER_LIMIT)
+        else $fatal(1, "timer_range: timer %0d above %0d in state %s", timer, TIMER_LIMIT,
+                    state.name());
+      lock_detector_range:
+        assert (int'(exact_windows) < LOCK_WINDOWS && error_sum >= -3'sd1 && error_sum <= 3'sd1
+                && (state != RUN || locked_once || int'(waited_windows) < LOCK_TIMEOUT_WINDOWS))
+        else $fatal(1, "lock_detector_range: %0d exact windows, error sum %0d, %0d windows without lock",
+                    exact_windows, error_sum, waited_windows);
+
+      // register block
+      pslverr_bad_ratio:
+        assert (pslverr == (psel && penable && pwrite && paddr == ADDR_RATIO
+                            && (pwdata < 32'd16 || pwdata > 32'd20)))
+        else $fatal(1, "pslverr_bad_ratio: pslverr %b, pwrite %b, pwdata 0x%0h at 0x%02h", pslverr,
+                    pwrite, pwdata, paddr);
+      ratio_kept_on_error:
+        assert (!pslverr_before || ratio == ratio_before)
+        else $fatal(1, "ratio_kept_on_error: a refused write changed the ratio from %0d to %0d",
+                    ratio_before, ratio);
+
+      // codes
+      codes_held_closed:
+        assert (!(state_before == RUN && state == RUN)
+                || (band_code == band_before && icp_code == icp_before && p == p_before))
+        else $fatal(1, "codes_held_closed: band %0d to %0d, icp %0d to %0d, p %0d to %0d in RUN",
+                    band_before, band_code, icp_before, icp_code, p_before, p);
+      band_held_kvco:
+        assert (!((state_before == KVCO_LOW || state_before == KVCO_HIGH)
+                  && (state == KVCO_LOW || state == KVCO_HIGH || state == CHECK))
+                || band_code == band_before)
+        else $fatal(1, "band_held_kvco: band %0d to %0d between the Kvco counts", band_before,
+                    band_code);
+    end
+  end
+
+`endif
 
 endmodule
 

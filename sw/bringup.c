@@ -26,19 +26,10 @@ static double microseconds(uint32_t cycles)
   return cycles * 1e6 / PLL_REFERENCE_HZ;
 }
 
-/* the logic's trim law: n = round(G N / span) up to 23, code n - 8 from 0 */
-static unsigned trim_code(unsigned ratio, unsigned count_low, unsigned count_high)
+/* ring capacitance of a band in halves of the bank's unit capacitor, c0 / cu = 9.5 */
+static unsigned band_halves(unsigned band)
 {
-  uint32_t span, n;
-
-  if (count_high <= count_low)
-    return 0;
-  span = count_high - count_low;
-  n = ((uint32_t)PLL_TRIM_GAIN * ratio + (span << (PLL_TRIM_FRACTION_BITS - 1u)))
-      / (span << PLL_TRIM_FRACTION_BITS);
-  if (n > PLL_TRIM_LIMIT)
-    n = PLL_TRIM_LIMIT;
-  return n < PLL_TRIM_OFFSET ? 0 : n - PLL_TRIM_OFFSET;
+  return PLL_BAND_C0_HALVES + 2u * band;
 }
 
 /* the taps sit at 0.40 and 0.80 V, so the target 16N within the two counts widened by
@@ -54,21 +45,57 @@ static int counts_bracket(unsigned ratio, unsigned count_low, unsigned count_hig
   return target + extension >= count_low && target <= count_high + extension;
 }
 
+/* after a band step the counts belong to the neighbour on the far side of the target */
+static unsigned measured_band(unsigned ratio, unsigned band, unsigned stepped, unsigned count_low)
+{
+  if (!stepped)
+    return band;
+  return 16u * ratio < count_low ? band - 1u : band + 1u;
+}
+
+/* after a step the counts scaled by the bank's ratio must hold the target without extension */
+static int step_holds(unsigned ratio, unsigned band, unsigned measured, unsigned count_low,
+                      unsigned count_high)
+{
+  uint32_t target = 16u * ratio * band_halves(band);
+
+  return (uint32_t)count_low * band_halves(measured) <= target
+         && target <= (uint32_t)count_high * band_halves(measured);
+}
+
+/* the logic's trim law on the span scaled to the final band:
+   n = round(G N h(band) / (span h(measured))) up to 23, code n - 8 from 0 */
+static unsigned trim_code(unsigned ratio, unsigned band, unsigned measured, unsigned count_low,
+                          unsigned count_high)
+{
+  uint32_t divisor, n;
+
+  if (count_high <= count_low)
+    return 0;
+  divisor = ((count_high - count_low) * band_halves(measured)) << PLL_TRIM_FRACTION_BITS;
+  n = ((uint32_t)PLL_TRIM_GAIN * ratio * band_halves(band) + divisor / 2u) / divisor;
+  if (n > PLL_TRIM_LIMIT)
+    n = PLL_TRIM_LIMIT;
+  return n < PLL_TRIM_OFFSET ? 0 : n - PLL_TRIM_OFFSET;
+}
+
 static void check_locked(const char *step, unsigned ratio, enum pll_result result, uint32_t waited,
                          struct pll_status *status)
 {
-  unsigned expected;
+  unsigned expected, measured;
 
   pll_read_status(status);
   check(result == PLL_OK && status->lock && status->cal_done, step, "lock",
         "%s, lock %u cal_done %u after %lu cycles of waiting (%.2f us)", pll_result_name(result),
         status->lock, status->cal_done, (unsigned long)waited, microseconds(waited));
   check(status->ratio == ratio, step, "ratio", "RATIO reads %u, %u written", status->ratio, ratio);
-  check(counts_bracket(ratio, status->count_low, status->count_high), step, "band",
-        "band %u, COUNT_LOW %u COUNT_HIGH %u around 16N = %u", status->band, status->count_low,
-        status->count_high, 16u * ratio);
+  measured = measured_band(ratio, status->band, status->stepped, status->count_low);
+  check(status->stepped ? step_holds(ratio, status->band, measured, status->count_low, status->count_high)
+                        : counts_bracket(ratio, status->count_low, status->count_high),
+        step, "band", "band %u, COUNT_LOW %u COUNT_HIGH %u of band %u around 16N = %u", status->band,
+        status->count_low, status->count_high, measured, 16u * ratio);
 
-  expected = trim_code(ratio, status->count_low, status->count_high);
+  expected = trim_code(ratio, status->band, measured, status->count_low, status->count_high);
   check(status->icp == expected && status->icp >= 1 && status->icp <= PLL_ICP_MASK - 1, step, "icp",
         "icp %u, trim law %u, unclamped range 1 to %u", status->icp, expected, PLL_ICP_MASK - 1);
   check(!status->cal_error, step, "cal_error", "cal_error %u", status->cal_error);

@@ -26,6 +26,7 @@
 #define PLL_STATUS_LOCK       (1u << 0)
 #define PLL_STATUS_CAL_ERROR  (1u << 1)
 #define PLL_STATUS_CAL_DONE   (1u << 2)
+#define PLL_STATUS_STEPPED    (1u << 3)
 
 /* BAND, ICP and the counts */
 #define PLL_BAND_MASK   0x0Fu
@@ -34,10 +35,11 @@
 
 /* sequencer parameters of the delivered logic */
 #define PLL_BIAS_CYCLES          64u
-#define PLL_TRIM_GAIN            7735u
+#define PLL_TRIM_GAIN            7390u
 #define PLL_TRIM_FRACTION_BITS   8u
 #define PLL_TRIM_LIMIT           23u
 #define PLL_TRIM_OFFSET          8u
+#define PLL_BAND_C0_HALVES       19u
 #define PLL_REFERENCE_HZ         50000000u
 
 #endif

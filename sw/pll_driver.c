@@ -74,6 +74,7 @@ void pll_read_status(struct pll_status *status)
   status->lock = (value & PLL_STATUS_LOCK) != 0;
   status->cal_error = (value & PLL_STATUS_CAL_ERROR) != 0;
   status->cal_done = (value & PLL_STATUS_CAL_DONE) != 0;
+  status->stepped = (value & PLL_STATUS_STEPPED) != 0;
   status->band = pll_hal_read(PLL_BAND) & PLL_BAND_MASK;
   status->icp = pll_hal_read(PLL_ICP) & PLL_ICP_MASK;
   status->count_low = pll_hal_read(PLL_COUNT_LOW) & PLL_COUNT_MASK;

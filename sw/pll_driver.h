@@ -25,6 +25,7 @@ struct pll_status {
   unsigned lock;
   unsigned cal_error;
   unsigned cal_done;
+  unsigned stepped;
   unsigned band;
   unsigned icp;
   unsigned count_low;

@@ -21,7 +21,7 @@ programs=(pll_driver bringup)
 objects=("${programs[@]/#/$out/obj/}")
 objects=("${objects[@]/%/.o}")
 cflags=(-std=c99 -pedantic -Wall -Wextra -Werror -O2)
-verilate=(verilator --cc --exe --build --timing --sched-zero-delay -Wno-fatal --build-jobs 1
+verilate=(verilator --cc --exe --build --timing --sched-zero-delay --assert -Wno-fatal --build-jobs 1
           --top-module bringup_top -Mdir "$out/obj" -CFLAGS "-I$PWD/sw" -o Vbringup
           "${sources[@]}" sw/harness.cpp "${objects[@]}")
 

@@ -3,10 +3,15 @@ import math
 import pytest
 
 from benches.loop import (BenchError, KVCO_OPENING_CYCLES, KVCO_WINDOW_CYCLES, REFERENCE_PERIOD, TABLE_MV, accepted_window,
-                          fit_suites, suite_corner, suite_failures, window_margin_mv)
+                          fit_suites, longest_lock_us, suite_corner, suite_failures, window_margin_mv)
 
 
-def params(vdd, tau=1e-15, curve=lambda band, volts: 0.8e9 + 0.05e9 * band + 0.4e9 * volts, taps=None):
+def bank(band):
+    """Speed of a band against band 0 by the bank's law, c0 = 9.5 units and one unit a band."""
+    return 19 / (19 + 2 * band)
+
+
+def params(vdd, tau=1e-15, curve=lambda band, volts: (0.8e9 + 0.4e9 * volts) * bank(band), taps=None):
     values = {f"preset_v{tap}": level for tap, level in enumerate(taps or (vdd / 3, vdd / 2, 2 * vdd / 3))}
     values["preset_tau_s"] = tau
     for band in range(16):
@@ -47,17 +52,36 @@ def test_preset_settling_moves_both_counts():
     assert high < 17 * vdd / 24 - 1e-3
 
 
-def test_ends_come_from_the_band_that_reaches_furthest():
+def test_a_bent_band_moves_the_end_it_reaches():
     def bent(odd_band, sign):
-        return lambda band, volts: (0.8e9 + 0.05e9 * band) * (1 + 0.4 * (volts - 0.6)
-                                                              + (sign * 0.6 if band == odd_band else 0.0) * (volts - 0.6) ** 2)
+        return lambda band, volts: 1.04e9 * bank(band) * (1 + 0.4 * (volts - 0.6)
+                                                          + (sign * 0.6 if band == odd_band else 0.0) * (volts - 0.6) ** 2)
 
     straight = accepted_window(params(1.2))
     for odd_band in (0, 9, 15):
         curved_up = accepted_window(params(1.2, curve=bent(odd_band, 1)))
         curved_down = accepted_window(params(1.2, curve=bent(odd_band, -1)))
-        assert curved_up[0] < straight[0] - 1e-3 and curved_up[1] == pytest.approx(straight[1], abs=1e-6)
-        assert curved_down[0] == pytest.approx(straight[0], abs=1e-6) and curved_down[1] > straight[1] + 1e-3
+        assert curved_up[0] < straight[0] - 1e-3
+        assert curved_down[1] > straight[1] + 1e-3
+
+
+def skewed_bank(error):
+    """Each band runs (1 + error band) times as fast as the bank's law gives."""
+    return lambda band, volts: (0.8e9 + 0.4e9 * volts) * bank(band) * (1 + error * band)
+
+
+def test_bank_faster_than_its_law_widens_the_window_through_a_step():
+    # a step from band 0 to 1 is kept down to the low count scaled by 19/21, which band 1
+    # reaches 1/1.05 below the low tap's 0.96 GHz; a step from 1 to 0 up to 1.05 above 1.12 GHz
+    low, high = accepted_window(params(1.2, curve=skewed_bank(0.05)))
+    assert low == pytest.approx(0.4 - (0.96 - 0.96 / 1.05) / 0.4, abs=1e-6)
+    assert high == pytest.approx(0.8 + (1.12 * 1.05 - 1.12) / 0.4, abs=1e-6)
+
+
+def test_bank_slower_than_its_law_leaves_the_extension_as_the_ends():
+    low, high = accepted_window(params(1.2, curve=skewed_bank(-0.05)))
+    assert low == pytest.approx(7 * 1.2 / 24, abs=1e-6)
+    assert high == pytest.approx(17 * 1.2 / 24, abs=1e-6)
 
 
 def test_swapped_taps_fail():
@@ -146,3 +170,17 @@ def test_failures_are_read():
 def test_garbled_printout_fails(text):
     with pytest.raises(BenchError):
         suite_failures(text)
+
+
+# longest lock
+
+def test_longest_lock_is_read():
+    text = "PASS a: x\nlongest lock: slow N = 20, scale 0.9412, fcal 5.0 ns late\nlongest_lock_us = 18.42\nfailures = 0\n"
+    assert longest_lock_us(text) == pytest.approx(18.42)
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "longest_lock_us = \n", "longest_lock_us = 0\n", "longest_lock_us = nan\n",
+                                  "longest_lock_us = 15.1\nlongest_lock_us = 18.4\n", "longest_lock_us = 18 us\n"])
+def test_missing_or_garbled_longest_lock_fails(text):
+    with pytest.raises(BenchError):
+        longest_lock_us(text)

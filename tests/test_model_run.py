@@ -1,9 +1,11 @@
+import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model.run import ModelError, cold_start, parse_figures, step_response
+from model.run import ModelError, cold_start, counted_run, parse_figures, step_response
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -136,3 +138,18 @@ def test_missing_figure_fails():
 def test_garbled_output_fails(text, message):
     with pytest.raises(ModelError, match=message):
         parse_figures(text, [])
+
+
+@pytest.mark.parametrize("code", [0, 3])
+def test_counted_run_gives_the_exit_code_and_the_output(code):
+    with tempfile.TemporaryFile("w+") as out:
+        exit_code, seconds = counted_run([sys.executable, "-c", f"print('said'); raise SystemExit({code})"], None, out)
+        out.seek(0)
+        assert out.read().strip() == "said"
+    assert exit_code == code
+    assert seconds >= 0
+
+
+def test_counted_run_of_a_missing_program_fails():
+    with tempfile.TemporaryFile("w+") as out, pytest.raises(FileNotFoundError):
+        counted_run(["no-such-program-here"], None, out)

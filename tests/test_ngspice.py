@@ -1,11 +1,10 @@
 import os
 import sys
-import tempfile
 import threading
 
 import pytest
 
-from benches.ngspice import BenchError, counted_run, simulate, together
+from benches.ngspice import BenchError, simulate, together
 
 
 def test_together_returns_results_in_the_order_given():
@@ -29,21 +28,6 @@ def test_together_lets_every_job_end_and_raises_the_first_failure_in_order():
     with pytest.raises(ValueError, match="second"):
         together(lambda: ended.append("first"), fails("second"), fails("third"))
     assert sorted(ended) == ["first", "second", "third"]
-
-
-@pytest.mark.parametrize("code", [0, 3])
-def test_counted_run_gives_the_exit_code_and_the_output(code):
-    with tempfile.TemporaryFile("w+") as out:
-        exit_code, seconds = counted_run([sys.executable, "-c", f"print('said'); raise SystemExit({code})"], None, out)
-        out.seek(0)
-        assert out.read().strip() == "said"
-    assert exit_code == code
-    assert seconds >= 0
-
-
-def test_counted_run_of_a_missing_program_fails():
-    with tempfile.TemporaryFile("w+") as out, pytest.raises(FileNotFoundError):
-        counted_run(["no-such-program-here"], None, out)
 
 
 def fake_ngspice(folder, monkeypatch, body):

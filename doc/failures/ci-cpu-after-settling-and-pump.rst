@@ -58,7 +58,11 @@ a segment, six samples at three corners), and the cost of a cycle by the
 extracted device count, which the finger-width rules of the mirrors and now
 the PMOS model hold where it is. The blocks and spur benches grew with review
 repairs that their rows need. The item stays in ``signoff/pending`` as
-``ci_cpu``, with the figure of the latest CI run.
+``ci_cpu``. Its best figure comes from one host: on a host of the kind that
+ran the CI run of 78afe9e, the clean-clone CI run of bd92cee took 215 CPU
+minutes and 31.6 minutes of wall time, 72 % of that of 78afe9e against the
+60 % that was set (design review, row F17). CPU is compared only between runs
+on one host (``../cpu.rst``).
 
 Profile of the pump bench and the block fit
 -------------------------------------------

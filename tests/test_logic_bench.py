@@ -1,0 +1,51 @@
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "logic_bench.sh"
+
+
+def logic_bench(folder, lines):
+    suites = folder / "suites.txt"
+    suites.write_text("".join(line + "\n" for line in lines))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder / "run"), LOGIC_JOBS="2")
+    return subprocess.run([str(BENCH), str(suites)], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_suite_that_locks_prints_its_checks_and_longest_lock(tmp_path):
+    done = logic_bench(tmp_path, [f"slow_band0_edge {CASES / 'model_slow.params'} +anchor_band=0 +anchor_mv=725 +anchor_hz=1.0e9"])
+    lines = done.stdout.splitlines()
+    assert done.returncode == 0, done.stderr
+    assert lines[0].startswith("PASS cold_start_slow_band0_edge_20:")
+    assert lines[1].startswith("longest lock: slow_band0_edge ")
+    longest = float(lines[2].removeprefix("longest_lock_us = "))
+    assert 10.0 < longest < 20.0
+    assert lines[3:] == ["failures = 0"]
+
+
+def test_unknown_suite_stops_the_bench(tmp_path):
+    done = logic_bench(tmp_path, [f"slow_band0_edge {CASES / 'model_slow.params'} +anchor_band=0 +anchor_mv=725 +anchor_hz=1.0e9",
+                                  f"nosuite {CASES / 'model_tt.params'}"])
+    assert done.returncode != 0
+    assert "suite nosuite stopped" in done.stderr
+    assert "failures = " not in done.stdout
+
+
+def test_missing_parameter_file_stops_the_bench(tmp_path):
+    done = logic_bench(tmp_path, [f"tt_short_bands {tmp_path / 'none.params'} +anchor_band=0 +anchor_mv=850 +anchor_hz=0.95e9"])
+    assert done.returncode != 0
+    assert "failures = " not in done.stdout
+
+
+def test_suites_without_lock_fail(tmp_path):
+    done = logic_bench(tmp_path, [f"tt_short_bands {CASES / 'model_tt.params'} +anchor_band=0 +anchor_mv=850 +anchor_hz=0.95e9"])
+    assert done.returncode != 0
+    assert "no suite reached lock" in done.stderr
+
+
+def test_empty_suites_file_fails(tmp_path):
+    done = logic_bench(tmp_path, ["# nothing"])
+    assert done.returncode != 0
+    assert "names no suite" in done.stderr

@@ -53,14 +53,6 @@ from `pll_analog` and `pll_ctrl` with the parameters that the blocks bench fits
 at that corner from its own block runs. The random jitter is an estimate from
 simulated sensitivities and device noise, not from a noisy transient.
 
-The band search accepts a lock point between 7·vdd/24 and 17·vdd/24 for a
-straight tuning curve, so its window follows the supply (`doc/registers.rst`).
-The pump and spur benches therefore run their end levels at 0.35 and 0.85 V
-widened, with 10 mV to spare, to that window at the corner's supply: 0.34 and
-0.86 V at tt, 0.3225 and 0.85 V at slow, 0.35 and 0.9025 V at fast. The ring
-bench adds those ends to its own levels, while its range and overlap rows keep
-0.35 to 0.85 V.
-
 | Row | Limit | tt | slow | fast | Bench and run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency of the band set | at most 800 MHz | 511 MHz | 366 MHz | 719 MHz | ring | schematic |
@@ -96,6 +88,32 @@ bench adds those ends to its own levels, while its range and overlap rows keep
 | Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 | Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
 
+## Running
+
+```
+make test
+make loop CORNER=slow
+```
+
+`make test` runs the pytest suite and then `signoff run` on each configuration
+in `signoff/`, as CI does. The last line of `signoff run` is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
+stands in `signoff/pending` with its reason.
+
+`make loop CORNER=slow` runs one bench at one corner while working, here
+`signoff sim signoff/pll.toml loop --corner slow`. `make ring` and `make pump`
+do the same for their benches, and the corner defaults to `tt`.
+
+## Notes on the results
+
+The band search accepts a lock point between 7·vdd/24 and 17·vdd/24 for a
+straight tuning curve, so its window follows the supply (`doc/registers.rst`).
+The pump and spur benches therefore run their end levels at 0.35 and 0.85 V
+widened, with 10 mV to spare, to that window at the corner's supply: 0.34 and
+0.86 V at tt, 0.3225 and 0.85 V at slow, 0.35 and 0.9025 V at fast. The ring
+bench adds those ends to its own levels, while its range and overlap rows keep
+0.35 to 0.85 V.
+
 The hold counts only cycles whose final error lies within the 150 ps static
 phase error, and the settling run now ends 80 reference cycles after the step,
 so it holds 35 to 37 cycles where the 2 µs run of the CI run of 7e1a4bd held
@@ -112,55 +130,28 @@ sample of a given number does not carry the same mismatch before and after
 (`doc/failures/ci-cpu-cascode-fingers.rst`).
 The pumpcell figures at slow and fast come from `signoff sim
 signoff/chargepump.toml pumpcell --corner slow,fast --samples 6` on the drawing
-of 8bfbe9a, run at commit ce6c7e5 (18.0 to 48.7 ps and 24.9 to 56.1 ps, 21.7 CPU
-minutes for the twelve samples). On the drawing before 8bfbe9a they were 22.3 to
-70.1 ps and 30.2 to 71.4 ps.
+of 8bfbe9a, run at commit ce6c7e5 (18.0 to 48.7 ps and 24.9 to 56.1 ps). On the
+drawing before 8bfbe9a they were 22.3 to 70.1 ps and 30.2 to 71.4 ps.
 
 With the extracted pump the reference spur rose by 6 and 10 dB at tt and slow,
 and the worst static phase error at fast rose by more than half (35.4 to
-57.4 ps), while every row stays within its limit. The extraction puts five to
-eight times the estimated capacitance on the pump's source nodes
-(`doc/layout.rst`), and it also writes each gate finger as a device of its own,
-which moves the charge figures by itself (the tool notes on extraction). No
-run has yet separated the two.
+57.4 ps), while every row stays within its limit.
+
+Run without mismatch on the pump bench (`doc/layout.rst`, Schematic against
+extraction), the extraction's wiring capacitance and its device form move the
+static phase error by similar amounts in opposite directions. The capacitance
+moves it by +17.5 and +9.7 ps on average over the segments at tt and fast, and
+the device form by −24.5 and −14.1 ps, most of that from the kit's
+`pre_layout` flag, which the extraction sets to 0 and which changes only the
+charge model. The full extraction therefore lies within 7 ps of the schematic
+on average. The 35.4 to 57.4 ps above compares the worst of six mismatch
+samples with a schematic that carried estimated wire loads, and the kit draws
+mismatch for each device instance, so that shift also holds different
+mismatch draws and does not measure the source-node capacitance.
 
 By source, the jitter at N = 20 is tt: ring 7.2, bias 6.2, pump 0.53 and filter 0.71 ps; slow: ring 9.1, bias 5.7, pump 0.57 and filter 0.73 ps; fast: ring 5.8, bias 5.4, pump 0.43 and filter 0.58 ps (extracted pump).
 The loop bench took the band and code of the model's cold start at N = 20
 (band 4 with code 7, 1 with code 11, 10 with code 6 at tt, slow and fast).
-
-In the CI run of 08ba406 the loop bench took 19.2, 18.7 and 18.9 CPU minutes
-at tt, slow and fast (block fit 6.3, 6.6 and 5.7, settling run 6.2, 6.3 and
-6.0, transistor run 6.6, 5.9 and 7.2), the blocks bench 8.5, 8.8 and 8.6 and
-the spur bench 7.4, 6.7 and 8.7, as the benches print them. The whole CI run
-took 39.1 minutes of wall time and 258 CPU minutes (`/usr/bin/time` around
-`.ci/run`). pll took 38.0 minutes of wall time and 242 CPU minutes (spec phase
-33.8 minutes of wall time, faults 4.2), and chargepump 6.9 minutes and 14.8 CPU
-minutes beside it. That run held the flow, bring-up and clock benches and the
-band-bank fault, which the runs below did not. Its benches took about half the
-CPU of the same benches in the run of 69c43c8, as runs on different hosts do,
-so the CPU of the two runs is not compared.
-
-In the CI run of 69c43c8 the loop bench took 35.8, 34.7 and 35.5 CPU minutes
-at tt, slow and fast (block fit 11.7, 12.1 and 10.7, settling run 11.8, 12.1
-and 11.3, transistor run 12.2, 10.5 and 13.5), the blocks bench 17.0, 16.9 and
-15.4 and the spur bench 13.7, 12.5 and 14.4, as the benches print them. The
-whole CI run took 62.1 minutes of wall time and 427 CPU minutes
-(`/usr/bin/time` around `.ci/run`). The Makefile times each configuration's
-`signoff run`: pll took 60.4 minutes of wall time and 399 CPU minutes (its spec
-phase 55.1 minutes of wall time, its faults 5.3), and chargepump 12.7 minutes
-and 26.5 CPU minutes beside it. The CI run of 7fcb82f took 86.0 minutes of
-wall time and 582 CPU minutes, with faults at 18.3 minutes of wall time while
-the pump reference fault reran the blocks bench at three corners; that fault
-is now aimed at the bias bench. CPU seconds differ by about two between hosts
-and with the machine's load (the transistor run, whose deck did not change,
-took 5.8 CPU minutes in the CI run of 78afe9e on another host), so each
-bench's CPU is also given against that run: the settling run now costs 0.8 to
-1.2 times the transistor run beside it, against 2.0 before, and a pump bench
-sample 0.7 of its earlier CPU (551 against 784 CPU s, both decks side by side
-on the tt sample 1 netlist of the CI run of 7fcb82f;
-`doc/failures/ci-cpu-after-settling-and-pump.rst`). The spec phase's CPU did
-not reach the 60 % of the 78afe9e run that was set for it, and `ci_cpu` stays
-in `signoff/pending` with its three attempts.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -172,8 +163,8 @@ folder.
 
 The whole 2 µs transistor loop (`make loop-full`, outside CI, on the circuits
 of commit 26ecafd with the extracted pump) held 47, 29 and 55 cycles at tt,
-slow and fast with final errors of −4.4, −23.1 and −9.2 ps and no count error,
-in 44.1, 37.2 and 45.3 CPU minutes (`doc/loop.rst`).
+slow and fast with final errors of −4.4, −23.1 and −9.2 ps and no count error
+(`doc/loop.rst`).
 
 At the six crossings that the specification's ranges allow (ss at 1.14 V and
 −40 °C, ff at 1.14 V and 125 °C, tt with wcs and with bcs passives, sf and fs),
@@ -182,15 +173,18 @@ commit 2633409, `doc/crossings.rst`), and every block works and meets its
 rows there. The pump bench found no operating point at ss, −40 °C until it was
 given `rshunt`, and that case is now a pair of project rows in CI.
 
+The CPU time of the CI runs and of each bench, and the target that keeps
+`ci_cpu` in `signoff/pending`, are in `doc/cpu.rst`.
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (35.8 CPU minutes in the CI run of 69c43c8). |
+| `make` | Sets up `build/venv`, then runs the loop bench at the typical corner and prints its figures (19.2 CPU minutes in the CI run of 08ba406). |
 | `make loop CORNER=slow` | The same at another corner (`tt`, `slow` or `fast`). |
 | `make loop-full` | The whole 2 µs loop on transistors at the three corners (`CORNER=` picks one), about 45 CPU minutes a corner. It is recorded, not run in CI. |
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
-| `make ring`, `make pump` | Run one bench at one corner. |
+| `make ring`, `make pump`, `make gain` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
 | `make flow` | The logic through the stock OpenROAD flow for ihp-sg13g2, timed at its slow and fast corners (`doc/flow.rst`), about 10 minutes on two cores. |
@@ -206,9 +200,7 @@ with OpenROAD-flow-scripts under `$FLOW_HOME`, gcc, GNU make, Python 3 with its 
 project's sign-off command.
 `make` and `make test` first make a virtual environment in `build/venv` with
 NumPy and pytest from PyPI (`make plots` adds matplotlib), and the benches that
-signoff starts run in it. The last line of `signoff run` is its verdict, and
-only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item
-stands in `signoff/pending` with its reason. `.ci/run` installs make, rsync, patch and
+signoff starts run in it. `.ci/run` installs make, rsync, patch and
 time, checks that the other tools and the flow are installed and runs `make test`.
 
 ## Files
@@ -220,9 +212,9 @@ time, checks that the other tools and the flow are installed and runs `make test
 | `flow/` | `run.sh`, the logic's run through the stock OpenROAD flow, with its design configuration, constraints and the timing script of each corner. |
 | `sw/` | The C bring-up code (driver, hardware access layer, bring-up program) and its Verilator harness with `run.sh`. |
 | `model/` | The real-number SystemVerilog models of the analog blocks around the logic, their runner `run.py`, the loop equations `loopgain.py` and the noise budget `noise.py`. |
-| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, loop and the whole loop), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the clock path deck `clock.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, the cold-start sweep `cold_sweep.py`, the block deck `divider.sp`, and the configurations of the runs outside CI, `long.toml` (the whole loop and the settling run's reference) and `crossings.toml` (the six crossing corners). |
+| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, gain, loop and the whole loop; gain is the blocks bench's fit, cold starts and loop equations alone, on which the pump reference fault fails `trimmed_bandwidth_low`), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the clock path deck `clock.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, the cold-start sweep `cold_sweep.py`, the block deck `divider.sp`, and the configurations of the runs outside CI, `long.toml` (the whole loop and the settling run's reference) and `crossings.toml` (the six crossing corners). |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
 | `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, its bench `pumpcell` and its layout fault; every bench of both configurations simulates the extracted pump), the specification's locked limits and `pending`. |
 | `tests/` | The pytest suite, its inputs in `cases/`, and the planted faults in `faults/`. |
-| `doc/` | The register map, the model, the loop equations, the noise budget, the pump's layout, `design_review.rst`, the design failure notes in `failures/` and the plots. |
+| `doc/` | The register map, the model, the loop equations, the noise budget, the pump's layout, the CPU time of CI (`cpu.rst`), `design_review.rst`, the design failure notes in `failures/` and the plots. |
