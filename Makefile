@@ -36,7 +36,7 @@ build/gds/chargepump.gds: layout/chargepump.py layout/chargepump_*.py layout/pce
 loop-full: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim benches/long.toml full --corner $(or $(CORNER),$(ALL_CORNERS)) --out build/signoff/long.sim.full
 
-# the model's cold starts over ratios, corner fits, ring speeds and fcal phases, about 11 CPU minutes; recorded, not run in CI
+# the model's cold starts over ratios, corner fits, ring speeds and fcal phases, about 9 CPU minutes; recorded, not run in CI
 cold-start: $(VENV)/ready
 	$(PYTHON) benches/cold_sweep.py $(if $(CORNER),--corners $(CORNER))
 

@@ -34,9 +34,13 @@ therefore compared only between runs on one host, or on hosts of one kind.
      - 7fcb82f, 69c43c8
    * - 3
      - 08ba406
+   * - 4
+     - cc089ca
 
 The records place 7fcb82f and 69c43c8 on another host than 78afe9e, and
-08ba406 on another host than 69c43c8. Neither 78afe9e nor bd92cee was run on
+08ba406 on another host than 69c43c8. The host of cc089ca (an eight-core
+Intel Xeon at 2.60 GHz) is not recorded against the earlier ones, so it is
+counted as a host of its own. Neither 78afe9e nor bd92cee was run on
 host 3, so it is not known whether host 3 is of host 1's kind, and
 no figure of host 3 is set against the CI run of 78afe9e. The notes compare
 the benches of 7fcb82f and 69c43c8 with each other
@@ -50,7 +54,9 @@ which took about 300 CPU minutes, so to about 180. On host 1 the clean-clone
 CI run of bd92cee took 215 CPU minutes and 31.6 minutes of wall time, 72 % of
 that of 78afe9e. This is the best figure against the target from one host.
 Like 78afe9e, bd92cee held neither the flow, bring-up and clock benches nor
-the band-bank fault. The target is not met, and ``ci_cpu`` stays in
+the band-bank fault. The CI run of cc089ca (389 CPU minutes) ran on host 4,
+where 78afe9e was not run, so it is not set against the target. The target is
+not met, and ``ci_cpu`` stays in
 ``signoff/pending`` with the three attempts that
 ``failures/ci-cpu-after-settling-and-pump.rst`` records.
 
@@ -124,11 +130,26 @@ two phases of the pll configuration.
      - 4.2
      - 6.9
      - 14.8
+   * - cc089ca
+     - 4
+     - 79.4
+     - 389
+     - 78.2
+     - 373
+     - 51.7
+     - 26.5
+     - 7.2
+     - 14.9
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
 08ba406 is the first of these runs that held the flow, bring-up and clock
-benches and the band-bank fault.
+benches and the band-bank fault. cc089ca added the fine sweeps of the ring's
+speed across a band threshold to the logic bench and to each blocks bench's
+logic suites, and the gain bench with the pump reference fault at three
+corners. The logic bench runs its suites side by side in the spec phase, but
+in the faults phase, where the band-search fault reruns it, its suites ran
+one after another, and that run set most of the faults phase's 26.5 minutes.
 
 Benches
 -------
@@ -204,6 +225,21 @@ fit, settling run and transistor run.
      - 7.4
      - 6.7
      - 8.7
+   * - loop
+     - cc089ca (4)
+     - 19.2
+     - 19.0
+     - 19.1
+   * - blocks
+     - cc089ca (4)
+     - 16.0
+     - 15.5
+     - 16.5
+   * - gain
+     - cc089ca (4)
+     - 6.7
+     - 7.1
+     - 6.4
    * - loop, transistor run
      - 78afe9e (1)
      - 5.8

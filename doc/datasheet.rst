@@ -158,8 +158,9 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
-commit 08ba406 on a clean clone, which repeated those of the CI run of commit
-69c43c8 on the same circuits. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
+commit cc089ca on a clean clone. Every bench that runs no control logic
+repeated the figures of the CI runs of commits 08ba406 and 69c43c8 on the
+same circuits. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
 buffer (Magic, capacitance only) with every other block from its schematic,
 which the Source column gives as "extracted pump". The ring, temperature,
 bypass and bias benches hold no pump and simulate schematics only. The model
@@ -177,9 +178,10 @@ extracted pump.
    "Tuning over 0.35 to 0.85 V", "none (aim 12 to 16 %)", "13.9 to 15.9 %", "12.8 to 14.4 %", "13.9 to 16.4 %", "ring", "schematic"
    "Least frequency step between adjacent levels of the verified window", "at least 0.5 MHz (project)", "1.54 MHz", "3.39 MHz", "12.1 MHz", "ring", "schematic"
    "v2i pole", "none (aim at least 150 MHz)", "443 MHz", "353 MHz", "549 MHz", "ring, ``signoff sim`` of the tree of commit bd92cee (see below)", "schematic"
-   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "2.05 to 2.18 MHz", "1.90 to 2.23 MHz", "2.03 to 2.18 MHz", "blocks, model after the fit", "model"
-   "Phase margin, N = 16 to 20", "at least 55°", "62.1°", "60.7°", "62.4°", "blocks, model after the fit", "model"
-   "Cold start to lock, N = 16 to 20", "at most 20 µs", "15.18 µs", "15.86 µs", "15.16 µs", "blocks, cold start with ``pll_ctrl``", "model"
+   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "1.93 to 2.10 MHz", "1.90 to 2.13 MHz", "2.00 to 2.05 MHz", "blocks and gain, model after the fit", "model"
+   "Phase margin, N = 16 to 20", "at least 55°", "62.5°", "61.4°", "62.7°", "blocks and gain, model after the fit", "model"
+   "Cold start to lock, N = 16 to 20", "at most 20 µs", "14.84 µs", "14.84 µs", "14.84 µs", "blocks, cold start with ``pll_ctrl``", "model"
+   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.49 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
    "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
    "Accepted control window inside the verified one", "at least 0 mV (project)", "16.9 mV", "20.3 mV", "14.9 mV", "blocks, the check's rule on the fitted tables", "model"
@@ -193,7 +195,7 @@ extracted pump.
    "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "extracted pump"
    "Static phase error and idle error at ss, 1.14 V, −40 °C, no mismatch", "150 ps, 15 mV (project)", "no row", "71.1 ps, 4.67 mV", "no row", "pump at the slow corner at −40 °C", "extracted pump"
    "Duty error at the clock-tree input, 6 mismatch samples", "at most 3 % (stretch)", "1.97 %", "2.08 %", "1.68 %", "clock", "schematic"
-   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.152 and 0.037 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
+   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.195 and 0.054 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
    "Bring-up checks failed", "0", "0", "no corner", "no corner", "bringup, C driver against the model in Verilator", "model"
    "Model against transistors, first five cycles after the step", "at most 20 %", "0.59 %", "1.74 %", "2.46 %", "loop, model on the transistor run's step", "model and extracted pump"
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
@@ -203,8 +205,9 @@ extracted pump.
    "Icp·R/vdd of one pump unit", "0.04095 to 0.05005 (project)", "0.0443", "0.0441", "0.0452", "bias", "schematic"
 
 Every row of the specification is met in that run. The cold-start row runs
-one start on the nominal ring for each ratio, and a sweep outside CI finds
-starts over 20 µs (see Runs outside CI). The v2i pole is not printed as a row.
+one start on the nominal ring for each ratio. The logic suites add fine sweeps
+of the ring's speed across a band threshold, and the sweep outside CI finds no
+start over 20 µs (see Runs outside CI). The v2i pole is not printed as a row.
 It comes from ``signoff sim signoff/pll.toml ring --corner tt,slow,fast -j 1``
 on the tree of commit bd92cee, whose other ring figures equal those of the CI
 run to the digits above (372 CPU s for the three corners).
@@ -331,7 +334,7 @@ Further results
 ---------------
 
 The duty cycle, logic layout and bring-up figures come from the CI run of
-commit 08ba406 where a row says CI, and from the run that a row names
+commit cc089ca where a row says CI, and from the run that a row names
 otherwise. The cold-start sweep, the crossings and the whole transistor loop
 are runs outside CI.
 
@@ -359,10 +362,10 @@ Liberty corners with a 5 % derate.
    :widths: 26 14 16 16 28
 
    "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "CI"
-   "Worst hold slack", "at least 0 ns", "0.152 ns", "0.037 ns", "CI"
+   "Worst hold slack", "at least 0 ns", "0.195 ns", "0.054 ns", "CI"
    "Violations after detailed routing", "0", "0", "", "CI"
    "Derate, early and late", "at least 5 %", "5 %", "5 %", "CI"
-   "Cells after synthesis", "none", "3897 cells, 48,803 µm²", "", "CI"
+   "Cells after synthesis", "none", "6624 cells, 75,682 µm²", "", "CI"
 
 Bring-up code
 ~~~~~~~~~~~~~
@@ -453,7 +456,7 @@ drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
 Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
 extraction holds 371 devices, 362 of them transistors.
 
-In the CI runs of commits 69c43c8 and 08ba406, ``signoff run
+In the CI runs of commits 69c43c8, 08ba406 and cc089ca, ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
 was 75.7 ps over six samples at tt on the extraction.
 

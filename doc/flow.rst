@@ -167,10 +167,10 @@ late derate and shrinks by the early one.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/pll.toml flow`` on the working
-tree of commit fc90b49 (run folder ``build/signoff/pll.sim.flow``), timed on the
-routed layout with extracted parasitics. The CI run of commit 08ba406 gave the
-same figures.
+The figures below come from the CI run of commit cc089ca on a clean clone,
+timed on the routed layout with extracted parasitics. That commit judges a
+band step on the counts scaled by the bank's ratio, which adds multipliers to
+the logic.
 
 .. list-table::
    :header-rows: 1
@@ -186,8 +186,8 @@ same figures.
      - 2.622 ns
    * - Worst hold slack
      - at least 0 ns
-     - 0.152 ns
-     - 0.037 ns
+     - 0.195 ns
+     - 0.054 ns
    * - Violations after detailed routing
      - 0
      - 0
@@ -199,9 +199,14 @@ same figures.
 
 At both corners the worst setup path runs from ``fcal_counter.binary[0]`` to
 ``fcal_counter.gray[10]`` in the 3.8 ns ``fcal`` domain, and the worst hold path
-from the input ``pwdata[2]`` to ``cal_start``. Synthesis gave 3897 cells of
-48,803 µm². The flow's stages took 9.2 minutes of wall time and 13.8 minutes of
-CPU time, as their logs give them, on a machine that ran three loop simulations
-beside it. The earlier run of ``flow/run.sh build/flow`` on the working tree of
+from the input ``pwdata[2]`` to ``cal_start``. Synthesis gave 6624 cells of
+75,682 µm², where the logic before the scaled band step gave 3897 cells of
+48,803 µm² (CI run of commit 08ba406, with 0.152 and 0.037 ns of hold slack).
+Most of the growth is likely the products of the step check and the trim (the
+counts and the target by the bands' capacitance in half units, and the trim's
+gain, ratio and band), which synthesis builds as parallel multipliers; the
+cell counts of each part were not read. A sequential form would fit in the
+cycle budget's spare 79 cycles and is not built. No row of
+the specification bounds the logic's area. The earlier run of ``flow/run.sh build/flow`` on the working tree of
 commit 8e7d0a4 gave 1.170 and 2.583 ns of setup slack and 0.160 and 0.038 ns of
 hold slack.

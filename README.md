@@ -41,8 +41,8 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-08ba406 on a clean clone, which repeated those of the CI run of 69c43c8 on the
-same circuits. In that run every bench that holds the charge pump
+cc089ca on a clean clone. Every bench that runs no control logic repeated the
+figures of the CI runs of 08ba406 and 69c43c8 on the same circuits. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
 capacitance only), and every other block its schematic. The ring, temperature,
 bypass and bias benches hold no pump, so their figures are from the schematic.
@@ -60,9 +60,10 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.7 % | 34.8 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | Least frequency step between adjacent levels across the verified window (project row) | at least 0.5 MHz | 1.54 MHz | 3.39 MHz | 12.1 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 2.05 to 2.18 MHz | 1.90 to 2.23 MHz | 2.03 to 2.18 MHz | blocks, model after the fit | model, fitted with the extracted pump |
-| Phase margin, ratios 16 to 20 | at least 55° | 62.1° | 60.7° | 62.4° | blocks, model after the fit | model, fitted with the extracted pump |
-| Cold start to lock, ratios 16 to 20 | at most 20 µs | 15.18 µs | 15.86 µs | 15.16 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 1.93 to 2.10 MHz | 1.90 to 2.13 MHz | 2.00 to 2.05 MHz | blocks and gain, model after the fit | model, fitted with the extracted pump |
+| Phase margin, ratios 16 to 20 | at least 55° | 62.5° | 61.4° | 62.7° | blocks and gain, model after the fit | model, fitted with the extracted pump |
+| Cold start to lock, ratios 16 to 20 | at most 20 µs | 14.84 µs | 14.84 µs | 14.84 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
+| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.49 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Icarus | model |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
 | Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Icarus | model |
 | Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
@@ -78,7 +79,7 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
-| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.152 ns, fast 0.037 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
+| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.195 ns, fast 0.054 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
 | Violations after detailed routing | 0 | 0 | no corner | no corner | flow, as above | routed layout |
 | Derate, early and late | at least 5 % | 5 % | no corner | no corner | flow, as above | flow setting, read from the timing reports |
 | Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`doc/bringup.rst`) | model |
@@ -189,7 +190,7 @@ The CPU time of the CI runs and of each bench, and the target that keeps
 | `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
 | `make flow` | The logic through the stock OpenROAD flow for ihp-sg13g2, timed at its slow and fast corners (`doc/flow.rst`), about 10 minutes on two cores. |
 | `make bringup` | The C bring-up code against the model in Verilator (`doc/bringup.rst`). |
-| `make cold-start` | The model's cold start over ratios, corner fits, ring speeds and fcal phases, 7,500 cases in about 11 CPU minutes (`doc/registers.rst`). It is recorded, not run in CI. |
+| `make cold-start` | The model's cold start over ratios, corner fits, ring speeds and fcal phases, 7,500 cases in about 9 CPU minutes (`doc/registers.rst`). It is recorded, not run in CI. |
 | `make crossings` | Each block's shortest bench at the six crossings of the specification's ranges (`doc/crossings.rst`). It is recorded, not run in CI. |
 | `make test` | Runs the pytest suite and `signoff run` on each configuration in `signoff/`. |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run, `doc/plots/chargepump_layout.png` from the GDS and `doc/plots/tuning_curves.png` and `doc/plots/phase_noise.png` from the ring and blocks benches of the last `make test`. |
