@@ -92,6 +92,7 @@ let ipump_overshoot = ipump_peak/ipump_end - 1
 let supply_power = -i(vdd)*v(vdd)
 meas tran power_on avg supply_power from=2.0u to=2.19u
 print startup_ipump startup_iota startup_iofs startup ipump_overshoot power_on
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

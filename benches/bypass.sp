@@ -58,6 +58,7 @@ meas tran tail_at_release_pct max deviation from=1.2u to=1.3u
 meas tran tail_end_pct find deviation at=4u
 let tail_final_ua = 1e6 * op1.settled
 print tail_final_ua
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

@@ -158,6 +158,7 @@ while which < 2
   end
   let which = which + 1
 end
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

@@ -331,11 +331,17 @@ def pump_bench(vdd, code):
 STEERING_WIRES = ["xwire_up up 0 cparasitic c=3f", "xwire_upb upb 0 cparasitic c=3f",
                   "xwire_dn dn 0 cparasitic c=3f", "xwire_dnb dnb 0 cparasitic c=3f"]
 
+# The pump, detector and divider decks skip gmin stepping and find their operating point by
+# source stepping, with the transient op behind it. In the detector and divider decks gmin
+# stepping failed at every corner before source stepping converged, and at each pump code it
+# took twice the iterations for the same currents to six digits.
+NO_GMIN_STEPPING = ".option gminsteps=0"
+
 
 def pump_deck(vdd, codes=(), impedance=False):
     """Pump currents into and out of vctrl at the codes given, or the vctrl impedance with
     both switches off at the highest code."""
-    lines = pump_bench(vdd, CODES - 1 if impedance else 0) + STEERING_WIRES
+    lines = pump_bench(vdd, CODES - 1 if impedance else 0) + STEERING_WIRES + [NO_GMIN_STEPPING]
     lines += ["vups ups 0 dc 0", "xupbuf up ups vdd 0 sg13g2_buf_1", "xupinv upb ups vdd 0 sg13g2_inv_1",
               "vdns dns 0 dc 0", "xdnbuf dn dns vdd 0 sg13g2_buf_1", "xdninv dnb dns vdd 0 sg13g2_inv_1",
               "xcp vdd 0 up upb dn dnb pumpout icp0 icp1 icp2 icp3 low low low ipump iota chargepump",
@@ -414,15 +420,19 @@ DETECTOR_LEAD = 2e-9
 
 def detector_deck(vdd):
     """Two cycles with ref and fdiv together, then two with ref ahead by DETECTOR_LEAD."""
+    # The cycles with both edges together run at half the period. The leading pair keeps the
+    # whole period because the first pulse's charge on C2 is still relaxing into C1 (R C2 near
+    # 14 ns) at the second, and vctrl moves the pump's delay.
     first = 3e-9
-    ref_edges = [first + k * DETECTOR_PERIOD for k in range(4)]
+    ref_edges = [first, first + DETECTOR_PERIOD / 2, first + DETECTOR_PERIOD, first + 2 * DETECTOR_PERIOD]
     div_edges = ref_edges[:2] + [edge + DETECTOR_LEAD for edge in ref_edges[2:]]
     stop = ref_edges[-1] + DETECTOR_PERIOD / 2
+    high = DETECTOR_PERIOD / 4
 
     def clock(edges):
         points = [(0.0, 0.0)]
         for edge in edges:
-            points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + DETECTOR_PERIOD / 2, vdd), (edge + DETECTOR_PERIOD / 2 + 100e-12, 0.0)]
+            points += [(edge, 0.0), (edge + 100e-12, vdd), (edge + high, vdd), (edge + high + 100e-12, 0.0)]
         return "pwl(" + " ".join(f"{time:.5e} {level:g}" for time, level in points) + ")"
 
     lines = pump_bench(vdd, DETECTOR_CODE) + STEERING_WIRES
@@ -434,7 +444,7 @@ def detector_deck(vdd):
               "* current into vctrl",
               "vprobe pumpout vctrl 0",
               f".ic v(vctrl)={HOLD_V:g} v(vc1)={HOLD_V:g}",
-              ".option method=trap",
+              ".option method=trap", NO_GMIN_STEPPING,
               ".save v(ref) v(fdiv) v(up) v(dn) i(vprobe)"]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.5e} 0 10p",
                "wrdata detector.txt v(ref) v(up) v(dn) i(vprobe)"]
@@ -492,13 +502,19 @@ def detector(folder, vdd, icp_up):
 
 # preset
 
+# The operating point already holds the middle tap, so the first step follows a short lead.
+# Each tap is held 2 us because R C1 of the filter (near 0.5 us) leaves a tail of about 3 %
+# of the step, which weighs heavily in the time constant. The fast part decays in about 5 ns,
+# and a 2 ns step moved each step's time constant by at most 0.3 % from a 1 ns step.
+PRESET_LEAD = 100e-9
 PRESET_HOLD = 2e-6
+PRESET_STEP = 2e-9
 PRESET_ORDER = (0, 2, 1)
 
 
 def preset_deck(vdd):
     """Preset high from the start at the middle tap, then each tap in PRESET_ORDER for PRESET_HOLD."""
-    starts = [0.0] + [1e-6 + k * PRESET_HOLD for k in range(len(PRESET_ORDER))]
+    starts = [0.0] + [PRESET_LEAD + k * PRESET_HOLD for k in range(len(PRESET_ORDER))]
     selects = [1] + list(PRESET_ORDER)
     stop = starts[-1] + PRESET_HOLD
     lines = pump_bench(vdd, DETECTOR_CODE)
@@ -508,7 +524,7 @@ def preset_deck(vdd):
         lines += [f"vpsel{bit}s psel{bit}s 0 {pwl(starts, [vdd * (select >> bit & 1) for select in selects])}",
                   f"xpsel{bit}buf psel{bit} psel{bit}s vdd 0 sg13g2_buf_1"]
     lines += [".option method=trap", ".save v(vctrl)"]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1n {stop:.5e} 0 1n", "wrdata preset.txt v(vctrl)"]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran {PRESET_STEP:.3g} {stop:.5e} 0 {PRESET_STEP:.3g}", "wrdata preset.txt v(vctrl)"]
     deck = (preamble(["sg13g2_buf_1", "sg13g2_inv_1", "sg13g2_tielo", "sg13g2_tiehi"]) + "\n".join(lines)
             + "\n.control\n" + "\n".join(control) + "\n.endc\n")
     return deck, starts[1:], stop
@@ -638,7 +654,7 @@ def divider_deck(vdd):
                   f"xcounter{code} c{code} cn{code} fcal{code} cn{code} vdd vdd 0 sg13g2_dfrbp_1"]
         saved += [f"v(clk{code})", f"v(fdiv{code})", f"v(fcal{code})"] + [f"v(xdivider{code}.out{cell})" for cell in range(4)]
     # the held TSPC nodes float at dc, so rshunt gives the operating point a path
-    lines += [".option method=trap rshunt=1e12", ".save " + " ".join(saved)]
+    lines += [".option method=trap rshunt=1e12", NO_GMIN_STEPPING, ".save " + " ".join(saved)]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 20p {DIVIDER_STOP:.5e} 0 20p", "wrdata divider.txt " + " ".join(saved)]
     return (preamble(["sg13g2_buf_1", "sg13g2_tielo", "sg13g2_tiehi", "sg13g2_dfrbp_1"]) + "\n".join(lines)
             + "\n.control\n" + "\n".join(control) + "\n.endc\n")

@@ -11,11 +11,23 @@ dir=${SIGNOFF_DIR:-build/logic/bench}
 jobs=${LOGIC_JOBS:-$(nproc)}
 mkdir -p "$dir" || exit 1
 
-if ! iverilog -g2012 -gassertions -s logic_tb -o "$dir/logic_tb.vvp" benches/logic_tb.sv model/*.sv rtl/pll_ctrl.sv \
-     > "$dir/compile.log" 2>&1; then
-  cat "$dir/compile.log" >&2
-  echo "logic-bench: the bench does not compile" >&2
-  exit 1
+# Verilator with assertions on; the reset test stays in Icarus, which sees unknown values
+sources=(benches/logic_tb.sv model/pll_analog.sv model/bias.sv model/pfd.sv model/chargepump.sv
+         model/loopfilter.sv model/vco.sv model/divider.sv rtl/pll_ctrl.sv)
+verilate=(verilator --binary --timing --sched-zero-delay --assert -Wno-fatal --build-jobs 1
+          -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0" --top-module logic_tb -Mdir "$dir/obj" "${sources[@]}")
+bench=("$dir/obj/Vlogic_tb" +verilator+quiet)
+
+# rebuilt only when a source, a flag or the tool's version changes
+stamp=$( { verilator --version; echo "${verilate[*]}"; cat "${sources[@]}"; } | sha256sum | cut -d' ' -f1)
+if [ ! -x "$dir/obj/Vlogic_tb" ] || [ "$(cat "$dir/obj/stamp" 2>/dev/null)" != "$stamp" ]; then
+  rm -f "$dir/obj/stamp" "$dir/obj/Vlogic_tb"
+  if ! MAKEFLAGS= "${verilate[@]}" > "$dir/compile.log" 2>&1 || [ ! -x "$dir/obj/Vlogic_tb" ]; then
+    grep -m 10 -i 'error' "$dir/compile.log" >&2
+    echo "logic-bench: the bench does not compile ($dir/compile.log)" >&2
+    exit 1
+  fi
+  echo "$stamp" > "$dir/obj/stamp"
 fi
 
 # suites and their parameter files, variants written first
@@ -27,7 +39,7 @@ while read -r suite params options; do
   if [ -n "$options" ]; then
     file=$dir/$suite.params
     # shellcheck disable=SC2086
-    if ! vvp -n "$dir/logic_tb.vvp" "+params=$params" "+variant_out=$file" $options > "$dir/$suite.variant.log" 2>&1; then
+    if ! "${bench[@]}" "+params=$params" "+variant_out=$file" $options > "$dir/$suite.variant.log" 2>&1; then
       tail -n 5 "$dir/$suite.variant.log" >&2
       echo "logic-bench: variant $suite was not written" >&2
       exit 1
@@ -46,7 +58,7 @@ for index in "${!suites[@]}"; do
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
   suite=${suites[$index]}
   rm -f "$dir/$suite.rc"
-  { vvp -n "$dir/logic_tb.vvp" "+suite=$suite" "+params=${files[$index]}" > "$dir/$suite.log" 2>&1
+  { "${bench[@]}" "+suite=$suite" "+params=${files[$index]}" > "$dir/$suite.log" 2>&1
     echo $? > "$dir/$suite.rc"; } &
 done
 wait

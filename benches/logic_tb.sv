@@ -351,33 +351,42 @@ module logic_tb;
     fvco_scale = 1.0;
   endtask
 
-  // ring speeds in fine steps across the band threshold nearest the nominal ring, where a
-  // trial's count sits within one of its threshold and the check may step a band
+  // ring speeds in fine steps across a band threshold, where a trial's count sits within one
+  // of its threshold and the check may step a band. The threshold is that between
+  // faster_band and the next band, or for a negative faster_band the one nearest the nominal
+  // ring.
 
-  function automatic real threshold_scale(input int ratio);
+  function automatic real threshold_scale(input int ratio, input int faster_band);
     real best, scale;
     best = 0.0;
     for (int index = 0; index < 15; index++) begin
       scale = ratio * REFERENCE_HZ / $sqrt(band_hz(index, middle_tap) * band_hz(index + 1, middle_tap));
+      if (index == faster_band) return scale;
       if (best == 0.0 || (scale > 1.0 ? scale : 1.0 / scale) < (best > 1.0 ? best : 1.0 / best)) best = scale;
     end
     return best;
   endfunction
 
-  task automatic case_fine_sweep(input string corner, input int ratio, input real delay_ns);
+  task automatic case_fine_sweep(input string corner, input int ratio, input real delay_ns, input int faster_band);
     real centre, lock_ns, volts, hz, longest, longest_scale;
-    int missed, steps;
-    string misses;
-    centre = threshold_scale(ratio);
+    int missed, steps, stepped;
+    string misses, stepped_scales;
+    centre = threshold_scale(ratio, faster_band);
     steps = int'(2.0 * FINE_SWEEP_HALF_SPAN / FINE_SWEEP_STEP) + 1;
     fcal_delay_ns = delay_ns;
     longest = -1.0;
     longest_scale = 0.0;
     missed = 0;
+    stepped = 0;
     misses = "";
+    stepped_scales = "";
     for (int index = 0; index < steps; index++) begin
       fvco_scale = centre * (1.0 - FINE_SWEEP_HALF_SPAN + index * FINE_SWEEP_STEP);
       start_to_lock(ratio, 2 * COLD_START_LIMIT_NS, 1000.0, 500.0, lock_ns, volts, hz);
+      if (dut.band_stepped) begin
+        stepped++;
+        stepped_scales = {stepped_scales, $sformatf(" %.4f", fvco_scale)};
+      end
       if (lock_ns > longest) begin
         longest = lock_ns;
         longest_scale = fvco_scale;
@@ -389,17 +398,19 @@ module logic_tb;
                                     fvco_scale, search_band, band, lock_ns / 1000.0, volts, cal_error)};
       end
     end
+    if (stepped > 0) stepped_scales = {" at scale", stepped_scales};
     check($sformatf("F14_%s_%0d_phase_%.1fns", corner, ratio, delay_ns), missed == 0 && longest > 0.0,
-          $sformatf("%s N %0d fcal delay %.1f ns, %0d ring scales %.4f to %.4f, longest lock %.2f us at scale %.4f, %0d missed%s",
+          $sformatf("%s N %0d fcal delay %.1f ns, %0d ring scales %.4f to %.4f, longest lock %.2f us at scale %.4f, %0d stepped%s, %0d missed%s",
                     corner, ratio, delay_ns, steps, centre * (1.0 - FINE_SWEEP_HALF_SPAN),
-                    centre * (1.0 + FINE_SWEEP_HALF_SPAN), longest / 1000.0, longest_scale, missed, misses));
+                    centre * (1.0 + FINE_SWEEP_HALF_SPAN), longest / 1000.0, longest_scale, stepped,
+                    stepped_scales, missed, misses));
     fvco_scale = 1.0;
     fcal_delay_ns = 0.0;
   endtask
 
-  task automatic fine_sweeps(input string corner, input int ratio);
+  task automatic fine_sweeps(input string corner, input int ratio, input int faster_band);
     for (int phase = 0; phase < FINE_SWEEP_PHASES; phase++)
-      case_fine_sweep(corner, ratio, phase * FINE_SWEEP_PHASE_NS);
+      case_fine_sweep(corner, ratio, phase * FINE_SWEEP_PHASE_NS, faster_band);
   endtask
 
   // trim against the ideal code from the measured fvco/8 at the two taps
@@ -450,6 +461,50 @@ module logic_tb;
                     8.0 * (high_hz - low_hz) / (high_volts - low_volts) / 1.0e6,
                     icp, ideal_code, ideal_n, lock));
     fcal_delay_ns = 0.0;
+  endtask
+
+  // a search band whose check window misses the target, in the direction given by toward
+  // (-1 for the faster band), so that the check steps once
+
+  function automatic int band_halves(input int band_index);
+    return int'(dut.BAND_C0_HALVES) + 2 * band_index;
+  endfunction
+
+  // round(G N halves(final) / (span halves(measured))) - 8, clamped to the 4-bit code
+  function automatic int trim_code(input int ratio, input int span, input int measured, input int final_band);
+    longint divisor, quotient;
+    if (span <= 0) return -1;
+    divisor = longint'(span) * band_halves(measured) * (longint'(1) << dut.TRIM_FRACTION_BITS);
+    quotient = (2 * longint'(dut.TRIM_GAIN) * ratio * band_halves(final_band) + divisor) / (2 * divisor);
+    if (quotient < 8) return 0;
+    if (quotient > 23) return 15;
+    return int'(quotient) - 8;
+  endfunction
+
+  task automatic case_band_step(input string corner, input int ratio, input int toward);
+    real lock_ns, volts, hz;
+    int count_low, count_high, span, target, step, expected_band, expected_icp;
+    logic [31:0] status;
+    cold_start(ratio, 2 * COLD_START_LIMIT_NS, lock_ns, volts, hz);
+    apb_read(ADDR_STATUS, status);
+
+    // the window of the search's band, from the counts that the logic holds
+    count_low = int'(dut.count_low);
+    count_high = int'(dut.count_high);
+    span = count_high - count_low;
+    target = 16 * ratio;
+    step = target > count_high + span / 8 ? -1 : target < count_low - span / 8 ? 1 : 0;
+    expected_band = search_band + step;
+    expected_icp = trim_code(ratio, span, search_band, expected_band);
+
+    check($sformatf("F19_%s_%0d_step_%s", corner, ratio, toward < 0 ? "faster" : "slower"),
+          step == toward && status[3] && int'(band) == expected_band && int'(icp) == expected_icp
+          && lock_ns > 0.0 && lock_ns <= COLD_START_LIMIT_NS && !cal_error
+          && volts >= WINDOW_LOW && volts <= WINDOW_HIGH && frequency_right(hz, ratio),
+          $sformatf("%s N %0d counts %0d %0d span %0d window %0d to %0d target %0d, search band %0d, band %0d (expected %0d), stepped %0d, icp %0d (expected %0d), lock after %.2f us, vctrl %.3f V, fvco %.4f MHz, cal_error %0d",
+                    corner, ratio, count_low, count_high, span, count_low - span / 8, count_high + span / 8,
+                    target, search_band, band, expected_band, status[3], icp, expected_icp, lock_ns / 1000.0,
+                    volts, hz / 1.0e6, cal_error));
   endtask
 
   // loss of lock with the loop held open and the oscillator off by a fraction
@@ -632,8 +687,9 @@ module logic_tb;
     bias_dead = 1'b0;
   endtask
 
-  // parameter file variants: tuning gain scaled about 0.60 V, then every band scaled so that
-  // one band reaches a given frequency at one control voltage
+  // parameter file variants: tuning gain scaled about 0.60 V, optionally with another gain
+  // above it, then every band scaled so that one band reaches a given frequency at one
+  // control voltage
 
   // the name is split by hand because a scanned %d would take the underscores as digit separators
   task automatic table_entry(input string line, output bit found, output int band_index,
@@ -650,10 +706,11 @@ module logic_tb;
   task automatic write_variant(input string base, input string path);
     int source, target, band_index, millivolts, anchor_band, anchor_mv;
     bit found;
-    real gain, anchor_hz, value, scale, anchor_value;
+    real gain, gain_above, anchor_hz, value, scale, anchor_value;
     real middle [0:15];
     string line;
     if (!$value$plusargs("gain=%f", gain)) gain = 1.0;
+    if (!$value$plusargs("gain_above=%f", gain_above)) gain_above = gain;
     if (!$value$plusargs("anchor_band=%d", anchor_band)) anchor_band = -1;
     if (!$value$plusargs("anchor_mv=%d", anchor_mv)) anchor_mv = 600;
     if (!$value$plusargs("anchor_hz=%f", anchor_hz)) anchor_hz = 0.0;
@@ -682,7 +739,8 @@ module logic_tb;
         $display("ERROR %s has no f_%0d_%0d", base, anchor_band, anchor_mv);
         $fatal(1);
       end
-      scale = anchor_hz / (middle[anchor_band] + gain * (anchor_value - middle[anchor_band]));
+      scale = anchor_hz / (middle[anchor_band]
+                           + (anchor_mv > 600 ? gain_above : gain) * (anchor_value - middle[anchor_band]));
     end
 
     source = $fopen(base, "r");
@@ -691,12 +749,17 @@ module logic_tb;
       $display("ERROR cannot write %s", path);
       $fatal(1);
     end
-    $fdisplay(target, "# written by benches/logic_tb.sv from %s with gain %.3f and scale %.5f", base, gain, scale);
+    // benches/cold_sweep.py reads the first form of this line
+    if (gain_above == gain)
+      $fdisplay(target, "# written by benches/logic_tb.sv from %s with gain %.3f and scale %.5f", base, gain, scale);
+    else
+      $fdisplay(target, "# written by benches/logic_tb.sv from %s with gain %.3f, %.3f above 0.60 V, and scale %.5f",
+                base, gain, gain_above, scale);
     while ($fgets(line, source) > 0) begin
       table_entry(line, found, band_index, millivolts, value);
       if (found)
         $fdisplay(target, "f_%0d_%0d = %.6e", band_index, millivolts,
-                  scale * (middle[band_index] + gain * (value - middle[band_index])));
+                  scale * (middle[band_index] + (millivolts > 600 ? gain_above : gain) * (value - middle[band_index])));
       else
         $fwrite(target, "%s", line);
     end
@@ -754,17 +817,18 @@ module logic_tb;
       case_cold_start("fast", 20);
       case_band_sweep("fast", 18, 7, 0.015);
     end else if (suite == "tt_fine_16") begin
-      fine_sweeps("tt", 16);
+      fine_sweeps("tt", 16, -1);
     end else if (suite == "tt_fine_20") begin
-      fine_sweeps("tt", 20);
+      fine_sweeps("tt", 20, -1);
     end else if (suite == "slow_fine_16") begin
-      fine_sweeps("slow", 16);
+      fine_sweeps("slow", 16, -1);
     end else if (suite == "slow_fine_20") begin
-      fine_sweeps("slow", 20);
+      // the band 0 and 1 threshold, where the check steps, rather than the nearest one
+      fine_sweeps("slow", 20, 0);
     end else if (suite == "fast_fine_16") begin
-      fine_sweeps("fast", 16);
+      fine_sweeps("fast", 16, -1);
     end else if (suite == "fast_fine_20") begin
-      fine_sweeps("fast", 20);
+      fine_sweeps("fast", 20, -1);
     end else if (suite == "slow_band0_edge") begin
       case_cold_start("slow_band0_edge", 20);
     end else if (suite == "slow_low_gain") begin
@@ -773,6 +837,10 @@ module logic_tb;
     end else if (suite == "fast_high_gain") begin
       for (int step = 0; step < 4; step++) case_trim("fast_high_gain", 16, 2.0 * step);
       for (int step = 0; step < 4; step++) case_trim("fast_high_gain", 20, 2.0 * step);
+    end else if (suite == "tt_step_faster") begin
+      case_band_step("tt", 20, -1);
+    end else if (suite == "tt_step_slower") begin
+      case_band_step("tt", 20, 1);
     end else if (suite == "tt_short_bands") begin
       case_no_calibration("unreachable_tt_short_bands_20", 20);
     end else begin

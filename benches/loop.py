@@ -703,7 +703,7 @@ def blocks_bench(folder, vdd):
     corner, failed, checks, longest = logic_on_fit(folder, params_file)
     if failed:
         print(f"logic checks that fail on the fit: {' '.join(failed)}")
-    report(f"logic bench suites of corner {corner} on this corner's block fit (model, Icarus)",
+    report(f"logic bench suites of corner {corner} on this corner's block fit (model, Verilator)",
            {"fit_logic_failures": len(failed), "fit_logic_checks": checks, "fit_longest_lock_us": longest})
     accepted, verified = accepted_window(params), verified_window(vdd)
     report("control window that the band search accepts on this corner's block fit (model), inside the verified window", {

@@ -179,6 +179,7 @@ let reset_pulse_ps = 1e12*upwidth
 let pump_power_mw = -1e3*ipump*v(vddcp)[0]
 let pfd_power_mw = -1e3*ipfd*v(vddpfd)[0]
 print reset_pulse_ps pump_power_mw pfd_power_mw
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

@@ -237,6 +237,7 @@ while k < 48
   echo fdiv_lag_late_{$&k} = $&lag_late
   let k = k + 1
 end
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

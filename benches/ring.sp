@@ -168,6 +168,7 @@ if pole > 0
 else
   echo v2i pole not found below 20 ghz
 end
+shell /bin/sh $ROOT/benches/ngspice_cpu.sh
 .endc
 
 .end

@@ -12,6 +12,8 @@ DC sweeps of the extracted pump and by the logic bench on each corner's fit,
 which gave F8 to F13. The loop after the CI-time repairs was reviewed by a
 clean-clone CI run, by reading the changes since the drawn pump entered the
 loop and by running the logic bench around the model, which gave F14 to F18.
+Printing the check's stepped bit over the logic bench's fine sweeps and
+running the bench on a copy of the logic with the step reversed gave F19.
 A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
@@ -338,3 +340,36 @@ is carried as a row in ``signoff/pending`` until it is built.
      - Logic bench and reset test with ``-gassertions``, bring-up run and the
        model's Verilator runs with ``--assert``, and
        ``tests/test_assertions.py``.
+   * - F19
+     - No suite of the logic bench took the band step. Over every start of
+       the fine sweeps the stepped bit stayed low, and a copy of the logic
+       with the step reversed (``band_code - 1`` and ``+ 1`` swapped in
+       CHECK) passed every suite. On the slow fit at N = 20 the check steps
+       band 1 to band 0 near a ring scale of 0.940, but the slow N = 20 sweep
+       was centred on the band 1 and 2 threshold near 1.044.
+     - moderate
+     - Two suites on variants of the tt file force a step each way at
+       N = 20. In ``tt_step_faster`` the tuning is scaled by 1.5 below
+       0.60 V and by 0.2 above it, and band 1 runs at 961 MHz at 0.60 V, so
+       the search keeps band 1 and its window ends below the target. In
+       ``tt_step_slower`` the gains are 0.1 and 2.0 and band 0 runs at
+       1035 MHz, so the window of band 0 begins above the target. Each anchor
+       lies in the middle of the range that steps on the committed file and
+       on the tt block fit (947.5 to 975.5 MHz and 1020.5 to 1049 MHz). The
+       cases require the stepped bit read over APB, a final band one step
+       from the search's band toward the target, the pump code of the trim
+       law on the scaled span (computed by the bench from the counts and the
+       halves of both bands), and lock within 20 µs without ``cal_error``,
+       vctrl inside 0.35 to 0.85 V and fvco within 0.1 % of the target. The
+       slow N = 20 sweep is centred on the band 0 and 1 threshold (0.9355 to
+       0.9449), and every sweep prints how many of its starts stepped. The
+       assertion ``band_step_toward_target`` requires a step of exactly one
+       band toward the target, judged on the counts.
+     - Logic bench suites ``tt_step_faster``, ``tt_step_slower`` and
+       ``slow_fine_20`` (one start of 26 steps at fcal delays of 3 and 6 ns),
+       in Verilator on the committed files and on the gain bench's block fits. Case
+       ``band_step_swapped`` of ``tests/test_assertions.py``. With
+       ``tests/faults/band-step-swapped.patch`` the assertion stops these
+       three suites, and with the assertion removed they fail
+       ``F19_tt_20_step_faster``, ``F19_tt_20_step_slower`` and the sweeps at
+       3 and 6 ns, while every other suite passes.

@@ -426,14 +426,16 @@ Parameters
 Verification
 ------------
 
-``make -s logic-bench`` runs ``benches/logic_tb.sv`` in Icarus around the
-real-number model (``model/pll_analog.sv``), once for each line of
+``make -s logic-bench`` runs ``benches/logic_tb.sv`` in Verilator, with
+assertions on, around the real-number model (``model/pll_analog.sv``), once for each line of
 ``tests/cases/logic_suites.txt``, through ``benches/logic_bench.sh``, which
 runs the suites side by side (``LOGIC_JOBS`` at once, every core by default). A line names a corner's parameter file or a
 variant of it, which the bench writes into its build folder (tuning gain
 scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
 with its figures, and the last line is ``failures = N``. The bench exits
-non-zero when it does not compile or when the model stops. The suites file is
+non-zero when it does not compile or when the model stops. It is compiled
+once into its build folder and again only when a source, a flag or the
+Verilator version changes. The suites file is
 ``tests/cases/logic_suites.txt`` unless ``LOGIC_SUITES`` names another.
 
 The bench's parameter files (``tests/cases/model_tt.params``,
@@ -507,10 +509,10 @@ of ``clk`` from the second edge after reset is released. They sit inside
 sees them. A failed assertion calls ``$fatal`` with its name, because
 ``$error`` would leave the simulator's exit code at zero, so the logic bench,
 the reset test, the bring-up run and the model's runs stop with a non-zero
-exit. The Icarus builds of ``make logic-bench`` and ``make reset-test`` use
-``-gassertions``, and the Verilator builds in ``sw/run.sh`` and
-``model/run.py`` use ``--assert``. Verilator is two-state, so
-``outputs_known`` acts in Icarus only. ``tests/test_assertions.py`` runs
+exit. The Icarus build of ``make reset-test`` uses ``-gassertions``, and the
+Verilator builds of ``make logic-bench``, ``sw/run.sh`` and ``model/run.py``
+use ``--assert``. Verilator is two-state, so ``outputs_known`` acts in the
+reset test only. ``tests/test_assertions.py`` runs
 ``tests/cases/assertions_tb.sv`` and requires a legal run to pass and three
 broken cases to stop with the named assertion.
 

@@ -624,6 +624,13 @@ module pll_ctrl #(
                 || band_code == band_before)
         else $fatal(1, "band_held_kvco: band %0d to %0d between the Kvco counts", band_before,
                     band_code);
+      // judged on the counts, not on band_too_fast and band_too_slow
+      band_step_toward_target:
+        assert (!(state_before == CHECK && state == STEP)
+                || (kvco_target < count_low && {1'b0, band_code} == {1'b0, band_before} + 5'd1)
+                || (kvco_target > count_high && {1'b0, band_code} + 5'd1 == {1'b0, band_before}))
+        else $fatal(1, "band_step_toward_target: band %0d to %0d for the target %0d and counts %0d %0d",
+                    band_before, band_code, kvco_target, count_low, count_high);
     end
   end
 

@@ -30,10 +30,18 @@ def test_legal_traffic_and_a_failed_calibration_pass(program):
     assert "FATAL" not in output
 
 
+def test_band_step_toward_the_target_passes(program):
+    code, output = simulate(program, "band_step")
+    assert code == 0, output
+    assert "DONE band_step" in output
+    assert "FATAL" not in output
+
+
 @pytest.mark.parametrize("case, assertion", [
     ("unknown_ratio", "pslverr_bad_ratio"),
     ("lock_forced", "lock_closed_loop"),
     ("ratio_forced", "ratio_range"),
+    ("band_step_swapped", "band_step_toward_target"),
 ])
 def test_broken_invariant_stops_the_simulation(program, case, assertion):
     code, output = simulate(program, case)

@@ -1,10 +1,13 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from benches.fit import (BenchError, band_table, guess_hz, scaled_guess, both_high, chain_delay, echoed, fit_filter, param_names, read_params,
-                         read_wave, segment_frequencies, segments, settling, start_time, switching_delay, sweep_points, write_params)
+from benches import fit
+from benches.fit import (BenchError, band_table, guess_hz, scaled_guess, both_high, chain_delay, detector_deck, echoed, fit_filter, param_names,
+                         preset_deck, read_params, read_wave, segment_frequencies, segments, settling, start_time, switching_delay, sweep_points,
+                         write_params)
 
 
 def full_params():
@@ -213,6 +216,25 @@ def test_switching_delay_from_the_reference_edge():
     assert switching_delay(time, current, [10e-9, 30e-9], 40e-6) == pytest.approx(0.4e-9, abs=2e-12)
     with pytest.raises(BenchError):
         switching_delay(time, -current, [10e-9], 40e-6)
+
+
+def test_detector_deck_keeps_the_leading_pair_a_period_apart(monkeypatch):
+    monkeypatch.setattr(fit, "preamble", lambda cells: "")
+    deck, edges = detector_deck(1.2)
+    assert np.diff(edges) == pytest.approx([5e-9, 5e-9, 10e-9])
+    stop = float(re.search(r"(?m)^tran 10p (\S+) 0 10p$", deck)[1])
+    assert stop == pytest.approx(edges[-1] + 5e-9)
+    # the reference rises at each edge and falls a quarter period later
+    ref = re.search(r"(?m)^vrefs refs 0 pwl\((.*)\)$", deck)[1].split()
+    assert [float(time) for time in ref[6:12:2]] == pytest.approx([5.5e-9, 5.6e-9, 8e-9])
+
+
+def test_preset_deck_holds_each_tap_after_the_lead(monkeypatch):
+    monkeypatch.setattr(fit, "preamble", lambda cells: "")
+    deck, starts, stop = preset_deck(1.2)
+    assert starts == pytest.approx([100e-9, 2.1e-6, 4.1e-6])
+    assert stop == pytest.approx(6.1e-6)
+    assert re.search(r"(?m)^tran 2e-09 6\.10000e-06 0 2e-09$", deck)
 
 
 def test_chain_delay_traces_back_to_the_causing_clock_edge():

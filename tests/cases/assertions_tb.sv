@@ -15,17 +15,34 @@ module assertions_tb;
   logic [1:0]  preset_sel;
   logic [3:0]  band, icp, p;
 
-  // fcal and fdiv stay low, so a calibration ends in cal_error
+  logic        fcal = 1'b0;
+  bit          fcal_running = 1'b0;
+
+  // fdiv stays low, and so does fcal unless a step case runs it, so a calibration ends in cal_error
   pll_ctrl dut (
     .clk(clk), .rst_n(rst_n),
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
-    .fcal(1'b0), .fdiv(1'b0),
+    .fcal(fcal), .fdiv(1'b0),
     .pd(pd), .byp(byp), .pfd_en(pfd_en), .preset(preset), .preset_sel(preset_sel),
     .band(band), .icp(icp), .p(p), .lock(lock), .cal_error(cal_error)
   );
 
   always #10 clk = ~clk;
+
+  // fvco/8 for N = 18, by the bank's law about band 4, which runs at 95.0, 98.0 and 98.5 % of
+  // the target at the three taps. The search then keeps band 4, whose window ends below the
+  // target, so the check steps to band 3.
+  function automatic real fcal_period_ns(input logic [3:0] code, input logic [1:0] tap);
+    real share;
+    share = tap == 2'd0 ? 0.950 : tap == 2'd1 ? 0.980 : 0.985;
+    return 8.0 / (18 * 0.05) * (19 + 2 * int'(code)) / 27.0 / share;
+  endfunction
+
+  always begin
+    wait (fcal_running);
+    #(fcal_period_ns(band, preset_sel) / 2.0) fcal = ~fcal;
+  end
 
   task automatic apb_write(input logic [7:0] address, input logic [31:0] data, output logic error);
     @(negedge clk);
@@ -68,6 +85,14 @@ module assertions_tb;
       @(negedge clk) force dut.lock = 1'b1;
     end else if (name == "ratio_forced") begin
       @(negedge clk) force dut.ratio = 5'd25;
+    end else if (name == "band_step" || name == "band_step_swapped") begin
+      // a comparator stuck at too fast sends the step away from the target
+      if (name == "band_step_swapped") force dut.band_too_fast = 1'b1;
+      fcal_running = 1'b1;
+      apb_write(8'h04, 32'd5, error);
+      wait (dut.band_stepped === 1'b1);
+      repeat (4) @(posedge clk);
+      if (band !== 4'd3) $fatal(1, "assertions_tb: the check stepped to band %0d, not 3", band);
     end else if (name != "legal") begin
       $fatal(1, "assertions_tb: unknown case %s", name);
     end
