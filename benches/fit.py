@@ -333,8 +333,8 @@ STEERING_WIRES = ["xwire_up up 0 cparasitic c=3f", "xwire_upb upb 0 cparasitic c
 
 # The pump, detector and divider decks skip gmin stepping and find their operating point by
 # source stepping, with the transient op behind it. In the detector and divider decks gmin
-# stepping failed at every corner before source stepping converged, and at each pump code it
-# took twice the iterations for the same currents to six digits.
+# stepping failed at every corner, and at each pump code it took twice the iterations of
+# source stepping for the same currents to six digits.
 NO_GMIN_STEPPING = ".option gminsteps=0"
 
 

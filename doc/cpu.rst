@@ -36,11 +36,14 @@ therefore compared only between runs on one host, or on hosts of one kind.
      - 08ba406
    * - 4
      - cc089ca
+   * - 5
+     - fc99782
 
 The records place 7fcb82f and 69c43c8 on another host than 78afe9e, and
 08ba406 on another host than 69c43c8. The host of cc089ca (an eight-core
 Intel Xeon at 2.60 GHz) is not recorded against the earlier ones, so it is
-counted as a host of its own. Neither 78afe9e nor bd92cee was run on
+counted as a host of its own, and so is host 5 (an eight-core machine whose
+transistor run at tt is compared with the review host's 357 CPU s below). Neither 78afe9e nor bd92cee was run on
 host 3, so it is not known whether host 3 is of host 1's kind, and
 no figure of host 3 is set against the CI run of 78afe9e. The notes compare
 the benches of 7fcb82f and 69c43c8 with each other
@@ -49,16 +52,60 @@ the benches of 7fcb82f and 69c43c8 with each other
 Target
 ------
 
-The spec phase's CPU was to fall to 60 % of that of the CI run of 78afe9e,
-which took about 300 CPU minutes, so to about 180. On host 1 the clean-clone
-CI run of bd92cee took 215 CPU minutes and 31.6 minutes of wall time, 72 % of
-that of 78afe9e. This is the best figure against the target from one host.
-Like 78afe9e, bd92cee held neither the flow, bring-up and clock benches nor
-the band-bank fault. The CI run of cc089ca (389 CPU minutes) ran on host 4,
-where 78afe9e was not run, so it is not set against the target. The target is
-not met, and ``ci_cpu`` stays in
-``signoff/pending`` with the three attempts that
-``failures/ci-cpu-after-settling-and-pump.rst`` records.
+CI aims at 30 minutes of wall time on the host of the design review of
+commit cb32f7f, on which the transistor run of the loop bench at tt took 357
+CPU s. A run on another host is scaled to that host by its own transistor run:
+the target is met when the run's wall time times 357 over that run's
+``transistor_cpu_s`` at tt is at most 30 minutes. The whole run should also
+stay near 200 CPU minutes, so that CI lands within its 120 minutes on a host
+with two cores.
+
+The earlier target, 60 % of the spec phase CPU of the CI run of 78afe9e, was
+left out of reach after the three attempts of
+``failures/ci-cpu-after-settling-and-pump.rst``. Its best figure came from
+the CI run of bd92cee on host 1 (215 CPU minutes, 31.6 minutes of wall time,
+72 % of that of 78afe9e).
+
+Changes for the wall-time target
+--------------------------------
+
+The review's CI run of cb32f7f took 65.2 minutes of wall time and 316 CPU
+minutes, and its logic bench, 13 Icarus suites one after another under the
+single core that signoff gives a bench, ended 5 minutes after every other
+bench of the spec phase. Three changes followed, each measured on one host
+(host 5) against the figures before it.
+
+#. The logic bench and the blocks bench's logic suites run in Verilator with
+   ``--assert`` (``benches/logic_bench.sh``), compiled once into the bench's
+   folder. The suite ``tt_fine_20`` took 177 CPU s in Icarus and 4.3 in
+   Verilator, and the suite ``tt`` 48.8 and 1.1, both built from commit
+   cb32f7f. The build takes about 45 CPU s. The whole logic bench then took
+   68 CPU s and 48 s of wall time on eight cores, and the blocks bench at tt,
+   run alone before the change to the fit below, 458 CPU s. The band-search
+   fault, which reruns the logic bench, shrinks the
+   same way.
+#. The block fit, which the loop, blocks and gain benches each repeat, lost
+   work that bought no accuracy. The pump, detector and divider decks skip
+   gmin stepping, which failed before source stepping converged or took
+   twice its iterations; the detector's aligned cycles run at half the
+   period; the preset run starts its first step after 100 ns and takes a
+   2 ns step. Each deck of the tt fit run alone, the old deck beside the new
+   one, the thirteen decks took 238.7 CPU s before and 189.6 after: the two
+   pump decks 17.0 and 18.9 against 6.9 and 5.8, the detector 26.6 against
+   18.7, the divider 22.1 against 17.9 and the preset run 30.3 against 16.7,
+   while the oscillator sweep (138 CPU s) did not change. The gain bench,
+   old and new run back to back on four cores, printed 267.5, 291.7 and
+   250.4 CPU s at tt, slow and fast before and 220.8, 257.1 and 209.5 after,
+   although the same code varies by about 7 % between runs. Every fitted
+   parameter stayed within 0.23 % (``preset_tau_s`` at slow), every band
+   frequency was unchanged, and the gain bench's bandwidths, bands and codes
+   were unchanged, with phase margins moved by at most 0.0001°. Shorter
+   preset holds, coarser detector steps and shorter or coarser oscillator
+   segments moved the fit beyond those bounds and were dropped.
+#. Every deck bench prints its own CPU as ``cpu_s``
+   (``benches/ngspice_cpu.sh``, called from the deck's control section, reads
+   the ngspice process's user and system time), so that every bench of the
+   spec phase can be summed below.
 
 Whole CI runs
 -------------
@@ -140,6 +187,16 @@ two phases of the pll configuration.
      - 26.5
      - 7.2
      - 14.9
+   * - fc99782
+     - 5
+     - 40.0
+     - 252
+     - 38.1
+     - 238
+     - 33.4
+     - 4.8
+     - 5.6
+     - 11.6
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
@@ -269,3 +326,80 @@ Runs outside CI
    * - ``make loop-full``, whole 2 µs transistor loop at tt, slow and fast
      - commit 26ecafd, extracted pump
      - 44.1, 37.2 and 45.3
+
+Closing CI run
+--------------
+
+The clean-clone CI run of commit fc99782 on host 5 took 40.0 minutes of wall
+time and 252 CPU minutes (``/usr/bin/time`` around ``.ci/run``). Its tt
+transistor run took 302.4 CPU s, so the run scales to 47.2 minutes on the
+review host, against the 30 minutes of the target, which stays unmet in
+``signoff/pending``. The spec phase took 33.4 minutes of wall time and the
+faults phase 285 s. That run failed its faults phase only because the
+swapped-step copy stood as a fault: its bench stopped on the assertion
+``band_step_toward_target``, which ``signoff run`` counts as an error and not
+as a failed row. The fault entry was then taken out, and the configuration
+was not run again.
+
+CPU seconds of the spec phase's benches as each printed them. The logic,
+reset, flow and bring-up benches print no CPU (the logic bench took 68 CPU s
+in a run alone), and the pump bench's run at the slow corner at −40 °C
+printed none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Sum
+   * - pump, six samples each
+     - 1396
+     - 1334
+     - 1383
+     - 4113
+   * - loop
+     - 855
+     - 840
+     - 854
+     - 2549
+   * - blocks
+     - 447
+     - 467
+     - 435
+     - 1349
+   * - spur
+     - 401
+     - 362
+     - 459
+     - 1222
+   * - clock, six samples each
+     - 234
+     - 247
+     - 283
+     - 764
+   * - gain
+     - 238
+     - 261
+     - 229
+     - 728
+   * - ring
+     - 114
+     - 106
+     - 120
+     - 340
+   * - temperature
+     - no row
+     - 126
+     - 135
+     - 261
+   * - bypass and bias
+     - 4
+     - 4
+     - 4
+     - 12
+
+These sum to 11,338 CPU s, 189 CPU minutes, of the pll configuration's spec
+phase. The flow bench, the reset test, the bring-up run and signoff's own
+work are not counted in it.

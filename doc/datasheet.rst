@@ -181,9 +181,9 @@ extracted pump.
    "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "1.93 to 2.10 MHz", "1.90 to 2.13 MHz", "2.00 to 2.05 MHz", "blocks and gain, model after the fit", "model"
    "Phase margin, N = 16 to 20", "at least 55°", "62.5°", "61.4°", "62.7°", "blocks and gain, model after the fit", "model"
    "Cold start to lock, N = 16 to 20", "at most 20 µs", "14.84 µs", "14.84 µs", "14.84 µs", "blocks, cold start with ``pll_ctrl``", "model"
-   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.49 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
+   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.49 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
-   "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Icarus", "model"
+   "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Accepted control window inside the verified one", "at least 0 mV (project)", "16.9 mV", "20.3 mV", "14.9 mV", "blocks, the check's rule on the fitted tables", "model"
    "Reference spur, worst band and code", "at most −35 dBc", "−54.0 dBc", "−51.2 dBc", "−60.4 dBc", "spur", "extracted pump"
    "Static phase error, 6 mismatch samples", "at most 150 ps", "63.7 ps", "64.0 ps", "57.4 ps", "pump", "extracted pump"

@@ -12,8 +12,10 @@ DC sweeps of the extracted pump and by the logic bench on each corner's fit,
 which gave F8 to F13. The loop after the CI-time repairs was reviewed by a
 clean-clone CI run, by reading the changes since the drawn pump entered the
 loop and by running the logic bench around the model, which gave F14 to F18.
-Printing the check's stepped bit over the logic bench's fine sweeps and
-running the bench on a copy of the logic with the step reversed gave F19.
+The completed specification was reviewed by a clean-clone CI run, by
+printing the check's stepped bit over the logic bench's fine sweeps and by
+running the bench on a copy of the logic with the step reversed, which gave
+F19 and F20.
 A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
@@ -373,3 +375,18 @@ is carried as a row in ``signoff/pending`` until it is built.
        three suites, and with the assertion removed they fail
        ``F19_tt_20_step_faster``, ``F19_tt_20_step_slower`` and the sweeps at
        3 and 6 ns, while every other suite passes.
+   * - F20
+     - CI outgrew its budget. The clean-clone CI run of cb32f7f took 65.2
+       minutes of wall time and 316 CPU minutes, and its logic bench, 13
+       Icarus suites run one after another on the one core that signoff
+       gives a bench, ended 5 minutes after every other bench of the spec
+       phase. The band-search fault reran it the same way in the faults
+       phase (19.8 minutes).
+     - serious
+     - The logic bench and the blocks bench's logic suites in Verilator with
+       ``--assert``, compiled once a run; a cheaper block fit; every bench
+       printing its CPU. The target is CI's wall time scaled to the review
+       host by the tt transistor run's CPU (``doc/cpu.rst``).
+     - CI wall time and the CPU of every bench of the closing CI run in
+       ``doc/cpu.rst``, and the ``ci_cpu`` row of ``signoff/pending`` while
+       the target is not met.

@@ -465,11 +465,20 @@ DONE line fails the bench.
    * - ``F14_*``
      - At N = 16 and 20 and ``fcal`` delays of 0, 3 and 6 ns, with every band
        scaled in 26 steps of 0.04 % over 1.00 % about the scale at which the
-       search's threshold between two bands meets the target, every start
+       search's threshold between two bands meets the target (for slow at
+       N = 20 the band 0 and 1 threshold, where the check steps), every start
        locks within 20 µs without ``cal_error``, on the nearest band, with
        vctrl inside 0.35 to 0.85 V and fvco right within 0.1 %. The suite
        prints the longest lock that it met as ``longest_lock_us``, and the
        bench prints the longest over its suites.
+   * - ``F19_*``
+     - On variants of the tt file bent about 0.60 V (``gain`` below,
+       ``gain_above`` above) with one band anchored, the search's band misses
+       the target once on each side at N = 20. STATUS reads ``stepped``, the
+       band ends one step from the search's band toward the target, ICP is
+       the trim law's code on the span scaled to the new band, and the loop
+       locks within 20 µs with vctrl inside 0.35 to 0.85 V and fvco right
+       within 0.1 %
    * - ``R3_*``
      - At the lowest and highest gain variants, with ``fcal`` delayed by 0,
        2, 4 and 6 ns, ICP is within one of the code that the trim law gives
@@ -513,7 +522,7 @@ exit. The Icarus build of ``make reset-test`` uses ``-gassertions``, and the
 Verilator builds of ``make logic-bench``, ``sw/run.sh`` and ``model/run.py``
 use ``--assert``. Verilator is two-state, so ``outputs_known`` acts in the
 reset test only. ``tests/test_assertions.py`` runs
-``tests/cases/assertions_tb.sv`` and requires a legal run to pass and three
+``tests/cases/assertions_tb.sv`` and requires a legal run to pass and four
 broken cases to stop with the named assertion.
 
 .. list-table:: Assertions
@@ -561,6 +570,10 @@ broken cases to stop with the named assertion.
        while locked
    * - ``band_held_kvco``
      - Band unchanged through the two Kvco counts up to the check
+   * - ``band_step_toward_target``
+     - A step from CHECK moves the band by exactly one, to the slower band
+       when COUNT_LOW lies above the target and to the faster band when
+       COUNT_HIGH lies below it
 
 Cold-start sweep
 ~~~~~~~~~~~~~~~~

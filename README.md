@@ -63,9 +63,9 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 1.93 to 2.10 MHz | 1.90 to 2.13 MHz | 2.00 to 2.05 MHz | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Phase margin, ratios 16 to 20 | at least 55° | 62.5° | 61.4° | 62.7° | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 14.84 µs | 14.84 µs | 14.84 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
-| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.49 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Icarus | model |
+| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.49 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Verilator | model |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
-| Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Icarus | model |
+| Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Verilator | model |
 | Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
 | Reference spur, worst band and code | at most −35 dBc | −54.0 dBc (schematic −60.7) | −51.2 dBc (schematic −61.2) | −60.4 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
 | Static phase error, 6 mismatch samples | at most 150 ps | 63.7 ps | 64.0 ps | 57.4 ps (schematic 35.4) | pump | schematic, extracted pump |
@@ -76,7 +76,7 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
 | Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
-| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model on the parameter files of `tests/cases/` | model |
+| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model in Verilator on the parameter files of `tests/cases/`, two forced band steps and the slow N = 20 sweep across the band 0/1 threshold included | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
 | Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.195 ns, fast 0.054 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
@@ -187,7 +187,7 @@ The CPU time of the CI runs and of each bench, and the target that keeps
 | `make loop-reference CORNER=...` | The settling run with its phase accumulator against XSPICE `d_osc` at a 5 ps step (`doc/loop.rst`). It is recorded, not run in CI. |
 | `make ring`, `make pump`, `make gain` | Run one bench at one corner. |
 | `make gds` | Draws the pump and its buffer into `build/gds/chargepump.gds` (`layout/chargepump.py`, run by `$PYTHON_EXE`); the benches and `make test` build it first. |
-| `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model, and its reset test in Icarus. |
+| `make logic-bench`, `make reset-test` | The logic's self-checking bench around the model in Verilator with assertions on, and its reset test in Icarus. |
 | `make flow` | The logic through the stock OpenROAD flow for ihp-sg13g2, timed at its slow and fast corners (`doc/flow.rst`), about 10 minutes on two cores. |
 | `make bringup` | The C bring-up code against the model in Verilator (`doc/bringup.rst`). |
 | `make cold-start` | The model's cold start over ratios, corner fits, ring speeds and fcal phases, 7,500 cases in about 9 CPU minutes (`doc/registers.rst`). It is recorded, not run in CI. |
@@ -213,7 +213,7 @@ time, checks that the other tools and the flow are installed and runs `make test
 | `flow/` | `run.sh`, the logic's run through the stock OpenROAD flow, with its design configuration, constraints and the timing script of each corner. |
 | `sw/` | The C bring-up code (driver, hardware access layer, bring-up program) and its Verilator harness with `run.sh`. |
 | `model/` | The real-number SystemVerilog models of the analog blocks around the logic, their runner `run.py`, the loop equations `loopgain.py` and the noise budget `noise.py`. |
-| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, gain, loop and the whole loop; gain is the blocks bench's fit, cold starts and loop equations alone, on which the pump reference fault fails `trimmed_bandwidth_low`), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the clock path deck `clock.sp`, the logic bench `logic_tb.sv` and reset test `reset_tb.sv`, the cold-start sweep `cold_sweep.py`, the block deck `divider.sp`, and the configurations of the runs outside CI, `long.toml` (the whole loop and the settling run's reference) and `crossings.toml` (the six crossing corners). |
+| `benches/` | The ring and pump decks with `post.py`, `ring_segments.py` (the generator of the ring deck's segment lines), the command benches `loop.py` (blocks, gain, loop and the whole loop; gain is the blocks bench's fit, cold starts and loop equations alone, on which the pump reference fault fails `trimmed_bandwidth_low`), `fit.py` (the block runs that fit the model), `noise_runs.py`, `spur.py` and `temperature.py`, the decks `bypass.sp` and `bias.sp` (the bias block, with the pump unit's Icp·R/vdd of the row `pump_unit_icp_r`), the clock path deck `clock.sp`, the logic bench `logic_tb.sv` with its runner `logic_bench.sh` and reset test `reset_tb.sv`, `ngspice_cpu.sh` (the CPU figure that every deck prints), the cold-start sweep `cold_sweep.py`, the block deck `divider.sp`, and the configurations of the runs outside CI, `long.toml` (the whole loop and the settling run's reference) and `crossings.toml` (the six crossing corners). |
 | `layout/` | `chargepump.py`, the pump's layout script, with one script for each of its groups (`chargepump_sources.py`, `chargepump_switches.py`, `chargepump_buffer.py`, `chargepump_ladder.py`) and the kit setup and drawing primitives in `pcells.py`. |
 | `measure/` | Edge, phase-error, lock, pump, band, spur and temperature measurements, with tests in `tests/`. |
 | `signoff/` | `pll.toml` (cells, benches, the design's own rows and the planted faults), `chargepump.toml` (the drawn pump, its bench `pumpcell` and its layout fault; every bench of both configurations simulates the extracted pump), the specification's locked limits and `pending`. |
