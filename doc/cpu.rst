@@ -38,12 +38,16 @@ therefore compared only between runs on one host, or on hosts of one kind.
      - cc089ca
    * - 5
      - fc99782
+   * - 6
+     - f9b7750
 
 The records place 7fcb82f and 69c43c8 on another host than 78afe9e, and
 08ba406 on another host than 69c43c8. The host of cc089ca (an eight-core
 Intel Xeon at 2.60 GHz) is not recorded against the earlier ones, so it is
 counted as a host of its own, and so is host 5 (an eight-core machine whose
-transistor run at tt is compared with the review host's 357 CPU s below). Neither 78afe9e nor bd92cee was run on
+transistor run at tt is compared with the review host's 357 CPU s below).
+Host 6 is an eight-core Intel Xeon at 2.60 GHz, as host 4, but the two
+were not compared, so it is counted as a host of its own. Neither 78afe9e nor bd92cee was run on
 host 3, so it is not known whether host 3 is of host 1's kind, and
 no figure of host 3 is set against the CI run of 78afe9e. The notes compare
 the benches of 7fcb82f and 69c43c8 with each other
@@ -197,6 +201,16 @@ two phases of the pll configuration.
      - 4.8
      - 5.6
      - 11.6
+   * - f9b7750
+     - 6
+     - 51.2
+     - 345
+     - 49.2
+     - 325
+     - 44.5
+     - 4.8
+     - 8.1
+     - 18.4
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
@@ -403,3 +417,95 @@ printed none.
 These sum to 11,338 CPU s, 189 CPU minutes, of the pll configuration's spec
 phase. The flow bench, the reset test, the bring-up run and signoff's own
 work are not counted in it.
+
+CI run of f9b7750
+-----------------
+
+The clean-clone CI run of commit f9b7750 (the lock split, no change to a
+bench) on host 6 took 3069.7 s, 51.2 minutes, of wall time and 345 CPU
+minutes (``/usr/bin/time`` around ``.ci/run``), and both configurations
+ended SIGNOFF PASS. Its tt transistor run took 533.2 CPU s, so the run
+scales to 51.2 × 357 / 533.2 = 34.3 minutes on the review host, against the
+30 minutes of the target. Host 6 runs the decks about 1.5 times slower in CPU
+than the review host; its wall time was 1.15 times that of the review's CI
+run of fa51a0a (44.4 minutes). The spec phase
+took 2668 s and the faults phase 286 s of wall time; the pll configuration
+took 49.2 minutes and 325 CPU minutes, the chargepump configuration 8.1
+minutes and 18.4 CPU minutes beside it.
+
+CPU seconds of the spec phase's benches as each printed them. The logic,
+reset, flow and bring-up benches print no CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Sum
+   * - pump, six samples each, and the slow corner at −40 °C
+     - 2362
+     - 1959 and 294
+     - 1924
+     - 6538
+   * - loop
+     - 1378
+     - 1347
+     - 1388
+     - 4113
+   * - loop, block fit
+     - 318
+     - 347
+     - 305
+     - 970
+   * - loop, settling run
+     - 526
+     - 529
+     - 496
+     - 1552
+   * - loop, transistor run
+     - 533
+     - 471
+     - 587
+     - 1591
+   * - spur
+     - 493
+     - 455
+     - 606
+     - 1554
+   * - blocks
+     - 493
+     - 507
+     - 485
+     - 1485
+   * - clock, six samples each
+     - 256
+     - 312
+     - 419
+     - 986
+   * - gain
+     - 286
+     - 304
+     - 271
+     - 861
+   * - ring
+     - 160
+     - 149
+     - 167
+     - 476
+   * - temperature
+     - no row
+     - 190
+     - 203
+     - 393
+   * - bypass and bias
+     - 5
+     - 5
+     - 6
+     - 15
+
+The benches sum to 16,421 CPU s, 274 CPU minutes, of the pll
+configuration's spec phase (the loop's three parts counted once, in its
+total).
+

@@ -158,9 +158,13 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
-commit cc089ca on a clean clone. Every bench that runs no control logic
-repeated the figures of the CI runs of commits 08ba406 and 69c43c8 on the
-same circuits. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
+commit f9b7750 on a clean clone, which ended SIGNOFF PASS for both
+configurations. The logic suites, the model's cold starts and the bring-up ran
+in Verilator, the reset test in Icarus. Every bench that runs no control logic
+repeated the figures of the CI runs of commits cc089ca, 08ba406 and 69c43c8
+on the same circuits. Of the model rows only the longest lock of the logic
+suites at slow moved (15.51 µs against 15.49 µs in the CI run of cc089ca),
+because the slow N = 20 sweep now crosses another band threshold. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
 buffer (Magic, capacitance only) with every other block from its schematic,
 which the Source column gives as "extracted pump". The ring, temperature,
 bypass and bias benches hold no pump and simulate schematics only. The model
@@ -181,7 +185,7 @@ extracted pump.
    "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "1.93 to 2.10 MHz", "1.90 to 2.13 MHz", "2.00 to 2.05 MHz", "blocks and gain, model after the fit", "model"
    "Phase margin, N = 16 to 20", "at least 55°", "62.5°", "61.4°", "62.7°", "blocks and gain, model after the fit", "model"
    "Cold start to lock, N = 16 to 20", "at most 20 µs", "14.84 µs", "14.84 µs", "14.84 µs", "blocks, cold start with ``pll_ctrl``", "model"
-   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.49 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
+   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.51 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
    "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Accepted control window inside the verified one", "at least 0 mV (project)", "16.9 mV", "20.3 mV", "14.9 mV", "blocks, the check's rule on the fitted tables", "model"
@@ -304,7 +308,7 @@ Stretch goals
 The two stretch rows are printed and gate nothing.
 
 Random jitter at most 9 ps is met at fast (7.9 ps) and missed at tt (9.5 ps)
-and slow (10.7 ps), by the model estimate in the CI run of commit 08ba406. The
+and slow (10.7 ps), by the model estimate in the CI runs of commits 08ba406 and f9b7750. The
 ring is the largest source at every corner.
 
 .. csv-table::
@@ -334,7 +338,8 @@ Further results
 ---------------
 
 The duty cycle, logic layout and bring-up figures come from the CI run of
-commit cc089ca where a row says CI, and from the run that a row names
+commit f9b7750 where a row says CI (the CI run of commit cc089ca gave the same
+figures), and from the run that a row names
 otherwise. The cold-start sweep, the crossings and the whole transistor loop
 are runs outside CI.
 
@@ -456,7 +461,7 @@ drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
 Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
 extraction holds 371 devices, 362 of them transistors.
 
-In the CI runs of commits 69c43c8, 08ba406 and cc089ca, ``signoff run
+In the CI runs of commits 69c43c8, 08ba406, cc089ca and f9b7750, ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
 was 75.7 ps over six samples at tt on the extraction.
 

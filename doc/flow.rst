@@ -170,7 +170,9 @@ Results
 The figures below come from the CI run of commit cc089ca on a clean clone,
 timed on the routed layout with extracted parasitics. That commit judges a
 band step on the counts scaled by the bank's ratio, which adds multipliers to
-the logic.
+the logic. The CI run of commit f9b7750 gave the same slacks, violations and
+derate, and the same 6624 cells of 75,682 µm² from synthesis; its worst paths
+were not read.
 
 .. list-table::
    :header-rows: 1

@@ -41,8 +41,13 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-cc089ca on a clean clone. Every bench that runs no control logic repeated the
-figures of the CI runs of 08ba406 and 69c43c8 on the same circuits. In that run every bench that holds the charge pump
+f9b7750 on a clean clone, which ended SIGNOFF PASS for both configurations.
+The logic suites, the model's cold starts and the bring-up ran in Verilator,
+the reset test in Icarus. Every bench that runs no control logic repeated the
+figures of the CI runs of cc089ca, 08ba406 and 69c43c8 on the same circuits;
+of the model rows only the longest lock of the logic suites at slow moved
+(15.51 µs against 15.49 µs), because the slow N = 20 sweep now crosses
+another band threshold. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
 capacitance only), and every other block its schematic. The ring, temperature,
 bypass and bias benches hold no pump, so their figures are from the schematic.
@@ -63,7 +68,7 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 1.93 to 2.10 MHz | 1.90 to 2.13 MHz | 2.00 to 2.05 MHz | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Phase margin, ratios 16 to 20 | at least 55° | 62.5° | 61.4° | 62.7° | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 14.84 µs | 14.84 µs | 14.84 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
-| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.49 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Verilator | model |
+| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.51 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Verilator | model |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
 | Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Verilator | model |
 | Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
