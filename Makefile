@@ -51,7 +51,16 @@ crossings: $(LAYOUTS) $(VENV)/ready
 loop-reference: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim benches/long.toml reference --corner $(or $(CORNER),tt) --out build/signoff/long.sim.reference
 
-test: pytest signoff
+# The pytest suite runs beside the signoff runs, as it takes one core for about two
+# minutes, and its log is printed before theirs. Either one failing fails the target.
+test: $(LAYOUTS) $(VENV)/ready
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & pytest=$$!; \
+	$(MAKE) --no-print-directory signoff > build/signoff.out 2>&1; status=$$?; \
+	wait $$pytest || status=1; \
+	cat build/pytest.log build/signoff.out; \
+	if [ $$status -ne 0 ]; then echo "make test: the pytest suite or a signoff run failed"; fi; \
+	exit $$status
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -1,9 +1,9 @@
 CPU time of CI
 ==============
 
-CI runs ``.ci/run`` on a clean clone, and that script runs ``make test``. After
-the pytest suite, the Makefile starts ``signoff run`` on ``signoff/pll.toml``
-and ``signoff/chargepump.toml`` at once, so that the short runs of one
+CI runs ``.ci/run`` on a clean clone, and that script runs ``make test``. The
+Makefile starts the pytest suite beside ``signoff run`` on ``signoff/pll.toml``
+and ``signoff/chargepump.toml``, and the two configurations at once, so that the short runs of one
 configuration fill the cores that the last long runs of the other leave idle.
 Each ``signoff run`` is wrapped in ``/usr/bin/time``, which writes
 ``build/signoff-NAME.time``, and CI prints that file after the configuration's
@@ -110,6 +110,55 @@ bench of the spec phase. Three changes followed, each measured on one host
    (``benches/ngspice_cpu.sh``, called from the deck's control section, reads
    the ngspice process's user and system time), so that every bench of the
    spec phase can be summed below.
+
+Third attempt
+-------------
+
+The CI run of f9b7750 on host 6 (below) scaled to 34.3 minutes. Its spec
+phase took 2668 s of wall time, and it ended when the flow bench ended: the
+flow started 1480 s into the phase, because signoff starts the runs that the
+rows need in the order of the rows, the locked file's first, and the flow's
+rows come after the pump's and the spur's, and it then ran 1185 s, 911 of
+them in the detailed router. Every other run had ended by 2479 s, the last
+being the pump at −40 °C, whose row is one of the project's own and so came
+after every locked row. The runs' wall times summed to 18,877 s, 2360 s over
+eight cores. The pytest suite ran before the signoff runs for 105 s of wall
+time on one core. Four changes were measured on this host, each against the
+figures before it:
+
+#. The pump deck's tolerances, which the review named as the place to look.
+   The deck of the tt sample 1 netlist of that run, with ``rusage all``
+   after ``run``, as it stands (``abstol=1e-13``, ``vntol=1e-7``) and with
+   the defaults (``1e-12``, ``1e-6``), side by side on a machine otherwise
+   idle: 272.9 against 273.5 CPU s, 20,275 time points of which 2698
+   rejected in both, 85,074 against 84,478 Newton iterations, and load time
+   232.7 against 230.8 s. The timestep follows the truncation error, not
+   these tolerances, so the deck keeps them. With trap and the default
+   tolerances the same deck stopped on "timestep too small" at 3.67 µs on
+   ``refin`` after 154 CPU s, as trap did before
+   (``failures/pump-bench-timestep.rst``). The project was not changed.
+#. The flow's floorplan (``flow/config.mk``). The flow of the tree of
+   commit f959db3, run three times side by side with two threads each:
+   at 50 % utilization and 0.60 placement density it took 910 s of wall time
+   and 1665 CPU s, the detailed router starting from 2592 violations and
+   taking 727 s; at 40 % and 0.50, 749 s and 1375 CPU s (2333 violations,
+   569 s); at 30 % and 0.40, 622 s and 1099 CPU s (2209 violations, 441 s).
+   Setup slack stayed at 1.267 and 2.622 ns at the slow and fast corners,
+   and hold slack fell from 0.195 and 0.054 ns to 0.147 and 0.034 ns at 40 %
+   (0.146 and 0.033 at 30 %). The flow takes 40 % and 0.50: the core grows
+   by a quarter where 30 % would have made it two thirds larger for another
+   127 s.
+#. The order of the project's own rows in ``signoff/pll.toml``: the rows
+   whose runs no locked row starts come longest first (the pump at −40 °C,
+   then the temperature and gain benches), so that the pump at −40 °C no
+   longer starts after the short bypass runs.
+#. The pytest suite runs beside the signoff runs in ``make test``, and its
+   log is printed before theirs; a failed test or a failed configuration
+   each fail the target. A failing test and a configuration that ends
+   SIGNOFF FAIL were each run through the target, with a stand-in for
+   signoff, and each made it fail.
+
+The closing CI run below gives the figures after these changes.
 
 Whole CI runs
 -------------

@@ -96,8 +96,14 @@ Flow settings
      - The platform would take the first ``-period`` of the SDC, which is a
        variable there. Synthesis is timed for ``fcal``, the fastest clock.
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
-     - 50 %, 0.60
-     - Room for the clock tree, hold buffers and routing on four layers.
+     - 40 %, 0.50
+     - Room for the clock tree, hold buffers and routing on four layers. At
+       50 % and 0.60 the detailed router started from 2592 violations and
+       took five passes over 727 s; at 40 % and 0.50 it started from 2333
+       and took 569 s, and the whole flow 749 s against 910 s of wall time
+       (the two run side by side on the tree of commit f959db3,
+       ``doc/cpu.rst``). The core grows by a quarter, and no row bounds the
+       logic's area.
    * - ``PLACE_PINS_ARGS``
      - ``-exclude left:* -exclude right:*``
      - A Metal3 pin on a side edge can sit beside a rail's via stack to the ring

@@ -18,8 +18,11 @@ export PLATFORM_TCL = $(FLOW_DIR)/derate.tcl
 export ABC_CLOCK_PERIOD_IN_PS = 3800
 
 # floorplan
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.60
+# 40 % and 0.50 in place of 50 % and 0.60: the detailed router then starts from 10 %
+# fewer violations and clears them in less time (the flow took 749 s against 910 s of wall
+# time, run side by side, doc/cpu.rst), for a core a quarter larger.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.50
 # A Metal3 pin on a side edge sits beside the via stacks that join the Metal1 rails to the
 # ring, and one such spacing violation never cleared, so the pins go on the top and bottom.
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
