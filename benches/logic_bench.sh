@@ -18,8 +18,8 @@ verilate=(verilator --binary --timing --sched-zero-delay --assert -Wno-fatal --b
           -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O0" --top-module logic_tb -Mdir "$dir/obj" "${sources[@]}")
 bench=("$dir/obj/Vlogic_tb" +verilator+quiet)
 
-# rebuilt only when a source, a flag or the tool's version changes
-stamp=$( { verilator --version; echo "${verilate[*]}"; cat "${sources[@]}"; } | sha256sum | cut -d' ' -f1)
+# rebuilt only when a source, a flag, Verilator's version or the C++ compiler's version changes
+stamp=$( { verilator --version; "${CXX:-g++}" --version | head -n 1; echo "${verilate[*]}"; cat "${sources[@]}"; } | sha256sum | cut -d' ' -f1)
 if [ ! -x "$dir/obj/Vlogic_tb" ] || [ "$(cat "$dir/obj/stamp" 2>/dev/null)" != "$stamp" ]; then
   rm -f "$dir/obj/stamp" "$dir/obj/Vlogic_tb"
   if ! MAKEFLAGS= "${verilate[@]}" > "$dir/compile.log" 2>&1 || [ ! -x "$dir/obj/Vlogic_tb" ]; then
@@ -66,6 +66,7 @@ wait
 # results in the order of the suites file
 failures=0
 stopped=0
+stepped=0
 rm -f "$dir/longest.txt"
 for suite in "${suites[@]}"; do
   if [ "$(cat "$dir/$suite.rc" 2>/dev/null)" != 0 ] || ! grep -q '^DONE suite' "$dir/$suite.log"; then
@@ -77,6 +78,16 @@ for suite in "${suites[@]}"; do
   grep '^\(PASS\|FAIL\) ' "$dir/$suite.log"
   failures=$((failures + $(grep -c '^FAIL ' "$dir/$suite.log")))
   grep '^longest_lock_us = ' "$dir/$suite.log" >> "$dir/longest.txt"
+  # starts whose band check stepped a band, one line a suite
+  line=$(grep '^stepped_starts = ' "$dir/$suite.log")
+  count=${line#stepped_starts = }
+  count=${count%% *}
+  if [ "$(grep -c '^stepped_starts = ' "$dir/$suite.log")" -ne 1 ] || ! [[ $count =~ ^[0-9]+$ ]]; then
+    echo "logic-bench: suite $suite printed no single stepped_starts line" >&2
+    stopped=1
+    continue
+  fi
+  stepped=$((stepped + count))
 done
 if [ $stopped -ne 0 ]; then
   exit 1
@@ -87,4 +98,5 @@ if [ ! -s "$dir/longest.txt" ]; then
 fi
 sort -g -k3,3 "$dir/longest.txt" | tail -n 1 \
   | sed 's/^longest_lock_us = \([^ ]*\) (\(.*\))$/longest lock: \2\nlongest_lock_us = \1/'
+echo "stepped_starts = $stepped"
 echo "failures = $failures"

@@ -287,6 +287,7 @@ module logic_tb;
   endtask
 
   real   longest_lock_ns = -1.0;
+  int    stepped_starts = 0;  // starts from restart to lock whose band check stepped a band
   string longest_lock_case = "";
 
   task automatic cold_start(input int ratio, input real timeout_ns,
@@ -302,6 +303,7 @@ module logic_tb;
     restart(ratio, 1'b0, enabled);
     wait_for_lock(timeout_ns, seen);
     lock_ns = seen < 0.0 ? -1.0 : seen - enabled;
+    if (dut.band_stepped) stepped_starts++;
     if (lock_ns > longest_lock_ns) begin
       longest_lock_ns = lock_ns;
       longest_lock_case = $sformatf("N %0d scale %.4f fcal delay %.1f ns band %0d", ratio, fvco_scale,
@@ -367,11 +369,15 @@ module logic_tb;
     return best;
   endfunction
 
-  task automatic case_fine_sweep(input string corner, input int ratio, input real delay_ns, input int faster_band);
+  // must_step: the sweep fails when none of its starts steps a band (F27)
+  task automatic case_fine_sweep(input string corner, input int ratio, input real delay_ns, input int faster_band,
+                                 input bit must_step);
     real centre, lock_ns, volts, hz, longest, longest_scale;
     int missed, steps, stepped;
-    string misses, stepped_scales;
+    string misses, stepped_scales, required;
     centre = threshold_scale(ratio, faster_band);
+    required = "";
+    if (must_step) required = " (at least one required)";
     steps = int'(2.0 * FINE_SWEEP_HALF_SPAN / FINE_SWEEP_STEP) + 1;
     fcal_delay_ns = delay_ns;
     longest = -1.0;
@@ -399,18 +405,21 @@ module logic_tb;
       end
     end
     if (stepped > 0) stepped_scales = {" at scale", stepped_scales};
-    check($sformatf("F14_%s_%0d_phase_%.1fns", corner, ratio, delay_ns), missed == 0 && longest > 0.0,
-          $sformatf("%s N %0d fcal delay %.1f ns, %0d ring scales %.4f to %.4f, longest lock %.2f us at scale %.4f, %0d stepped%s, %0d missed%s",
+    check($sformatf("F14_%s_%0d_phase_%.1fns", corner, ratio, delay_ns),
+          missed == 0 && longest > 0.0 && (!must_step || stepped > 0),
+          $sformatf("%s N %0d fcal delay %.1f ns, %0d ring scales %.4f to %.4f, longest lock %.2f us at scale %.4f, %0d stepped%s%s, %0d missed%s",
                     corner, ratio, delay_ns, steps, centre * (1.0 - FINE_SWEEP_HALF_SPAN),
                     centre * (1.0 + FINE_SWEEP_HALF_SPAN), longest / 1000.0, longest_scale, stepped,
-                    stepped_scales, missed, misses));
+                    stepped_scales, required, missed, misses));
     fvco_scale = 1.0;
     fcal_delay_ns = 0.0;
   endtask
 
-  task automatic fine_sweeps(input string corner, input int ratio, input int faster_band);
+  // steps_after_first: every sweep but the one at 0 ns must step a band
+  task automatic fine_sweeps(input string corner, input int ratio, input int faster_band,
+                             input bit steps_after_first);
     for (int phase = 0; phase < FINE_SWEEP_PHASES; phase++)
-      case_fine_sweep(corner, ratio, phase * FINE_SWEEP_PHASE_NS, faster_band);
+      case_fine_sweep(corner, ratio, phase * FINE_SWEEP_PHASE_NS, faster_band, steps_after_first && phase > 0);
   endtask
 
   // trim against the ideal code from the measured fvco/8 at the two taps
@@ -481,7 +490,8 @@ module logic_tb;
     return int'(quotient) - 8;
   endfunction
 
-  task automatic case_band_step(input string corner, input int ratio, input int toward);
+  // from_band: the band that the search must pick, so that the step leaves that band
+  task automatic case_band_step(input string corner, input int ratio, input int toward, input int from_band);
     real lock_ns, volts, hz;
     int count_low, count_high, span, target, step, expected_band, expected_icp;
     logic [31:0] status;
@@ -497,14 +507,47 @@ module logic_tb;
     expected_band = search_band + step;
     expected_icp = trim_code(ratio, span, search_band, expected_band);
 
-    check($sformatf("F19_%s_%0d_step_%s", corner, ratio, toward < 0 ? "faster" : "slower"),
-          step == toward && status[3] && int'(band) == expected_band && int'(icp) == expected_icp
+    check($sformatf("F19_%s_%0d_step_%0d_to_%0d", corner, ratio, from_band, from_band + toward),
+          search_band == from_band && step == toward && status[3] && int'(band) == expected_band && int'(icp) == expected_icp
           && lock_ns > 0.0 && lock_ns <= COLD_START_LIMIT_NS && !cal_error
           && volts >= WINDOW_LOW && volts <= WINDOW_HIGH && frequency_right(hz, ratio),
           $sformatf("%s N %0d counts %0d %0d span %0d window %0d to %0d target %0d, search band %0d, band %0d (expected %0d), stepped %0d, icp %0d (expected %0d), lock after %.2f us, vctrl %.3f V, fvco %.4f MHz, cal_error %0d",
                     corner, ratio, count_low, count_high, span, count_low - span / 8, count_high + span / 8,
                     target, search_band, band, expected_band, status[3], icp, expected_icp, lock_ns / 1000.0,
                     volts, hz / 1.0e6, cal_error));
+  endtask
+
+  // a step whose band's scaled counts still miss the target: STEP goes to FAULT, and the
+  // loop is never closed (F26)
+
+  task automatic case_step_misses(input string corner, input int ratio);
+    real enabled, seen, lock_seen;
+    int count_low, count_high, span, target, step;
+    bit closed;
+    logic [31:0] status;
+    search_band = -1;
+    restart(ratio, 1'b0, enabled);
+    closed = 1'b0;
+    while (!cal_error && $realtime - enabled < 2 * COLD_START_LIMIT_NS) begin
+      @(posedge clk);
+      closed |= pfd_en;
+    end
+    seen = cal_error ? $realtime : -1.0;
+    wait_for_lock(COLD_START_LIMIT_NS, lock_seen);
+    closed |= pfd_en;
+    apb_read(ADDR_STATUS, status);
+    count_low = int'(dut.count_low);
+    count_high = int'(dut.count_high);
+    span = count_high - count_low;
+    target = 16 * ratio;
+    step = target > count_high + span / 8 ? -1 : target < count_low - span / 8 ? 1 : 0;
+    check($sformatf("F26_%s_%0d_step_misses", corner, ratio),
+          seen > 0.0 && lock_seen < 0.0 && !closed && !lock && status[3:0] == 4'b1010
+          && step != 0 && int'(band) == search_band + step,
+          $sformatf("%s N %0d counts %0d %0d window %0d to %0d target %0d, search band %0d, band %0d, cal_error after %.2f us, lock seen %0d, pfd_en seen %0d, status 0x%0h",
+                    corner, ratio, count_low, count_high, count_low - span / 8, count_high + span / 8, target,
+                    search_band, band, seen < 0.0 ? -1.0 : (seen - enabled) / 1000.0, lock_seen >= 0.0,
+                    closed, status));
   endtask
 
   // loss of lock with the loop held open and the oscillator off by a fraction
@@ -817,18 +860,19 @@ module logic_tb;
       case_cold_start("fast", 20);
       case_band_sweep("fast", 18, 7, 0.015);
     end else if (suite == "tt_fine_16") begin
-      fine_sweeps("tt", 16, -1);
+      fine_sweeps("tt", 16, -1, 1'b0);
     end else if (suite == "tt_fine_20") begin
-      fine_sweeps("tt", 20, -1);
+      fine_sweeps("tt", 20, -1, 1'b0);
     end else if (suite == "slow_fine_16") begin
-      fine_sweeps("slow", 16, -1);
+      fine_sweeps("slow", 16, -1, 1'b0);
     end else if (suite == "slow_fine_20") begin
-      // the band 0 and 1 threshold, where the check steps, rather than the nearest one
-      fine_sweeps("slow", 20, 0);
+      // the band 0 and 1 threshold, where the check steps, rather than the nearest one; on
+      // the committed slow file the starts at 3 and 6 ns step there, and must (F27)
+      fine_sweeps("slow", 20, 0, 1'b1);
     end else if (suite == "fast_fine_16") begin
-      fine_sweeps("fast", 16, -1);
+      fine_sweeps("fast", 16, -1, 1'b0);
     end else if (suite == "fast_fine_20") begin
-      fine_sweeps("fast", 20, -1);
+      fine_sweeps("fast", 20, -1, 1'b0);
     end else if (suite == "slow_band0_edge") begin
       case_cold_start("slow_band0_edge", 20);
     end else if (suite == "slow_low_gain") begin
@@ -838,9 +882,19 @@ module logic_tb;
       for (int step = 0; step < 4; step++) case_trim("fast_high_gain", 16, 2.0 * step);
       for (int step = 0; step < 4; step++) case_trim("fast_high_gain", 20, 2.0 * step);
     end else if (suite == "tt_step_faster") begin
-      case_band_step("tt", 20, -1);
+      case_band_step("tt", 20, -1, 1);
     end else if (suite == "tt_step_slower") begin
-      case_band_step("tt", 20, 1);
+      case_band_step("tt", 20, 1, 0);
+    end else if (suite == "tt_step_7_8") begin
+      case_band_step("tt", 20, 1, 7);
+    end else if (suite == "tt_step_8_7") begin
+      case_band_step("tt", 20, -1, 8);
+    end else if (suite == "tt_step_11_12") begin
+      case_band_step("tt", 20, 1, 11);
+    end else if (suite == "tt_step_12_11") begin
+      case_band_step("tt", 20, -1, 12);
+    end else if (suite == "tt_step_misses") begin
+      case_step_misses("tt", 20);
     end else if (suite == "tt_short_bands") begin
       case_no_calibration("unreachable_tt_short_bands_20", 20);
     end else begin
@@ -850,6 +904,7 @@ module logic_tb;
 
     if (longest_lock_ns > 0.0)
       $display("longest_lock_us = %.3f (%s %s)", longest_lock_ns / 1000.0, suite, longest_lock_case);
+    $display("stepped_starts = %0d (%s)", stepped_starts, suite);
     $display("DONE suite %s checks %0d failed %0d", suite, checks, failures);
     $finish;
   end

@@ -524,7 +524,7 @@ def logic_on_fit(folder, params_file):
         reason = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
         raise BenchError(f"the logic bench on the fit stopped: {reason}")
     failed, checks = suite_failures(done.stdout)
-    return corner, failed, checks, longest_lock_us(done.stdout)
+    return corner, failed, checks, longest_lock_us(done.stdout), stepped_starts(done.stdout)
 
 
 def longest_lock_us(text):
@@ -539,6 +539,17 @@ def longest_lock_us(text):
     if not (math.isfinite(value) and value > 0):
         raise BenchError(f"the logic bench's longest lock reads {lines[0]!r}")
     return value
+
+
+def stepped_starts(text):
+    """Starts of the logic bench's suites whose band check stepped a band, from its one total line."""
+    lines = [line for line in text.splitlines() if line.startswith("stepped_starts = ")]
+    if len(lines) != 1:
+        raise BenchError(f"the logic bench printed {len(lines)} stepped_starts lines, not one")
+    value = lines[0].split("=", 1)[1].strip()
+    if not value.isdigit():
+        raise BenchError(f"unreadable {lines[0]!r} from the logic bench")
+    return int(value)
 
 
 # accepted control window
@@ -700,11 +711,12 @@ def blocks_bench(folder, vdd):
     summary["model_lock_us"] = max(figures[f"lock_{ratio}_us"] for ratio in RATIOS)
     report("model (pll_analog with this corner's block fit) over ratios 16 to 20", summary | figures)
 
-    corner, failed, checks, longest = logic_on_fit(folder, params_file)
+    corner, failed, checks, longest, stepped = logic_on_fit(folder, params_file)
     if failed:
         print(f"logic checks that fail on the fit: {' '.join(failed)}")
     report(f"logic bench suites of corner {corner} on this corner's block fit (model, Verilator)",
-           {"fit_logic_failures": len(failed), "fit_logic_checks": checks, "fit_longest_lock_us": longest})
+           {"fit_logic_failures": len(failed), "fit_logic_checks": checks, "fit_longest_lock_us": longest,
+            "fit_logic_stepped": stepped})
     accepted, verified = accepted_window(params), verified_window(vdd)
     report("control window that the band search accepts on this corner's block fit (model), inside the verified window", {
         "window_accepted_low_v": accepted[0], "window_accepted_high_v": accepted[1],

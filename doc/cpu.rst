@@ -558,3 +558,16 @@ The benches sum to 16,421 CPU s, 274 CPU minutes, of the pll
 configuration's spec phase (the loop's three parts counted once, in its
 total).
 
+What the bench tables leave out
+-------------------------------
+
+The tables above count the CPU that each bench prints. They leave out the
+``post.py`` runs that read the pump, ring and clock benches' logs (each ended
+within a second of its start in the CI run of f9b7750, by its log's times),
+the logic, reset, flow and bring-up benches, which print no CPU, the
+chargepump configuration (whose total is in the table of whole runs), and
+signoff's own work. ``benches/divider.sp`` runs only in
+``benches/crossings.toml``, outside CI, so no CI table holds it; the divider
+decks of the block fit are counted in the loop, blocks and gain benches,
+which run each deck through ``counted_run``.
+

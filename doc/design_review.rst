@@ -15,7 +15,10 @@ loop and by running the logic bench around the model, which gave F14 to F18.
 The completed specification was reviewed by a clean-clone CI run, by
 printing the check's stepped bit over the logic bench's fine sweeps and by
 running the bench on a copy of the logic with the step reversed, which gave
-F19 and F20.
+F19 and F20. The band step and CI-time changes were reviewed by running
+copies of the logic with the step broken in several ways through the whole
+logic bench, which gave F25 to F28 (F21 to F24 are the repairs of the next
+part of the work and are not built yet).
 A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
@@ -369,12 +372,17 @@ is carried as a row in ``signoff/pending`` until it is built.
        band toward the target, judged on the counts.
      - Logic bench suites ``tt_step_faster``, ``tt_step_slower`` and
        ``slow_fine_20`` (one start of 26 steps at fcal delays of 3 and 6 ns),
-       in Verilator on the committed files and on the gain bench's block fits. Case
+       in Verilator on the committed files, and in the blocks bench on the
+       block fit of the suite's corner (the tt suites on the tt fit,
+       ``slow_fine_20`` on the slow fit); the gain bench runs no logic
+       suite. Case
        ``band_step_swapped`` of ``tests/test_assertions.py``. With
        ``tests/faults/band-step-swapped.patch`` the assertion stops these
        three suites, and with the assertion removed they fail
        ``F19_tt_20_step_faster``, ``F19_tt_20_step_slower`` and the sweeps at
-       3 and 6 ns, while every other suite passes.
+       3 and 6 ns, while every other suite passes. Those checks are now named
+       ``F19_tt_20_step_1_to_0`` and ``F19_tt_20_step_0_to_1``, and each also
+       requires the search's band (1 and 0).
    * - F20
      - CI outgrew its budget. The clean-clone CI run of cb32f7f took 65.2
        minutes of wall time and 316 CPU minutes, and its logic bench, 13
@@ -390,3 +398,70 @@ is carried as a row in ``signoff/pending`` until it is built.
      - CI wall time and the CPU of every bench of the closing CI run in
        ``doc/cpu.rst``, and the ``ci_cpu`` row of ``signoff/pending`` while
        the target is not met.
+   * - F25
+     - Every forced step lay between bands 0 and 1, where flipping the lowest
+       bit of the band is the right step. A copy of the logic with
+       ``band_code ^ 4'd1`` in place of the step in CHECK passed all 76
+       checks; only the assertion unit case of ``tests/test_assertions.py``
+       (band 4 to 3) stopped it.
+     - moderate
+     - Four suites on variants of the tt file force steps between middle
+       bands at N = 20, each way and from odd to even bands and back:
+       ``tt_step_7_8`` and ``tt_step_11_12`` (tuning scaled by 0.1 and 0.05
+       below 0.60 V, band 7 at 1025.6 MHz and band 11 at 1020.4 MHz at
+       0.60 V, so the search keeps the band and its window begins above the
+       target), ``tt_step_8_7`` and ``tt_step_12_11`` (tuning scaled by 1.5
+       below and 0.1 and 0.05 above, band 8 at 975.6 MHz and band 12 at
+       980.4 MHz, so the window ends below the target). Each has the checks
+       of the F19 suites and also requires the search's band.
+     - Logic bench suites ``tt_step_7_8``, ``tt_step_8_7``,
+       ``tt_step_11_12`` and ``tt_step_12_11`` on the committed tt file, and
+       in the blocks bench on the tt fit. A copy of the logic with the flip
+       of the lowest bit, run once by hand through the whole logic bench on
+       the tree of this change: the assertion ``band_step_toward_target``
+       stopped ``tt_step_7_8`` (band 7 to 6), ``tt_step_8_7`` (8 to 9),
+       ``tt_step_11_12`` (11 to 10), ``tt_step_12_11`` (12 to 13) and
+       ``tt_step_misses`` (7 to 6), and every other suite passed.
+   * - F26
+     - No suite reached the path from STEP to FAULT. A copy with
+       ``if (!step_holds_target)`` in STEP replaced by ``if (1'b0)`` passed
+       every check, so a band whose scaled counts miss the target would close
+       the loop on the wrong band until the lock timeout.
+     - moderate
+     - Suite ``tt_step_misses``: the tuning is scaled by 0.1 on both sides
+       and band 7 runs at 1020.4 MHz at 0.60 V, so band 7's window (counts
+       324 to 328) misses the target 320 and the counts scaled to band 8 miss
+       it too. The case requires ``cal_error`` within 40 µs, ``pfd_en`` never
+       high from the start to 20 µs after the error, no lock, STATUS read over
+       APB as stepped and ``cal_error`` without lock or ``cal_done`` (0xa),
+       and a final band one step from the search's band toward the target.
+     - Check ``F26_tt_20_step_misses`` of the logic bench on the committed tt
+       file, and in the blocks bench on the tt fit. The copy with the check
+       removed, run once by hand through the whole logic bench on the tree of
+       this change: ``F26_tt_20_step_misses`` failed (``pfd_en`` seen high,
+       ``cal_error`` only after 22.55 µs, from the lock timeout), and every
+       other check passed.
+   * - F27
+     - The slow N = 20 sweep printed how many of its starts stepped but
+       passed when none did, so a change that moved its starts off the step
+       would go unseen.
+     - minor
+     - The sweeps of ``slow_fine_20`` at fcal delays of 3 and 6 ns fail when
+       none of their 26 starts steps (the committed slow file steps one
+       start in each). Every suite prints ``stepped_starts``, the logic bench
+       prints their sum, and the blocks bench prints it for its corner's
+       suites on its own fit as ``fit_logic_stepped``; a suite without the
+       line stops the bench. This file now says where each suite runs (F19).
+     - Checks ``F14_slow_20_phase_3.0ns`` and ``F14_slow_20_phase_6.0ns``;
+       ``tests/test_blocks_logic.py`` for the reading of the figure.
+   * - F28
+     - The CPU table of ``doc/cpu.rst`` summed the benches' printed CPU
+       without saying what it left out, and the logic bench's rebuild stamp
+       held Verilator's version but not the C++ compiler's, so a compiler
+       change would reuse an old build.
+     - minor
+     - ``doc/cpu.rst`` names the CPU that its tables leave out. The stamp
+       holds the first line of ``${CXX:-g++} --version``, as ``sw/run.sh``
+       holds its compiler's.
+     - ``doc/cpu.rst``; ``benches/logic_bench.sh``.
+

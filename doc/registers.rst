@@ -432,10 +432,12 @@ assertions on, around the real-number model (``model/pll_analog.sv``), once for 
 runs the suites side by side (``LOGIC_JOBS`` at once, every core by default). A line names a corner's parameter file or a
 variant of it, which the bench writes into its build folder (tuning gain
 scaled about 0.60 V, or every band scaled). Each check prints PASS or FAIL
-with its figures, and the last line is ``failures = N``. The bench exits
+with its figures. Each suite prints ``stepped_starts``, the number of its
+starts whose check stepped a band, and the bench prints their sum before its
+last line, ``failures = N``; a suite without that line stops the bench. The bench exits
 non-zero when it does not compile or when the model stops. It is compiled
-once into its build folder and again only when a source, a flag or the
-Verilator version changes. The suites file is
+once into its build folder and again only when a source, a flag, the
+Verilator version or the C++ compiler's version changes. The suites file is
 ``tests/cases/logic_suites.txt`` unless ``LOGIC_SUITES`` names another.
 
 The bench's parameter files (``tests/cases/model_tt.params``,
@@ -445,8 +447,8 @@ runs the suites of its own corner (the suite named as the corner and the
 variants written from its file) with the parameter file that the run has just
 fitted in their place. A corner without a file of its own, such as a crossing
 corner, runs the suites of the corner that shares its process. The failed checks are printed as
-``fit_logic_failures``, and a suite that does not compile, stops or prints no
-DONE line fails the bench.
+``fit_logic_failures``, the starts that stepped as ``fit_logic_stepped``, and
+a suite that does not compile, stops or prints no DONE line fails the bench.
 
 .. list-table::
    :header-rows: 1
@@ -470,15 +472,24 @@ DONE line fails the bench.
        locks within 20 µs without ``cal_error``, on the nearest band, with
        vctrl inside 0.35 to 0.85 V and fvco right within 0.1 %. The suite
        prints the longest lock that it met as ``longest_lock_us``, and the
-       bench prints the longest over its suites.
+       bench prints the longest over its suites. For slow at N = 20 the
+       sweeps at 3 and 6 ns also fail when none of their starts steps.
    * - ``F19_*``
      - On variants of the tt file bent about 0.60 V (``gain`` below,
        ``gain_above`` above) with one band anchored, the search's band misses
-       the target once on each side at N = 20. STATUS reads ``stepped``, the
+       the target once on each side at N = 20: from band 1 to 0 and 0 to 1,
+       and between middle bands, 7 to 8, 8 to 7, 11 to 12 and 12 to 11. The
+       search ends on the named band, STATUS reads ``stepped``, the
        band ends one step from the search's band toward the target, ICP is
        the trim law's code on the span scaled to the new band, and the loop
        locks within 20 µs with vctrl inside 0.35 to 0.85 V and fvco right
        within 0.1 %
+   * - ``F26_tt_20_step_misses``
+     - With the tuning scaled by 0.1 about 0.60 V and band 7 at 1020.4 MHz,
+       band 7's window misses the target and so do its counts scaled to band
+       8: the check steps to band 8, STEP sets ``cal_error`` within 40 µs,
+       ``pfd_en`` never rises, ``lock`` stays low for 20 µs more, and STATUS
+       reads 0xa (stepped and ``cal_error``)
    * - ``R3_*``
      - At the lowest and highest gain variants, with ``fcal`` delayed by 0,
        2, 4 and 6 ns, ICP is within one of the code that the trim law gives

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from benches.loop import (BenchError, KVCO_OPENING_CYCLES, KVCO_WINDOW_CYCLES, REFERENCE_PERIOD, TABLE_MV, accepted_window,
-                          fit_suites, longest_lock_us, suite_corner, suite_failures, window_margin_mv)
+                          fit_suites, longest_lock_us, stepped_starts, suite_corner, suite_failures,
+                          window_margin_mv)
 
 
 def bank(band):
@@ -184,3 +185,17 @@ def test_longest_lock_is_read():
 def test_missing_or_garbled_longest_lock_fails(text):
     with pytest.raises(BenchError):
         longest_lock_us(text)
+
+
+def test_stepped_starts_are_read():
+    text = "PASS a: x\nlongest_lock_us = 15.51\nstepped_starts = 8\nfailures = 0\n"
+    assert stepped_starts(text) == 8
+    assert stepped_starts("stepped_starts = 0\n") == 0
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "stepped_starts = \n", "stepped_starts = -1\n", "stepped_starts = 2.5\n",
+                                  "stepped_starts = 2\nstepped_starts = 6\n", "stepped_starts = 6 starts\n"])
+def test_missing_or_garbled_stepped_starts_fail(text):
+    with pytest.raises(BenchError):
+        stepped_starts(text)
+

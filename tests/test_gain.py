@@ -116,7 +116,7 @@ def test_gain_prints_its_figures(model_runs, capsys):
 
 def test_blocks_keeps_its_model_figures(model_runs, monkeypatch, capsys):
     folder, _, _ = model_runs
-    monkeypatch.setattr(loop, "logic_on_fit", lambda folder, params_file: ("tt", [], 12, 17.3))
+    monkeypatch.setattr(loop, "logic_on_fit", lambda folder, params_file: ("tt", [], 12, 17.3, 6))
     monkeypatch.setattr(loop, "accepted_window", lambda params: (0.36, 0.84))
     monkeypatch.setattr(loop, "verified_window", lambda vdd: (0.35, 0.85))
     from benches import noise_runs
@@ -126,6 +126,6 @@ def test_blocks_keeps_its_model_figures(model_runs, monkeypatch, capsys):
     per_ratio = [f"{kind}_{ratio}{unit}" for ratio in RATIOS
                  for kind, unit in (("band", ""), ("icp", ""), ("bw", "_mhz"), ("pm", "_deg"), ("lock", "_us"), ("vctrl", "_v"))]
     assert names[:4 + len(per_ratio)] == ["model_bw_min_mhz", "model_bw_max_mhz", "model_pm_min_deg", "model_lock_us"] + per_ratio
-    assert names[4 + len(per_ratio):] == ["fit_logic_failures", "fit_logic_checks", "fit_longest_lock_us", "window_accepted_low_v", "window_accepted_high_v",
+    assert names[4 + len(per_ratio):] == ["fit_logic_failures", "fit_logic_checks", "fit_longest_lock_us", "fit_logic_stepped", "window_accepted_low_v", "window_accepted_high_v",
                                           "window_verified_low_v", "window_verified_high_v", "window_margin_mv",
                                           "model_rj_ps", "noise_ring_ps", "cpu_s"]

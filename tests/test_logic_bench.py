@@ -30,7 +30,7 @@ def test_suite_that_locks_prints_its_checks_and_longest_lock(tmp_path, run_folde
     assert lines[1].startswith("longest lock: slow_band0_edge ")
     longest = float(lines[2].removeprefix("longest_lock_us = "))
     assert 10.0 < longest < 20.0
-    assert lines[3:] == ["failures = 0"]
+    assert lines[3:] == ["stepped_starts = 0", "failures = 0"]
 
 
 def test_unknown_suite_stops_the_bench(tmp_path, run_folder):

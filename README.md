@@ -81,7 +81,7 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
 | Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
-| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model in Verilator on the parameter files of `tests/cases/`, two forced band steps and the slow N = 20 sweep across the band 0/1 threshold included | model |
+| Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model in Verilator on the parameter files of `tests/cases/`, forced band steps between bands 0 and 1 and between middle bands, a step whose band still misses the target, and the slow N = 20 sweep across the band 0/1 threshold, which must step, included | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
 | Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.195 ns, fast 0.054 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
