@@ -39,7 +39,7 @@ therefore compared only between runs on one host, or on hosts of one kind.
    * - 5
      - fc99782
    * - 6
-     - f9b7750
+     - f9b7750, fdfdc66, 3271884
 
 The records place 7fcb82f and 69c43c8 on another host than 78afe9e, and
 08ba406 on another host than 69c43c8. The host of cc089ca (an eight-core
@@ -158,7 +158,38 @@ figures before it:
    SIGNOFF FAIL were each run through the target, with a stand-in for
    signoff, and each made it fail.
 
-The closing CI run below gives the figures after these changes.
+Outcome
+~~~~~~~
+
+The clean-clone CI run of commit fdfdc66, which holds the four changes,
+passed with SIGNOFF PASS for both configurations, but it shared the host
+with runs made for the next change: logic bench builds and runs with up to
+eight suites at once, two copies of the logic and part of the pytest suite,
+from about 7 to 28 minutes into its spec phase. It took 58.4 minutes of wall
+time and 406 CPU minutes, the loop, pump, blocks, spur and clock benches printed 10 to
+25 % more CPU than in the run of f9b7750, and the flow did not start until 1981 s into the spec phase.
+Its figures are recorded in the table of whole runs but are not taken as a
+measure of the changes.
+
+The clean-clone CI run of commit 3271884 (the four changes and the band-step
+suites of F25 to F28, which add about a second of CPU to the logic bench) ran
+alone on host 6. It took 2603.8 s, 43.4 minutes, of wall time and 311 CPU
+minutes against 51.2 and 345 for f9b7750 on the same host; the spec phase
+took 2300 s against 2668, and the faults phase 290 s. The flow started
+1355 s into the spec phase and took 943 s, its detailed routing step 651 s against
+917 s, and it still ended the phase, 38 s after the pump at −40 °C. The
+pytest suite, beside the signoff runs, took 421 s of wall time and ended
+long before them. Every figure of the specification's rows equalled that of
+the run of f9b7750 except the flow's hold slack (0.147 and 0.034 ns against
+0.195 and 0.054 ns at the slow and fast corners).
+
+Its tt transistor run took 426.4 CPU s against 533.2 in the run of f9b7750,
+so by the target's measure it scales to 43.4 × 357 / 426.4 = 36.3 minutes,
+above the 34.3 minutes of f9b7750. The measure divides by a transistor run
+that itself speeds up when the host is less loaded, so it rewards a loaded
+host; the 30 minutes are not met by either run, and the ``ci_cpu`` row keeps
+the best figure by that measure, 34.3 minutes from f9b7750, with these three
+attempts.
 
 Whole CI runs
 -------------
@@ -260,6 +291,26 @@ two phases of the pll configuration.
      - 4.8
      - 8.1
      - 18.4
+   * - fdfdc66 (host shared, see below)
+     - 6
+     - 58.4
+     - 406
+     - 58.2
+     - 382
+     - 51.6
+     - 6.6
+     - 9.8
+     - 20.5
+   * - 3271884
+     - 6
+     - 43.4
+     - 311
+     - 43.2
+     - 293
+     - 38.3
+     - 4.8
+     - 7.7
+     - 15.9
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
@@ -475,9 +526,8 @@ bench) on host 6 took 3069.7 s, 51.2 minutes, of wall time and 345 CPU
 minutes (``/usr/bin/time`` around ``.ci/run``), and both configurations
 ended SIGNOFF PASS. Its tt transistor run took 533.2 CPU s, so the run
 scales to 51.2 × 357 / 533.2 = 34.3 minutes on the review host, against the
-30 minutes of the target. Host 6 runs the decks about 1.5 times slower in CPU
-than the review host; its wall time was 1.15 times that of the review's CI
-run of fa51a0a (44.4 minutes). The spec phase
+30 minutes of the target. The transistor run's CPU on host 6 moves with the load: it took 426.4 CPU s
+in the CI run of 3271884 on the same host (below). The spec phase
 took 2668 s and the faults phase 286 s of wall time; the pll configuration
 took 49.2 minutes and 325 CPU minutes, the chargepump configuration 8.1
 minutes and 18.4 CPU minutes beside it.
@@ -570,4 +620,85 @@ signoff's own work. ``benches/divider.sp`` runs only in
 ``benches/crossings.toml``, outside CI, so no CI table holds it; the divider
 decks of the block fit are counted in the loop, blocks and gain benches,
 which run each deck through ``counted_run``.
+
+CI run of 3271884
+-----------------
+
+CPU seconds of the spec phase's benches as each printed them, in the
+clean-clone CI run of commit 3271884 on host 6. The logic, reset, flow and
+bring-up benches print no CPU (the flow's detailed router took 990 CPU s by
+its own log).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Sum
+   * - pump, six samples each, and the slow corner at −40 °C
+     - 1970
+     - 1851 and 277
+     - 1965
+     - 6064
+   * - loop
+     - 1201
+     - 1188
+     - 1200
+     - 3589
+   * - loop, block fit
+     - 371
+     - 393
+     - 358
+     - 1122
+   * - loop, settling run
+     - 403
+     - 418
+     - 366
+     - 1187
+   * - loop, transistor run
+     - 426
+     - 377
+     - 476
+     - 1279
+   * - blocks
+     - 524
+     - 521
+     - 490
+     - 1535
+   * - spur
+     - 486
+     - 448
+     - 537
+     - 1471
+   * - gain
+     - 275
+     - 300
+     - 259
+     - 833
+   * - clock, six samples each
+     - 243
+     - 265
+     - 289
+     - 796
+   * - ring
+     - 120
+     - 110
+     - 129
+     - 359
+   * - temperature
+     - no row
+     - 129
+     - 141
+     - 270
+   * - bypass and bias
+     - 4
+     - 5
+     - 5
+     - 14
+
+The benches sum to 14,930 CPU s, 249 CPU minutes, of the pll
+configuration's spec phase (the loop's three parts counted once, in its
+total).
 

@@ -158,8 +158,10 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
-commit f9b7750 on a clean clone, which ended SIGNOFF PASS for both
-configurations. The logic suites, the model's cold starts and the bring-up ran
+commit 3271884 on a clean clone, which ended SIGNOFF PASS for both
+configurations. Every figure of the rows equalled that of the CI run of commit
+f9b7750 except the hold slack of the routed logic, which moved with the flow's
+floorplan (40 % utilization in place of 50 %, ``doc/flow.rst``). The logic suites, the model's cold starts and the bring-up ran
 in Verilator, the reset test in Icarus. Every bench that runs no control logic
 repeated the figures of the CI runs of commits cc089ca, 08ba406 and 69c43c8
 on the same circuits. Of the model rows only the longest lock of the logic
@@ -199,7 +201,7 @@ extracted pump.
    "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "extracted pump"
    "Static phase error and idle error at ss, 1.14 V, −40 °C, no mismatch", "150 ps, 15 mV (project)", "no row", "71.1 ps, 4.67 mV", "no row", "pump at the slow corner at −40 °C", "extracted pump"
    "Duty error at the clock-tree input, 6 mismatch samples", "at most 3 % (stretch)", "1.97 %", "2.08 %", "1.68 %", "clock", "schematic"
-   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.195 and 0.054 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
+   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.147 and 0.034 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
    "Bring-up checks failed", "0", "0", "no corner", "no corner", "bringup, C driver against the model in Verilator", "model"
    "Model against transistors, first five cycles after the step", "at most 20 %", "0.59 %", "1.74 %", "2.46 %", "loop, model on the transistor run's step", "model and extracted pump"
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
@@ -308,7 +310,7 @@ Stretch goals
 The two stretch rows are printed and gate nothing.
 
 Random jitter at most 9 ps is met at fast (7.9 ps) and missed at tt (9.5 ps)
-and slow (10.7 ps), by the model estimate in the CI runs of commits 08ba406 and f9b7750. The
+and slow (10.7 ps), by the model estimate in the CI runs of commits 08ba406, f9b7750 and 3271884. The
 ring is the largest source at every corner.
 
 .. csv-table::
@@ -338,8 +340,9 @@ Further results
 ---------------
 
 The duty cycle, logic layout and bring-up figures come from the CI run of
-commit f9b7750 where a row says CI (the CI run of commit cc089ca gave the same
-figures), and from the run that a row names
+commit 3271884 where a row says CI (the CI runs of commits cc089ca and f9b7750
+gave the same figures, but for the hold slack of the logic before its
+floorplan changed), and from the run that a row names
 otherwise. The cold-start sweep, the crossings and the whole transistor loop
 are runs outside CI.
 
@@ -367,7 +370,7 @@ Liberty corners with a 5 % derate.
    :widths: 26 14 16 16 28
 
    "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "CI"
-   "Worst hold slack", "at least 0 ns", "0.195 ns", "0.054 ns", "CI"
+   "Worst hold slack", "at least 0 ns", "0.147 ns", "0.034 ns", "CI"
    "Violations after detailed routing", "0", "0", "", "CI"
    "Derate, early and late", "at least 5 %", "5 %", "5 %", "CI"
    "Cells after synthesis", "none", "6624 cells, 75,682 µm²", "", "CI"
@@ -461,7 +464,7 @@ drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
 Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
 extraction holds 371 devices, 362 of them transistors.
 
-In the CI runs of commits 69c43c8, 08ba406, cc089ca and f9b7750, ``signoff run
+In the CI runs of commits 69c43c8, 08ba406, cc089ca, f9b7750 and 3271884, ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
 was 75.7 ps over six samples at tt on the extraction.
 

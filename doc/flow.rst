@@ -101,7 +101,7 @@ Flow settings
        50 % and 0.60 the detailed router started from 2592 violations and
        took five passes over 727 s; at 40 % and 0.50 it started from 2333
        and took 569 s, and the whole flow 749 s against 910 s of wall time
-       (the two run side by side on the tree of commit f959db3,
+       (three floorplans run side by side on the tree of commit f959db3,
        ``doc/cpu.rst``). The core grows by a quarter, and no row bounds the
        logic's area.
    * - ``PLACE_PINS_ARGS``
@@ -173,12 +173,13 @@ late derate and shrinks by the early one.
 Results
 -------
 
-The figures below come from the CI run of commit cc089ca on a clean clone,
-timed on the routed layout with extracted parasitics. That commit judges a
-band step on the counts scaled by the bank's ratio, which adds multipliers to
-the logic. The CI run of commit f9b7750 gave the same slacks, violations and
-derate, and the same 6624 cells of 75,682 µm² from synthesis; its worst paths
-were not read.
+The figures below come from the CI run of commit 3271884 on a clean clone,
+timed on the routed layout with extracted parasitics, with the floorplan at
+40 % utilization and 0.50 placement density. Synthesis gave the same 6624
+cells of 75,682 µm² as in the CI runs of commits cc089ca and f9b7750, where
+the floorplan was at 50 % and 0.60 and the hold slack was 0.195 and 0.054 ns;
+the setup slack, violations and derate were the same. The worst paths below
+were read in the CI run of cc089ca and not read again.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +195,8 @@ were not read.
      - 2.622 ns
    * - Worst hold slack
      - at least 0 ns
-     - 0.195 ns
-     - 0.054 ns
+     - 0.147 ns
+     - 0.034 ns
    * - Violations after detailed routing
      - 0
      - 0

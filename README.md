@@ -41,7 +41,10 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-f9b7750 on a clean clone, which ended SIGNOFF PASS for both configurations.
+3271884 on a clean clone, which ended SIGNOFF PASS for both configurations.
+Every figure of the rows equalled that of the CI run of f9b7750 except the
+hold slack of the routed logic, which moved with the flow's floorplan
+(40 % utilization in place of 50 %, `doc/flow.rst`).
 The logic suites, the model's cold starts and the bring-up ran in Verilator,
 the reset test in Icarus. Every bench that runs no control logic repeated the
 figures of the CI runs of cc089ca, 08ba406 and 69c43c8 on the same circuits;
@@ -84,7 +87,7 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model in Verilator on the parameter files of `tests/cases/`, forced band steps between bands 0 and 1 and between middle bands, a step whose band still misses the target, and the slow N = 20 sweep across the band 0/1 threshold, which must step, included | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
 | Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
-| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.195 ns, fast 0.054 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
+| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.147 ns, fast 0.034 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
 | Violations after detailed routing | 0 | 0 | no corner | no corner | flow, as above | routed layout |
 | Derate, early and late | at least 5 % | 5 % | no corner | no corner | flow, as above | flow setting, read from the timing reports |
 | Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`doc/bringup.rst`) | model |
