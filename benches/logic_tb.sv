@@ -490,6 +490,14 @@ module logic_tb;
     return int'(quotient) - 8;
   endfunction
 
+  // the check's step from its counts: -1 to the faster band, 1 to the slower, 0 when the
+  // window extended by an eighth of its span holds the target
+  function automatic int check_step(input int count_low, input int count_high, input int target);
+    int span;
+    span = count_high - count_low;
+    return target > count_high + span / 8 ? -1 : target < count_low - span / 8 ? 1 : 0;
+  endfunction
+
   // from_band: the band that the search must pick, so that the step leaves that band
   task automatic case_band_step(input string corner, input int ratio, input int toward, input int from_band);
     real lock_ns, volts, hz;
@@ -503,7 +511,7 @@ module logic_tb;
     count_high = int'(dut.count_high);
     span = count_high - count_low;
     target = 16 * ratio;
-    step = target > count_high + span / 8 ? -1 : target < count_low - span / 8 ? 1 : 0;
+    step = check_step(count_low, count_high, target);
     expected_band = search_band + step;
     expected_icp = trim_code(ratio, span, search_band, expected_band);
 
@@ -540,7 +548,7 @@ module logic_tb;
     count_high = int'(dut.count_high);
     span = count_high - count_low;
     target = 16 * ratio;
-    step = target > count_high + span / 8 ? -1 : target < count_low - span / 8 ? 1 : 0;
+    step = check_step(count_low, count_high, target);
     check($sformatf("F26_%s_%0d_step_misses", corner, ratio),
           seen > 0.0 && lock_seen < 0.0 && !closed && !lock && status[3:0] == 4'b1010
           && step != 0 && int'(band) == search_band + step,
