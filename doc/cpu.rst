@@ -191,6 +191,15 @@ host; the 30 minutes are not met by either run, and the ``ci_cpu`` row keeps
 the best figure by that measure, 34.3 minutes from f9b7750, with these three
 attempts.
 
+The clean-clone CI run of commit 5ccc2f8 (a refactor of the logic bench
+after 3271884, with the same checks) ran alone on the same host and took
+3091.7 s, 51.5 minutes, of wall time and 370 CPU minutes; its tt transistor
+run took 523.3 CPU s, so it scales to 35.2 minutes, its spec phase took
+2731 s and its faults phase 350 s, over the 5 minutes that the faults phase
+aims at. Every bench printed 10 to 25 % more CPU than in the run of 3271884
+on the same code, and every figure of the rows was the same, so the host's
+speed moved between the two runs by about as much as the changes gained.
+
 Whole CI runs
 -------------
 
@@ -311,6 +320,16 @@ two phases of the pll configuration.
      - 4.8
      - 7.7
      - 15.9
+   * - 5ccc2f8
+     - 6
+     - 51.5
+     - 370
+     - 51.4
+     - 350
+     - 45.5
+     - 5.8
+     - 7.8
+     - 16.9
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
