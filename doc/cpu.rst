@@ -196,7 +196,7 @@ after 3271884, with the same checks) ran alone on the same host and took
 3091.7 s, 51.5 minutes, of wall time and 370 CPU minutes; its tt transistor
 run took 523.3 CPU s, so it scales to 35.2 minutes, its spec phase took
 2731 s and its faults phase 350 s, over the 5 minutes that the faults phase
-aims at. Every bench printed 10 to 25 % more CPU than in the run of 3271884
+aims at. The benches printed 11 to 43 % more CPU than in the run of 3271884
 on the same code, and every figure of the rows was the same, so the host's
 speed moved between the two runs by about as much as the changes gained.
 
