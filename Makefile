@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := build/gds/chargepump.gds
 ALL_CORNERS := tt,slow,fast
 
-.PHONY: all gds loop gain loop-full cold-start loop-reference crossings ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
+.PHONY: all gds loop gain loop-full cold-start loop-reference crossings crossings-blocks ring pump test pytest signoff plots clean logic-bench reset-test flow bringup venv
 
 all: loop
 
@@ -46,6 +46,10 @@ CROSSING_BENCHES := pump ring clock bypass bias divider
 
 crossings: $(LAYOUTS) $(VENV)/ready
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(or $(CORNER),$(CROSSINGS)) $(if $(JOBS),-j $(JOBS)) --samples 0 --out build/signoff/crossings
+
+# the blocks bench at the crossings, about 12 CPU minutes each; recorded, not run in CI
+crossings-blocks: $(LAYOUTS) $(VENV)/ready
+	$(SIGNOFF) sim benches/crossings.toml blocks --corner $(or $(CORNER),$(CROSSINGS)) $(if $(JOBS),-j $(JOBS)) --samples 0 --out build/signoff/crossings-blocks
 
 # the settling run against d_osc at a 5 ps step; recorded, not run in CI
 loop-reference: $(LAYOUTS) $(VENV)/ready

@@ -21,10 +21,10 @@ REFERENCE_HZ = 50e6
 HOLD_V = 0.60
 BYPASS_CYCLES = 64
 STEP = 20e-12
-# The rppd's spread capacitance and, on the extracted pump, the couplings of vctrl bend Z
-# above this (5.3 % at 20 MHz at slow on the extraction, 1.8 % at 10 MHz). The loop's gain
-# is decided below five times its crossover.
-FILTER_FIT_HZ = 10e6
+# Z departs from the lumped filter above this. At ss, 1.14 V, -40 C the pump's output holds
+# about 0.28 pF behind 48 kohm, 6 % at 10 MHz, and the rppd's spread capacitance and the
+# extracted couplings of vctrl add 1.8 % at 10 MHz at slow. 5 MHz is 2.5 times the crossover.
+FILTER_FIT_HZ = 5e6
 
 # Band set at tt. The probe run scales it to the corner at bands 0 and 15, and the
 # sweep's segments are sized from the scaled guess.
@@ -336,12 +336,15 @@ STEERING_WIRES = ["xwire_up up 0 cparasitic c=3f", "xwire_upb upb 0 cparasitic c
 # stepping failed at every corner, and at each pump code it took twice the iterations of
 # source stepping for the same currents to six digits.
 NO_GMIN_STEPPING = ".option gminsteps=0"
+# Leakage alone holds the kit cells' stack nodes and the off trim sources, too little at ss,
+# 1.14 V, -40 C, where the op failed or left the pump's cascode bias without current.
+LEAKAGE_SHUNT = ".option rshunt=1e12"
 
 
 def pump_deck(vdd, codes=(), impedance=False):
     """Pump currents into and out of vctrl at the codes given, or the vctrl impedance with
     both switches off at the highest code."""
-    lines = pump_bench(vdd, CODES - 1 if impedance else 0) + STEERING_WIRES + [NO_GMIN_STEPPING]
+    lines = pump_bench(vdd, CODES - 1 if impedance else 0) + STEERING_WIRES + [NO_GMIN_STEPPING, LEAKAGE_SHUNT]
     lines += ["vups ups 0 dc 0", "xupbuf up ups vdd 0 sg13g2_buf_1", "xupinv upb ups vdd 0 sg13g2_inv_1",
               "vdns dns 0 dc 0", "xdnbuf dn dns vdd 0 sg13g2_buf_1", "xdninv dnb dns vdd 0 sg13g2_inv_1",
               "xcp vdd 0 up upb dn dnb pumpout icp0 icp1 icp2 icp3 low low low ipump iota chargepump",
@@ -444,7 +447,7 @@ def detector_deck(vdd):
               "* current into vctrl",
               "vprobe pumpout vctrl 0",
               f".ic v(vctrl)={HOLD_V:g} v(vc1)={HOLD_V:g}",
-              ".option method=trap", NO_GMIN_STEPPING,
+              ".option method=trap", NO_GMIN_STEPPING, LEAKAGE_SHUNT,
               ".save v(ref) v(fdiv) v(up) v(dn) i(vprobe)"]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 10p {stop:.5e} 0 10p",
                "wrdata detector.txt v(ref) v(up) v(dn) i(vprobe)"]
@@ -635,8 +638,10 @@ def startup(folder, vdd):
 
 DIVIDER_HZ = 1e9
 DIVIDER_CODES = (0, 4)
-DIVIDER_STOP = 46e-9
 DIVIDER_SKIP = 12e-9
+# The cells' state at the operating point puts the first fdiv edge anywhere in the first
+# period, so the run holds two periods of N = 20 after the skip, and 2 ns for the last edge.
+DIVIDER_STOP = DIVIDER_SKIP + 2 * (16 + max(DIVIDER_CODES)) / DIVIDER_HZ + 2e-9
 
 
 def divider_deck(vdd):

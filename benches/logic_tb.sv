@@ -640,6 +640,40 @@ module logic_tb;
     fvco_scale = 1.0;
   endtask
 
+  // auto_relock written after a loss of lock, with the loop still held open
+
+  task automatic case_relock_set_later(input string corner, input int ratio, input real offset);
+    real enabled, first, dropped, written, again, volts, hz;
+    int presets_before;
+    restart(ratio, 1'b0, enabled);
+    wait_for_lock(2 * COLD_START_LIMIT_NS, first);
+    #2000;
+    loop_open = 1'b1;
+    fvco_scale = 1.0 + offset;
+    wait_for_unlock(40 * LOCK_WINDOW_NS, dropped);
+    fvco_scale = 1.0;
+    #2000;
+    presets_before = presets;
+    write(ADDR_CONTROL, 32'd3);
+    written = $realtime;
+    loop_open = 1'b0;
+    wait_for_lock(2 * COLD_START_LIMIT_NS, again);
+    volts = 0.0;
+    hz = 0.0;
+    if (again > 0.0) begin
+      #2000;
+      mean_vctrl(1000.0, volts);
+      measure_fvco(1000.0, hz);
+    end
+    check($sformatf("relock_set_later_%s_%0d", corner, ratio),
+          first > 0.0 && dropped > 0.0 && again > 0.0 && again - written <= COLD_START_LIMIT_NS
+          && presets > presets_before && !cal_error && volts >= WINDOW_LOW && volts <= WINDOW_HIGH
+          && frequency_right(hz, ratio),
+          $sformatf("%s N %0d offset %.1f %% relock %.2f us after auto_relock was written, %0d presets, band %0d, vctrl %.3f V, fvco %.4f MHz",
+                    corner, ratio, 100.0 * offset, again < 0.0 ? -1.0 : (again - written) / 1000.0,
+                    presets - presets_before, band, volts, hz / 1.0e6));
+  endtask
+
   // a new ratio while locked
 
   task automatic case_ratio_change(input string corner, input int from, input int to);
@@ -855,6 +889,7 @@ module logic_tb;
       case_offset("tt", 20, 0.03);
       case_lock_timeout("tt", 20, -0.5);
       case_relock("tt", 18, 0.03);
+      case_relock_set_later("tt", 18, 0.03);
       case_ratio_change("tt", 16, 20);
       case_cal_start("tt", 18);
       case_ratio_range("tt");

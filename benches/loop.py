@@ -5,6 +5,7 @@ and reference compares the settling run with d_osc at a 5 ps step; both run outs
 import argparse
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -87,9 +88,9 @@ def tuning(params, band):
     return volts, freqs
 
 
-def lock_voltage(params, band):
+def lock_voltage(params, band, ratio=RATIO):
     """Control voltage at which the band's fitted table gives the target, and the gain there."""
-    target = REFERENCE_HZ * RATIO
+    target = REFERENCE_HZ * ratio
     volts, freqs = tuning(params, band)
     if not freqs[0] <= target <= freqs[-1]:
         raise BenchError(f"band {band} does not reach {target / 1e6:g} MHz inside {LOCK_WINDOW[0]} to {LOCK_WINDOW[1]} V")
@@ -468,7 +469,8 @@ def full_bench(folder, vdd):
 # logic suites on the fit
 
 LOGIC_SUITES = ROOT / "tests" / "cases" / "logic_suites.txt"
-PROCESS_SUITES = {"tt": "tt", "ss": "slow", "ff": "fast"}
+# the skewed processes run the ring near its typical speed, so they take the tt suites
+PROCESS_SUITES = {"tt": "tt", "ss": "slow", "ff": "fast", "sf": "tt", "fs": "tt"}
 
 
 def suite_corner(corner, process):
@@ -494,20 +496,20 @@ def fit_suites(text, corner, params_file):
     return "\n".join(lines) + "\n"
 
 
-def suite_failures(text):
-    """Failed checks of a logic bench printout, which must end its PASS and FAIL lines with a
-    failures line that agrees with them."""
+def suite_failures(text, source="the logic bench"):
+    """Failed checks of a logic bench or bring-up printout, which must end its PASS and FAIL
+    lines with a failures line that agrees with them."""
     checks = [line.split()[1].rstrip(":") for line in text.splitlines() if line.startswith(("PASS ", "FAIL "))]
     failed = [line.split()[1].rstrip(":") for line in text.splitlines() if line.startswith("FAIL ")]
     totals = [line for line in text.splitlines() if line.startswith("failures = ")]
     if len(totals) != 1:
-        raise BenchError(f"the logic bench printed {len(totals)} failures lines, not one")
+        raise BenchError(f"{source} printed {len(totals)} failures lines, not one")
     try:
         total = int(totals[0].split("=")[1])
     except ValueError:
-        raise BenchError(f"unreadable {totals[0]!r} from the logic bench") from None
+        raise BenchError(f"unreadable {totals[0]!r} from {source}") from None
     if not checks or total != len(failed):
-        raise BenchError(f"the logic bench printed {len(checks)} checks with {len(failed)} failed, and {totals[0]!r}")
+        raise BenchError(f"{source} printed {len(checks)} checks with {len(failed)} failed, and {totals[0]!r}")
     return failed, len(checks)
 
 
@@ -552,6 +554,65 @@ def stepped_starts(text):
     return int(value)
 
 
+# bring-up on the fit
+
+BRINGUP_STEPS = ("cold_16", "ratio_20", "ratio_16")
+
+
+def bringup_value(text, check, pattern, limit):
+    """The number that opens the one line of a check, read by pattern and below limit."""
+    lines = [line for line in text.splitlines() if re.match(rf"(PASS|FAIL) {re.escape(check)}: ", line)]
+    if len(lines) != 1:
+        raise BenchError(f"the bring-up printed {len(lines)} {check} lines, not one")
+    match = re.match(rf"(?:PASS|FAIL) {re.escape(check)}: {pattern}", lines[0])
+    if not match or int(match.group(1)) >= limit:
+        raise BenchError(f"unreadable {lines[0]!r} from the bring-up")
+    return int(match.group(1))
+
+
+def bringup_printout(text):
+    """Failed checks and the number of checks of the bring-up printout, and the ratio, band and
+    pump code of each step."""
+    failed, checks = suite_failures(text, "the bring-up")
+    steps = {}
+    for step in BRINGUP_STEPS:
+        steps[step] = {
+            "ratio": int(step.rsplit("_", 1)[1]),
+            "band": bringup_value(text, f"{step}_band", r"band (\d+), COUNT_LOW \d+ ", 16),
+            "icp": bringup_value(text, f"{step}_icp", r"icp (\d+), trim law \d+,", 16),
+        }
+    return failed, checks, steps
+
+
+def bringup_on_fit(folder, params_file):
+    """sw/run.sh on the fitted file, with its Verilator build in the bench's folder."""
+    variables = os.environ | {"SIGNOFF_DIR": str((folder / "bringup").resolve())}
+    done = subprocess.run([str(ROOT / "sw" / "run.sh"), str(Path(params_file).resolve())], cwd=ROOT, env=variables,
+                          capture_output=True, text=True)
+    (folder / "bringup_on_fit.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        reason = (done.stderr.strip().splitlines() or [f"exit code {done.returncode}"])[-1]
+        raise BenchError(f"the bring-up on the fit stopped: {reason}")
+    return bringup_printout(done.stdout)
+
+
+def bringup_loop(params, steps):
+    """Bandwidth and phase margin at each step's band and code, at the band's lock voltage for
+    the step's ratio, and their extremes over the steps."""
+    from model import loopgain
+
+    figures, bandwidths, margins = {}, [], []
+    for step, codes in steps.items():
+        vlock, _ = lock_voltage(params, codes["band"], codes["ratio"])
+        loop = loopgain.loop_figures(params, codes["band"], codes["icp"], codes["ratio"], vlock)
+        bandwidths.append(loop["fc_hz"] / 1e6)
+        margins.append(loop["pm_deg"])
+        figures |= {f"fit_bringup_{step}_band": codes["band"], f"fit_bringup_{step}_icp": codes["icp"],
+                    f"fit_bringup_{step}_bw_mhz": bandwidths[-1]}
+    return {"fit_bringup_bw_min_mhz": min(bandwidths), "fit_bringup_bw_max_mhz": max(bandwidths),
+            "fit_bringup_pm_min_deg": min(margins)} | figures
+
+
 # accepted control window
 
 KVCO_WINDOW_CYCLES = 128
@@ -561,6 +622,8 @@ KVCO_OPENING_CYCLES = 1.5
 SETTLING_POINTS = 4001
 # the logic's BAND_C0_HALVES, the ring's fixed capacitance in halves of the bank's unit
 BAND_C0_HALVES = 19
+BANK_RANGE_HZ = (0.8e9, 1.0e9)
+HALVES_CHOICES = range(15, 24)
 
 
 def band_halves(band):
@@ -625,6 +688,57 @@ def accepted_window(params):
             if count_high * ratio > count_high + extension:
                 highs.append(curve_volts(*tables[band - 1], hz_per_count * count_high * ratio))
     return min(lows), max(highs)
+
+
+# bank ratio against the fit
+
+
+def bank_ratio_error(params, halves=BAND_C0_HALVES):
+    """Largest error in percent, signed, of the fitted ratio f(c - 1)/f(c) between adjacent bands
+    against the bank's law (halves + 2c)/(halves + 2c - 2), with the band c and the control
+    voltage where it falls. Only control voltages at which both bands run at 0.8 to 1.0 GHz count.
+
+    The curves are the model's, straight between the table's levels. The ratio of two straight
+    pieces is monotonic, so besides the table's levels it is taken where either band's curve
+    meets 0.8 or 1.0 GHz, which finds its extremes over the whole range between the levels."""
+    if not halves > 0:
+        raise BenchError(f"the bank's fixed capacitance of {halves} halves is not positive")
+    low_hz, high_hz = BANK_RANGE_HZ
+    # keeps the crossings themselves inside against rounding
+    slack = 1e-9
+    worst = None
+    for band in range(1, 16):
+        volts, faster = tuning(params, band - 1)
+        _, slower = tuning(params, band)
+        levels = set(volts)
+        for freqs in (faster, slower):
+            levels |= {float(np.interp(edge, freqs, volts)) for edge in BANK_RANGE_HZ if freqs[0] < edge < freqs[-1]}
+        levels = np.array(sorted(levels))
+        fast_hz, slow_hz = np.interp(levels, volts, faster), np.interp(levels, volts, slower)
+        inside = ((fast_hz >= low_hz * (1 - slack)) & (fast_hz <= high_hz * (1 + slack))
+                  & (slow_hz >= low_hz * (1 - slack)) & (slow_hz <= high_hz * (1 + slack)))
+        law = (halves + 2 * band) / (halves + 2 * band - 2)
+        for level, error in zip(levels[inside], 100 * (fast_hz[inside] / slow_hz[inside] / law - 1)):
+            if worst is None or abs(error) > abs(worst[0]):
+                worst = (float(error), band, float(level))
+    if worst is None:
+        raise BenchError(f"no two adjacent bands run together between {low_hz / 1e9:g} and {high_hz / 1e9:g} GHz")
+    return worst
+
+
+def best_halves(fits, choices=HALVES_CHOICES):
+    """The bank's fixed capacitance in halves that makes the largest bank-ratio error over
+    the fits least, with that error (signed)."""
+    if not fits:
+        raise BenchError("no fit to choose the bank's fixed capacitance from")
+    best = None
+    for halves in choices:
+        worst = max((bank_ratio_error(params, halves)[0] for params in fits), key=abs)
+        if best is None or abs(worst) < abs(best[1]):
+            best = (halves, worst)
+    if best is None:
+        raise BenchError("no choice of the bank's fixed capacitance")
+    return best
 
 
 def window_margin_mv(accepted, verified):
@@ -717,11 +831,24 @@ def blocks_bench(folder, vdd):
     report(f"logic bench suites of corner {corner} on this corner's block fit (model, Verilator)",
            {"fit_logic_failures": len(failed), "fit_logic_checks": checks, "fit_longest_lock_us": longest,
             "fit_logic_stepped": stepped})
+
+    failed, checks, steps = bringup_on_fit(folder, params_file)
+    if failed:
+        print(f"bring-up checks that fail on the fit: {' '.join(failed)}")
+    report("bring-up program (sw/run.sh) on this corner's block fit (model, Verilator), with the loop equations at each step's codes",
+           {"fit_bringup_failures": len(failed), "fit_bringup_checks": checks} | bringup_loop(params, steps))
+
     accepted, verified = accepted_window(params), verified_window(vdd)
     report("control window that the band search accepts on this corner's block fit (model), inside the verified window", {
         "window_accepted_low_v": accepted[0], "window_accepted_high_v": accepted[1],
         "window_verified_low_v": verified[0], "window_verified_high_v": verified[1],
         "window_margin_mv": window_margin_mv(accepted, verified),
+    })
+    error, band, level = bank_ratio_error(params)
+    halves, least = best_halves([params])
+    report(f"steps between adjacent bands at 0.8 to 1.0 GHz against the bank's law with {BAND_C0_HALVES} halves, on this corner's block fit (model)", {
+        "bank_ratio_error_pct": error, "bank_ratio_band": band, "bank_ratio_vctrl_v": level,
+        "bank_ratio_best_halves": halves, "bank_ratio_best_error_pct": least,
     })
     sources = {f"noise_{name}": value for name, value in budget.items() if name != "rj_ps"}
     report(f"noise budget at N = {RATIO} from simulated sensitivities and device noise, an estimate", {"model_rj_ps": budget["rj_ps"]} | sources)

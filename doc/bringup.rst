@@ -160,7 +160,9 @@ prints one line, PASS or FAIL with its values.
    * - ``ratio_20_band_order``
      - The band at N = 20 is the band at N = 16 or a faster one (a lower code)
    * - ``ratio_16_repeat``
-     - Band and ICP after the return to 16 equal those of the cold start
+     - After the return to 16 the band is that of the cold start and ICP
+       lies within one of the cold start's code, or the band is a
+       neighbour of the cold start's band
    * - ``power_down``
      - Two cycles after ``pll_power_down()``, enable, ``lock`` and
        ``cal_done`` read low
@@ -168,50 +170,102 @@ prints one line, PASS or FAIL with its values.
 Results
 -------
 
-The figures come from the model. ``sw/run.sh tests/cases/model_tt.params``
-(the command of ``make bringup``) on uncommitted work on commit b3852b8, the
-sequence with the band step judged on scaled counts and ``TRIM_GAIN`` = 7390,
-ran ``pll_ctrl`` with its default parameters and assertions on around
-``pll_analog`` on the blocks bench's fit at tt, and printed ``failures = 0``
-with 18 checks. The wait is the driver's own count of waited cycles up to the
-poll that saw ``lock``, so it is a multiple of the poll interval and leaves
-out the APB accesses.
+The figures come from the model. ``sw/run.sh`` ran ``pll_ctrl`` with its
+default parameters (``TRIM_GAIN`` = 7450, the shared shift-add) and
+assertions on around ``pll_analog`` on each of the three typed parameter
+files ``tests/cases/model_tt.params``, ``model_slow.params`` and
+``model_fast.params`` (the blocks bench's fits of commit e44841d), on
+uncommitted work on commit 8157970. Each run printed ``failures = 0`` with 18
+checks. The wait is the driver's own count of waited cycles up to the poll
+that saw ``lock``, so it is a multiple of the poll interval and leaves out
+the APB accesses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 10 10 16 16 14
+   :widths: 10 14 14 9 9 14 14
 
-   * - Step
+   * - Fit
+     - Step
      - Wait (µs)
      - Band
      - ICP
      - COUNT_LOW
      - COUNT_HIGH
-     - Result
-   * - ``cold_16``
+   * - tt
+     - ``cold_16``
      - 14.12
      - 8
-     - 7
+     - 8
      - 238
      - 268
-     - ok
-   * - ``ratio_20``
+   * - tt
+     - ``ratio_20``
      - 13.44
      - 4
-     - 6
+     - 7
      - 313
      - 353
-     - ok
-   * - ``ratio_16``
+   * - tt
+     - ``ratio_16``
      - 13.44
      - 8
      - 7
      - 238
      - 269
-     - ok
+   * - slow
+     - ``cold_16``
+     - 14.12
+     - 3
+     - 9
+     - 251
+     - 278
+   * - slow
+     - ``ratio_20``
+     - 12.80
+     - 1
+     - 10
+     - 305
+     - 337
+   * - slow
+     - ``ratio_16``
+     - 12.80
+     - 3
+     - 9
+     - 250
+     - 278
+   * - fast
+     - ``cold_16``
+     - 14.12
+     - 15
+     - 6
+     - 236
+     - 269
+   * - fast
+     - ``ratio_20``
+     - 12.80
+     - 10
+     - 6
+     - 296
+     - 338
+   * - fast
+     - ``ratio_16``
+     - 12.80
+     - 15
+     - 6
+     - 235
+     - 269
 
-No band was stepped. The run took 25 s of CPU time with a fresh Verilator
-build, most of it the build.
+No band was stepped. On the tt file the return to N = 16 counted a span of 31
+against the cold start's 30 and chose code 7 against 8, the case of
+``doc/registers.rst`` (Repeat calibrations), which ``ratio_16_repeat``
+accepts. A run took about 25 s of CPU with a fresh Verilator build, most of it
+the build.
+
+In CI the bring-up runs twice over. ``make bringup`` runs it on the typed tt
+file as a bench of its own, and the blocks bench runs it on the fit that it
+has just made at each corner, with the bandwidth of every step's code from the
+loop equations (rows ``bringup_on_fit``, ``bringup_bandwidth_low`` and
+``bringup_bandwidth_high``).
 
 On ``tests/cases/bringup_short_bands.params``, the logic bench's
 ``tt_short_bands`` variant in which band 0 reaches only 0.95 GHz at 0.85 V, the
@@ -220,7 +274,7 @@ whose counts of 268 and 301 lie below the target of 320, and no faster band
 exists, so the driver returned ``PLL_CAL_ERROR`` after 8.32 µs of waits and
 ``ratio_20_lock``, ``ratio_20_band``, ``ratio_20_icp`` and
 ``ratio_20_cal_error`` failed. The cold start and the return to N = 16 locked
-on band 1 with ICP 7.
+on band 1 with ICP 8 (run of the same tree).
 
 ``tests/test_bringup.py`` runs ``sw/run.sh`` on both files and checks these
 outcomes, and checks that a missing or garbled parameter file ends the run

@@ -179,14 +179,205 @@ the same figures. The other crossings of the ``pump`` testbench were not rerun
 with the option. On a copy of the ``typical_wcs`` deck it moved no static phase
 error by more than 0.05 ps.
 
+Block fit
+---------
+
+The block fit (``benches/fit.py``), which the ``blocks``, ``gain`` and
+``loop`` testbenches run first, finds the operating point of each of its
+decks at all six crossings. Its pump and detector decks carry ``rshunt`` for
+``slow_cold``, its divider run is long enough for two periods of N = 20
+wherever the operating point leaves the cells, and its filter fit ends at
+5 MHz, because at ``slow_cold`` the pump's output departs from the lumped
+filter by 6 % at 10 MHz (``doc/failures/fit-slow-cold-operating-point.rst``).
+
+The ``blocks`` testbench was then run once at the six crossings::
+
+   signoff sim benches/crossings.toml blocks \
+     --corner slow_cold,fast_hot_low,typical_wcs,typical_bcs,slow_fast,fast_slow \
+     --samples 0 -j 6 --out build/signoff/crossings-blocks
+
+This is the command of ``make crossings-blocks JOBS=6``. It ran on
+uncommitted work on commit 8157970, the tree of the shared shift-add, with
+its output in folders under ``/tmp``. The
+runs at ``slow_fast`` and ``fast_slow`` stopped at first, because no logic
+suites were named for the sf and fs processes, and were run again with the
+tt suites, which the skewed processes now take. Every figure comes from the
+model on the crossing's own block fit, which simulates the extracted pump and
+the other blocks from their schematics. The logic suites of a crossing are
+those of the corner of its process (tt for sf and fs). The whole run took
+3990 s of user CPU and 595 s of wall time, and the second 1208 s and 300 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 11 11 11 11 11 11
+
+   * - Figure (row)
+     - Limit
+     - slow_cold
+     - fast_hot_low
+     - typical_wcs
+     - typical_bcs
+     - slow_fast
+     - fast_slow
+   * - least bandwidth (``bandwidth_low``)
+     - at least 1.5 MHz
+     - 2.008 MHz
+     - 2.185 MHz
+     - 1.854 MHz
+     - 1.995 MHz
+     - 1.928 MHz
+     - 1.925 MHz
+   * - greatest bandwidth (``bandwidth_high``)
+     - at most 2.5 MHz
+     - 2.245 MHz
+     - 2.368 MHz
+     - 2.044 MHz
+     - 2.115 MHz
+     - 2.179 MHz
+     - 2.098 MHz
+   * - least phase margin (``phase_margin``)
+     - at least 55°
+     - 61.3°
+     - 61.1°
+     - 62.6°
+     - 62.2°
+     - 62.2°
+     - 62.5°
+   * - longest cold start of the model (``cold_start``)
+     - at most 20 µs
+     - 15.48 µs
+     - 14.84 µs
+     - 15.48 µs
+     - 14.84 µs
+     - 14.84 µs
+     - 15.48 µs
+   * - random jitter at N = 20, estimate (``random_jitter``, stretch 9 ps)
+     - at most 12 ps
+     - 9.07 ps
+     - 8.88 ps
+     - 10.21 ps
+     - 8.84 ps
+     - 9.52 ps
+     - 9.51 ps
+   * - failed logic checks on the fit (``logic_on_fit``)
+     - 0
+     - 2
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+   * - checks of the corner's suites
+     - 
+     - 24
+     - 23
+     - 35
+     - 35
+     - 35
+     - 35
+   * - longest lock of the suites (``cold_start_sweep``)
+     - at most 20 µs
+     - 15.49 µs
+     - 15.49 µs
+     - 15.49 µs
+     - 15.91 µs
+     - 15.91 µs
+     - 15.91 µs
+   * - stepped starts
+     - 
+     - 0
+     - 0
+     - 5
+     - 6
+     - 5
+     - 5
+   * - accepted window margin (``accepted_window``)
+     - at least 0 mV
+     - 22.3 mV
+     - 20.8 mV
+     - 16.2 mV
+     - 17.5 mV
+     - 16.3 mV
+     - 16.9 mV
+   * - failed bring-up checks (``bringup_on_fit``)
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - least bring-up bandwidth (``bringup_bandwidth_low``)
+     - at least 1.5 MHz
+     - 2.234 MHz
+     - 2.047 MHz
+     - 1.913 MHz
+     - 1.877 MHz
+     - 1.938 MHz
+     - 1.951 MHz
+   * - greatest bring-up bandwidth (``bringup_bandwidth_high``)
+     - at most 2.5 MHz
+     - 2.245 MHz
+     - 2.368 MHz
+     - 2.033 MHz
+     - 2.115 MHz
+     - 1.988 MHz
+     - 2.087 MHz
+   * - largest bank-ratio error at h = 19
+     - 
+     - +1.28 %
+     - -0.52 %
+     - +1.11 %
+     - -0.54 %
+     - +0.62 %
+     - +0.60 %
+   * - h of least error, and that error
+     - 
+     - 17, +0.52 %
+     - 20, -0.35 %
+     - 16, -0.34 %
+     - 20, -0.38 %
+     - 18, +0.36 %
+     - 18, -0.39 %
+   * - CPU of the whole bench (``cpu_s``)
+     - 
+     - 767 s
+     - 660 s
+     - 717 s
+     - 705 s
+     - 600 s
+     - 620 s
+
+Every start of every suite locked within 20 µs without ``cal_error``. The
+failed logic checks are coverage checks that were set up on the typed
+parameter files. At ``slow_cold`` the ``slow_fine_20`` sweeps at 3 and 6 ns
+require at least one start that steps a band (F27), and none stepped on that
+fit. At ``typical_wcs`` the forced step from band 8 to 7
+(``F19_tt_20_step_8_to_7``), and at ``slow_fast`` and ``fast_slow`` that from
+band 12 to 11 (``F19_tt_20_step_12_to_11``), found the target inside the
+search's own band, so no step was taken. These rows are misses at the
+crossings, outside CI, and the suites stay set up on the typed files.
+
+The bring-up at ``fast_hot_low`` failed ``ratio_16_repeat`` in this run: the
+cold start at N = 16 ended on band 11 and the return on band 12, both holding
+the target within their counts. The driver's check now accepts a neighbouring
+band (``doc/registers.rst``, Repeat calibrations), and ``sw/run.sh`` on that
+crossing's fitted file then printed ``failures = 0``. The other five
+crossings' figures above come from the run with the earlier check.
+
+The random jitter misses the 9 ps stretch at ``typical_wcs``, ``slow_fast``
+and ``fast_slow``, as it does at tt and slow.
+
 Not covered
 -----------
 
-No testbench was run with mismatch at the crossings. The ``spur``, ``blocks``,
-``loop`` and ``temperature`` testbenches were not run there, and those that
-hold the pump do not carry the ``rshunt`` option. The
-divider was run at N = 16 and 20 only, at 1.3 and 1.0 GHz, so N = 17 to 19 and
-800 MHz, where the last cell's clock phases are a quarter longer than at
-1.0 GHz, were not run. At ``slow_cold`` the ``clock`` testbench measured its
+No testbench was run with mismatch at the crossings. The ``spur``, ``gain``,
+``loop`` and ``temperature`` testbenches were not run there (the ``gain``
+testbench is the ``blocks`` testbench's first part, and its rows at the slow
+corner at −40 °C run in CI). Of the decks that
+hold the pump outside ``benches/pump.sp``, only those of the block fit carry
+the ``rshunt`` option. The divider was run at N = 16 and 20 only, at 1.3 and
+1.0 GHz, so N = 17 to 19 and 800 MHz, where the last cell's clock phases are a
+quarter longer than at 1.0 GHz, were not run. At ``slow_cold`` the ``clock`` testbench measured its
 800 MHz case at 791.6 MHz (band 3, 0.446 V), because it sets the control
 voltage from a fixed tuning of 28 % a volt in a single step.

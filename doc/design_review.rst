@@ -17,8 +17,8 @@ printing the check's stepped bit over the logic bench's fine sweeps and by
 running the bench on a copy of the logic with the step reversed, which gave
 F19 and F20. The band step and CI-time changes were reviewed by running
 copies of the logic with the step broken in several ways through the whole
-logic bench, which gave F25 to F28 (F21 to F24 are the repairs of the next
-part of the work and are not built yet).
+logic bench, which gave F25 to F28. F21 to F24 came from the review of the
+completed specification and were repaired after F25 to F28.
 A fix marked as built is in
 the circuits or benches of this repository. A fix whose part is not built yet
 is carried as a row in ``signoff/pending`` until it is built.
@@ -398,6 +398,86 @@ is carried as a row in ``signoff/pending`` until it is built.
      - CI wall time and the CPU of every bench of the closing CI run in
        ``doc/cpu.rst``, and the ``ci_cpu`` row of ``signoff/pending`` while
        the target is not met.
+   * - F21
+     - Five parallel multipliers of the step check and the trim took 41 % of
+       the logic (synthesis went from 3,897 cells of 48,803 µm² to 6,624
+       cells of 75,682 µm²) for products used in one cycle of STEP and 24
+       of the close.
+     - minor
+     - One shared shift-add over the halves (19 + 2c): the three products of
+       the step check in 21 cycles of STEP, and the trim's product, gain
+       product and division in at most 39 cycles at the start of the close.
+       The trim's quotient is the same as before for every input. G·N comes
+       from a table of the five ratios. The cycle budget grows to 891
+       cycles (17.82 µs). Synthesis gives 3,912 cells of 49,536 µm².
+     - Row ``logic_area`` (at most 53,683 µm², 1.1 times 48,803) on the
+       flow bench. The logic bench's forced-step, step-miss and trim checks
+       on the same RTL; assertions ``shift_add_in_step_or_close`` and
+       ``trimmed_before_closing``.
+   * - F22
+     - The bank-ratio error was about three times what ``doc/registers.rst``
+       said: on the committed slow fit the steps near 0.8 to 1.0 GHz missed
+       (19 + 2c')/(19 + 2c) by up to +1.27 %, against the 0.4 % stated.
+     - minor
+     - The blocks bench prints the largest error on its corner's fit
+       (``bank_ratio_error_pct``) and the halves value that makes it least
+       (``bank_ratio_best_halves``). On the committed fits 19 gives +0.55,
+       +1.34 and −0.33 % at tt, slow and fast, and 17 would give at most
+       −0.57 %. 17 was run through the whole logic bench and failed the slow
+       N = 20 sweeps at 3 and 6 ns with ``cal_error`` at ring scale 0.9397
+       and the forced step from band 7, so 19 stays, and
+       ``doc/registers.rst`` states the errors and why.
+     - Blocks bench figures at every corner; row ``accepted_window``;
+       ``tests/test_bank_ratio.py``.
+   * - F23
+     - The model could not be fitted at ss, 1.14 V, −40 °C, so bandwidth,
+       phase margin, cold start and jitter at the slow and cold crossing were
+       unknown. The fit's pump decks lacked the ``rshunt`` that mended the
+       pump bench there.
+     - moderate
+     - The fit's pump and detector decks carry ``rshunt``, its divider run is
+       long enough for two periods of N = 20 wherever the operating point
+       leaves the cells (``fast_slow`` stopped there too), and the filter
+       fit ends at 5 MHz, because the pump's output on vctrl at the slow and
+       cold crossing departs from the lumped filter by 6 % at 10 MHz
+       (``doc/failures/fit-slow-cold-operating-point.rst``). The blocks
+       bench was run at the six crossings (``doc/crossings.rst``).
+     - Rows ``trimmed_bandwidth_low_slow_cold``,
+       ``trimmed_bandwidth_high_slow_cold`` and
+       ``trimmed_phase_margin_slow_cold`` of the gain bench at the slow corner
+       at −40 °C; the crossings table; ``tests/test_fit.py``.
+   * - F24
+     - A calibration repeats its pump code only to within one code, and the
+       bring-up asked for exactly the same code. The trim gain of 7390 had
+       been chosen to keep the typed tt file's quotient off a rounding edge,
+       so the check passed by the choice of a design parameter.
+     - moderate
+     - The driver's ``ratio_16_repeat`` accepts a code within one of the
+       cold start's, or a neighbouring band (seen on the fit of the
+       ``fast_hot_low`` crossing), and the blocks bench runs the bring-up on each corner's
+       own fit with the bandwidth of every code that it met from the loop
+       equations. A rule in the logic that kept the code in use would not
+       serve the return from N = 20 (``doc/registers.rst``, Repeat
+       calibrations). ``TRIM_GAIN`` is 7450, the middle of the gains 7380
+       to 7520 that give the committed fits the same centred codes (F16).
+       On the tt file the bring-up now meets the edge: code 8 at the cold
+       start and 7 on the return.
+     - Rows ``bringup_on_fit``, ``bringup_bandwidth_low`` and
+       ``bringup_bandwidth_high`` at every corner; ``make bringup`` on the
+       typed tt file; ``tests/test_bringup.py``.
+   * - N1
+     - The lock timeout lets a first lock come up to 24.86 µs after the
+       enable write without ``cal_error``, against the 20 µs of a cold
+       start. Without auto_relock a loop that lost lock stayed closed and
+       unlocked with no error, and setting auto_relock afterwards did not
+       restart it.
+     - note
+     - The timeout's reach and the budget's longest legal path (891 cycles,
+       one inexact window) are stated in ``doc/registers.rst``. auto_relock
+       written while the loop is unlocked after a loss now starts a new
+       calibration.
+     - ``cold_start_sweep`` row (longest lock of the logic bench's suites on
+       each corner's fit); logic bench check ``relock_set_later_tt_18``.
    * - F25
      - Every forced step lay between bands 0 and 1, where flipping the lowest
        bit of the band is the right step. A copy of the logic with

@@ -102,8 +102,8 @@ Flow settings
        took five passes over 727 s; at 40 % and 0.50 it started from 2333
        and took 569 s, and the whole flow 749 s against 910 s of wall time
        (three floorplans run side by side on the tree of commit f959db3,
-       ``doc/cpu.rst``). The core grows by a quarter, and no row bounds the
-       logic's area.
+       ``doc/cpu.rst``). The core grows by a quarter. The row ``logic_area``
+       bounds the cell area after synthesis, not the core.
    * - ``PLACE_PINS_ARGS``
      - ``-exclude left:* -exclude right:*``
      - A Metal3 pin on a side edge can sit beside a rail's via stack to the ring
@@ -169,17 +169,18 @@ late derate and shrinks by the early one.
    * - ``derate_pct``
      - Lesser of the late and early derates in ``timing/CORNER/derate.rpt``,
        least over both corners
+   * - ``logic_area_um2``
+     - The one chip area line of ``reports/.../synth_stat.txt``, which must
+       name ``pll_ctrl``
 
 Results
 -------
 
-The figures below come from the CI run of commit 3271884 on a clean clone,
-timed on the routed layout with extracted parasitics, with the floorplan at
-40 % utilization and 0.50 placement density. Synthesis gave the same 6624
-cells of 75,682 µm² as in the CI runs of commits cc089ca and f9b7750, where
-the floorplan was at 50 % and 0.60 and the hold slack was 0.195 and 0.054 ns;
-the setup slack, violations and derate were the same. The worst paths below
-were read in the CI run of cc089ca and not read again.
+The figures below come from ``flow/run.sh`` on uncommitted work on commit
+8157970 (the shared shift-add, ``TRIM_GAIN`` = 7450), timed on the routed
+layout with extracted parasitics, with the floorplan at 40 % utilization and
+0.50 placement density. The run took 442 s of wall time and 789 s of CPU on a
+loaded host.
 
 .. list-table::
    :header-rows: 1
@@ -191,12 +192,12 @@ were read in the CI run of cc089ca and not read again.
      - fast
    * - Worst setup slack
      - at least 0 ns
-     - 1.267 ns
-     - 2.622 ns
+     - 1.262 ns
+     - 2.621 ns
    * - Worst hold slack
      - at least 0 ns
-     - 0.147 ns
-     - 0.034 ns
+     - 0.199 ns
+     - 0.055 ns
    * - Violations after detailed routing
      - 0
      - 0
@@ -205,17 +206,21 @@ were read in the CI run of cc089ca and not read again.
      - at least 5 %
      - 5 %
      - 5 %
+   * - Cell area after synthesis
+     - at most 53,683 µm²
+     - 49,536 µm², 3912 cells
+     -
 
-At both corners the worst setup path runs from ``fcal_counter.binary[0]`` to
-``fcal_counter.gray[10]`` in the 3.8 ns ``fcal`` domain, and the worst hold path
-from the input ``pwdata[2]`` to ``cal_start``. Synthesis gave 6624 cells of
-75,682 µm², where the logic before the scaled band step gave 3897 cells of
-48,803 µm² (CI run of commit 08ba406, with 0.152 and 0.037 ns of hold slack).
-Most of the growth is likely the products of the step check and the trim (the
-counts and the target by the bands' capacitance in half units, and the trim's
-gain, ratio and band), which synthesis builds as parallel multipliers; the
-cell counts of each part were not read. A sequential form would fit in the
-cycle budget's spare 79 cycles and is not built. No row of
-the specification bounds the logic's area. The earlier run of ``flow/run.sh build/flow`` on the working tree of
-commit 8e7d0a4 gave 1.170 and 2.583 ns of setup slack and 0.160 and 0.038 ns of
-hold slack.
+At both corners the worst setup path runs from
+``fcal_counter.counted_reset`` to ``fcal_counter.binary[10]`` in the 3.8 ns
+``fcal`` domain, and the worst hold path starts at the input ``rst_n``.
+
+The area limit is 1.1 times the 48,803 µm² (3897 cells) of the logic before
+the scaled band step (CI run of commit 08ba406). The step check and the trim
+scaled by band first took it to 75,682 µm² (6624 cells, CI runs of commits
+cc089ca to 3271884), because synthesis built their five products as parallel
+multipliers, with setup slack of 1.267 and 2.622 ns and hold slack of 0.147
+and 0.034 ns. The products now share one adder (``doc/registers.rst``,
+Shared shift-add). A synthesis of the shift-add with the gain at 7390, before
+the auto_relock change, gave 51,204 µm², so the gain's constants move the
+area by a few percent.

@@ -95,11 +95,13 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
    * - ``filter_r``, ``filter_c1``, ``filter_c2``
      - filter
      - AC impedance, with both switches off at code 15, of the vctrl node (filter, extracted wiring, pump output
-       and v2i gate) from 10 kHz to 10 MHz, fitted to R and C1 in series with
+       and v2i gate) from 10 kHz to 5 MHz, fitted to R and C1 in series with
        C2 and a shunt conductance across them. C2 therefore holds the vctrl
-       wiring and gate loads. Above 10 MHz the spread capacitance of the
-       rppd and the extracted couplings of vctrl bend the impedance away
-       from the lumped form (5.3 % at 20 MHz at slow).
+       wiring and gate loads. Above 5 MHz the impedance bends away from the
+       lumped form: at ss, 1.14 V, −40 °C the pump's output holds about
+       0.28 pF behind 48 kΩ (6.0 % at 10 MHz), and the spread capacitance of
+       the rppd and the extracted couplings of vctrl give 1.8 % at 10 MHz
+       and 5.3 % at 20 MHz at slow.
    * - ``preset_v0`` to ``preset_v2``
      - preset
      - Transient of bias, pump, filter and v2i with preset high, selecting
@@ -130,6 +132,155 @@ source, and loaded by the stage that follows it in ``circuits/pll.sp``.
        output edge is traced back through the rising edges of the cells to
        the clock edge that started it. The larger fdiv delay is kept, and the
        fcal delay with p = 0, the only setting in which it is counted.
+
+Blocks bench
+------------
+
+The blocks bench fits the blocks at its corner, lets ``pll_ctrl`` choose the
+band and pump code in the model's cold starts at N = 16 to 20 on that fit, and
+takes the bandwidth and phase margin at those codes. On the same fit it runs
+the logic bench's suites of its corner, the control window of the band search
+(``doc/registers.rst``) and the noise budget at N = 20 (``doc/noise.rst``),
+and it runs the bring-up program and compares the bank's steps with the
+logic's law as below. Each group of figures is printed under a line that names
+it.
+
+Bring-up on the fit
+~~~~~~~~~~~~~~~~~~~
+
+After the logic suites the bench runs ``sw/run.sh`` (``doc/bringup.rst``) on
+the parameter file it has just fitted. ``SIGNOFF_DIR`` points to ``bringup`` in
+the run folder, so the Verilator build is private to the run, and the printout
+is kept as ``bringup_on_fit.log``. For each step (``cold_16``, ``ratio_20``,
+``ratio_16``) the band is read from the step's ``_band`` line and the pump code
+from its ``_icp`` line, and ``loop_figures()`` gives the bandwidth and phase
+margin at that band's lock voltage for the step's ratio. A repeat calibration
+can choose a code one away from that of the cold start, so the bandwidth rows
+hold every code that the program met and not only the first.
+
+The bench stops with an error when the script exits non-zero, when the
+failures line is missing or disagrees with the FAIL lines, or when a step has
+no readable band or icp line. A failed check is a figure, not an error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 46 18
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``fit_bringup_failures``
+     - Failed checks of the program
+     - ``bringup_on_fit``, at most 0
+   * - ``fit_bringup_checks``
+     - Checks printed
+     -
+   * - ``fit_bringup_bw_min_mhz``
+     - Least bandwidth over the three steps
+     - ``bringup_bandwidth_low``, at least 1.5 MHz
+   * - ``fit_bringup_bw_max_mhz``
+     - Greatest bandwidth over the three steps
+     - ``bringup_bandwidth_high``, at most 2.5 MHz
+   * - ``fit_bringup_pm_min_deg``
+     - Least phase margin over the three steps
+     -
+   * - ``fit_bringup_<step>_band``, ``_icp``, ``_bw_mhz``
+     - Band, pump code and bandwidth of each step
+     -
+
+Bank ratio
+~~~~~~~~~~
+
+The logic takes the speed ratio of bands c − 1 and c as
+(h + 2c)/(h + 2c − 2) with h = ``BAND_C0_HALVES`` = 19, in its band search and
+its band step. ``bank_ratio_error()`` in ``benches/loop.py`` compares this law
+with the fitted ratio f(c − 1)/f(c) at every control voltage at which both
+bands run between 0.8 and 1.0 GHz, and returns the largest error in percent
+with its sign, the band c and the voltage where it falls. A positive error
+means that the fitted step is larger than the law's. The model's curve is
+straight between the table's levels, and the ratio of two straight pieces is
+monotonic, so the ratio is taken at the table's levels and where either band's
+curve meets 0.8 or 1.0 GHz, which also finds the extremes between the levels.
+A fit on which no two adjacent bands run together inside that range, or a
+table with a missing entry, stops the bench. ``best_halves()`` gives the
+integer h from 15 to 23 that makes the largest error over a list of fits
+least. The figures have no row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - Figure
+     - Meaning
+   * - ``bank_ratio_error_pct``
+     - Largest error at h = 19, signed (%)
+   * - ``bank_ratio_band``, ``bank_ratio_vctrl_v``
+     - Band c and control voltage of that error
+   * - ``bank_ratio_best_halves``
+     - The h that makes the largest error on this fit least
+   * - ``bank_ratio_best_error_pct``
+     - Largest error at that h, signed (%)
+
+The table below gives the largest error of each committed parameter file (the
+model fits of the blocks bench runs of commit e44841d), computed by
+``bank_ratio_error()`` on uncommitted work on commit 8157970. h = 17 makes the
+largest error over the three corners least, 0.57 % against 1.34 % at 19,
+and 19 stays for the reason given in ``doc/registers.rst`` (Band step).
+
+.. list-table:: Largest bank-ratio error (%) on the committed fits (model)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - h
+     - tt
+     - slow
+     - fast
+     - All three
+   * - 15
+     - −0.92 (band 8, 0.850 V)
+     - −1.31 (band 2, 0.546 V)
+     - −0.83 (band 12, 0.822 V)
+     - −1.31
+   * - 16
+     - −0.71 (band 8, 0.850 V)
+     - −0.73 (band 2, 0.546 V)
+     - −0.70 (band 12, 0.822 V)
+     - −0.73
+   * - 17
+     - −0.50 (band 8, 0.850 V)
+     - +0.57 (band 3, 0.452 V)
+     - −0.57 (band 12, 0.822 V)
+     - −0.57
+   * - 18
+     - +0.32 (band 7, 0.449 V)
+     - +0.97 (band 3, 0.452 V)
+     - −0.45 (band 12, 0.822 V)
+     - +0.97
+   * - 19
+     - +0.55 (band 5, 0.350 V)
+     - +1.34 (band 3, 0.452 V)
+     - −0.33 (band 12, 0.822 V)
+     - +1.34
+   * - 20
+     - +0.80 (band 5, 0.350 V)
+     - +1.67 (band 3, 0.452 V)
+     - +0.26 (band 11, 0.475 V)
+     - +1.67
+   * - 21
+     - +1.04 (band 5, 0.350 V)
+     - +1.99 (band 3, 0.452 V)
+     - +0.38 (band 11, 0.475 V)
+     - +1.99
+   * - 22
+     - +1.25 (band 5, 0.350 V)
+     - +2.28 (band 3, 0.452 V)
+     - +0.49 (band 11, 0.475 V)
+     - +2.28
+   * - 23
+     - +1.46 (band 5, 0.350 V)
+     - +2.55 (band 3, 0.452 V)
+     - +0.60 (band 11, 0.475 V)
+     - +2.55
 
 Loop bench
 ----------

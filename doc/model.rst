@@ -226,11 +226,13 @@ Cold start on the fitted corners
 --------------------------------
 
 The figures below come from the model (``cold_start`` in Verilator, with
-``pll_ctrl`` at its default trim gain of 28.87) on the three committed
-parameter files, the fits of the blocks bench runs of commit e44841d, run on
-uncommitted work on commit b3852b8. Over ratios 16 to 20 they gave a bandwidth
-of 1.899 to 2.124 MHz and a phase margin of at least 61.4°
-(``model/loopgain.py``), and cold starts of at most 14.84 µs.
+``pll_ctrl`` at its default trim gain of 29.10, with the shared shift-add) on
+the three committed parameter files, the fits of the blocks bench runs of
+commit e44841d, run on uncommitted work on commit 8157970. Over ratios 16 to
+20 they gave a bandwidth of 1.899 to 2.124 MHz and a phase margin of at least
+61.4° (``model/loopgain.py``), and cold starts of at most 14.84 µs. Against
+the gain of 28.87 before, only tt at N = 16 changed, from code 7 at
+1.929 MHz to code 8.
 
 .. list-table::
    :header-rows: 1
@@ -248,10 +250,10 @@ of 1.899 to 2.124 MHz and a phase margin of at least 61.4°
      - 16
      - 14.84
      - 8
-     - 7
+     - 8
      - 0.622
-     - 1.929
-     - 63.3
+     - 2.050
+     - 62.8
    * - tt
      - 17
      - 14.20

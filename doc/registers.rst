@@ -155,12 +155,13 @@ those of the default parameters.
      - The target 16N must lie between COUNT_LOW − span/8 and
        COUNT_HIGH + span/8, with span = COUNT_HIGH − COUNT_LOW. Otherwise the
        band is stepped once toward the target, and the step is judged on the
-       counts scaled to the new band (below) in one more cycle.
-     - 1 (2 with a step)
-     - 0.04 µs
+       counts scaled to the new band (below), three products of the shared
+       shift-add of 7 cycles each.
+     - 1 (22 with a step)
+     - 0.02 µs (0.44 µs)
    * - Close
      - Tap 1 for 100 cycles, so that C1 settles through R (0.5 µs time
-       constant). The trim runs in the first 24 cycles of the close. Then
+       constant). The trim runs in the first 39 cycles of the close. Then
        ``preset`` falls, ``p = N − 16`` and ``pfd_en`` rises together, and
        the lock windows start.
      - 100
@@ -193,7 +194,7 @@ The sequence has no loop, so its longest path is the sum of the longest steps:
      - 264
      - fixed
    * - Check and band step
-     - 2
+     - 22
      - a step
    * - Close with the trim
      - 100
@@ -202,15 +203,25 @@ The sequence has no loop, so its longest path is the sum of the longest steps:
      - 160
      - the first window not exact
    * - Total
-     - 871
-     - 17.42 µs
+     - 891
+     - 17.82 µs
 
-That leaves 1.58 µs to the 19 µs that the design allows itself and 2.58 µs to
+That leaves 1.18 µs to the 19 µs that the design allows itself and 2.18 µs to
 the 20 µs of a cold start. The counts are not taken again after a band step,
-so a step adds one cycle rather than a second pair of Kvco counts (265 cycles
-before). A start that needs more than four exact windows after the first
-inexact one is the loop's own settling, which the ``cold_start`` rows and the
-fine sweep of the logic bench measure.
+so a step adds 21 cycles of arithmetic rather than a second pair of Kvco
+counts (265 cycles). A start that needs more than four exact windows after
+the first inexact one is the loop's own settling, which the ``cold_start``
+rows and the fine sweep of the logic bench measure.
+
+The lock timeout is not sized to the 20 µs of a cold start. It runs 16
+windows from the close, which ends at most 731 cycles after the enable write,
+so the logic accepts a first lock up to 1243 cycles (24.86 µs) after that
+write without ``cal_error``. A first lock later than the 891 cycles above
+therefore means a loop that needs more than one inexact window. No case of
+the logic bench or of ``make cold-start`` needed more, and the longest lock
+of the logic bench is printed as ``longest_lock_us`` and held to 20 µs by the
+``cold_start_sweep`` row. The timeout exists to end a calibration whose
+stepped band cannot lock.
 
 Band search
 ~~~~~~~~~~~
@@ -221,7 +232,7 @@ capacitance C0 of a stage, so the step from trial band c to the faster band
 c − 1 is s = Cu/(C0 + (c − 1)·Cu). The trial band c is kept (the search goes on
 slower) when its count reaches 4N/(1 + s/2), so the search ends on the band
 nearest to the target. With ``BAND_C0_HALVES`` = 2·C0/Cu = 19,
-s/2 = 1/(17 + 2c), which is 5.3 % at band 1 and 2.2 % at band 15.
+s/2 = 1/(17 + 2c), which is 5.3 % at band 1 and 2.1 % at band 15.
 
 A 32-cycle count is off by less than one count, which is 1.4 % of the target
 at N = 18. A trial whose count lies within one count of its threshold could
@@ -235,8 +246,8 @@ below.
 
 Half a step is taken from the bank's capacitance ratio rather than as one
 fraction, because the steps in the model's parameter files (from the ring
-bench) fall from about 11 % at band 1 to 4 to 5 % at band 15, and C0/Cu = 9.5
-gives every step near 800 MHz to 1.0 GHz within 0.4 % at all three corners.
+bench) fall from about 11 % at band 1 to 4 to 5 % at band 15. The law
+follows them within the errors given under Band step.
 
 Band 0 is never counted by the search. Whether it serves is decided, like any
 other band, by the Kvco counts and the check.
@@ -305,13 +316,30 @@ target without the extension of span/8:
    \mathrm{COUNT\_LOW} \cdot (19 + 2c) \le 16N \cdot (19 + 2c') \le \mathrm{COUNT\_HIGH} \cdot (19 + 2c)
 
 and ``cal_error`` is set otherwise. The ratio is the same one that the band
-search uses for its half steps, which gives every step near 800 MHz to
-1.0 GHz within 0.4 % in the model's parameter files. In control voltage 0.4 %
-is about 13 mV, well inside the 50 mV that span/8 stands for, so a band that a
-step accepts locks near vdd/3 to 2·vdd/3. The accepted window of the blocks
-bench includes these steps: beyond a band's extended counts it takes the
-scaled count on the neighbouring band's curve. The trim of a stepped band
-uses the span scaled in the same way.
+search uses for its half steps. The trim of a stepped band uses the span
+scaled in the same way.
+
+The blocks bench prints, on its corner's fit, the largest error of the fitted
+step against this law between 0.8 and 1.0 GHz (``doc/loop.rst``, Bank ratio).
+On the committed fits 19 gives +0.55, +1.34 and −0.33 % at tt, slow and fast,
+where a positive error means a fitted step larger than the law's, and 17
+would make the largest error least (−0.57 %).
+
+With 19 the law underestimates the steps at tt and slow. A stepped band can
+then lock up to 1.34 % beyond a tap, about 42 mV at slow, which stays inside
+the span/8 (about 45 mV) that the check grants a band that was not stepped,
+and the accepted window of the blocks bench, taken on the fitted curves,
+includes these steps: beyond a band's extended counts it takes the scaled
+count on the neighbouring band's curve. At fast the law overestimates the
+steps, which narrows a stepped band's window.
+
+17 was tried through the whole logic bench on the committed files. The check then judged the step from
+band 1 to 0 at slow and N = 20 nearly on band 0's true speed, and the start at
+ring scale 0.9397 with ``fcal`` 3 and 6 ns late ended in ``cal_error``, where
+19 steps to band 0 and locks inside the window. The forced step from band 7
+to 8 also no longer found band 7 in the search. ``BAND_C0_HALVES`` therefore
+stays 19, and the row ``accepted_window`` holds the window that its errors
+allow inside the verified one at every corner.
 
 The counts were taken again on the new band before, which cost 265 cycles and
 let a start with one extended trial and a step reach 20.5 µs.
@@ -326,7 +354,7 @@ Trim
 
 Here c is the band that was counted and c' the band that is kept, which are
 the same unless the check stepped. G is the parameter ``TRIM_GAIN`` in units
-of 2^−8 (``TRIM_FRACTION_BITS`` = 8), so the default 7390 stands for 28.87.
+of 2^−8 (``TRIM_FRACTION_BITS`` = 8), so the default 7450 stands for 29.10.
 The counts span a third of vdd over 128 reference cycles of fvco/8, so
 Kvco·vdd = 3·ΔCOUNT/(16·Tref), and the pump unit is V/R on a resistor of the
 filter resistor's width, so Icp·R = n·β·vdd. With
@@ -337,18 +365,74 @@ unit's Icp·R/vdd at the three corners, schematic) and C1/Ct = 0.975.
 At G = 30.21 the model's cold starts at the three committed corner fits and
 ratios 16 to 20 chose codes at which the loop equations gave 1.899 to
 2.223 MHz, centred at 2.061 MHz, so the loop runs 3.8 % above the equation
-for a plain crossover. Gains from 7379 to 7521 (28.82 to 29.38) centre the
-span on the same fits within 1 % of 2.0 MHz, at 1.899 to 2.124 MHz with a
-phase margin of at least 61.4° (centre 2.012 MHz). The default of 7390 lies
-near the low end of that range, because the quotient at tt and N = 16 then
-stays off a rounding edge. At 7450 it was 15.5, so the bring-up run's cold
-start and its return from N = 20 counted spans of 30 and 31 and chose codes
-8 and 7. Any gain leaves some corner and ratio whose quotient lies within one
-count of such an edge, and there two calibrations can differ by one code.
+for a plain crossover. Every gain from 7380 to 7520 (28.83 to 29.38) gives
+the same codes on the committed fits, at 1.899 to 2.124 MHz with a phase
+margin of at least 61.5° (centre 2.012 MHz), and 7360 and 7540 move the
+centre to 1.962 and 2.021 MHz. These figures come from the model's cold
+starts at gains 7300 to 7580 in steps of 20, run on uncommitted work on
+commit 8157970. The default 7450 lies in the middle of that range.
 
-The trim runs in the first 24 cycles of the close, by
-repeated subtraction, and n is limited to 23, the largest value that the clamp
-can use.
+Repeat calibrations
+~~~~~~~~~~~~~~~~~~~
+
+One count of span moves the quotient by about 3 %, and the count of a window
+depends on the phase of ``fcal`` against it, so any gain leaves some corner
+and ratio whose quotient lies within one count of a rounding edge. Two
+calibrations there can choose neighbouring codes. On the tt fit, the bring-up's
+cold start at N = 16 counts a span of 30 and chooses code 8 (quotient 15.5),
+and its return from N = 20 counts 31 and chooses code 7. Both follow the law
+on their own counts, and both bandwidths lie inside the specification. A rule
+in the logic that kept the code in use near an edge would not help here,
+because the code in use on the return is that of N = 20. The driver's check
+therefore accepts a repeat code within one of the first, and the blocks bench
+runs the bring-up on each corner's own fit and holds the bandwidth of every
+code that it met to 1.5 to 2.5 MHz (``doc/bringup.rst``).
+
+The band search has the same edge. Its extended window decides a count within
+one of its threshold on twice the count, which can still fall on either side
+of twice the threshold. On the fit of the ``fast_hot_low`` crossing the
+bring-up's cold start at N = 16 ended on band 11 (counts 246 and 274) and the
+return on band 12 (235 and 262), both holding the target 256 inside their
+counts. The driver's check accepts a neighbouring band as well, and compares
+the codes only when the band is the same.
+
+Shared shift-add
+~~~~~~~~~~~~~~~~
+
+The products of the step check and the trim are made on one adder, one bit of
+the halves (19 + 2c) a cycle, most significant bit first, so each takes six
+cycles and one more to use its result. The same adder subtracts the divisor
+register, and its carry is the comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 15
+
+   * - State
+     - Work
+     - Cycles
+   * - STEP
+     - COUNT_LOW·(19 + 2c) into the divisor register, then 16N·(19 + 2c')
+       compared with it and kept in its place, then COUNT_HIGH·(19 + 2c)
+       compared with that. Either comparison that fails sets ``cal_error``.
+     - 21
+   * - CLOSE
+     - span·(19 + 2c) into the divisor register D. Then, on the same
+       product, one doubling and six steps of G·N over (19 + 2c'), which
+       gives 2^7·D + G·N·(19 + 2c'). That is shifted right by 8, and D is
+       subtracted while the rest holds it, up to 23 times.
+     - 7 + 8 + at most 24
+
+Because floor(floor(x/2^8)/D) = floor(x/(2^8·D)), the count of subtractions is
+exactly the rounded quotient n above. G·N is taken from a table of the five
+ratios. The product register holds 26 bits and the divisor 18, which the
+assertion ``products_fit`` checks against the parameters at time 0.
+
+The trim ends within the first 39 cycles of the close. Its products were
+parallel multipliers before and took the logic from 48,803 to 75,682 µm²
+of cells after synthesis. With the shift-add the flow's synthesis gives
+49,536 µm² (``doc/flow.rst``), and the row ``logic_area`` holds the area to
+1.1 times the first figure.
 
 Lock detector
 ~~~~~~~~~~~~~
@@ -370,7 +454,9 @@ The calibration runs again from the band search, with the bias left on, when
 one of these occurs while enabled and past the bias wait: a write of a ratio
 that differs from the one in use, a write of cal_start, or a loss of lock with
 auto_relock set. Without auto_relock the loop stays closed after a loss of
-lock, and ``lock`` rises again after four exact windows.
+lock, and ``lock`` rises again after four exact windows. If auto_relock is
+written while the loop is unlocked after such a loss, the calibration also
+runs again, so a loop with auto_relock set never stays unlocked.
 
 ``cal_error`` is set when a Kvco count is zero (a dead bias or oscillator), when
 COUNT_HIGH is not above COUNT_LOW, when the check fails after its one band step,
@@ -393,8 +479,8 @@ Parameters
      - Default
      - Meaning
    * - ``TRIM_GAIN``
-     - 7390
-     - Trim gain G in units of 2^−``TRIM_FRACTION_BITS`` (28.87)
+     - 7450
+     - Trim gain G in units of 2^−``TRIM_FRACTION_BITS`` (29.10)
    * - ``TRIM_FRACTION_BITS``
      - 8
      - Fraction bits of ``TRIM_GAIN``
@@ -515,6 +601,11 @@ a suite that does not compile, stops or prints no DONE line fails the bench.
      - After a loss of lock with auto_relock, a write of a new ratio and a
        write of cal_start, the calibration runs again and the loop relocks
        at the right frequency within 20 µs
+   * - ``relock_set_later_tt_18``
+     - After a loss of lock without auto_relock and with the loop held
+       open, a write of auto_relock starts a new calibration (a new preset)
+       and the loop relocks at the right frequency within 20 µs of the
+       write
    * - ``unreachable_*``
      - With every band scaled so that band 0 reaches only 0.95 GHz at
        0.85 V, N = 20 ends in ``cal_error`` with ``lock`` low
@@ -565,8 +656,16 @@ broken cases to stop with the named assertion.
      - COUNT_HIGH above a non-zero COUNT_LOW in STEP, CLOSE and RUN
    * - ``ratio_range``
      - RATIO and the ratio in use within 16 to 20
+   * - ``products_fit``
+     - The largest trim product fits the shared shift-add for the gain,
+       ``BAND_C0_HALVES`` and ``TRIM_FRACTION_BITS`` given (at time 0)
    * - ``trim_quotient_range``
      - Trim quotient at most 23
+   * - ``shift_add_in_step_or_close``
+     - The shared shift-add works on the step check only in STEP and on the
+       trim only in CLOSE, and is idle otherwise
+   * - ``trimmed_before_closing``
+     - The trim has ended when the loop closes
    * - ``timer_range``
      - Timer at most its longest wait
    * - ``lock_detector_range``
@@ -610,10 +709,10 @@ A case fails when the model stops with an error, when it does not lock within
 when it cannot run (a missing tool or file, a failed build or variant).
 
 The figures below come from the model. They were recorded with
-``make cold-start`` on uncommitted work on commit b3852b8 (the sequence with
-the band step judged on scaled counts, ``TRIM_GAIN`` = 7390), on the fits of
-the blocks bench runs of commit e44841d. The run took 545 s of CPU on one
-core.
+``make cold-start`` on uncommitted work on commit 8157970 (the shared
+shift-add, ``TRIM_GAIN`` = 7450), on the fits of the blocks bench runs of
+commit e44841d. The run took 643 s of CPU on one core, and its table is the
+same as that of the run before the shift-add (commit b3852b8, gain 7390).
 
 .. list-table:: Longest cold start over ring scale and fcal delay (µs, model)
    :header-rows: 1
@@ -646,8 +745,9 @@ core.
 
 Every case locked within 20 µs and held lock, with no ``cal_error``. The
 longest start took 16.12 µs (fast, N = 16, scale 0.970, fcal 7.5 ns late),
-within the 17.42 µs of the cycle budget. The two cases that passed 20 µs
-before, slow at N = 20 with scale 0.940 and fcal 5.0 and 5.5 ns late, keep
-the extended trial of band 1 and step to band 0 as before, and now lock after
-14.86 µs on band 0 with vctrl at 0.373 V. The former sequence counted again
-after the step and locked there after 20.54 µs.
+within the 17.82 µs of the cycle budget. The two cases that passed 20 µs
+before the check stepped on scaled counts, slow at N = 20 with scale 0.940
+and fcal 5.0 and 5.5 ns late, keep the extended trial of band 1 and step to
+band 0, and lock after 15.26 µs on band 0 with vctrl at 0.374 V (14.86 µs
+before the shift-add, whose step check takes 20 cycles more). The sequence
+that counted again after the step locked there after 20.54 µs.

@@ -1,5 +1,6 @@
 """Figures of the logic's run through the stock flow, read from the reports that the run wrote."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 VIOLATIONS = re.compile(r"Number of violations = (\d+)")
 LATENCY = re.compile(r"^\s*-?\d+\.\d+\s+(-?\d+\.\d+)\s+clock network delay \((?:propagated|ideal)\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$")
+AREA = re.compile(r"^\s*Chip area for module '\\?(\S+)': (\S+)\s*$")
+DESIGN = "pll_ctrl"
 
 
 class FlowReportError(Exception):
@@ -107,6 +110,23 @@ def derate_pct(path):
     return round(min(ratios["max"] - 1, 1 - ratios["min"]) * 100, 2)
 
 
+def logic_area_um2(path):
+    """Cell area of the synthesized logic, from the one area line of the synthesis report."""
+    lines = [line for line in _text(path).splitlines() if "Chip area" in line]
+    if len(lines) != 1:
+        raise FlowReportError(f"{path} holds {len(lines)} chip area lines, not one")
+    match = AREA.match(lines[0])
+    if not match or match.group(1) != DESIGN:
+        raise FlowReportError(f"{path}: unread area line: {lines[0].strip()}")
+    try:
+        area = float(match.group(2))
+    except ValueError:
+        raise FlowReportError(f"{path}: unread area {match.group(2)!r}") from None
+    if not (math.isfinite(area) and area > 0):
+        raise FlowReportError(f"{path}: area {area} um2")
+    return area
+
+
 def figures(run):
     """The bench's figures from a run folder of the flow."""
     run = Path(run)
@@ -119,6 +139,7 @@ def figures(run):
     found["route_violations"] = route_violations(
         run / "reports" / stage / "5_route_drc.rpt", run / "logs" / stage / "5_2_route.log")
     found["derate_pct"] = min(derate_pct(run / "timing" / corner / "derate.rpt") for corner in CORNERS)
+    found["logic_area_um2"] = logic_area_um2(run / "reports" / stage / "synth_stat.txt")
     return found
 
 

@@ -1,6 +1,6 @@
 module pll_ctrl #(
-  // trim gain in units of 2^-TRIM_FRACTION_BITS (7390 is 28.87)
-  parameter int unsigned TRIM_GAIN = 7390,
+  // trim gain in units of 2^-TRIM_FRACTION_BITS (7450 is 29.10)
+  parameter int unsigned TRIM_GAIN = 7450,
   parameter int unsigned TRIM_FRACTION_BITS = 8,
   // fixed capacitance of a ring stage in halves of the bank's unit capacitor (c0 / cu = 9.5)
   parameter int unsigned BAND_C0_HALVES = 19,
@@ -181,31 +181,68 @@ module pll_ctrl #(
   // measured band by the bank's ratio, (c0 + c cu) / (c0 + c' cu). The scaled counts must
   // then hold the target without the span/8 extension, which leaves room for the ratio's
   // error.
-  localparam int SCALED_BITS = COUNT_BITS + 7;
-  logic [6:0]             measured_halves;
-  logic [6:0]             band_halves;
-  logic [SCALED_BITS-1:0] low_scaled;
-  logic [SCALED_BITS-1:0] high_scaled;
-  logic [SCALED_BITS-1:0] target_scaled;
-  logic                   step_holds_target;
+  logic [6:0] measured_halves;
+  logic [6:0] band_halves;
 
   assign band_halves = 7'(BAND_C0_HALVES) + {2'b00, band_code, 1'b0};
-  assign low_scaled = SCALED_BITS'(count_low) * SCALED_BITS'(measured_halves);
-  assign high_scaled = SCALED_BITS'(count_high) * SCALED_BITS'(measured_halves);
-  assign target_scaled = SCALED_BITS'(kvco_target) * SCALED_BITS'(band_halves);
-  assign step_holds_target = low_scaled <= target_scaled && target_scaled <= high_scaled;
 
-  // trim division by repeated subtraction, on the span scaled to the final band
-  localparam int TRIM_BITS = COUNT_BITS + 7 + TRIM_FRACTION_BITS + 5;
-  logic [TRIM_BITS-1:0] trim_numerator;
-  logic [TRIM_BITS-1:0] trim_divisor;
-  logic [TRIM_BITS-1:0] trim_sum;
-  logic [4:0]           trim_quotient;
-  logic                 trimming;
+  // shared shift-add
+  //
+  // The step check and the trim multiply by a band's capacitance in half units on one adder,
+  // a bit of the halves a cycle, most significant first. The same adder subtracts the divisor
+  // for the comparisons and the trim's division.
+  localparam int HALVES_BITS = 6;
+  localparam int DIVISOR_BITS = COUNT_BITS + HALVES_BITS;
+  localparam int PRODUCT_BITS = DIVISOR_BITS + TRIM_FRACTION_BITS;
+  // the gain product's first steps double the span product up to 2^(F - 1), half the divisor
+  localparam int GAIN_STEPS = TRIM_FRACTION_BITS - 1;
 
-  assign trim_divisor = (TRIM_BITS'(span) * TRIM_BITS'(measured_halves)) << TRIM_FRACTION_BITS;
-  assign trim_numerator = TRIM_BITS'(TRIM_GAIN) * TRIM_BITS'(ratio_active) * TRIM_BITS'(band_halves)
-                        + (trim_divisor >> 1);
+  typedef enum logic [2:0] {
+    IDLE, LOW_PRODUCT, TARGET_PRODUCT, HIGH_PRODUCT, SPAN_PRODUCT, GAIN_PRODUCT, DIVIDE
+  } work_t;
+
+  work_t                   work;
+  logic                    stepping;
+  logic [2:0]              product_bit;
+  logic [PRODUCT_BITS-1:0] product;
+  logic [DIVISOR_BITS-1:0] divisor;
+  logic [4:0]              trim_quotient;
+
+  logic [DIVISOR_BITS-1:0] gain_ratio;
+  logic [DIVISOR_BITS-1:0] operand;
+  logic [7:0]              multiplier;
+  logic [PRODUCT_BITS-1:0] adder_a;
+  logic [PRODUCT_BITS-1:0] adder_b;
+  logic [PRODUCT_BITS-1:0] adder_sum;
+  logic                    at_least;
+
+  // ratios 16 to 20 alone, so that synthesis builds a table rather than a multiplier
+  always_comb
+    case (ratio_active)
+      5'd16: gain_ratio = DIVISOR_BITS'(TRIM_GAIN * 16);
+      5'd17: gain_ratio = DIVISOR_BITS'(TRIM_GAIN * 17);
+      5'd18: gain_ratio = DIVISOR_BITS'(TRIM_GAIN * 18);
+      5'd19: gain_ratio = DIVISOR_BITS'(TRIM_GAIN * 19);
+      default: gain_ratio = DIVISOR_BITS'(TRIM_GAIN * 20);
+    endcase
+
+  always_comb
+    case (work)
+      LOW_PRODUCT:    operand = DIVISOR_BITS'(count_low);
+      TARGET_PRODUCT: operand = DIVISOR_BITS'(kvco_target);
+      HIGH_PRODUCT:   operand = DIVISOR_BITS'(count_high);
+      SPAN_PRODUCT:   operand = DIVISOR_BITS'(span);
+      default:        operand = gain_ratio;
+    endcase
+
+  assign multiplier = work == TARGET_PRODUCT || work == GAIN_PRODUCT ? 8'(band_halves)
+                                                                     : 8'(measured_halves);
+
+  // a step adds the operand to twice the product, otherwise the adder takes product - divisor
+  assign adder_a = stepping ? {product[PRODUCT_BITS-2:0], 1'b0} : product;
+  assign adder_b = stepping ? (multiplier[product_bit] ? PRODUCT_BITS'(operand) : '0)
+                            : ~PRODUCT_BITS'(divisor);
+  assign {at_least, adder_sum} = {1'b0, adder_a} + {1'b0, adder_b} + (PRODUCT_BITS + 1)'(!stepping);
 
   // sequencer
 
@@ -237,9 +274,11 @@ module pll_ctrl #(
   assign lock_lost = state == RUN && timer_done && lock
                   && (error_sum_next >= 2 || error_sum_next <= -2);
 
-  // a search follows the bias wait, a new ratio, cal_start, and a loss of lock with auto_relock
+  // A search follows the bias wait, a new ratio, cal_start, and a loss of lock with
+  // auto_relock. auto_relock set while the loop is unlocked after a loss also starts one.
   assign start_search = (state == BIAS && timer_done)
                      || (lock_lost && auto_relock)
+                     || (state == RUN && locked_once && !lock && auto_relock)
                      || (state != OFF && state != BIAS && (cal_start || ratio != ratio_active));
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -255,9 +294,12 @@ module pll_ctrl #(
       locked_once <= 1'b0;
       error_sum <= '0;
       ratio_active <= 5'd20;
-      trim_sum <= '0;
+      work <= IDLE;
+      stepping <= 1'b0;
+      product_bit <= '0;
+      product <= '0;
+      divisor <= '0;
       trim_quotient <= '0;
-      trimming <= 1'b0;
       band_stepped <= 1'b0;
       measured_halves <= 7'(BAND_C0_HALVES);
       band_code <= 4'd0;
@@ -276,6 +318,8 @@ module pll_ctrl #(
       cal_done <= 1'b0;
     end else if (!enable) begin
       state <= OFF;
+      work <= IDLE;
+      stepping <= 1'b0;
       pd <= 1'b1;
       byp <= 1'b1;
       preset <= 1'b1;
@@ -292,7 +336,8 @@ module pll_ctrl #(
       search_extended <= 1'b0;
       search_bit <= 4'b1000;
       band_code <= 4'b1000;
-      trimming <= 1'b0;
+      work <= IDLE;
+      stepping <= 1'b0;
       band_stepped <= 1'b0;
       byp <= 1'b0;
       preset <= 1'b1;
@@ -304,6 +349,12 @@ module pll_ctrl #(
       cal_done <= 1'b0;
     end else begin
       if (!timer_done) timer <= timer - 1'b1;
+
+      if (stepping) begin
+        product <= adder_sum;
+        product_bit <= product_bit - 1'b1;
+        stepping <= product_bit != '0;
+      end
 
       case (state)
         OFF: begin
@@ -381,39 +432,86 @@ module pll_ctrl #(
               band_stepped <= 1'b1;
               measured_halves <= band_halves;
               band_code <= band_too_fast ? band_code + 1'b1 : band_code - 1'b1;
+              work <= LOW_PRODUCT;
+              product <= '0;
+              product_bit <= 3'(HALVES_BITS - 1);
+              stepping <= 1'b1;
             end
           end else begin
             state <= CLOSE;
             measured_halves <= band_halves;
-            trimming <= 1'b1;
-            trim_sum <= '0;
-            trim_quotient <= '0;
+            work <= SPAN_PRODUCT;
+            product <= '0;
+            product_bit <= 3'(HALVES_BITS - 1);
+            stepping <= 1'b1;
             preset_sel <= TAP_MID;
             timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
           end
 
+        // count_low (19 + 2c) <= 16N (19 + 2c') <= count_high (19 + 2c)
         STEP:
-          if (!step_holds_target) begin
-            state <= FAULT;
-          end else begin
-            state <= CLOSE;
-            trimming <= 1'b1;
-            trim_sum <= '0;
-            trim_quotient <= '0;
-            preset_sel <= TAP_MID;
-            timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
-          end
+          if (!stepping)
+            case (work)
+              LOW_PRODUCT: begin
+                divisor <= product[DIVISOR_BITS-1:0];
+                work <= TARGET_PRODUCT;
+                product <= '0;
+                product_bit <= 3'(HALVES_BITS - 1);
+                stepping <= 1'b1;
+              end
+              TARGET_PRODUCT:
+                if (!at_least) begin
+                  state <= FAULT;
+                  work <= IDLE;
+                end else begin
+                  divisor <= product[DIVISOR_BITS-1:0];
+                  work <= HIGH_PRODUCT;
+                  product <= '0;
+                  product_bit <= 3'(HALVES_BITS - 1);
+                  stepping <= 1'b1;
+                end
+              default:
+                if (!at_least) begin
+                  state <= FAULT;
+                  work <= IDLE;
+                end else begin
+                  state <= CLOSE;
+                  work <= SPAN_PRODUCT;
+                  product <= '0;
+                  product_bit <= 3'(HALVES_BITS - 1);
+                  stepping <= 1'b1;
+                  preset_sel <= TAP_MID;
+                  timer <= TIMER_BITS'(CLOSE_CYCLES - 1);
+                end
+            endcase
 
-        // the trim runs during the close, n = round(gain N / span), code = clamp(n - 8, 0, 15)
+        // The trim runs during the close: n = round(G N (19 + 2c') / (span (19 + 2c) 2^F))
+        // by repeated subtraction of the divisor span (19 + 2c) from
+        // (2^(F - 1) span (19 + 2c) + G N (19 + 2c')) / 2^F, code = clamp(n - 8, 0, 15).
         CLOSE:
-          if (trimming) begin
-            if (trim_sum + trim_divisor <= trim_numerator && trim_quotient != 5'd23) begin
-              trim_sum <= trim_sum + trim_divisor;
-              trim_quotient <= trim_quotient + 1'b1;
-            end else begin
-              trimming <= 1'b0;
-              icp_code <= trim_quotient < 5'd8 ? 4'd0 : 4'(trim_quotient - 5'd8);
-            end
+          if (work != IDLE) begin
+            if (!stepping)
+              case (work)
+                SPAN_PRODUCT: begin
+                  divisor <= product[DIVISOR_BITS-1:0];
+                  work <= GAIN_PRODUCT;
+                  product_bit <= 3'(GAIN_STEPS - 1);
+                  stepping <= 1'b1;
+                end
+                GAIN_PRODUCT: begin
+                  product <= product >> TRIM_FRACTION_BITS;
+                  trim_quotient <= '0;
+                  work <= DIVIDE;
+                end
+                default:
+                  if (at_least && trim_quotient != 5'd23) begin
+                    product <= adder_sum;
+                    trim_quotient <= trim_quotient + 1'b1;
+                  end else begin
+                    work <= IDLE;
+                    icp_code <= trim_quotient < 5'd8 ? 4'd0 : 4'(trim_quotient - 5'd8);
+                  end
+              endcase
           end else if (timer_done) begin
             state <= RUN;
             preset <= 1'b0;
@@ -468,6 +566,8 @@ module pll_ctrl #(
         // the loop stays open with the filter held at the middle tap
         FAULT: begin
           cal_error <= 1'b1;
+          work <= IDLE;
+          stepping <= 1'b0;
           preset <= 1'b1;
           preset_sel <= TAP_MID;
           pfd_en <= 1'b0;
@@ -505,6 +605,13 @@ module pll_ctrl #(
     lock_timeout_fits: assert (LOCK_TIMEOUT_WINDOWS > LOCK_WINDOWS && LOCK_TIMEOUT_WINDOWS < 32)
       else $fatal(1, "lock_timeout_fits: %0d windows do not lie between %0d and 32",
                   LOCK_TIMEOUT_WINDOWS, LOCK_WINDOWS);
+    // the largest trim product, 2^(F - 1) divisor + G N (19 + 2c'), at N = 20 and band 15
+    products_fit: assert (BAND_C0_HALVES + 30 < 2 ** HALVES_BITS
+                          && GAIN_STEPS >= HALVES_BITS && GAIN_STEPS <= 8
+                          && longint'(TRIM_GAIN) * 20 < 2 ** DIVISOR_BITS
+                          && longint'(TRIM_GAIN) * 20 * (longint'(BAND_C0_HALVES) + 30) < 2 ** (PRODUCT_BITS - 1))
+      else $fatal(1, "products_fit: gain %0d, halves %0d and %0d fraction bits overflow the shift-add",
+                  TRIM_GAIN, BAND_C0_HALVES, TRIM_FRACTION_BITS);
   end
 
   // values of the previous edge
@@ -591,6 +698,15 @@ module pll_ctrl #(
       trim_quotient_range:
         assert (trim_quotient <= 5'd23)
         else $fatal(1, "trim_quotient_range: trim quotient %0d", trim_quotient);
+      shift_add_in_step_or_close:
+        assert (work == IDLE ? !stepping
+                : state == STEP ? work == LOW_PRODUCT || work == TARGET_PRODUCT || work == HIGH_PRODUCT
+                : state == CLOSE && (work == SPAN_PRODUCT || work == GAIN_PRODUCT || work == DIVIDE))
+        else $fatal(1, "shift_add_in_step_or_close: %s in state %s, stepping %b", work.name(),
+                    state.name(), stepping);
+      trimmed_before_closing:
+        assert (!(state_before == CLOSE && state == RUN) || work == IDLE)
+        else $fatal(1, "trimmed_before_closing: the loop closed during %s", work.name());
       timer_range:
         assert (int'(timer) <= TIMER_LIMIT)
         else $fatal(1, "timer_range: timer %0d above %0d in state %s", timer, TIMER_LIMIT,

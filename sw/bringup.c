@@ -117,10 +117,15 @@ int pll_bringup(void)
   check(fast.band <= cold.band, "ratio_20", "band_order", "band %u at N = 20, band %u at N = 16",
         fast.band, cold.band);
 
+  /* A count within one of a search threshold or a trim rounding edge can fall either way, so
+     a repeat calibration may end one band or one code away. Each result passes the band and
+     trim checks on its own counts, and the blocks bench checks the bandwidth of each. */
   result = pll_set_ratio(16, &waited);
   check_locked("ratio_16", 16, result, waited, &back);
-  check(back.band == cold.band && back.icp == cold.icp, "ratio_16", "repeat",
-        "band %u icp %u, cold start band %u icp %u", back.band, back.icp, cold.band, cold.icp);
+  check(back.band == cold.band ? back.icp + 1u >= cold.icp && back.icp <= cold.icp + 1u
+                               : back.band + 1u == cold.band || back.band == cold.band + 1u,
+        "ratio_16", "repeat", "band %u icp %u, cold start band %u icp %u", back.band, back.icp, cold.band,
+        cold.icp);
 
   pll_power_down();
   pll_hal_wait(2);

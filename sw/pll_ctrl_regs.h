@@ -35,7 +35,7 @@
 
 /* sequencer parameters of the delivered logic */
 #define PLL_BIAS_CYCLES          64u
-#define PLL_TRIM_GAIN            7390u
+#define PLL_TRIM_GAIN            7450u
 #define PLL_TRIM_FRACTION_BITS   8u
 #define PLL_TRIM_LIMIT           23u
 #define PLL_TRIM_OFFSET          8u

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from benches.loop import (BenchError, KVCO_OPENING_CYCLES, KVCO_WINDOW_CYCLES, REFERENCE_PERIOD, TABLE_MV, accepted_window,
-                          fit_suites, longest_lock_us, stepped_starts, suite_corner, suite_failures,
+                          bringup_printout, fit_suites, longest_lock_us, stepped_starts, suite_corner, suite_failures,
                           window_margin_mv)
 
 
@@ -151,8 +151,12 @@ def test_crossing_corner_takes_its_process():
     assert suite_corner("fast", "ff") == "fast"
     assert suite_corner("slow_cold", "ss") == "slow"
     assert suite_corner("typical_wcs", "tt") == "tt"
+    assert suite_corner("slow_fast", "sf") == "tt"
+    assert suite_corner("fast_slow", "fs") == "tt"
     with pytest.raises(BenchError):
-        suite_corner("skewed", "sf")
+        suite_corner("skewed", "nokit")
+    with pytest.raises(BenchError):
+        suite_corner("", "")
 
 
 def test_failures_are_read():
@@ -199,3 +203,63 @@ def test_missing_or_garbled_stepped_starts_fail(text):
     with pytest.raises(BenchError):
         stepped_starts(text)
 
+
+
+# bring-up on the fit
+
+BRINGUP = """PASS cold_16_lock: ok, lock 1 cal_done 1 after 706 cycles of waiting (14.12 us)
+PASS cold_16_ratio: RATIO reads 16, 16 written
+PASS cold_16_band: band 3, COUNT_LOW 251 COUNT_HIGH 278 of band 3 around 16N = 256
+PASS cold_16_icp: icp 9, trim law 9, unclamped range 1 to 14
+PASS cold_16_cal_error: cal_error 0
+PASS ratio_20_lock: ok, lock 1 cal_done 1 after 640 cycles of waiting (12.80 us)
+PASS ratio_20_ratio: RATIO reads 20, 20 written
+PASS ratio_20_band: band 1, COUNT_LOW 305 COUNT_HIGH 337 of band 1 around 16N = 320
+PASS ratio_20_icp: icp 10, trim law 10, unclamped range 1 to 14
+PASS ratio_20_cal_error: cal_error 0
+PASS ratio_20_band_order: band 1 at N = 20, band 3 at N = 16
+PASS ratio_16_lock: ok, lock 1 cal_done 1 after 640 cycles of waiting (12.80 us)
+PASS ratio_16_ratio: RATIO reads 16, 16 written
+PASS ratio_16_band: band 3, COUNT_LOW 250 COUNT_HIGH 278 of band 3 around 16N = 256
+FAIL ratio_16_icp: icp 12, trim law 8, unclamped range 1 to 14
+PASS ratio_16_cal_error: cal_error 0
+FAIL ratio_16_repeat: band 3 icp 12, cold start band 3 icp 9
+PASS power_down: enable 0 lock 0 cal_done 0
+failures = 2
+"""
+
+
+def test_bringup_printout_is_read():
+    failed, checks, steps = bringup_printout(BRINGUP)
+    assert failed == ["ratio_16_icp", "ratio_16_repeat"]
+    assert checks == 18
+    assert steps == {"cold_16": {"ratio": 16, "band": 3, "icp": 9},
+                     "ratio_20": {"ratio": 20, "band": 1, "icp": 10},
+                     "ratio_16": {"ratio": 16, "band": 3, "icp": 12}}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("failures = 2", "failures = 1"),
+    ("failures = 2", "failures = 3"),
+    ("failures = 2\n", ""),
+    ("failures = 2", "failures = two"),
+    ("PASS ratio_20_band: band 1, COUNT_LOW 305 COUNT_HIGH 337 of band 1 around 16N = 320\n", ""),
+    ("PASS cold_16_icp: icp 9, trim law 9, unclamped range 1 to 14\n", ""),
+    ("icp 9, trim law 9,", "icp nine, trim law 9,"),
+    ("icp 9, trim law 9,", "icp 9 trim law 9,"),
+    ("icp 10, trim law 10,", "icp 16, trim law 10,"),
+    ("band 1, COUNT_LOW 305", "band 1 COUNT_LOW 305"),
+    ("band 1, COUNT_LOW 305", "band 17, COUNT_LOW 305"),
+    ("PASS power_down", "PASS cold_16_icp: icp 9, trim law 9, unclamped range 1 to 14\nPASS power_down"),
+])
+def test_garbled_bringup_printout_fails(old, new):
+    assert old in BRINGUP
+    with pytest.raises(BenchError):
+        bringup_printout(BRINGUP.replace(old, new))
+
+
+def test_bringup_without_a_step_fails():
+    text = "\n".join(line for line in BRINGUP.splitlines() if "ratio_20_" not in line)
+    assert suite_failures(text, "the bring-up") == (["ratio_16_icp", "ratio_16_repeat"], 12)
+    with pytest.raises(BenchError):
+        bringup_printout(text)

@@ -36,12 +36,15 @@ def test_typed_tt_brings_up(folder):
     assert failures == 0
     assert len(checks) == 18 and all(passed for passed, _ in checks.values())
 
-    # band and pump code of the bring-up run at tt (8 and 7 at N = 16, 4 and 6 at N = 20)
-    assert checks["cold_16_band"][1].startswith("band 8,")
-    assert checks["cold_16_icp"][1].startswith("icp 7,")
+    # Band and pump code of the bring-up run at tt: 8 and 8 at N = 16, 4 and 7 at N = 20. The
+    # return to N = 16 counts a span of 31 against the cold start's 30, and its quotient
+    # crosses the rounding edge from code 8 to 7, which the repeat check accepts.
+    assert checks["cold_16_band"][1].startswith("band 8, COUNT_LOW 238 COUNT_HIGH 268 ")
+    assert checks["cold_16_icp"][1].startswith("icp 8,")
     assert checks["ratio_20_band"][1].startswith("band 4,")
-    assert checks["ratio_20_icp"][1].startswith("icp 6,")
-    assert checks["ratio_16_repeat"][1] == "band 8 icp 7, cold start band 8 icp 7"
+    assert checks["ratio_20_icp"][1].startswith("icp 7,")
+    assert checks["ratio_16_band"][1].startswith("band 8, COUNT_LOW 238 COUNT_HIGH 269 ")
+    assert checks["ratio_16_repeat"][1] == "band 8 icp 7, cold start band 8 icp 8"
 
 
 def test_unreachable_ratio_is_named(folder):

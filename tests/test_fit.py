@@ -237,6 +237,20 @@ def test_preset_deck_holds_each_tap_after_the_lead(monkeypatch):
     assert re.search(r"(?m)^tran 2e-09 6\.10000e-06 0 2e-09$", deck)
 
 
+def test_pump_and_detector_decks_shunt_the_leakage_nodes(monkeypatch):
+    monkeypatch.setattr(fit, "preamble", lambda cells: "")
+    decks = [fit.pump_deck(1.14, codes=range(8)), fit.pump_deck(1.14, impedance=True), detector_deck(1.14)[0]]
+    for deck in decks:
+        assert re.search(r"(?m)^\.option rshunt=1e12$", deck)
+
+
+def test_divider_run_holds_two_periods_at_n_20_after_the_skip(monkeypatch):
+    monkeypatch.setattr(fit, "preamble", lambda cells: "")
+    stop = float(re.search(r"(?m)^tran 20p (\S+) 0 20p$", fit.divider_deck(1.2))[1])
+    # the latest first edge after the skip still leaves a second one inside the run
+    assert stop - fit.DIVIDER_SKIP > 2 * 20 / fit.DIVIDER_HZ
+
+
 def test_chain_delay_traces_back_to_the_causing_clock_edge():
     clock = np.arange(0, 100e-9, 1e-9)
     first = clock[::2] + 0.15e-9

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.flow import FlowReportError, derate_pct, figures, main, path_slacks, route_violations, worst_slack
+from measure.flow import (FlowReportError, derate_pct, figures, logic_area_um2, main, path_slacks, route_violations,
+                          worst_slack)
 
 CASES = Path(__file__).parent / "cases"
 STAGE = Path("ihp-sg13g2/pll_ctrl/base")
@@ -118,6 +119,31 @@ def test_derate_without_a_section_or_arrival_fails(tmp_path):
         derate_pct(unequal)
 
 
+def test_area_from_the_synthesis_report():
+    assert logic_area_um2(CASES / "flow_synth_stat.txt") == pytest.approx(53214.5754)
+
+
+def test_area_line_missing_garbled_or_repeated_fails(tmp_path):
+    text = (CASES / "flow_synth_stat.txt").read_text()
+    line = "   Chip area for module '\\pll_ctrl': 53214.575400"
+    assert line in text
+    cases = {
+        "none.txt": (text.replace(line, ""), "0 chip area lines"),
+        "twice.txt": (text.replace(line, line + "\n" + line), "2 chip area lines"),
+        "garbled.txt": (text.replace(line, line.replace("53214.575400", "53214,575400")), "unread area"),
+        "other.txt": (text.replace(line, line.replace("pll_ctrl", "pll_ctrl_edge_counter")), "unread area line"),
+        "nan.txt": (text.replace(line, line.replace("53214.575400", "nan")), "area nan"),
+        "zero.txt": (text.replace(line, line.replace("53214.575400", "0")), "area 0.0"),
+    }
+    for name, (garbled, message) in cases.items():
+        path = tmp_path / name
+        path.write_text(garbled)
+        with pytest.raises(FlowReportError, match=message):
+            logic_area_um2(path)
+    with pytest.raises(FlowReportError, match="is missing"):
+        logic_area_um2(tmp_path / "absent.txt")
+
+
 def run_folder(root):
     for corner in ("slow", "fast"):
         timing = root / "timing" / corner
@@ -129,6 +155,7 @@ def run_folder(root):
     (root / "logs" / STAGE).mkdir(parents=True)
     shutil.copy(CASES / "flow_route_drc.rpt", root / "reports" / STAGE / "5_route_drc.rpt")
     shutil.copy(CASES / "flow_route.log", root / "logs" / STAGE / "5_2_route.log")
+    shutil.copy(CASES / "flow_synth_stat.txt", root / "reports" / STAGE / "synth_stat.txt")
     return root
 
 
@@ -146,6 +173,7 @@ def test_bench_prints_every_figure(tmp_path, capsys):
         "hold_slack_fast_ns = -0.031",
         "route_violations = 2",
         "derate_pct = 5",
+        "logic_area_um2 = 53214.6",
     ]
 
 

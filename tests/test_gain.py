@@ -119,13 +119,33 @@ def test_blocks_keeps_its_model_figures(model_runs, monkeypatch, capsys):
     monkeypatch.setattr(loop, "logic_on_fit", lambda folder, params_file: ("tt", [], 12, 17.3, 6))
     monkeypatch.setattr(loop, "accepted_window", lambda params: (0.36, 0.84))
     monkeypatch.setattr(loop, "verified_window", lambda vdd: (0.35, 0.85))
+    steps = {"cold_16": {"ratio": 16, "band": 8, "icp": 7}, "ratio_20": {"ratio": 20, "band": 4, "icp": 6},
+             "ratio_16": {"ratio": 16, "band": 8, "icp": 8}}
+    monkeypatch.setattr(loop, "bringup_on_fit", lambda folder, params_file: (["ratio_16_repeat"], 18, steps))
+    monkeypatch.setattr(loop, "lock_voltage", lambda params, band, ratio: (0.6, 1e9))
+    monkeypatch.setattr(loop, "bank_ratio_error", lambda params: (0.55, 5, 0.35))
+    monkeypatch.setattr(loop, "best_halves", lambda fits: (18, 0.32))
     from benches import noise_runs
     monkeypatch.setattr(noise_runs, "noise_budget", lambda *run: ({"rj_ps": 9.5, "ring_ps": 7.2}, None))
     loop.blocks_bench(folder, 1.2)
-    names = printed(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    names = printed(out)
     per_ratio = [f"{kind}_{ratio}{unit}" for ratio in RATIOS
                  for kind, unit in (("band", ""), ("icp", ""), ("bw", "_mhz"), ("pm", "_deg"), ("lock", "_us"), ("vctrl", "_v"))]
+    per_step = [f"fit_bringup_{step}_{kind}" for step in steps for kind in ("band", "icp", "bw_mhz")]
     assert names[:4 + len(per_ratio)] == ["model_bw_min_mhz", "model_bw_max_mhz", "model_pm_min_deg", "model_lock_us"] + per_ratio
-    assert names[4 + len(per_ratio):] == ["fit_logic_failures", "fit_logic_checks", "fit_longest_lock_us", "fit_logic_stepped", "window_accepted_low_v", "window_accepted_high_v",
+    assert names[4 + len(per_ratio):] == ["fit_logic_failures", "fit_logic_checks", "fit_longest_lock_us", "fit_logic_stepped",
+                                          "fit_bringup_failures", "fit_bringup_checks", "fit_bringup_bw_min_mhz",
+                                          "fit_bringup_bw_max_mhz", "fit_bringup_pm_min_deg", *per_step,
+                                          "window_accepted_low_v", "window_accepted_high_v",
                                           "window_verified_low_v", "window_verified_high_v", "window_margin_mv",
+                                          "bank_ratio_error_pct", "bank_ratio_band", "bank_ratio_vctrl_v",
+                                          "bank_ratio_best_halves", "bank_ratio_best_error_pct",
                                           "model_rj_ps", "noise_ring_ps", "cpu_s"]
+
+    # the stand-in loop equations give 2.16 MHz at N = 16 and 2.20 at 20
+    assert re.search(r"^fit_bringup_failures = 1$", out, re.MULTILINE)
+    assert re.search(r"^fit_bringup_bw_min_mhz = 2\.16$", out, re.MULTILINE)
+    assert re.search(r"^fit_bringup_bw_max_mhz = 2\.2$", out, re.MULTILINE)
+    assert re.search(r"^fit_bringup_pm_min_deg = 61\.6$", out, re.MULTILINE)
+    assert re.search(r"^fit_bringup_ratio_20_icp = 6$", out, re.MULTILINE)

@@ -201,6 +201,7 @@ The CPU time of the CI runs and of each bench, and the target that keeps
 | `make bringup` | The C bring-up code against the model in Verilator (`doc/bringup.rst`). |
 | `make cold-start` | The model's cold start over ratios, corner fits, ring speeds and fcal phases, 7,500 cases in about 9 CPU minutes (`doc/registers.rst`). It is recorded, not run in CI. |
 | `make crossings` | Each block's shortest bench at the six crossings of the specification's ranges (`doc/crossings.rst`). It is recorded, not run in CI. |
+| `make crossings-blocks` | The blocks bench (block fit, model, logic suites, bring-up and noise budget) at the same six crossings (`doc/crossings.rst`). It is recorded, not run in CI. |
 | `make test` | Runs the pytest suite beside `signoff run` on each configuration in `signoff/`. |
 | `make plots` | Redraws `doc/plots/lock_transient.png` from the last `make` run, `doc/plots/chargepump_layout.png` from the GDS and `doc/plots/tuning_curves.png` and `doc/plots/phase_noise.png` from the ring and blocks benches of the last `make test`. |
 
