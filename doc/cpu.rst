@@ -330,6 +330,16 @@ two phases of the pll configuration.
      - 5.8
      - 7.8
      - 16.9
+   * - a885010
+     - 6
+     - 47.5
+     - 337
+     - 47.3
+     - 315
+     - 41.3
+     - 6.0
+     - 8.8
+     - 18.6
 
 The faults phase of 7fcb82f was long because the pump reference fault reran
 the blocks bench at three corners. That fault is now aimed at the bias bench.
@@ -721,3 +731,96 @@ The benches sum to 14,930 CPU s, 249 CPU minutes, of the pll
 configuration's spec phase (the loop's three parts counted once, in its
 total).
 
+CI run of a885010
+-----------------
+
+The clean-clone CI run of commit a885010 (the review repairs F21 to F24) ran
+alone on host 6 and took 2852.5 s, 47.5 minutes, of wall time and 337 CPU
+minutes. Its tt transistor run took 416.3 CPU s, so it scales to 40.8 minutes,
+against 36.3 for 3271884 on the same host. The spec phase took 2476 s, the
+faults phase 360 s and the pytest suite, beside them, 468 s (516 tests).
+
+The commit added three runs or parts of runs to the spec phase: the gain
+bench at the slow corner at −40 °C for the three slow and cold rows
+(372 CPU s), the bring-up with its own Verilator build in each blocks bench
+(the blocks bench took 614 to 666 CPU s against 490 to 524), and the flow's
+area figure, which costs nothing. The phase ended with the pump bench at the
+slow corner at −40 °C, which signoff started 2033 s into the phase, after
+every run of the locked rows, and which ended it at 2472 s. The faults phase
+took 360 s against 290 s, and its runs were not timed one by one.
+
+CPU seconds of the spec phase's benches as each printed them. The logic,
+reset, flow and bring-up benches print no CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Sum
+   * - pump, six samples each, and the slow corner at −40 °C
+     - 1958
+     - 1856 and 298
+     - 1965
+     - 6076
+   * - loop
+     - 1196
+     - 1198
+     - 1230
+     - 3623
+   * - loop, block fit
+     - 380
+     - 408
+     - 374
+     - 1161
+   * - loop, settling run
+     - 400
+     - 411
+     - 376
+     - 1186
+   * - loop, transistor run
+     - 416
+     - 379
+     - 479
+     - 1275
+   * - blocks
+     - 662
+     - 666
+     - 614
+     - 1942
+   * - spur
+     - 552
+     - 505
+     - 663
+     - 1720
+   * - gain, and the slow corner at −40 °C
+     - 299
+     - 334 and 372
+     - 302
+     - 1307
+   * - clock, six samples each
+     - 287
+     - 297
+     - 345
+     - 929
+   * - ring
+     - 142
+     - 129
+     - 151
+     - 422
+   * - temperature
+     - no row
+     - 156
+     - 166
+     - 322
+   * - bypass and bias
+     - 5
+     - 5
+     - 5
+     - 15
+
+The benches sum to 16,356 CPU s, 273 CPU minutes, of the pll
+configuration's spec phase (the loop's three parts counted once, in its
+total). The longest bench was the loop bench at fast, 1230 CPU s.

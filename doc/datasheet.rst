@@ -151,22 +151,21 @@ Software starts the PLL as ``pll_cold_start()`` of ``sw/pll_driver.c`` does
 A new ratio is set by writing RATIO while enabled. The write starts a new
 calibration from the band search with the bias left on, and ``lock`` falls on
 the next cycle, so STATUS must not be read at once. A write of cal_start, or a
-loss of lock with auto_relock set, also recalibrates. CONTROL = 0 powers the
+loss of lock with auto_relock set, also recalibrates, and so does a write of
+auto_relock while the loop is unlocked after a loss. CONTROL = 0 powers the
 PLL down.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/pll.toml`` in the CI run of
-commit 3271884 on a clean clone, which ended SIGNOFF PASS for both
-configurations. Every figure of the rows equalled that of the CI run of commit
-f9b7750 except the hold slack of the routed logic, which moved with the flow's
-floorplan (40 % utilization in place of 50 %, ``doc/flow.rst``). The logic suites, the model's cold starts and the bring-up ran
-in Verilator, the reset test in Icarus. Every bench that runs no control logic
-repeated the figures of the CI runs of commits cc089ca, 08ba406 and 69c43c8
-on the same circuits. Of the model rows only the longest lock of the logic
-suites at slow moved (15.51 µs against 15.49 µs in the CI run of cc089ca),
-because the slow N = 20 sweep now crosses another band threshold. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
+commit a885010 on a clean clone, which ended SIGNOFF PASS for both
+configurations (45 of 45 rows). That commit brought the shared shift-add of
+the step check and the trim, the trim gain of 7450 and the block fit's filter
+band of 5 MHz, so the model rows and the logic's area and timing moved against
+the CI run of 3271884, while the benches that run no control logic and no
+block fit repeated their figures. The logic suites, the model's cold starts
+and the bring-up ran in Verilator, the reset test in Icarus. In that run the pump, spur, blocks and loop benches simulated the extracted pump and
 buffer (Magic, capacitance only) with every other block from its schematic,
 which the Source column gives as "extracted pump". The ring, temperature,
 bypass and bias benches hold no pump and simulate schematics only. The model
@@ -184,28 +183,32 @@ extracted pump.
    "Tuning over 0.35 to 0.85 V", "none (aim 12 to 16 %)", "13.9 to 15.9 %", "12.8 to 14.4 %", "13.9 to 16.4 %", "ring", "schematic"
    "Least frequency step between adjacent levels of the verified window", "at least 0.5 MHz (project)", "1.54 MHz", "3.39 MHz", "12.1 MHz", "ring", "schematic"
    "v2i pole", "none (aim at least 150 MHz)", "443 MHz", "353 MHz", "549 MHz", "ring, ``signoff sim`` of the tree of commit bd92cee (see below)", "schematic"
-   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "1.93 to 2.10 MHz", "1.90 to 2.13 MHz", "2.00 to 2.05 MHz", "blocks and gain, model after the fit", "model"
+   "Bandwidth after trim, N = 16 to 20", "1.5 to 2.5 MHz", "1.93 to 2.11 MHz", "1.91 to 2.13 MHz", "2.00 to 2.05 MHz", "blocks and gain, model after the fit", "model"
    "Phase margin, N = 16 to 20", "at least 55°", "62.5°", "61.4°", "62.7°", "blocks and gain, model after the fit", "model"
    "Cold start to lock, N = 16 to 20", "at most 20 µs", "14.84 µs", "14.84 µs", "14.84 µs", "blocks, cold start with ``pll_ctrl``", "model"
-   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.49 µs", "15.51 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
+   "Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included", "at most 20 µs (project)", "15.91 µs", "15.49 µs", "15.49 µs", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Random jitter, 10 kHz to 25 MHz, N = 20", "at most 12 ps", "9.5 ps", "10.7 ps", "7.9 ps", "blocks, noise budget", "model (estimate)"
    "Logic suites of the corner on its own fit", "0 failures (project)", "0", "0", "0", "blocks, ``pll_ctrl`` around the fitted model in Verilator", "model"
    "Accepted control window inside the verified one", "at least 0 mV (project)", "16.9 mV", "20.3 mV", "14.9 mV", "blocks, the check's rule on the fitted tables", "model"
+   "Bring-up checks failed on the corner's own fit", "0 (project)", "0 of 18", "0 of 18", "0 of 18", "blocks, C driver around ``pll_ctrl`` and the fitted model", "model"
+   "Bandwidth at every code that the bring-up met", "1.5 to 2.5 MHz (project)", "1.93 to 2.11 MHz", "2.03 to 2.12 MHz", "2.03 to 2.04 MHz", "blocks, loop equations at the bring-up's codes", "model"
+   "Bandwidth and phase margin after trim at ss, 1.14 V, −40 °C", "1.5 to 2.5 MHz, 55° (project)", "no row", "2.01 to 2.25 MHz, 61.3°", "no row", "gain at the slow corner at −40 °C", "model"
    "Reference spur, worst band and code", "at most −35 dBc", "−54.0 dBc", "−51.2 dBc", "−60.4 dBc", "spur", "extracted pump"
    "Static phase error, 6 mismatch samples", "at most 150 ps", "63.7 ps", "64.0 ps", "57.4 ps", "pump", "extracted pump"
    "Idle branch error, 6 mismatch samples", "at most 15 mV", "2.70 mV", "4.45 mV", "2.36 mV", "pump", "extracted pump"
    "Static phase error of the drawn pump alone, 6 mismatch samples", "at most 150 ps", "75.7 ps", "48.7 ps", "56.1 ps", "pumpcell of ``signoff/chargepump.toml`` at tt, ``signoff sim`` at slow and fast at commit ce6c7e5", "extracted pump"
-   "Hold after a 1 ns step, N = 20", "at least 20 cycles", "35 cycles", "37 cycles", "37 cycles", "loop, settling run", "extracted pump"
+   "Hold after a 1 ns step, N = 20", "at least 20 cycles", "35 cycles", "38 cycles", "37 cycles", "loop, settling run", "extracted pump"
    "Count error over ten divider periods", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
    "Corrections of the wrong sign", "0", "0", "0", "0", "loop, ten cycles on transistors", "extracted pump"
    "Supply power in lock at 1.0 GHz", "at most 14 mW at tt", "4.03 mW", "3.40 mW", "5.26 mW", "loop, ten cycles on transistors", "extracted pump"
    "Static phase error and idle error at ss, 1.14 V, −40 °C, no mismatch", "150 ps, 15 mV (project)", "no row", "71.1 ps, 4.67 mV", "no row", "pump at the slow corner at −40 °C", "extracted pump"
    "Duty error at the clock-tree input, 6 mismatch samples", "at most 3 % (stretch)", "1.97 %", "2.08 %", "1.68 %", "clock", "schematic"
-   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.267 and 2.622 ns, hold 0.147 and 0.034 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
+   "Worst setup and hold slack of the routed logic, 5 % derate", "at least 0 ns", "setup 1.262 and 2.621 ns, hold 0.199 and 0.055 ns at the flow's slow and fast corners", "no corner", "no corner", "flow", "routed layout"
    "Bring-up checks failed", "0", "0", "no corner", "no corner", "bringup, C driver against the model in Verilator", "model"
-   "Model against transistors, first five cycles after the step", "at most 20 %", "0.59 %", "1.74 %", "2.46 %", "loop, model on the transistor run's step", "model and extracted pump"
+   "Model against transistors, first five cycles after the step", "at most 20 %", "0.57 %", "1.68 %", "2.47 %", "loop, model on the transistor run's step", "model and extracted pump"
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
    "Unknown outputs after reset", "0", "0", "no corner", "no corner", "reset, RTL in Icarus", "RTL"
+   "Cell area of the logic after synthesis", "at most 53,683 µm² (project)", "49,536 µm²", "no corner", "no corner", "flow", "synthesized netlist"
    "Band held from −40 to 125 °C and back, margin to the window", "at least 0 mV", "no row", "95.5 mV", "128.2 mV", "temperature", "schematic"
    "Tail current from 1.3 µs after ``pd`` falls, deviation", "at most 1 %", "0.02 %", "0.01 %", "0.04 %", "bypass", "schematic"
    "Icp·R/vdd of one pump unit", "0.04095 to 0.05005 (project)", "0.0443", "0.0441", "0.0452", "bias", "schematic"
@@ -220,7 +223,7 @@ run to the digits above (372 CPU s for the three corners).
 
 The settling run of the loop bench has the oscillator and divider as a phase
 accumulator fitted at its corner, and lasts 80 reference cycles after the step
-(final errors −6.7, −13.7 and −20.6 ps). The ten cycles run every block on
+(final errors −7.4, −13.7 and −20.6 ps). The ten cycles run every block on
 transistors from lock, with the band and code that the model's cold start chose
 at N = 20 (band 4 with code 7, band 1 with code 11 and band 10 with code 6 at
 tt, slow and fast). The random jitter is an estimate from simulated
@@ -310,7 +313,7 @@ Stretch goals
 The two stretch rows are printed and gate nothing.
 
 Random jitter at most 9 ps is met at fast (7.9 ps) and missed at tt (9.5 ps)
-and slow (10.7 ps), by the model estimate in the CI runs of commits 08ba406, f9b7750 and 3271884. The
+and slow (10.7 ps), by the model estimate in the CI runs of commits 08ba406, f9b7750, 3271884 and a885010. The
 ring is the largest source at every corner.
 
 .. csv-table::
@@ -340,9 +343,7 @@ Further results
 ---------------
 
 The duty cycle, logic layout and bring-up figures come from the CI run of
-commit 3271884 where a row says CI (the CI runs of commits cc089ca and f9b7750
-gave the same figures, but for the hold slack of the logic before its
-floorplan changed), and from the run that a row names
+commit a885010 where a row says CI, and from the run that a row names
 otherwise. The cold-start sweep, the crossings and the whole transistor loop
 are runs outside CI.
 
@@ -369,11 +370,11 @@ Liberty corners with a 5 % derate.
    :header: "Figure", "Limit", "slow_1p08V_125C", "fast_1p32V_m40C", "Run"
    :widths: 26 14 16 16 28
 
-   "Worst setup slack", "at least 0 ns", "1.267 ns", "2.622 ns", "CI"
-   "Worst hold slack", "at least 0 ns", "0.147 ns", "0.034 ns", "CI"
+   "Worst setup slack", "at least 0 ns", "1.262 ns", "2.621 ns", "CI"
+   "Worst hold slack", "at least 0 ns", "0.199 ns", "0.055 ns", "CI"
    "Violations after detailed routing", "0", "0", "", "CI"
    "Derate, early and late", "at least 5 %", "5 %", "5 %", "CI"
-   "Cells after synthesis", "none", "6624 cells, 75,682 µm²", "", "CI"
+   "Cells after synthesis", "at most 53,683 µm² (project)", "3912 cells, 49,536 µm²", "", "CI"
 
 Bring-up code
 ~~~~~~~~~~~~~
@@ -388,13 +389,13 @@ of waited cycles up to the poll that read ``lock``.
    :widths: 30 10 30 18 12
 
    "Failed checks (18 in all), ``tests/cases/model_tt.params``", "0", "0", "CI", "model"
-   "Cold start at N = 16", "", "14.12 µs, band 8, ICP 7, counts 238 and 268", "CI", "model"
-   "Ratio to 20", "", "13.44 µs, band 4, ICP 6, counts 313 and 353", "CI", "model"
-   "Ratio back to 16", "", "13.44 µs, band 8, ICP 7, counts 238 and 269", "CI", "model"
+   "Cold start at N = 16", "", "14.12 µs, band 8, ICP 8, counts 238 and 268", "CI", "model"
+   "Ratio to 20", "", "13.44 µs, band 4, ICP 7, counts 313 and 353", "CI", "model"
+   "Ratio back to 16", "", "13.44 µs, band 8, ICP 7 (a code within one of the cold start's is accepted), counts 238 and 269", "CI", "model"
    "Failed checks, ``tests/cases/bringup_short_bands.params``", "4 expected", "4, all at N = 20, which ends in ``PLL_CAL_ERROR`` with the loop open", "``sw/run.sh tests/cases/bringup_short_bands.params``", "model"
 
 On the short-band file band 0 reaches only 0.95 GHz at 0.85 V, and the cold
-start and the return to N = 16 locked on band 1 with ICP 7.
+start and the return to N = 16 locked on band 1 with ICP 8.
 
 Cold-start sweep
 ~~~~~~~~~~~~~~~~
@@ -464,7 +465,7 @@ drawn by ``layout/chargepump.py`` with the PDK's PCells and standard cells into
 Metal5, with TopMetal1 to the top plate of the 2 pF decap on ``idle``. Its
 extraction holds 371 devices, 362 of them transistors.
 
-In the CI runs of commits 69c43c8, 08ba406, cc089ca, f9b7750 and 3271884, ``signoff run
+In the CI runs of commits 69c43c8, 08ba406, cc089ca, f9b7750, 3271884 and a885010, ``signoff run
 signoff/chargepump.toml`` ended SIGNOFF PASS on this drawing, and the pumpcell bench's worst static phase error
 was 75.7 ps over six samples at tt on the extraction.
 

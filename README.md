@@ -41,16 +41,14 @@ N over that count difference. The register map and the sequencer are in
 ## Results
 
 The figures come from `signoff run signoff/pll.toml` in the CI run of commit
-3271884 on a clean clone, which ended SIGNOFF PASS for both configurations.
-Every figure of the rows equalled that of the CI run of f9b7750 except the
-hold slack of the routed logic, which moved with the flow's floorplan
-(40 % utilization in place of 50 %, `doc/flow.rst`).
+a885010 on a clean clone, which ended SIGNOFF PASS for both configurations
+(45 of 45 rows). That commit brought the shared shift-add of the step check
+and the trim, the trim gain of 7450 and the block fit's filter band of 5 MHz,
+so the model rows, the logic's area and its timing moved against the CI run
+of 3271884, while the benches that run no control logic and no block fit
+repeated their figures.
 The logic suites, the model's cold starts and the bring-up ran in Verilator,
-the reset test in Icarus. Every bench that runs no control logic repeated the
-figures of the CI runs of cc089ca, 08ba406 and 69c43c8 on the same circuits;
-of the model rows only the longest lock of the logic suites at slow moved
-(15.51 µs against 15.49 µs), because the slow N = 20 sweep now crosses
-another band threshold. In that run every bench that holds the charge pump
+the reset test in Icarus. In that run every bench that holds the charge pump
 (pump, spur, blocks and loop) simulated its extracted layout (Magic,
 capacitance only), and every other block its schematic. The ring, temperature,
 bypass and bias benches hold no pump, so their figures are from the schematic.
@@ -68,28 +66,32 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Least overlap of adjacent bands | at least 10 % | 27.8 % | 15.7 % | 34.8 % | ring | schematic |
 | Tuning over 0.35 to 0.85 V (plan 12 to 16 %) | none | 13.9 to 15.9 % | 12.8 to 14.4 % | 13.9 to 16.4 % | ring | schematic |
 | Least frequency step between adjacent levels across the verified window (project row) | at least 0.5 MHz | 1.54 MHz | 3.39 MHz | 12.1 MHz | ring | schematic |
-| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 1.93 to 2.10 MHz | 1.90 to 2.13 MHz | 2.00 to 2.05 MHz | blocks and gain, model after the fit | model, fitted with the extracted pump |
+| Bandwidth after trim, ratios 16 to 20 | 1.5 to 2.5 MHz | 1.93 to 2.11 MHz | 1.91 to 2.13 MHz | 2.00 to 2.05 MHz | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Phase margin, ratios 16 to 20 | at least 55° | 62.5° | 61.4° | 62.7° | blocks and gain, model after the fit | model, fitted with the extracted pump |
 | Cold start to lock, ratios 16 to 20 | at most 20 µs | 14.84 µs | 14.84 µs | 14.84 µs | blocks, model cold start with pll_ctrl | model, fitted with the extracted pump |
-| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.49 µs | 15.51 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Verilator | model |
+| Longest lock of the corner's logic suites on its own fit, fine sweeps across a band threshold included (project row) | at most 20 µs | 15.91 µs | 15.49 µs | 15.49 µs | blocks, pll_ctrl around the fitted model in Verilator | model |
 | Random jitter, 10 kHz to 25 MHz, N = 20 | at most 12 ps (9 ps stretch) | 9.5 ps | 10.7 ps | 7.9 ps | blocks, noise budget | model (estimate), extracted pump |
 | Logic suites of the corner on its own fit (project row) | 0 failures | 0 | 0 | 0 | blocks, pll_ctrl around the fitted model in Verilator | model |
-| Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV (0.357 to 0.841 V) | 20.3 mV (0.343 to 0.797 V) | 14.9 mV (0.374 to 0.888 V) | blocks, the check's rule on the fitted tables | model |
+| Accepted control window inside the verified one (project row) | at least 0 mV | 16.9 mV | 20.3 mV | 14.9 mV | blocks, the check's rule on the fitted tables | model |
+| Bring-up checks failed on the corner's own fit (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | blocks, C driver around pll_ctrl and the fitted model in Verilator | model |
+| Bandwidth at every code that the bring-up met (project rows) | 1.5 to 2.5 MHz | 1.93 to 2.11 MHz (codes 8, 7, 7) | 2.03 to 2.12 MHz | 2.03 to 2.04 MHz | blocks, loop equations at the bring-up's codes | model |
+| Bandwidth and phase margin after trim at ss, 1.14 V, −40 °C (project rows) | 1.5 to 2.5 MHz, at least 55° | not a row | 2.01 to 2.25 MHz, 61.3° | not a row | gain at the slow corner at −40 °C | model, fitted with the extracted pump |
 | Reference spur, worst band and code | at most −35 dBc | −54.0 dBc (schematic −60.7) | −51.2 dBc (schematic −61.2) | −60.4 dBc (schematic −57.3) | spur, detector, pump and filter with the ring's gain | schematic, extracted pump |
 | Static phase error, 6 mismatch samples | at most 150 ps | 63.7 ps | 64.0 ps | 57.4 ps (schematic 35.4) | pump | schematic, extracted pump |
 | Idle branch error, 6 mismatch samples | at most 15 mV | 2.70 mV | 4.45 mV | 2.36 mV | pump | schematic, extracted pump |
 | Static phase error of the drawn pump alone, 6 mismatch samples | at most 150 ps | 75.7 ps | 48.7 ps (signoff sim) | 56.1 ps (signoff sim) | pumpcell, in `signoff/chargepump.toml`, which runs its samples at tt | extracted pump |
-| Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −6.7 ps) | 37 cycles (−13.7 ps) | 37 cycles (−20.6 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
+| Hold after a 1 ns step, N = 20 | at least 20 cycles | 35 cycles (final error −7.4 ps) | 38 cycles (−13.7 ps) | 37 cycles (−20.6 ps) | loop, settling run of 1.6 µs (oscillator and divider as a fitted phase accumulator) | schematic, extracted pump |
 | Count error over ten divider periods | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Corrections of the wrong sign | 0 | 0 | 0 | 0 | loop, ten cycles on transistors | schematic, extracted pump |
 | Supply power in lock at 1.0 GHz | at most 14 mW | 4.03 mW | 3.40 mW | 5.26 mW (no row) | loop, ten cycles on transistors | schematic, extracted pump |
-| Model against transistors, first five cycles after the step | at most 20 % | 0.59 % | 1.74 % | 2.46 % | loop, model on the transistor run's step | model and schematic, extracted pump |
+| Model against transistors, first five cycles after the step | at most 20 % | 0.57 % | 1.68 % | 2.47 % | loop, model on the transistor run's step | model and schematic, extracted pump |
 | Logic bench failures | 0 | 0 | no corner | no corner | logic, RTL around the model in Verilator on the parameter files of `tests/cases/`, forced band steps between bands 0 and 1 and between middle bands, a step whose band still misses the target, and the slow N = 20 sweep across the band 0/1 threshold, which must step, included | model |
 | Unknown outputs after reset | 0 | 0 | no corner | no corner | reset, RTL in Icarus | RTL |
-| Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.267 ns, fast 2.622 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
-| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.147 ns, fast 0.034 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
+| Setup slack of the routed logic, flow's slow and fast Liberty corners, 5 % derate | at least 0 ns | slow 1.262 ns, fast 2.621 ns | no corner | no corner | flow, stock OpenROAD flow (`doc/flow.rst`) | routed layout, OpenRCX |
+| Hold slack of the routed logic, same corners and derate | at least 0 ns | slow 0.199 ns, fast 0.055 ns | no corner | no corner | flow, as above | routed layout, OpenRCX |
 | Violations after detailed routing | 0 | 0 | no corner | no corner | flow, as above | routed layout |
 | Derate, early and late | at least 5 % | 5 % | no corner | no corner | flow, as above | flow setting, read from the timing reports |
+| Cell area of the logic after synthesis (project row) | at most 53,683 µm² | 49,536 µm² | no corner | no corner | flow, synthesis on the typical Liberty | synthesized netlist |
 | Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`doc/bringup.rst`) | model |
 | Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`doc/clock.rst`) | schematic |
 | Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
