@@ -69,3 +69,14 @@ most 0.2 %. The gain bench at ``slow_cold`` then ran through with 2.008 to
 and ``trimmed_phase_margin_slow_cold`` of ``signoff/pll.toml`` were met in
 ``signoff sim signoff/pll.toml gain --corner slow --at temp=-40`` (model on
 the bench's own fit, uncommitted work on commit 8157970).
+
+Open
+----
+The operating point without bias current is a state of the circuit, not of the
+solver alone. In the pump, ``xmpvcasn`` and ``xmnvcasn`` set ``vcasn`` from
+``pbias``, and ``xmnprefcas`` sets ``pbias`` from ``vcasn``, so with ``vcasn``
+at ground no current flows in either branch and the reference current cannot
+reach ``nref``. A transient of the fit's deck that started from 0 V left that
+state within 0.3 µs, but no device of the pump guarantees it. A start-up path
+changes the drawn pump and is not built (``signoff/pending``,
+``pump_bias_startup``).
