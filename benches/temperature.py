@@ -2,8 +2,10 @@
 """Band held over temperature at one corner's process and supply, run by signoff as the command bench temperature.
 
 The vco is swept at -40 and 125 C. For each ratio the band is chosen at one
-temperature as the band search does (nearest frequency at the middle preset,
-vdd/2), and its lock voltage is found at the other temperature.
+temperature as the one nearest the target at the middle preset, vdd/2, and its
+lock voltage is found at the other temperature. The band search can end on that
+band's neighbour when its count falls near the threshold, and the neighbour
+holds with less margin.
 """
 
 import sys

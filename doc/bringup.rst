@@ -71,7 +71,8 @@ with ``pll_set_ratio()``. Every function that waits for lock returns an
      - Reads RATIO, CONTROL, STATUS, BAND, ICP and the three counts into
        ``struct pll_status``
    * - ``pll_power_down()``
-     - Writes CONTROL = 0
+     - Writes CONTROL = 0, which powers the bias down and opens the loop.
+       The clock keeps running, unlocked.
 
 .. list-table::
    :header-rows: 1

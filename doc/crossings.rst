@@ -77,9 +77,9 @@ Results
      - 0.04426 met
      - 0.04454 met
      - 0.04430 met
-   * - ``bypass``, tail current deviation after the bypass release (``v2i_bypass_release``)
+   * - ``bypass``, tail current deviation after the bypass release (``v2i_bypass_release``). The testbench holds each ring stage's inputs apart, so the tails carry only part of their running current.
      - at most 1 %
-     - 0.013 % met
+     - 0.013 % met. With the pump attached the tail current misses the row here, because the pump's bias starts late.
      - 0.053 % met
      - 0.024 % met
      - 0.019 % met

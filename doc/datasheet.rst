@@ -113,9 +113,10 @@ Start-up and programming
 ------------------------
 
 In reset and while enable is low the bias is powered down, the filter is held
-at tap 1, the detector is disabled and ``lock`` is low. Every output of the
-logic is known from the assertion of ``rst_n``. Setting enable runs the
-sequence below with the logic's default parameters.
+at tap 1, the detector is disabled and ``lock`` is low. The ring keeps running
+from the v2i's offset current, so ``clk_out`` keeps toggling, unlocked. Every
+output of the logic is known from the assertion of ``rst_n``. Setting enable
+runs the sequence below with the logic's default parameters.
 
 .. csv-table::
    :header: "Step", "Action", "Time"
@@ -153,7 +154,8 @@ calibration from the band search with the bias left on, and ``lock`` falls on
 the next cycle, so STATUS must not be read at once. A write of cal_start, or a
 loss of lock with auto_relock set, also recalibrates, and so does a write of
 auto_relock while the loop is unlocked after a loss. CONTROL = 0 powers the
-PLL down.
+bias down and opens the loop. The ring keeps running from the v2i's offset
+current, so ``clk_out`` keeps toggling, unlocked.
 
 Results
 -------
@@ -209,8 +211,8 @@ extracted pump.
    "Logic bench failures", "0", "0", "no corner", "no corner", "logic, RTL around the model", "model"
    "Unknown outputs after reset", "0", "0", "no corner", "no corner", "reset, RTL in Icarus", "RTL"
    "Cell area of the logic after synthesis", "at most 53,683 µm² (project)", "49,536 µm²", "no corner", "no corner", "flow", "synthesized netlist"
-   "Band held from −40 to 125 °C and back, margin to the window", "at least 0 mV", "no row", "95.5 mV", "128.2 mV", "temperature", "schematic"
-   "Tail current from 1.3 µs after ``pd`` falls, deviation", "at most 1 %", "0.02 %", "0.01 %", "0.04 %", "bypass", "schematic"
+   "Band held from −40 to 125 °C and back, margin to the window. The band is the one nearest the target at vdd/2. The search can end on its neighbour when a count falls near its threshold, which holds with less margin.", "at least 0 mV", "no row", "95.5 mV", "128.2 mV", "temperature", "schematic"
+   "Tail current from 1.3 µs after ``pd`` falls, deviation. The bench holds each ring stage's inputs apart, so the tails carry only part of their running current.", "at most 1 %", "0.02 %", "0.01 %", "0.04 %", "bypass", "schematic"
    "Icp·R/vdd of one pump unit", "0.04095 to 0.05005 (project)", "0.0443", "0.0441", "0.0452", "bias", "schematic"
 
 Every row of the specification is met in that run. The cold-start row runs

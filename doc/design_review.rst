@@ -124,9 +124,9 @@ is carried as a row in ``signoff/pending`` until it is built.
        that cancels the rise of the bias current with temperature. The band
        must be held from -40 C to 125 C and back with vctrl inside the window.
      - Project row ``band_held_over_temperature`` (bench ``temperature``, at
-       the slow and fast processes): the band chosen at one end of the
-       temperature range by the search's rule must hold every ratio inside
-       the window at the other end.
+       the slow and fast processes): the band nearest the target at vdd/2,
+       chosen at one end of the temperature range, must hold every ratio
+       inside the window at the other end.
    * - S2
      - The model agreement figure averages over 2 us, so a model with no
        phase error at all scores 14 % and passes the 20 % limit.
@@ -544,4 +544,10 @@ is carried as a row in ``signoff/pending`` until it is built.
        holds the first line of ``${CXX:-g++} --version``, as ``sw/run.sh``
        holds its compiler's.
      - ``doc/cpu.rst``; ``benches/logic_bench.sh``.
-
+   * - F29
+     - Power-down, the bypass row and the band held over temperature were
+       described beyond what the circuit and testbenches show.
+     - minor
+     - The datasheet, register, bring-up, model and crossings documents state
+       each limit.
+     - Documents only, no run.

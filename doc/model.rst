@@ -70,6 +70,8 @@ Blocks
      - The bias comes up ``bias_start_s`` after ``pd`` falls (the time to 1 %
        settling) and drops at once when ``pd`` rises or ``bias_dead`` is high.
        It is modelled as a step, so the pump and oscillator are off until then.
+       The circuit's ring is not. It runs from the v2i's offset current while
+       the bias is down.
    * - ``pll_pfd``
      - ``pfd.sv``
      - NAND-reset detector. ``up`` is set on a rising ``ref_clk`` edge and

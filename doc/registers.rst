@@ -120,11 +120,13 @@ error, and unused addresses read as zero.
 Sequencer
 ---------
 
-In reset and while enable is low the blocks are powered down (``pd`` and
-``byp`` high), the filter is preset from tap 1, the detector is disabled,
-``p = 0`` and ``lock`` is low. Every output is known from the assertion of
-``rst_n``. Setting enable starts the sequence below. The cycle counts are
-those of the default parameters.
+In reset and while enable is low the bias is powered down and the v2i's
+filter is bypassed (``pd`` and ``byp`` high), the filter is preset from tap 1,
+the detector is disabled, ``p = 0`` and ``lock`` is low. The ring keeps
+running from the v2i's offset current, so ``clk_out`` keeps toggling,
+unlocked. Every output is known from the assertion of ``rst_n``. Setting
+enable starts the sequence below. The cycle counts are those of the default
+parameters.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ enum pll_result pll_cold_start(unsigned ratio, uint32_t *waited)
   if (!ratio_valid(ratio))
     return PLL_BAD_RATIO;
 
-  /* powered down, a ratio write only loads the register */
+  /* disabled, a ratio write only loads the register */
   pll_hal_write(PLL_CONTROL, 0);
   if (pll_hal_write(PLL_RATIO, ratio))
     return PLL_BUS_ERROR;

@@ -94,9 +94,9 @@ simulated sensitivities and device noise, not from a noisy transient.
 | Cell area of the logic after synthesis (project row) | at most 53,683 µm² | 49,536 µm² | no corner | no corner | flow, synthesis on the typical Liberty | synthesized netlist |
 | Bring-up checks failed (cold start, ratio 16 to 20 and back) | 0 | 0 of 18 | no corner | no corner | bringup, C driver against the model in Verilator (`doc/bringup.rst`) | model |
 | Duty cycle at the clock-tree input, distance from 50 %, 6 mismatch samples (stretch) | at most 3 % | 1.97 % | 2.08 % | 1.68 % | clock, ring outputs through d2c, clkdrv and `sg13g2_buf_16` with 100 fF (`doc/clock.rst`) | schematic |
-| Band held from −40 to 125 °C and back (margin to the window) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
+| Band held from −40 to 125 °C and back (margin to the window), for the band nearest the target at vdd/2 (the search can end on its neighbour when a count falls near its threshold, which holds with less margin) | at least 0 mV | not a row | 95.5 mV | 128.2 mV | temperature | schematic |
 | Static phase error and idle branch error at ss, 1.14 V, −40 °C, no mismatch (project rows) | at most 150 ps and 15 mV | not a row | 71.1 ps, 4.67 mV | not a row | pump at the slow corner at −40 °C (`doc/crossings.rst`) | schematic, extracted pump |
-| Tail current from 1.3 µs after pd falls, deviation | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
+| Tail current from 1.3 µs after pd falls, deviation, with each ring stage's inputs held apart, so the tails carry only part of their running current | at most 1 % | 0.02 % | 0.01 % | 0.04 % | bypass | schematic |
 | Icp·R/vdd of one pump unit, within 10 % of the trim law's 0.0455 (project row) | 0.04095 to 0.05005 | 0.0443 | 0.0441 | 0.0452 | bias, half the pump reference current on a replica of the filter resistor | schematic |
 
 ## Running
