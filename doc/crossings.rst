@@ -79,7 +79,7 @@ Results
      - 0.04430 met
    * - ``bypass``, tail current deviation after the bypass release (``v2i_bypass_release``). The testbench holds each ring stage's inputs apart, so the tails carry only part of their running current.
      - at most 1 %
-     - 0.013 % met. With the pump attached the tail current misses the row here, because the pump's bias starts late.
+     - 0.013 % met. With the pump attached the tail current misses the row here, because the pump's bias starts late. No testbench of the project runs that case.
      - 0.053 % met
      - 0.024 % met
      - 0.019 % met
